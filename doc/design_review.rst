@@ -1,0 +1,82 @@
+=============
+Design review
+=============
+
+The table holds the findings of "Design review of the plan", section 1, as rows 1 to 8, and the cases of "Cases from a second review of the plan" as rows 9 to 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 18 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covering test or run
+     - Status
+   * - 1
+     - An earlier plan took the output from M2's drain, with M2's gate at ``vref`` and the mirror diode on M1's side. Then i_out = +gm (v(in) - v(vref)), the DC loop gain through R_F is about +375 and the block latches at power-up. The small-signal rows still pass on the unstable balance point, with zt at 100.3 kOhm and 98 degrees read by a Tian probe.
+     - critical
+     - The output is the drain of M1, whose gate is ``in``, and the mirror diode sits on M2's side (pownoise architecture, section 2.1). The loop bench checks the sign of the loop gain at 10 Hz. The binding powerup row requires the output within 10 mV of ``vref`` 100 us after ``vdd`` ramps up.
+     - powerup bench at every corner. Fault pair_gates_swapped must fail spec:powerup. A unit test requires a negative open-loop d(out)/d(inn) of tia_ota.
+     - not yet run: needs the whole block and the benches
+   * - 2
+     - check-model compared total noise, in which the 0.41 pA/rtHz of R_F dominates. At the first-cut sizes, dropping the flicker term moves the total at 50 kHz by 0.08 to 0.35 dB, and a 2x error in the amplifier's noise moves it by 0.48 dB. Only pair gate areas of 12 um2 or less give a 2 dB shift, so the flicker_dropped fault would pass.
+     - major
+     - R_F is noiseless in the pair bench and the amplifier's own noise is compared. The grid starts at W = 2 um and holds three lengths. check-model fails when no grid point has a modelled flicker part at least 6 dB above its thermal part (pownoise architecture, section 3.2).
+     - ``make check-model`` on a clean copy and with the flicker_dropped patch, printing the dB difference of each point, and one point compared with a hand calculation.
+     - not yet run: needs the device tables and the noise model
+   * - 3
+     - The optimiser's 1 dB proof was made on total noise. A design whose amplifier adds less than 19 nV/rtHz at 50 kHz lies within 1 dB of the best total, so the hand first cut (8 to 14 nV/rtHz) passes without any optimisation.
+     - major
+     - The 1 dB limit is judged on the amplifier's own noise with R_F noiseless. A second case with R_F = 10 MOhm, where the amplifier dominates, is swept as well (pownoise architecture, section 3.3).
+     - ``make check-sizing``. Fault optimizer_start_point, in which the optimiser returns its start point, must fail it.
+     - not yet run: needs the optimiser and the sweep
+   * - 4
+     - The first plan drew the reference current from rhigh. At ss_low_hot (1020 ohm/sq, -2300 ppm/K, 85 C) the bias is 1.53 times typical, so a design sized to the 1.5 mA budget draws 2.3 mA. Raising the current from 0.14 to 0.95 mA gains less than 0.2 dB at 50 kHz, so an optimiser bounded by current alone settles on that bound.
+     - major
+     - The reference uses rppd (10% over the corners, +170 ppm/K). The optimiser holds the supply current at the worst locked corner within a budget given on the command line, and the block is sized with 0.3 mA (pownoise architecture, sections 2.1 and 3.3).
+     - supply bench at ss_low_hot with ``signoff sim``. optimize.py unit tests with a case just past the budget.
+     - not yet run: needs the benches and the optimiser
+   * - 5
+     - With the pair's well tied to its source, the output ceiling is 2.18 V at tt and 2.13 V at ss_low_hot. The positive peak of 1 Vpp about 1.65 V is 2.15 V and drives M1 into triode.
+     - minor
+     - The pair's NWell and its guard ring are tied to ``vdd``, which lifts the ceiling to about 2.4 V. The tail is 70/2 so that it stays saturated at the highest tail current (pownoise architecture, sections 2.1 and 2.2).
+     - thd bench at tt and ss_low_hot. A DC sweep of input current that prints the output level at which the loop gain has fallen by 6 dB.
+     - not yet run: needs the whole block and the benches
+   * - 6
+     - The loop budget assumed 3.6 pF at the output. The node carries about 1.5 pF (1.32 pF from C_F in series with the input node, plus drains and wiring), so crossover lies near 9.6 MHz (12.6 MHz at ff_low_cold) and the mirror pole only five times above it. A GBW constraint built on 3.6 pF asks for 2.4 times the gm needed.
+     - minor
+     - design.py takes the output load as C_F in series with the input capacitance, plus drains and wiring, and constrains crossover and phase margin with the mirror pole included (pownoise architecture, sections 2.3 and 3.3).
+     - loop bench at tt and ff_low_cold, with the unity-gain frequency compared with the hand values of 9.6 and 12.6 MHz.
+     - not yet run: needs the benches and design.py
+   * - 7
+     - The output is M1's drain, so its C_GD of about 69 fF lies across R_F. C_F is then 1.57 pF in effect, the closed-loop pole moves from 1.06 to 1.01 MHz, and the model's Y changes.
+     - minor
+     - M1's C_GD is added to C_F in the model and in the bandwidth budget (pownoise architecture, section 1).
+     - ac bench at tt, with f3db compared with the model's figure.
+     - not yet run: needs the benches and the noise model
+   * - 8
+     - A row with mismatch samples and no corners runs at the typical corner alone, so the offset at ss_low_hot, with the tail at its highest current and 85 C, was never sampled.
+     - minor
+     - A stretch row, offset_3sigma_corners, with 40 samples at the four extreme corners is locked beside the specification's offset row.
+     - ``signoff run``, row offset_3sigma_corners.
+     - not yet run: needs the whole block and the offset bench
+   * - 9
+     - No gated check compares the amplifier noise of the extracted block with the model. The model and the optimiser meet only the bare pair bench, which has no cascodes, an ideal buffer and an ideally filtered tail gate, and the block is judged on total noise against 1.2 pA/rtHz. Beside the 0.41 pA/rtHz of R_F the amplifier may add 1.13 pA/rtHz, which is 103 nV/rtHz at abs(Y) = 1.09e-5 S, against an estimate of 8 to 30 nV/rtHz. An amplifier at 40 nV/rtHz where the model predicts 8 gives 0.60 pA/rtHz in total and passes every row, 14 dB away from its prediction.
+     - major
+     - Rule for when it is built. A gated project check on the extracted tia at the design point sums the ngspice noise contributions without that of R_F, and requires agreement with the model's amplifier noise within 2 dB at 50 kHz. The rule stands on the pending list with the model's row.
+     - that check at 50 kHz on the extracted tia, with a test case just past 2 dB.
+     - not yet run: needs the noise model, the optimiser and the extracted block
+   * - 10
+     - check-sizing compares the optimiser with an unconstrained sweep, so it passes an optimiser that ignores the supply budget. At ``--idd 0.3m``, with the 1.2 corner spread and 40 uA of bias, a correct point has at most about 105 uA per side. An optimiser that lost its supply constraint and returned 250 uA per side lands near the grid's best and passes, while the block draws about 0.65 mA at the worst corner, over twice the budget but within the 1.5 mA row. The correct 105 uA point can have up to 3.8 dB more thermal noise than the 250 uA grid point, and so fail the 1 dB limit.
+     - major
+     - Rule for when it is built. The sweep's best point is chosen only among grid points that meet all the optimiser's constraints, and check-sizing fails when the optimiser's own point breaks one of them. The rule stands on the pending list with the sweep's row.
+     - ``make check-sizing`` at ``--idd 0.3m``, with a test whose optimiser point breaks the supply constraint and must fail.
+     - not yet run: needs the optimiser and the sweep
+   * - 11
+     - With a low-impedance sensor, R_DUT = 1 kOhm from ``in`` to VREF, the unbuffered OTA drives R_F in series with R_DUT. The DC loop gain is then at most gm R_DUT = 0.75 mS x 1 kOhm = 0.75 even with infinite output resistance, and the transimpedance falls to about 43 kOhm or less instead of 100 kOhm. The optimiser's loop model has a purely capacitive sensor and a feedback factor of 1 at DC, the pair bench's ideal buffer hides the loading by R_F, and every sign-off bench has a capacitive sensor, so nothing shows the fault.
+     - major
+     - Rule for when it is built. The optimiser's loop model includes R_DUT and the loading by R_F and constrains the minimum DC loop gain, and ``pownoise size`` reports no solution when this topology can't reach it. The rule stands on the pending list with the optimiser's row.
+     - ``pownoise size --rdut 1k`` must report no solution. optimize.py unit tests with a case just past the minimum loop gain.
+     - not yet run: needs the optimiser

@@ -1,0 +1,89 @@
+# pownoise
+
+## 1 What it is
+
+pownoise sizes the input stage of a closed-loop resistive transimpedance amplifier (R-TIA) on IHP SG13G2 for minimum input-referred current spot noise at a chosen frequency. It is a Python package with a command line. It runs ngspice on the kit's 3.3 V thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos), builds device tables, evaluates an analytical noise model of the input pair, the mirror load and the tail, and searches W, L and I_ds of the pair with scipy. The method follows "Ultra-low-noise readout circuits for magnetoresistive sensors", section 5.2.
+
+The tool proves itself on a TIA block, `tia`, which is laid out, extracted and signed off with the `signoff` command. The block is a single-stage OTA with a PMOS input pair, a cascoded NMOS mirror load and a PMOS tail, closed by R_F = 100 kOhm (rppd) and C_F = 1.5 pF (cap_cmim) and run from 3.3 V with a 10 pF sensor. Its layouts are drawn by the project's klayout.db primitives, and no kit PCell or kit cell is placed.
+
+The following table lists the cells of the block and how far each has come.
+
+| Cell | Contents | State |
+|---|---|---|
+| tia_pair | M1 and M2 (sg13_hv_pmos, 400/1.0 um, 40 fingers), common-centroid in two rows with end dummies, n-tap guard ring tied to `vdd` | drawn |
+| tia_mirror | ML1, ML2 (40/4.0 um) and cascodes MC1, MC2 (20/1.0 um), sg13_hv_nmos in a p-tap ring | drawn |
+| tia_ota | pair, mirror, tail and bias | not yet drawn |
+| tia_feedback | serpentine rppd R_F and cap_cmim C_F in parallel | not yet drawn |
+| tia | tia_ota and tia_feedback, wired | not yet drawn |
+
+The sizes are the hand-made first cut of "pownoise architecture", section 2.2. The device characterisation, the noise model, the optimiser and the emitted schematics are not built yet. Section 5 says where the open items are kept.
+
+## 2 Set-up
+
+On a fresh machine of this kind, the project is set up and checked by exactly two commands, run from the repository's root.
+
+```
+make
+make test
+```
+
+`make` is the main job. It builds every layout and netlist from source into build/. `make test` passes the pytest tests.
+
+## 3 Tools
+
+The project needs the tools below. Each was found on this machine at the version given.
+
+| Tool | Used for | Found |
+|---|---|---|
+| `signoff` | the project's sign-off (DRC, LVS, extraction, benches, faults) | 1.6c |
+| ngspice | device sweeps, noise runs and benches | ngspice-45 |
+| Magic | extraction for LVS and parasitics | 8.3.629 |
+| netgen | LVS | 1.5.321 |
+| KLayout | kit DRC deck, Python module klayout.db for layout and rule checks | 0.30.8, module 0.30.12 |
+| xschem | schematics and their netlists | 3.4.7 |
+| Python | the package, with numpy, scipy, klayout and pytest, which pip installs from pyproject.toml | 3.11.7 |
+| IHP SG13G2 kit | models, DRC deck, layer map, under `$PDK_ROOT/ihp-sg13g2` | |
+
+`signoff` judges what the project has built and builds nothing itself. Only a run whose last line reads SIGNOFF PASS is signed off.
+
+The machine's environment sets `PDK` to another kit. The kit's ngspice start-up file loads its device models from `$PDK_ROOT/$PDK`, so every ngspice run that the project starts sets `PDK=ihp-sg13g2` itself.
+
+## 4 Make targets
+
+The following table lists the Makefile targets that exist now.
+
+| Target | Action |
+|---|---|
+| `make`, `make all` | builds every layout to build/gds/{cell}.gds |
+| `make layout` | builds the layouts alone |
+| `make test` | runs pytest |
+| `make check-guard` | runs rules/guard_ring.py on the pair's layout, and fails with "guard ring missing" when the ring is not closed |
+| `make check-geometry` | runs rules/pair_geometry.py on the pair's layout (M1 and M2 centroids within 1 nm, a dummy at the end of each row) |
+| `make signoff` | runs `signoff run signoff/tia.toml` |
+
+A whole `signoff run` takes minutes. Its report and each tool's log are written to build/signoff/tia/.
+
+## 5 Open items
+
+signoff/pending lists every sign-off item not yet met and every part of the tool not yet built, one row each with its reason. Rows under `tia:` are the items of `signoff`, and rows under `pownoise:` are the parts of the tool and the hand-over views. `signoff run` ends in SIGNOFF OPEN while everything that fails is on that list. CI (.ci/run) prints the list at the end of each run.
+
+## 6 Repository
+
+The following table gives the folders of the repository.
+
+| Path | Contents |
+|---|---|
+| pownoise/ | the Python package |
+| pownoise/layout/ | klayout.db primitives (hv MOS, taps, guard ring, via stacks) and the cell generators |
+| cells/ | hand-written SPICE schematics of the first cut |
+| design/ | the design point of the block, tia.json, which holds the hand-made first cut for now |
+| rules/ | KLayout Python rule checks of the project |
+| signoff/ | tia.toml, the locked tia.limits.toml and pending |
+| tests/ | pytest tests |
+| tests/cases/ | test inputs written here, including scripts that draw test GDS into pytest's tmp_path |
+| tests/fixtures/ | test inputs taken from elsewhere |
+| tests/faults/ | deliberate-bug patches that sign-off must catch |
+| doc/ | design review |
+| .ci/run | CI script, which installs, builds from source, runs `make test` and `signoff run`, and prints signoff/pending |
+
+GDS, extracted netlists, waveforms and logs are written under build/ and are never committed.
