@@ -43,7 +43,7 @@ The table holds the findings of "Design review of the plan", section 1, as rows 
      - minor
      - The pair's NWell and its guard ring are tied to ``vdd``, which lifts the ceiling to about 2.4 V. The tail is 70/2 so that it stays saturated at the highest tail current (pownoise architecture, sections 2.1 and 2.2).
      - thd bench at tt and ss_low_hot. A DC sweep of input current that prints the output level at which the loop gain has fallen by 6 dB.
-     - not yet run: needs the whole block and the benches
+     - fix drawn in tia_pair, whose NWell and ring are on ``vdd`` (lvs of ``signoff run signoff/tia.toml``); runs not yet made: need the whole block and the benches
    * - 6
      - The loop budget assumed 3.6 pF at the output. The node carries about 1.5 pF (1.32 pF from C_F in series with the input node, plus drains and wiring), so crossover lies near 9.6 MHz (12.6 MHz at ff_low_cold) and the mirror pole only five times above it. A GBW constraint built on 3.6 pF asks for 2.4 times the gm needed.
      - minor

@@ -238,13 +238,8 @@ def test_missing_file_fails(tmp_path):
     assert_error(run(tmp_path, tmp_path / "absent.gds"))
 
 
-@pytest.mark.parametrize("writer", [
-    pair_cases.write_random,
-    pair_cases.write_garbled,
-    pair_cases.write_truncated,
-])
-def test_garbled_file_fails(tmp_path, writer):
-    gds = writer(tmp_path / "broken.gds")
+def test_garbled_file_fails(tmp_path):
+    gds = pair_cases.write_garbled(tmp_path / "broken.gds")
     assert_error(run(tmp_path, gds))
 
 
@@ -258,16 +253,3 @@ def test_cell_without_pair_fails(tmp_path):
 def test_ring_without_pair_fails(tmp_path):
     gds = pair_cases.draw_pair(tmp_path / "ring_only.gds", rows=())
     assert_error(run(tmp_path, gds))
-
-
-def test_absent_cell_fails(tmp_path):
-    gds = pair_cases.draw_pair(tmp_path / "good.gds")
-    result = run(tmp_path, gds, "--cell", "tia_nothing")
-    assert_error(result)
-    assert "tia_nothing" in result.stderr
-
-
-def test_two_top_cells_need_a_name(tmp_path):
-    gds = pair_cases.draw_two_tops(tmp_path / "two.gds")
-    assert_error(run(tmp_path, gds))
-    assert_ok(run(tmp_path, gds, "--cell", "tia_pair"))

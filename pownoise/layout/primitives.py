@@ -109,30 +109,30 @@ def _fit(span, size, space):
     return count, tech.snap((span - used) // 2)
 
 
-def contact_column(canvas, x_center, y0, y1):
-    """Contacts centred on x_center within [y0, y1]; returns the cut extent."""
-    count, offset = _fit(y1 - y0, tech.CONT_SIZE, tech.CONT_SPACE)
+def _contact_line(canvas, centre, start, stop, vertical):
+    count, offset = _fit(stop - start, tech.CONT_SIZE, tech.CONT_SPACE)
     if count < 1:
         raise ValueError("no room for a contact")
     half = tech.CONT_SIZE // 2
-    y = y0 + offset
+    position = start + offset
     for _ in range(count):
-        canvas.box(tech.CONT, Box(x_center - half, y, x_center + half, y + tech.CONT_SIZE))
-        y += tech.CONT_SIZE + tech.CONT_SPACE
-    return y0 + offset, y - tech.CONT_SPACE
+        low, high = position, position + tech.CONT_SIZE
+        if vertical:
+            canvas.box(tech.CONT, Box(centre - half, low, centre + half, high))
+        else:
+            canvas.box(tech.CONT, Box(low, centre - half, high, centre + half))
+        position += tech.CONT_SIZE + tech.CONT_SPACE
+    return start + offset, position - tech.CONT_SPACE
+
+
+def contact_column(canvas, x_center, y0, y1):
+    """Contacts centred on x_center within [y0, y1]; returns the cut extent."""
+    return _contact_line(canvas, x_center, y0, y1, vertical=True)
 
 
 def contact_row(canvas, y_center, x0, x1):
     """Contacts centred on y_center within [x0, x1]; returns the cut extent."""
-    count, offset = _fit(x1 - x0, tech.CONT_SIZE, tech.CONT_SPACE)
-    if count < 1:
-        raise ValueError("no room for a contact")
-    half = tech.CONT_SIZE // 2
-    x = x0 + offset
-    for _ in range(count):
-        canvas.box(tech.CONT, Box(x, y_center - half, x + tech.CONT_SIZE, y_center + half))
-        x += tech.CONT_SIZE + tech.CONT_SPACE
-    return x0 + offset, x - tech.CONT_SPACE
+    return _contact_line(canvas, y_center, x0, x1, vertical=False)
 
 
 def via_stack(canvas, box, top="Metal2"):

@@ -10,8 +10,8 @@ The following table lists the cells of the block and how far each has come.
 
 | Cell | Contents | State |
 |---|---|---|
-| tia_pair | M1 and M2 (sg13_hv_pmos, 400/1.0 um, 40 fingers), common-centroid in two rows with end dummies, n-tap guard ring tied to `vdd` | drawn |
-| tia_mirror | ML1, ML2 (40/4.0 um) and cascodes MC1, MC2 (20/1.0 um), sg13_hv_nmos in a p-tap ring | drawn |
+| tia_pair | M1 and M2 (sg13_hv_pmos, 400/1.0 um, 40 fingers), common-centroid in two rows with end dummies, n-tap guard ring tied to `vdd` | drawn; drc, lvs and pex pass in `signoff run signoff/tia.toml` |
+| tia_mirror | ML1, ML2 (40/4.0 um) and cascodes MC1, MC2 (20/1.0 um), sg13_hv_nmos in a p-tap ring | drawn; drc, lvs and pex pass in `signoff run signoff/tia.toml` |
 | tia_ota | pair, mirror, tail and bias | not yet drawn |
 | tia_feedback | serpentine rppd R_F and cap_cmim C_F in parallel | not yet drawn |
 | tia | tia_ota and tia_feedback, wired | not yet drawn |
