@@ -21,8 +21,8 @@ all: venv layout
 # Python environment
 # ----------------------------------------------------------------------------
 
-# The environment reuses the machine's klayout and numpy, so only scipy and
-# pytest come from the registry.
+# The environment reuses the machine's klayout, so only pytest comes from the
+# registry.
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"

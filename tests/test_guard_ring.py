@@ -111,7 +111,6 @@ def test_garbled_file_fails(tmp_path):
     assert_error(run(tmp_path, gds))
 
 
-
 def test_cell_without_pair_fails(tmp_path):
     gds = pair_cases.draw_unrelated(tmp_path / "unrelated.gds")
     result = run(tmp_path, gds)

@@ -41,7 +41,7 @@ The project needs the tools below. Each was found on this machine at the version
 | netgen | LVS | 1.5.321 |
 | KLayout | kit DRC deck, Python module klayout.db for layout and rule checks | 0.30.8, module 0.30.12 |
 | xschem | schematics and their netlists | 3.4.7 |
-| Python | the package, with numpy, scipy, klayout and pytest, which pip installs from pyproject.toml | 3.11.7 |
+| Python | the package, with klayout and pytest, which pip installs from pyproject.toml (numpy and scipy join with the modules that import them) | 3.11.7 |
 | IHP SG13G2 kit | models, DRC deck, layer map, under `$PDK_ROOT/ihp-sg13g2` | |
 
 `signoff` judges what the project has built and builds nothing itself. Only a run whose last line reads SIGNOFF PASS is signed off.
