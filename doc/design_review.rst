@@ -2,7 +2,7 @@
 Design review
 =============
 
-The table holds the findings of "Design review of the plan", section 1, as rows 1 to 8, and its cases of section 3 as rows 9 to 11. Rows 12 to 18 come from the review of the first-cut block, whose changes against "pownoise architecture", sections 2.1 and 2.2, are a third port on tia_feedback, the bias drawn as two branches with the reference diode as the cascode bias, and R_F as nine segments. That review read the plan, the locked specification and the schematics and ran ngspice on the schematics at the seven locked corners. Row 19 comes from the swing bench on the extracted block.
+The table holds the findings of "Design review of the plan", section 1, as rows 1 to 8, and its cases of section 3 as rows 9 to 11. Rows 12 to 18 come from the review of the first-cut block, whose changes against "pownoise architecture", sections 2.1 and 2.2, are a third port on tia_feedback, the bias drawn as two branches with the reference diode as the cascode bias, and R_F as nine segments. That review read the plan, the locked specification and the schematics and ran ngspice on the schematics at the seven locked corners. Rows 19 and 20 come from the swing and margin benches on the extracted block.
 
 Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/run on a clean clone, and figures marked "signoff sim" from ``signoff sim signoff/tia.toml BENCH --corner C`` on the extracted cells of the same build.
 
@@ -130,3 +130,9 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - None for the rows, since thd at 1 Vpp stays below -81 dB at every corner. A larger ceiling would need a lower V_SG of the pair or a lower vref.
      - the swing bench at the corners; thd at every corner
      - covered: high 2.27 to 2.34 V (signoff sim swing), thd -81.1 dB or less at 1 Vpp (signoff run)
+   * - 20
+     - The phase margin rests on the Tian probe alone, and the step and ac rows cannot show a margin above about 76 degrees, where a two-pole loop neither overshoots nor peaks. A probe placed or signed wrongly would go unseen.
+     - minor
+     - The margin bench finds the loop gain a second way, as T = r / (1 - r), where r is the closed-loop transimpedance over the ideal one of the extracted tia_feedback with ``a`` held at ``vref``. That form leaves out the direct path from ``in`` to ``out`` through C_F, which it prints as a share of the ideal gain at crossover. A capacitive divider of C_F, about 11.5 pF at ``in`` and about 1 pF at ``out`` puts that share near -0.08.
+     - margin bench at every corner; step overshoot and ac peaking at every corner
+     - covered: at tt the Tian probe gives 83.7 degrees at 9.74 MHz and the closed loop 78.8 degrees at 8.76 MHz, with a direct share of -0.12. Over the seven corners the two differ by 4.1 to 5.6 degrees, and the closed loop stays 0.10 to 0.15 dB below its ideal gain (signoff sim margin). Overshoot is 0% and the ac peaking 0 dB at every corner (signoff sim step, signoff sim ac), as expected above 76 degrees.

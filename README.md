@@ -96,7 +96,9 @@ The following table lists the Makefile targets that exist now.
 
 A whole `signoff run` takes minutes. Its report and each tool's log are written to build/signoff/tia/.
 
-A single bench runs on the extracted cells with `signoff sim signoff/tia.toml BENCH`, or on the schematics with `--schematic`, at every corner or at one given by `--corner`. The swing bench is read by no row, so only `signoff sim` runs it. It steps the input current out from zero, finds the loop gain at 10 Hz at each point with a Tian probe between tia_ota and tia_feedback, and prints `high` and `low`, the output levels in V above and below the rest point where the loop gain has fallen 6 dB below `gain0`, its value at zero input. The run fails when the loop gain of either side stays above half up to 30 uA.
+A single bench runs on the extracted cells with `signoff sim signoff/tia.toml BENCH`, or on the schematics with `--schematic`, at every corner or at one given by `--corner`. The swing and margin benches are read by no row, so only `signoff sim` runs them. The swing bench steps the input current out from zero, finds the loop gain at 10 Hz at each point with a Tian probe between tia_ota and tia_feedback, and prints `high` and `low`, the output levels in V above and below the rest point where the loop gain has fallen 6 dB below `gain0`, its value at zero input. The run fails when the loop gain of either side stays above half up to 30 uA.
+
+The margin bench finds the phase margin twice. It prints `ugf` (MHz) and `pm` (deg) from the Tian probe, and `ugf_closed` and `pm_closed` from the loop gain T = r / (1 - r), where r is the closed-loop transimpedance over the ideal one of tia_feedback alone. It also prints `peak_db`, the highest r in dB, and `direct`, the share of the ideal gain that reaches `out` from `in` through C_F without the amplifier, at the Tian crossover. The second form leaves that share out, so it reads a few degrees below the first.
 
 ## 5 Open items
 
