@@ -13,7 +13,7 @@ SOURCES := $(wildcard pownoise/layout/*.py) design/tia.json
 # The source tree comes first, so that a patched copy runs its own code.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv layout test check-guard check-geometry check-mim signoff clean
+.PHONY: all venv layout picture test check-guard check-geometry check-mim signoff clean
 
 all: venv layout
 
@@ -38,6 +38,10 @@ $(BUILD)/gds/%.gds: $(SOURCES) | $(VENV)/.installed
 	$(PYTHON) -m pownoise.layout.build $* --out $@
 
 layout: $(GDS)
+
+# Committed view of the block, in the kit's layer colours
+picture: $(BUILD)/gds/tia.gds
+	$(PYTHON) -m pownoise.layout.picture $< --cell tia --out doc/tia_layout.png
 
 # ----------------------------------------------------------------------------
 # Checks

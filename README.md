@@ -50,6 +50,10 @@ The following table gives the worst figure of each row of the specification over
 
 Every fault of signoff/tia.toml is caught in the same run.
 
+The picture below shows the block as drawn, tia_ota above and tia_feedback below. It is written by `make picture`.
+
+![Layout of tia](doc/tia_layout.png)
+
 ## 2 Set-up
 
 On a fresh machine of this kind, the project is set up and checked by exactly two commands, run from the repository's root.
@@ -88,6 +92,7 @@ The following table lists the Makefile targets that exist now.
 |---|---|
 | `make`, `make all` | builds every layout to build/gds/{cell}.gds |
 | `make layout` | builds the layouts alone |
+| `make picture` | writes doc/tia_layout.png, the layout of `tia` in the kit's layer colours (KLayout, sg13g2.lyp) |
 | `make test` | runs pytest |
 | `make check-guard` | runs rules/guard_ring.py on the pair's layout, and fails with "guard ring missing" when the ring is not closed |
 | `make check-geometry` | runs rules/pair_geometry.py on the pair's layout (M1 and M2 centroids within 1 nm, a dummy at the end of each row) |
@@ -121,7 +126,7 @@ The following table gives the folders of the repository.
 | tests/cases/ | test inputs written here, including scripts that draw test GDS into pytest's tmp_path |
 | tests/fixtures/ | test inputs taken from elsewhere |
 | tests/faults/ | deliberate-bug patches that sign-off must catch |
-| doc/ | design review |
+| doc/ | design review, and tia_layout.png, the picture of the block that `make picture` writes |
 | .ci/run | CI script, which installs, builds from source, runs `make test` and `signoff run`, and prints signoff/pending |
 
 GDS, extracted netlists, waveforms and logs are written under build/ and are never committed.
