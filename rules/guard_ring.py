@@ -18,6 +18,9 @@ EXIT_OK      = 0
 EXIT_MISSING = 1
 EXIT_ERROR   = 2
 
+# Longest stretch of ring, in nm, between two contacts under its Metal1
+STRETCH_NM   = 2000
+
 
 # ----------------------------------------------------------------------------
 # Check
@@ -25,6 +28,36 @@ EXIT_ERROR   = 2
 
 def hole_region(polygon, hole):
     return db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+
+
+def encloses(region, gates):
+    """True when one polygon of `region` has a hole holding every gate."""
+    for polygon in region.each():
+        for hole in range(polygon.holes()):
+            if gates.inside(hole_region(polygon, hole)).count() == gates.count():
+                return True
+    return False
+
+
+def strapping(ring, metal, cont, gates):
+    """None when the ring is strapped, or the requirement it fails.
+
+    The ring's Metal1 must close around the gates, and the contacts under
+    it must follow one another along the ring with at most STRETCH_NM
+    between them. Each contact grows by half that stretch, so the grown
+    contacts close around the gates exactly when no stretch is longer.
+    """
+    ring_region = db.Region(ring)
+    strap = (metal & ring_region).merged()
+    if not encloses(strap, gates):
+        return "the ring's Metal1 does not close around the gates"
+
+    strapped = cont.inside(ring_region).inside(strap)
+    reach = (strapped.sized(STRETCH_NM // 2)).merged()
+    if not encloses(reach, gates):
+        return (f"a stretch of the ring longer than {STRETCH_NM / 1000:g} um has no contact "
+                f"under its Metal1 ({strapped.count()} contacts in all)")
+    return None
 
 
 def check_guard_ring(layout, cell):
@@ -35,6 +68,7 @@ def check_guard_ring(layout, cell):
     activ = layer(tech.ACTIV)
     poly  = layer(tech.GATPOLY)
     cont  = layer(tech.CONT)
+    metal = layer(tech.METAL1)
     psd   = layer(tech.PSD)
     nwell = layer(tech.NWELL).merged()
 
@@ -70,15 +104,26 @@ def check_guard_ring(layout, cell):
     if not contacted:
         return False, "the closed n-tap ring around the gates has no contact"
 
+    in_well = []
     for ring in contacted:
         ring_region = db.Region(ring)
         for well in nwell.each():
             well_region = db.Region(well)
             if (ring_region - well_region).is_empty() and (gates - well_region).is_empty():
-                contacts = (cont & ring_region).merged().count()
-                return True, (f"{gate_count} PMOS gates inside a closed n-tap ring "
-                              f"with {contacts} contacts in one NWell")
-    return False, "the ring and the PMOS gates are not in one NWell"
+                in_well.append(ring)
+                break
+    if not in_well:
+        return False, "the ring and the PMOS gates are not in one NWell"
+
+    # Metal1 strap and contact spacing
+    failure = None
+    for ring in in_well:
+        failure = strapping(ring, metal, cont, gates)
+        if failure is None:
+            contacts = cont.inside(db.Region(ring)).count()
+            return True, (f"{gate_count} PMOS gates inside a closed n-tap ring "
+                          f"with {contacts} contacts under one Metal1 loop, in one NWell")
+    return False, failure
 
 
 # ----------------------------------------------------------------------------
@@ -87,7 +132,8 @@ def check_guard_ring(layout, cell):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Require a closed, contacted n-tap ring around every PMOS gate.")
+        description="Require a closed n-tap ring around every PMOS gate, strapped in Metal1 "
+                    "with a contact at least every 2 um.")
     parser.add_argument("gds", help="GDSII file")
     parser.add_argument("--cell", help="cell to check (default: the single top cell)")
     args = parser.parse_args(argv)

@@ -83,6 +83,30 @@ def test_broken_ring_fails(tmp_path, ring, detail):
     assert detail in result.stdout
 
 
+@pytest.mark.parametrize("ring, detail", [
+    ("unstrapped",  "Metal1 does not close"),
+    ("strap_gap",   "Metal1 does not close"),
+    ("one_contact", "longer than 2 um has no contact"),
+])
+def test_unstrapped_ring_fails(tmp_path, ring, detail):
+    gds = pair_cases.draw_pair(tmp_path / f"{ring}.gds", ring=ring)
+    result = run(tmp_path, gds)
+    assert_missing(result)
+    assert detail in result.stdout
+
+
+@pytest.mark.parametrize("gap, passes", [(1990, True), (2000, True), (2010, False)])
+def test_contact_stretch_limit(tmp_path, gap, passes):
+    pitch = pair_cases.CONT + gap
+    gds = pair_cases.draw_pair(tmp_path / f"stretch_{gap}.gds", contact_pitch=pitch)
+    result = run(tmp_path, gds)
+    if passes:
+        assert_ok(result)
+    else:
+        assert_missing(result)
+        assert "longer than 2 um has no contact" in result.stdout
+
+
 def test_gate_outside_the_ring_fails(tmp_path):
     gds = pair_cases.draw_pair(tmp_path / "outside.gds", gate_outside_ring=True)
     result = run(tmp_path, gds)

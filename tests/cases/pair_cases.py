@@ -42,7 +42,8 @@ UNITS = {"A": ("inn", "out"), "B": ("vref", "dm")}
 
 GOOD_ROWS = ("DABBAD", "DBAABD")
 NETS      = ("inn", "vref", "out", "dm", "tail", "vdd")
-RINGS     = ("closed", "gap", "notch", "none", "separate_well", "uncontacted")
+RINGS     = ("closed", "gap", "notch", "none", "separate_well", "uncontacted",
+             "unstrapped", "strap_gap", "one_contact")
 
 
 # ----------------------------------------------------------------------------
@@ -214,7 +215,7 @@ def draw_buses(drawing, rows, labels, short_inn_vref):
 # Ring, wells and oxide
 # ----------------------------------------------------------------------------
 
-def draw_ring(drawing, content, ring, labels):
+def draw_ring(drawing, content, ring, labels, contact_pitch=RING_PITCH):
     inner = content.enlarged(RING_SPACE, RING_SPACE)
     outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
     band = db.Region(outer) - db.Region(inner)
@@ -228,15 +229,20 @@ def draw_ring(drawing, content, ring, labels):
     if ring == "notch":
         band -= notch
     drawing.region(tech.ACTIV, band)
-    drawing.region(tech.METAL1, band)
+    if ring == "strap_gap":
+        drawing.region(tech.METAL1, band - cut)
+    elif ring != "unstrapped":
+        drawing.region(tech.METAL1, band)
 
     if ring != "uncontacted":
         centre = inner.enlarged(RING_WIDTH // 2, RING_WIDTH // 2)
         points = []
-        for x in range(centre.left, centre.right + 1, RING_PITCH):
+        for x in range(centre.left, centre.right + 1, contact_pitch):
             points += [(x, centre.bottom), (x, centre.top)]
-        for y in range(centre.bottom + RING_PITCH, centre.top, RING_PITCH):
+        for y in range(centre.bottom + contact_pitch, centre.top, contact_pitch):
             points += [(centre.left, y), (centre.right, y)]
+        if ring == "one_contact":
+            points = points[:1]
         for x, y in points:
             contact = db.Box(x - CONT // 2, y - CONT // 2, x + CONT // 2, y + CONT // 2)
             if ring in ("gap", "notch") and not cut.interacting(db.Region(contact)).is_empty():
@@ -267,7 +273,7 @@ def draw_extra_gate(drawing, outer):
 
 def draw_pair(path, rows=GOOD_ROWS, ring="closed", shift=None, open_gate=None, narrow=None,
               labels=NETS, short_inn_vref=False, gate_outside_ring=False,
-              cell_name="tia_pair", wrapper=None):
+              cell_name="tia_pair", wrapper=None, contact_pitch=RING_PITCH):
     """Write one pair layout to path and return path. Lengths are in nm.
 
     Each row is a string of items. "D" is a dummy finger (gate, source and
@@ -278,8 +284,9 @@ def draw_pair(path, rows=GOOD_ROWS, ring="closed", shift=None, open_gate=None, n
     shift maps a gate net ("inn" or "vref") to an x offset of its fingers,
     open_gate ("left" or "right") leaves that end dummy of row 1 without a
     gate contact, narrow ("inn" or "vref") notches the Activ under the first
-    finger of that net in row 1, and wrapper names a top cell that places the
-    pair cell once.
+    finger of that net in row 1, wrapper names a top cell that places the
+    pair cell once, and contact_pitch spaces the ring's contacts centre to
+    centre.
     """
     if ring not in RINGS:
         raise ValueError(f"ring must be one of {RINGS}")
@@ -296,7 +303,7 @@ def draw_pair(path, rows=GOOD_ROWS, ring="closed", shift=None, open_gate=None, n
     inner = content.enlarged(RING_SPACE, RING_SPACE)
     outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
     if ring != "none":
-        inner, outer = draw_ring(drawing, content, ring, labels)
+        inner, outer = draw_ring(drawing, content, ring, labels, contact_pitch)
 
     # wells and oxide
     well = outer

@@ -94,7 +94,7 @@ The following table lists the Makefile targets that exist now.
 | `make layout` | builds the layouts alone |
 | `make picture` | writes doc/tia_layout.png, the layout of `tia` in the kit's layer colours (KLayout, sg13g2.lyp) |
 | `make test` | runs pytest |
-| `make check-guard` | runs rules/guard_ring.py on the pair's layout, and fails with "guard ring missing" when the ring is not closed |
+| `make check-guard` | runs rules/guard_ring.py on the pair's layout, and fails with "guard ring missing" unless a closed n-tap ring in the NWell surrounds every PMOS gate, with Metal1 closing around the gates over it and a contact under that metal at least every 2 um |
 | `make check-geometry` | runs rules/pair_geometry.py on the pair's layout (M1 and M2 centroids within 1 nm, a dummy at the end of each row) |
 | `make check-mim` | runs rules/mim_contacts.py on the layout of tia_feedback (every Vmim exactly 0.42 um square and at least 0.42 um from the next, MIM and TopMetal1 around it by at least 0.36 and 0.42 um, every MIM contacted) |
 | `make signoff` | runs `signoff run signoff/tia.toml` |
