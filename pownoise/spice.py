@@ -10,11 +10,15 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
-KIT       = "ihp-sg13g2"
-KIT_ROOT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = KIT_ROOT / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+from . import kit
+
+KIT       = kit.NAME
+KIT_ROOT  = kit.root().parent
+SPICEINIT = kit.spiceinit()
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
@@ -29,13 +33,32 @@ class SpiceError(RuntimeError):
     """An ngspice run that failed or did not print a figure it must."""
 
 
-def run(deck, figures, folder, *, seed=1, ngspice="ngspice"):
+@dataclass
+class Job:
+    """One deck for run_many, with the figures it must print."""
+    deck:    str
+    figures: list
+    folder:  Path
+    seed:    int = 1
+    name:    str = ""
+
+
+def run(deck, figures, folder, *, seed=1, ngspice="ngspice", name=""):
     """Run `deck` in `folder` and return every figure it printed.
 
     Each name in `figures` must be printed with a finite number. A name
-    printed more than once keeps its last value.
+    printed more than once keeps its last value. Errors name the deck by
+    `name`, or by its folder.
     """
     folder = Path(folder)
+    label = name or str(folder)
+    try:
+        return _run(deck, figures, folder, seed, ngspice)
+    except SpiceError as error:
+        raise SpiceError(f"deck {label}: {error}") from None
+
+
+def _run(deck, figures, folder, seed, ngspice):
     executable = shutil.which(ngspice)
     if executable is None:
         raise SpiceError(f"ngspice not found: {ngspice}")
@@ -65,6 +88,38 @@ def run(deck, figures, folder, *, seed=1, ngspice="ngspice"):
         raise SpiceError(f"ngspice reported: {errors[0]}; see {log}")
 
     return parse(text, figures, log)
+
+
+def run_many(jobs, executor=None, ngspice="ngspice"):
+    """Run every Job and return their figures in the order given.
+
+    The runs go through `executor`, any concurrent.futures executor (a Dask
+    client's among them), or through threads, one a core, when it is None.
+    The first failed run raises its SpiceError once every run has ended.
+    """
+    jobs = list(jobs)
+    own = executor is None
+    if own:
+        executor = ThreadPoolExecutor(max_workers=os.cpu_count() or 1)
+    try:
+        futures = [executor.submit(run, job.deck, job.figures, job.folder,
+                                   seed=job.seed, ngspice=ngspice, name=job.name)
+                   for job in jobs]
+        outcomes = []
+        for future in futures:
+            try:
+                outcomes.append(future.result())
+            except SpiceError as error:
+                outcomes.append(error)
+    finally:
+        if own:
+            executor.shutdown()
+
+    failures = [outcome for outcome in outcomes if isinstance(outcome, SpiceError)]
+    if failures:
+        more = f" (and {len(failures) - 1} more)" if len(failures) > 1 else ""
+        raise SpiceError(f"{failures[0]}{more}")
+    return outcomes
 
 
 def parse(text, figures, source="the log"):

@@ -147,3 +147,39 @@ def test_unread_words_are_ignored_unless_expected():
 def test_empty_log_fails():
     with pytest.raises(spice.SpiceError, match="not printed: a, b"):
         spice.parse("", ["a", "b"])
+
+
+# ----------------------------------------------------------------------------
+# Several runs through an executor
+# ----------------------------------------------------------------------------
+
+def scaled(factor):
+    return divider(f"let value = half * {factor}", 'echo "value = $&value"')
+
+
+def test_runs_keep_their_order(tmp_path):
+    jobs = [spice.Job(scaled(factor), ["value"], tmp_path / f"run{factor}", name=f"x{factor}")
+            for factor in (3, 1, 2)]
+    figures = spice.run_many(jobs)
+    assert [each["value"] for each in figures] == pytest.approx([3, 1, 2])
+
+
+def test_a_given_executor_is_used_and_left_open(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as executor:
+        jobs = [spice.Job(scaled(factor), ["value"], tmp_path / f"run{factor}")
+                for factor in (1, 2)]
+        assert len(spice.run_many(jobs, executor=executor)) == 2
+        assert executor.submit(lambda: 5).result() == 5
+
+
+def test_a_failed_run_among_good_ones_names_its_deck(tmp_path):
+    jobs = [spice.Job(scaled(1), ["value"], tmp_path / "good", name="good"),
+            spice.Job(divider(), ["value"], tmp_path / "silent", name="silent")]
+    with pytest.raises(spice.SpiceError, match="deck silent: not printed: value"):
+        spice.run_many(jobs)
+
+
+def test_single_run_error_names_the_deck(tmp_path):
+    with pytest.raises(spice.SpiceError, match="deck divider: not printed: half"):
+        spice.run(divider(), ["half"], tmp_path / "run", name="divider")

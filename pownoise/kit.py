@@ -1,0 +1,109 @@
+# ----------------------------------------------------------------------------
+# kit.py   SG13G2 facts used by the tool
+# ----------------------------------------------------------------------------
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+NAME = "ihp-sg13g2"
+
+
+class KitError(ValueError):
+    """A kit, device or corner that the tool does not know."""
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Device:
+    name:       str
+    polarity:   int      # +1 NMOS, -1 PMOS
+    w_min_um:   float    # per finger
+    w_max_um:   float    # per finger
+    l_min_um:   float
+    l_max_um:   float
+
+
+# Limits of the kit's PCells (sg13g2_tech_mod.json, nmosHV_* and pmosHV_*)
+DEVICES = {
+    "sg13_hv_nmos": Device("sg13_hv_nmos", +1, 0.30, 10.0, 0.45, 10.0),
+    "sg13_hv_pmos": Device("sg13_hv_pmos", -1, 0.30, 10.0, 0.40, 10.0),
+}
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+MODEL_LIBRARY = "cornerMOShv.lib"
+
+# MOS corner to library section and temperature in C, as locked for the TIA
+CORNERS = {
+    "tt": ("mos_tt", 27.0),
+    "ss": ("mos_ss", 85.0),
+    "ff": ("mos_ff", -40.0),
+    "sf": ("mos_sf", 27.0),
+    "fs": ("mos_fs", 27.0),
+}
+
+SUPPLY_V = 3.3
+
+
+# ----------------------------------------------------------------------------
+# Look-ups
+# ----------------------------------------------------------------------------
+
+def check(kit=NAME):
+    """Refuse every kit but SG13G2."""
+    if kit != NAME:
+        raise KitError(f"kit {kit} is not supported; pownoise knows {NAME} only")
+    return kit
+
+
+def root(kit=NAME):
+    """The kit's folder under $PDK_ROOT."""
+    check(kit)
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+
+
+def models(kit=NAME):
+    return root(kit) / "libs.tech" / "ngspice" / "models"
+
+
+def spiceinit(kit=NAME):
+    return root(kit) / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def device(name):
+    try:
+        return DEVICES[name]
+    except KeyError:
+        raise KitError(f"unknown device {name}; known: {', '.join(DEVICES)}") from None
+
+
+def corner(name):
+    """(library section, temperature in C) of a MOS corner."""
+    try:
+        return CORNERS[name]
+    except KeyError:
+        raise KitError(f"unknown MOS corner {name}; known: {', '.join(CORNERS)}") from None
+
+
+def model_line(corner_name, kit=NAME):
+    """The .lib line that loads the hv MOS models of a corner."""
+    section, _ = corner(corner_name)
+    return f".lib {models(kit) / MODEL_LIBRARY} {section}"
+
+
+def check_size(name, w_um, l_um):
+    """Refuse a finger width or length outside the kit's range."""
+    part = device(name)
+    if not part.w_min_um <= w_um <= part.w_max_um:
+        raise KitError(f"{name}: finger width {w_um} um outside "
+                       f"{part.w_min_um} to {part.w_max_um} um")
+    if not part.l_min_um <= l_um <= part.l_max_um:
+        raise KitError(f"{name}: length {l_um} um outside "
+                       f"{part.l_min_um} to {part.l_max_um} um")
