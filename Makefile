@@ -8,14 +8,19 @@ VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 CELLS   := tia_pair tia_mirror tia_ota tia_feedback tia
 GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
+NETLIST := $(CELLS:%=$(BUILD)/netlist/%.spice)
 SOURCES := $(wildcard pownoise/layout/*.py) design/tia.json
+DRAWN   := $(wildcard cells/*.sch cells/*.sym)
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 # The source tree comes first, so that a patched copy runs its own code.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv layout test check-guard check-geometry check-mim signoff clean
+.PHONY: all venv layout netlist test check-guard check-geometry check-mim signoff clean
 
-all: venv layout
+all: venv layout netlist
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -40,6 +45,25 @@ $(BUILD)/gds/%.gds: $(SOURCES) | $(VENV)/.installed
 layout: $(GDS)
 
 # ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+# Headless xschem writes no netlist where it can't make ~/.xschem, and runs
+# started together can lose one while the undo is kept on disk. The kit's
+# xschemrc finds the cell symbols through XSCHEM_USER_LIBRARY_PATH.
+# top_is_subckt writes the cell as a subcircuit whose ports follow the pins
+# of its symbol, or their sim_pinnumber where it has none (tia). xschem_libs
+# leaves the cells below out, so each cell is defined in its own netlist only.
+$(BUILD)/netlist/%.spice: cells/%.sch $(DRAWN)
+	mkdir -p $(@D) "$$HOME/.xschem"
+	PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells \
+	    xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1; set xschem_libs {$(CURDIR)/cells/}' \
+	    -o $(@D) -N $(@F) $<
+
+netlist: $(NETLIST)
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
@@ -55,7 +79,7 @@ check-geometry: $(BUILD)/gds/tia_pair.gds
 check-mim: $(BUILD)/gds/tia_feedback.gds
 	$(PYTHON) rules/mim_contacts.py $< --cell tia_feedback
 
-signoff: layout
+signoff: layout netlist
 	signoff run signoff/tia.toml
 
 clean:

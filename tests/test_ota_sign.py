@@ -1,15 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_ota_sign.py   Sign of the open-loop gain of tia_ota
 # ----------------------------------------------------------------------------
-from pathlib import Path
-
-import pytest
-
-from pownoise import spice
-
-ROOT  = Path(__file__).resolve().parents[1]
-CELLS = ROOT / "cells"
-CASES = Path(__file__).resolve().parent / "cases"
+from pownoise import netlist, spice
 
 DECK = """* open-loop gain of tia_ota
 .lib cornerMOShv.lib mos_tt
@@ -40,21 +32,39 @@ echo "gain = $&gain"
 """
 
 
-def open_loop(folder, pair):
-    deck = DECK.format(pair=pair,
-                       mirror=CELLS / "tia_mirror.spice",
-                       ota=CELLS / "tia_ota.spice",
-                       feedback=CELLS / "tia_feedback.spice")
+def open_loop(folder, netlists, pair=None):
+    deck = DECK.format(pair=pair or netlists / "tia_pair.spice",
+                       mirror=netlists / "tia_mirror.spice",
+                       ota=netlists / "tia_ota.spice",
+                       feedback=netlists / "tia_feedback.spice")
     return spice.run(deck, ["out_v", "gain"], folder)
 
 
-def test_inverting_input_lowers_the_output(tmp_path):
-    figures = open_loop(tmp_path / "run", CELLS / "tia_pair.spice")
+def swapped_pair(netlists, folder):
+    """The drawn pair with inn and vref exchanged on the gates of M1 and M2."""
+    gates = {"inn": "vref", "vref": "inn"}
+    lines = []
+    for line in (netlists / "tia_pair.spice").read_text().splitlines():
+        words = line.split()
+        if words[:1] in (["XM1"], ["XM2"]):
+            words[2] = gates[words[2]]
+            line = " ".join(words)
+        lines.append(line)
+    path = folder / "tia_pair_swapped.spice"
+    path.write_text("\n".join(lines) + "\n")
+
+    devices = netlist.read(path)["tia_pair"].devices
+    assert (devices["XM1"].nodes[1], devices["XM2"].nodes[1]) == ("vref", "inn")
+    return path
+
+
+def test_inverting_input_lowers_the_output(tmp_path, netlists):
+    figures = open_loop(tmp_path / "run", netlists)
     assert 0.5 < figures["out_v"] < 2.8
     assert figures["gain"] < -10
 
 
-def test_swapped_gates_raise_the_output(tmp_path):
-    figures = open_loop(tmp_path / "run", CASES / "tia_pair_swapped.spice")
+def test_swapped_gates_raise_the_output(tmp_path, netlists):
+    figures = open_loop(tmp_path / "run", netlists, swapped_pair(netlists, tmp_path))
     assert 0.5 < figures["out_v"] < 2.8
     assert figures["gain"] > 10

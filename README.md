@@ -86,13 +86,21 @@ The following table lists the Makefile targets that exist now.
 
 | Target | Action |
 |---|---|
-| `make`, `make all` | builds every layout to build/gds/{cell}.gds |
+| `make`, `make all` | builds every layout to build/gds/{cell}.gds and every netlist to build/netlist/{cell}.spice |
 | `make layout` | builds the layouts alone |
+| `make netlist` | writes the netlist of each cell from its schematic in cells/ with `xschem -n -s -q -x` and the kit's xschemrc |
 | `make test` | runs pytest |
 | `make check-guard` | runs rules/guard_ring.py on the pair's layout, and fails with "guard ring missing" when the ring is not closed |
 | `make check-geometry` | runs rules/pair_geometry.py on the pair's layout (M1 and M2 centroids within 1 nm, a dummy at the end of each row) |
 | `make check-mim` | runs rules/mim_contacts.py on the layout of tia_feedback (every Vmim exactly 0.42 um square and at least 0.42 um from the next, MIM and TopMetal1 around it by at least 0.36 and 0.42 um, every MIM contacted) |
 | `make signoff` | runs `signoff run signoff/tia.toml` |
+
+Each netlist holds its own cell as a subcircuit and nothing else, so every cell is defined once among the five. The ports follow the pin order of the cell's symbol, and those of tia, which has no symbol, the `sim_pinnumber` of its pins. xschem needs `~/.xschem`, which `make netlist` and .ci/run create when it is missing. The schematics open in xschem with the same settings:
+
+```
+PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$PWD/cells \
+    xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc cells/tia.sch
+```
 
 A whole `signoff run` takes minutes. Its report and each tool's log are written to build/signoff/tia/.
 
@@ -111,7 +119,7 @@ The following table gives the folders of the repository.
 | pownoise/ | the Python package |
 | pownoise/layout/ | klayout.db primitives (hv MOS, taps, guard ring, via stacks, rppd, cap_cmim) and the cell generators |
 | benches/ | ngspice decks of the sign-off benches |
-| cells/ | hand-written SPICE schematics of the first cut |
+| cells/ | xschem schematics of the five cells of the first cut, drawn with the kit's symbols, and the symbols of the four cells that others place |
 | design/ | the design point of the block, tia.json, which holds the hand-made first cut for now |
 | rules/ | KLayout Python rule checks of the project |
 | signoff/ | tia.toml, the locked tia.limits.toml and pending |
