@@ -20,6 +20,9 @@ export PYTHONPATH := $(CURDIR)
 
 .PHONY: all venv layout netlist test check-guard check-geometry check-mim signoff clean
 
+# xschem leaves a netlist behind even when it reports an error
+.DELETE_ON_ERROR:
+
 all: venv layout netlist
 
 # ----------------------------------------------------------------------------
