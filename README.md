@@ -72,7 +72,7 @@ The project needs the tools below. Each was found on this machine at the version
 | Magic | extraction for LVS and parasitics | 8.3.629 |
 | netgen | LVS | 1.5.321 |
 | KLayout | kit DRC deck, Python module klayout.db for layout and rule checks | 0.30.8, module 0.30.12 |
-| xschem | schematics and their netlists | 3.4.7 |
+| xschem | schematics and symbols of the cells, and their netlists, written headless by `make netlist` | 3.4.7 |
 | Python | the package, with klayout and pytest, which pip installs from pyproject.toml (numpy and scipy join with the modules that import them) | 3.11.7 |
 | IHP SG13G2 kit | models, DRC deck, layer map, under `$PDK_ROOT/ihp-sg13g2` | |
 
