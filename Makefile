@@ -9,13 +9,21 @@ PYTHON  := $(VENV)/bin/python
 CELLS   := tia_pair tia_mirror tia_ota tia_feedback tia
 GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
 SOURCES := $(wildcard pownoise/layout/*.py) design/tia.json
+TABLES  := $(BUILD)/tables
+PLOTS   := $(BUILD)/plots
+TABLE_SOURCES := pownoise/characterize.py pownoise/tables.py pownoise/plots.py \
+                 pownoise/spice.py pownoise/kit.py pownoise/cli.py
+
+# ngspice runs at once in make tables
+WORKERS ?= $(shell nproc)
 
 # The source tree comes first, so that a patched copy runs its own code.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv layout picture test check-guard check-geometry check-mim signoff clean
+.PHONY: all venv layout tables bench-tables picture test check-guard check-geometry \
+        check-mim signoff clean
 
-all: venv layout
+all: venv layout tables
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -42,6 +50,17 @@ layout: $(GDS)
 # Committed view of the block, in the kit's layer colours
 picture: $(BUILD)/gds/tia.gds
 	$(PYTHON) -m pownoise.layout.picture $< --cell tia --out doc/tia_layout.png
+
+# ----------------------------------------------------------------------------
+# Device tables
+# ----------------------------------------------------------------------------
+
+$(TABLES)/.built: $(TABLE_SOURCES) | $(VENV)/.installed
+	$(PYTHON) -m pownoise characterize --workers $(WORKERS) --out $(TABLES)
+	$(PYTHON) -m pownoise plot --tables $(TABLES) --out $(PLOTS)
+	touch $@
+
+tables: $(TABLES)/.built
 
 # ----------------------------------------------------------------------------
 # Checks

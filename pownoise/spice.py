@@ -14,6 +14,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import kit
 
 KIT       = kit.NAME
@@ -147,3 +149,36 @@ def parse(text, figures, source="the log"):
     if missing:
         raise SpiceError(f"not printed: {', '.join(missing)}; see {source}")
     return printed
+
+
+def read_columns(path, names, rows):
+    """Named columns of a file written by wrdata, as float arrays.
+
+    The deck sets wr_singlescale and wr_vecnames, so the first line names the
+    scale and then every vector. Each name in `names` must be there with
+    exactly `rows` finite numbers.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"data file missing: {path}")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines()
+             if line.strip()]
+    if not lines:
+        raise SpiceError(f"data file empty: {path}")
+
+    header, body = lines[0], lines[1:]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise SpiceError(f"{path}: no column {', '.join(missing)}")
+    if len(body) != rows:
+        raise SpiceError(f"{path}: {len(body)} rows where {rows} were expected")
+    if any(len(line) != len(header) for line in body):
+        raise SpiceError(f"{path}: a row does not have {len(header)} columns")
+
+    try:
+        table = np.array(body, dtype=float)
+    except ValueError:
+        raise SpiceError(f"{path}: a value is not a number") from None
+    if not np.isfinite(table).all():
+        raise SpiceError(f"{path}: a value is not finite")
+    return {name: table[:, header.index(name)] for name in names}

@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------------
+# cli.py   Command line of pownoise
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import shlex
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from . import characterize, kit, plots, spice, tables
+
+
+# ----------------------------------------------------------------------------
+# characterize
+# ----------------------------------------------------------------------------
+
+def _characterize(args):
+    defaults = characterize.Plan()
+    plan = characterize.Plan(
+        devices=tuple(args.device or defaults.devices),
+        corners=tuple(args.corner or defaults.corners),
+        vgs_step_v=args.vgs_step,
+        max_sweep_points=args.max_sweep_points,
+        max_noise_points=args.max_noise_points,
+        max_runs=args.max_runs,
+        kit_name=args.kit)
+    plan.check()
+    if args.workers < 1:
+        raise characterize.CharacterizeError(f"--workers {args.workers} is below 1")
+    print(f"characterize: {plan.runs()} ngspice runs on {args.workers} workers, "
+          f"{len(plan.devices)} devices x {len(plan.corners)} corners")
+
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=args.workers) as executor:
+        results, notes = characterize.characterize(plan, args.work, executor=executor,
+                                                   ngspice=args.ngspice)
+    command = "pownoise " + " ".join(shlex.quote(word) for word in args.argv)
+    for (device, corner), raw in results.items():
+        arrays = tables.build(raw, device, corner, plan, command)
+        target = tables.write(arrays, tables.path(device, corner, args.out))
+        print(f"  {target}: {len(arrays['dc_l_um'])} lengths, "
+              f"{len(arrays['noise_l_um'])} noise points")
+    for note in notes:
+        print(f"  note: {note}")
+    print(f"characterize: {plan.runs()} runs in {time.monotonic() - start:.1f} s")
+
+
+def _plot(args):
+    defaults = characterize.Plan()
+    written = plots.plot(args.device or defaults.devices, args.corner or defaults.corners,
+                         args.tables, args.out)
+    for target in written:
+        print(f"  {target}")
+
+
+# ----------------------------------------------------------------------------
+# Parser
+# ----------------------------------------------------------------------------
+
+def parser():
+    plan = characterize.Plan()
+    top = argparse.ArgumentParser(
+        prog="pownoise",
+        description="Noise-optimal sizing of a resistive TIA input stage on IHP SG13G2.")
+    commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    sweep = commands.add_parser(
+        "characterize", help="sweep single hv MOS devices and write the device tables",
+        description=(
+            "Sweep sg13_hv_nmos and sg13_hv_pmos alone at each MOS corner and length "
+            f"(W = {plan.w_um:g} um, lengths from the kit's minimum to "
+            f"{max(plan.lengths_um):g} um). A DC run per length sweeps |V_GS| from 0 to "
+            f"{plan.vgs_stop_v:g} V at |V_DS| = "
+            f"{', '.join(f'{v:g}' for v in plan.vds_v)} V and saves I_D, gm, gds, C_GG, "
+            "C_GS and C_GD. A noise run per length then biases the device at gm/ID = "
+            f"{plan.gm_id_targets[0]:g} to {plan.gm_id_targets[-1]:g} 1/V "
+            f"(|V_DS| = {plan.noise_vds_v:g} V) and runs .noise from "
+            f"{plan.freq_start_hz:g} Hz to {plan.freq_stop_hz:g} Hz. Each device and "
+            "corner is written to OUT/{device}_{corner}.npz. Every limit is a count; "
+            "a plan that passes one is refused before any run."))
+    sweep.add_argument("--device", action="append", choices=list(kit.DEVICES),
+                       help="device to sweep; repeat for more (default: both)")
+    sweep.add_argument("--corner", action="append", metavar="CORNER",
+                       help=f"MOS corner to sweep, one of {', '.join(kit.CORNERS)}; "
+                            "repeat for more (default: all five)")
+    sweep.add_argument("--out", default=str(tables.TABLES),
+                       help="folder of the .npz tables (default: %(default)s)")
+    sweep.add_argument("--work", default="build/characterize",
+                       help="folder of the ngspice run folders, one for each run "
+                            "(default: %(default)s)")
+    sweep.add_argument("--workers", type=int, default=os.cpu_count() or 1,
+                       help="ngspice runs at once (default: the machine's cores, "
+                            "%(default)s)")
+    sweep.add_argument("--vgs-step", type=float, default=plan.vgs_step_v, metavar="V",
+                       help="step of the V_GS sweep in V (default: %(default)s)")
+    sweep.add_argument("--max-sweep-points", type=int, default=plan.max_sweep_points,
+                       metavar="N", help="most V_GS x V_DS points of one DC run "
+                                         "(default: %(default)s)")
+    sweep.add_argument("--max-noise-points", type=int, default=plan.max_noise_points,
+                       metavar="N", help="most bias points x frequencies of one noise "
+                                         "run (default: %(default)s)")
+    sweep.add_argument("--max-runs", type=int, default=plan.max_runs, metavar="N",
+                       help="most ngspice runs in all (default: %(default)s)")
+    sweep.add_argument("--ngspice", default="ngspice",
+                       help="ngspice executable (default: %(default)s)")
+    sweep.add_argument("--kit", default=kit.NAME,
+                       help="process kit; only %(default)s is known")
+    sweep.set_defaults(run=_characterize)
+
+    draw = commands.add_parser(
+        "plot", help="draw the device tables as PNG figures",
+        description=("Draw gm/ID against the inversion coefficient and I_D/W against "
+                     "gm/ID, one curve per length, for each device and corner, into "
+                     "OUT/{device}_{corner}.png."))
+    draw.add_argument("--device", action="append", choices=list(kit.DEVICES),
+                      help="device to draw; repeat for more (default: both)")
+    draw.add_argument("--corner", action="append", metavar="CORNER",
+                      help="MOS corner to draw; repeat for more (default: all five)")
+    draw.add_argument("--tables", default=str(tables.TABLES),
+                      help="folder of the .npz tables (default: %(default)s)")
+    draw.add_argument("--out", default="build/plots",
+                      help="folder of the figures (default: %(default)s)")
+    draw.set_defaults(run=_plot)
+    return top
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    args = parser().parse_args(argv)
+    args.argv = argv
+    try:
+        args.run(args)
+    except (characterize.CharacterizeError, tables.TableError, spice.SpiceError,
+            kit.KitError) as error:
+        print(f"pownoise {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

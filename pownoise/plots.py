@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# plots.py   Figures of the device tables
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+
+from . import tables
+
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    return pyplot
+
+
+def device_figure(arrays, target):
+    """gm/ID against the inversion coefficient, and I_D/W against gm/ID, one
+    curve per length, at the V_DS of the noise runs."""
+    pyplot = _pyplot()
+    device, corner = str(arrays["device"]), str(arrays["corner"])
+    vds = float(arrays["noise_vds_v"][0])
+    at_vds = int(np.argmin(np.abs(arrays["dc_vds_v"] - vds)))
+    lengths = arrays["dc_l_um"]
+    colours = pyplot.cm.viridis(np.linspace(0.0, 0.9, len(lengths)))
+
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(11, 4.5))
+    for index, (length, colour) in enumerate(zip(lengths, colours)):
+        gm_id = arrays["dc_gm_id"][index, at_vds]
+        start = tables.falling_branch(np.nan_to_num(gm_id, nan=-np.inf))
+        shown = slice(start, None)
+        label = f"L = {length:g} um"
+        left.semilogx(arrays["dc_ic"][index, at_vds, shown], gm_id[shown],
+                      color=colour, label=label)
+        right.semilogy(gm_id[shown], arrays["dc_id_w_a_um"][index, at_vds, shown],
+                       color=colour, label=label)
+
+    # EKV curve of equation 5.17 with the n of the shortest and longest device
+    ic = np.logspace(-3, 3, 200)
+    ut = tables.thermal_voltage(float(arrays["temp_c"]))
+    for index, style in ((0, ":"), (-1, "--")):
+        n = float(arrays["ekv_n"][index])
+        left.semilogx(ic, tables.ekv_gm_id(ic, n, ut), "k" + style, linewidth=1,
+                      label=f"eq. 5.17, n = {n:.2f}")
+
+    left.set(xlabel="inversion coefficient IC", ylabel="gm/ID (1/V)",
+             xlim=(1e-3, 1e3), ylim=(0, None))
+    right.set(xlabel="gm/ID (1/V)", ylabel="I_D/W (A/um)", xlim=(0, None))
+    for axes in (left, right):
+        axes.grid(True, which="both", alpha=0.3)
+    left.legend(fontsize=7, ncol=2)
+    figure.suptitle(f"{device}, {corner} ({float(arrays['temp_c']):g} C), "
+                    f"|V_DS| = {vds:g} V, W = {float(arrays['w_um']):g} um")
+    figure.tight_layout()
+
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target, dpi=110)
+    pyplot.close(figure)
+    return target
+
+
+def plot(devices, corners, folder, out):
+    """One PNG per device and corner, named {device}_{corner}.png."""
+    written = []
+    for device in devices:
+        for corner in corners:
+            arrays = tables.read(device, corner, folder)
+            written.append(device_figure(arrays, Path(out) / f"{device}_{corner}.png"))
+    return written
