@@ -20,8 +20,8 @@ WORKERS ?= $(shell nproc)
 # The source tree comes first, so that a patched copy runs its own code.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv layout tables bench-tables picture test check-guard check-geometry \
-        check-mim signoff clean
+.PHONY: all venv layout tables bench-tables figures picture test check-guard \
+        check-geometry check-mim signoff clean
 
 all: venv layout tables
 
@@ -62,11 +62,30 @@ $(TABLES)/.built: $(TABLE_SOURCES) | $(VENV)/.installed
 
 tables: $(TABLES)/.built
 
+# Committed views of the tables at tt, one figure per device
+figures: $(TABLES)/.built
+	$(PYTHON) -m pownoise plot --corner tt --tables $(TABLES) --out doc/figures
+
+# Wall time of make tables from nothing; not a timed test
+bench-tables: | $(VENV)/.installed
+	@rm -rf $(TABLES) $(PLOTS)
+	@echo "bench-tables: $(WORKERS) workers on $$(nproc) cores, load average before" \
+	      "$$(cut -d' ' -f1-3 /proc/loadavg)"
+	@start=$$(date +%s.%N); \
+	$(MAKE) --no-print-directory tables WORKERS=$(WORKERS) > $(BUILD)/bench-tables.log \
+	    || { cat $(BUILD)/bench-tables.log; exit 1; }; \
+	end=$$(date +%s.%N); \
+	runs=$$(sed -n 's/^characterize: \([0-9]*\) runs in .*/\1/p' $(BUILD)/bench-tables.log); \
+	awk -v runs="$$runs" -v start="$$start" -v end="$$end" 'BEGIN { \
+	    printf "bench-tables: %s ngspice runs, make tables %.1f s wall\n", runs, end - start }'
+	@echo "bench-tables: load average after $$(cut -d' ' -f1-3 /proc/loadavg)"
+
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
-test: $(VENV)/.installed
+# The cross-checks read the built tables
+test: $(VENV)/.installed $(TABLES)/.built
 	$(PYTHON) -m pytest -q
 
 check-guard: $(BUILD)/gds/tia_pair.gds

@@ -278,7 +278,7 @@ def _characterize(plan, work, executor, ngspice):
         dc[key] = (sweeps, printed["cgg_ac"] - printed["cgg_op"])
 
     # Noise runs at the gm/ID targets
-    bias, notes = {}, []
+    bias, notes, unreached = {}, [], {}
     at_noise_vds = plan.vds_v.index(plan.noise_vds_v)
     for key in keys:
         sweep = dc[key][0][at_noise_vds]
@@ -288,9 +288,11 @@ def _characterize(plan, work, executor, ngspice):
                 f"{key[0]} {key[1]} L={key[2]:g} um: only {len(reached)} gm/ID targets "
                 f"reached, fewer than {plan.min_bias_points}")
         if missed:
-            notes.append(f"{key[0]} {key[1]} L={key[2]:g} um: gm/ID "
-                              f"{', '.join(f'{t:g}' for t in missed)} out of reach")
+            unreached.setdefault((key[0], key[1], tuple(missed)), []).append(key[2])
         bias[key] = reached
+    for (device, corner, missed), lengths in unreached.items():
+        notes.append(f"{device} {corner}: gm/ID {', '.join(f'{t:g}' for t in missed)} 1/V "
+                     f"out of reach at L = {', '.join(f'{l:g}' for l in lengths)} um")
 
     names = {key: [f"{kind}_{index}" for index in range(len(bias[key]))
                    for kind in ("id", "gm", "cgg")] for key in keys}

@@ -53,7 +53,7 @@ def device_figure(arrays, target):
     left.legend(fontsize=7, ncol=2)
     figure.suptitle(f"{device}, {corner} ({float(arrays['temp_c']):g} C), "
                     f"|V_DS| = {vds:g} V, W = {float(arrays['w_um']):g} um")
-    figure.tight_layout()
+    figure.subplots_adjust(left=0.06, right=0.98, bottom=0.11, top=0.9, wspace=0.22)
 
     target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)

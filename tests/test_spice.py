@@ -183,3 +183,61 @@ def test_a_failed_run_among_good_ones_names_its_deck(tmp_path):
 def test_single_run_error_names_the_deck(tmp_path):
     with pytest.raises(spice.SpiceError, match="deck divider: not printed: half"):
         spice.run(divider(), ["half"], tmp_path / "run", name="divider")
+
+
+# ----------------------------------------------------------------------------
+# Data files written by wrdata
+# ----------------------------------------------------------------------------
+
+def test_columns_of_a_sweep_are_read(tmp_path):
+    deck = """* sweep
+V1 a 0 0
+R1 a b 1k
+R2 b 0 1k
+.control
+set wr_singlescale
+set wr_vecnames
+dc V1 0 1 0.25
+let half = v(b)
+let twice = 2 * v(a)
+wrdata sweep.dat half twice
+.endc
+.end
+"""
+    spice.run(deck, [], tmp_path / "run")
+    columns = spice.read_columns(tmp_path / "run" / "sweep.dat", ["twice", "half"], 5)
+    assert columns["half"] == pytest.approx([0, 0.125, 0.25, 0.375, 0.5])
+    assert columns["twice"] == pytest.approx([0, 0.5, 1, 1.5, 2])
+
+
+def _data(tmp_path, text):
+    path = tmp_path / "sweep.dat"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("rows, good", [(3, True), (2, False), (4, False)])
+def test_row_count_must_match(tmp_path, rows, good):
+    path = _data(tmp_path, " v-sweep a\n0 1\n1 2\n2 3\n")
+    if good:
+        assert list(spice.read_columns(path, ["a"], rows)["a"]) == [1, 2, 3]
+    else:
+        with pytest.raises(spice.SpiceError, match=f"3 rows where {rows} were expected"):
+            spice.read_columns(path, ["a"], rows)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "data file empty"),
+    (" v-sweep a\n0 1\n", "no column b"),
+    (" v-sweep a b\n0 1\n", "a row does not have 3 columns"),
+    (" v-sweep a b\n0 1 x\n", "a value is not a number"),
+    (" v-sweep a b\n0 1 nan\n", "a value is not finite"),
+])
+def test_garbled_data_file_fails(tmp_path, text, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.read_columns(_data(tmp_path, text), ["a", "b"], 1)
+
+
+def test_missing_data_file_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="data file missing"):
+        spice.read_columns(tmp_path / "none.dat", ["a"], 1)

@@ -1,0 +1,186 @@
+# ----------------------------------------------------------------------------
+# test_characterize.py   Tests of the single-device sweeps
+# ----------------------------------------------------------------------------
+import dataclasses
+import stat
+
+import numpy as np
+import pytest
+
+from pownoise import characterize, kit, spice
+from tests.cases import table_cases as cases
+
+PLAN = characterize.Plan()
+SMALL = characterize.Plan(devices=("sg13_hv_pmos",), corners=("tt",), lengths_um=(2.0,))
+
+
+# ----------------------------------------------------------------------------
+# Plan and its limits
+# ----------------------------------------------------------------------------
+
+def test_default_plan_counts():
+    assert PLAN.vgs_points() == 331
+    assert PLAN.freq_points() == 61
+    assert PLAN.lengths("sg13_hv_nmos")[0] == 0.45
+    assert PLAN.lengths("sg13_hv_pmos")[0] == 0.40
+    assert PLAN.lengths("sg13_hv_nmos")[-1] == 8.0
+    assert 2.0 in PLAN.lengths("sg13_hv_nmos") and 2.0 in PLAN.lengths("sg13_hv_pmos")
+    assert PLAN.runs() == 200
+    PLAN.check()
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(max_sweep_points=331 * 8 - 1), "DC sweep of 2648 points .* passes the limit of 2647"),
+    (dict(max_noise_points=9 * 61 - 1), "noise run of 549 points .* passes the limit of 548"),
+    (dict(max_runs=199), "200 ngspice runs pass the limit of 199 runs"),
+])
+def test_limit_just_past_fails(change, message):
+    with pytest.raises(characterize.CharacterizeError, match=message):
+        dataclasses.replace(PLAN, **change).check()
+
+
+@pytest.mark.parametrize("change", [
+    dict(max_sweep_points=331 * 8), dict(max_noise_points=9 * 61), dict(max_runs=200)])
+def test_limit_just_met_passes(change):
+    dataclasses.replace(PLAN, **change).check()
+
+
+def test_finer_step_passes_the_sweep_limit():
+    with pytest.raises(characterize.CharacterizeError, match="DC sweep of 5288 points"):
+        dataclasses.replace(PLAN, vgs_step_v=0.005).check()
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(noise_vds_v=1.2), "noise V_DS 1.2 V is not among"),
+    (dict(vds_v=(0.1, 1.0, 3.31)), "V_DS values must lie in"),
+    (dict(vgs_stop_v=3.31), "V_GS sweep ends above 3.3 V"),
+    (dict(gm_id_targets=(5.0, 10.0, 15.0)), "3 gm/ID targets, fewer than 4"),
+])
+def test_plan_out_of_range_fails(change, message):
+    with pytest.raises(characterize.CharacterizeError, match=message):
+        dataclasses.replace(PLAN, **change).check()
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(kit_name="nokit"), "kit nokit is not supported"),
+    (dict(corners=("tt", "mos_ff")), "unknown MOS corner mos_ff"),
+    (dict(devices=("sg13_lv_nmos",)), "unknown device sg13_lv_nmos"),
+    (dict(w_um=10.01), "finger width 10.01 um outside"),
+    (dict(lengths_um=(1.0, 10.01)), "length 10.01 um outside"),
+])
+def test_plan_outside_the_kit_fails(change, message):
+    with pytest.raises(kit.KitError, match=message):
+        dataclasses.replace(PLAN, **change).check()
+
+
+# ----------------------------------------------------------------------------
+# Bias points
+# ----------------------------------------------------------------------------
+
+def test_bias_points_meet_their_targets():
+    vgs = PLAN.vgs_v()
+    id_a, gm_s = cases.sweep(vgs, 1.0, 10.0, 27.0, 1.0)
+    reached, missed = characterize.bias_points(vgs, id_a, gm_s, (5.0, 15.0, 25.0, 40.0))
+    assert missed == [40.0]
+    ratio = np.interp(reached, vgs, gm_s / id_a)
+    assert ratio == pytest.approx([5.0, 15.0, 25.0], abs=0.05)
+    assert reached == sorted(reached, reverse=True)
+
+
+def test_wobble_below_the_falling_branch_is_left_out():
+    vgs = np.linspace(0, 1, 11)
+    ratio = np.array([20, 27, 26.5, 27.2, 26, 24, 20, 15, 10, 6, 4.0])
+    id_a = np.logspace(-10, -4, 11)
+    reached, missed = characterize.bias_points(vgs, id_a, ratio * id_a, (5.0, 25.0, 27.5))
+    assert missed == [27.5]
+    assert reached == pytest.approx([0.95, 0.45])
+
+
+def test_sweep_that_rises_at_its_top_fails():
+    vgs = np.linspace(0, 1, 5)
+    id_a = np.logspace(-8, -4, 5)
+    with pytest.raises(characterize.CharacterizeError, match="does not fall"):
+        characterize.bias_points(vgs, id_a, id_a * np.array([25, 20, 10, 5, 6.0]), (5.0,))
+
+
+def test_sweep_without_current_fails():
+    vgs = np.linspace(0, 1, 5)
+    with pytest.raises(characterize.CharacterizeError, match="no positive drain current"):
+        characterize.bias_points(vgs, np.zeros(5), np.zeros(5), (5.0,))
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def test_pmos_deck_drives_negative_voltages():
+    deck = characterize.dc_deck("sg13_hv_pmos", "ss", 2.0, PLAN)
+    assert kit.model_line("ss") in deck
+    assert ".temp 85.0" in deck
+    assert "alter Vd dc = -0.1" in deck and "alter Vd dc = -3.3" in deck
+    assert "dc Vg 0 -3.3 -0.01" in deck
+    assert "let id = 1 * i(Vd)" in deck
+    assert "XM1 d g 0 0 sg13_hv_pmos w=10.0u l=2.0u ng=1 m=1" in deck
+
+
+def test_nmos_noise_deck_has_one_op_and_noise_per_point():
+    deck = characterize.noise_deck("sg13_hv_nmos", "ff", 1.0, [1.1, 0.8, 0.6], PLAN)
+    assert ".temp -40.0" in deck
+    assert deck.count("\nop\n") == 3
+    assert deck.count("noise v(out) Vg dec 10 10 1e+07") == 3
+    assert "alter Vg dc = 0.800000" in deck
+    assert "let id_2 = -1 * i(Vd)" in deck
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def test_small_run_gives_consistent_arrays(tmp_path):
+    results, notes = characterize.characterize(SMALL, tmp_path, workers=2)
+    raw = results[("sg13_hv_pmos", "tt")]
+    assert list(raw["l_um"]) == [0.4, 2.0]
+    assert raw["id"].shape == (2, 8, 331)
+    assert (raw["cgd"] > 0).all()
+    assert (raw["cgg"] > raw["cgs"]).all() and (raw["cgg"] > raw["cgd"]).all()
+    assert (raw["cgb_overlap_f"] >= 0).all()
+    noise = raw["noise"]
+    assert len(noise["l_um"]) == 18 and notes == []
+    assert noise["svg_v2_hz"].shape == (18, 61)
+    ratio = noise["gm_s"] / noise["id_a"]
+    assert ratio[:9] == pytest.approx(PLAN.gm_id_targets, abs=0.1)
+    assert (noise["svg_v2_hz"][:, 0] > noise["svg_v2_hz"][:, -1]).all()
+
+
+def test_missing_ngspice_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="ngspice not found"):
+        characterize.characterize(SMALL, tmp_path, ngspice=str(tmp_path / "none"))
+
+
+def _fake_ngspice(tmp_path, script):
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\n" + script)
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    return str(fake)
+
+
+def test_failed_deck_fails(tmp_path):
+    fake = _fake_ngspice(tmp_path, "echo 'Error: unknown subckt: sg13_hv_pmos'\n")
+    with pytest.raises(spice.SpiceError, match="sg13_hv_pmos tt L=0.4 dc: ngspice reported"):
+        characterize.characterize(SMALL, tmp_path / "work", ngspice=fake)
+
+
+def test_deck_that_writes_no_sweep_fails_despite_an_old_file(tmp_path):
+    folder = tmp_path / "work" / "sg13_hv_pmos" / "tt" / "dc_l0.4"
+    folder.mkdir(parents=True)
+    (folder / "dc_00.dat").write_text("v-sweep id\n0 1\n")
+    fake = _fake_ngspice(tmp_path, "echo 'cgg_op = 1e-15'\necho 'cgg_ac = 1e-15'\n")
+    with pytest.raises(spice.SpiceError, match="data file missing: .*dc_00.dat"):
+        characterize.characterize(SMALL, tmp_path / "work", ngspice=fake)
+
+
+def test_nokit_fails_before_any_run(tmp_path):
+    plan = dataclasses.replace(SMALL, kit_name="nokit")
+    with pytest.raises(kit.KitError, match="kit nokit is not supported"):
+        characterize.characterize(plan, tmp_path)
+    assert not (tmp_path / "sg13_hv_pmos").exists()

@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------------
+# test_cross_checks.py   Built device tables against independent ngspice runs
+# ----------------------------------------------------------------------------
+"""Each check reads one point of the tables that `make tables` built and
+meets it with a deck of its own. The tables must exist; a missing table
+fails the test."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pownoise import kit, spice, tables
+
+ROOT   = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "tables"
+
+
+def _point(arrays, l_um, vds_v, gm_id):
+    """Indices of the sweep point nearest gm_id on the falling branch."""
+    i = int(np.flatnonzero(np.isclose(arrays["dc_l_um"], l_um))[0])
+    j = int(np.flatnonzero(np.isclose(arrays["dc_vds_v"], vds_v))[0])
+    ratio = np.nan_to_num(arrays["dc_gm_id"][i, j], nan=-np.inf)
+    start = tables.falling_branch(ratio)
+    k = start + int(np.argmin(np.abs(ratio[start:] - gm_id)))
+    return i, j, k
+
+
+def _deck(device, corner, l_um, vgs, vds, body):
+    sign = kit.device(device).polarity
+    _, temp_c = kit.corner(corner)
+    return "\n".join([
+        f"* cross-check {device} {corner}",
+        kit.model_line(corner),
+        f".temp {temp_c}",
+        f"Vd d 0 dc {sign * vds} ac 0",
+        f"Vg g 0 dc {sign * vgs:.6f} ac 0",
+        f"XM1 d g 0 0 {device} w=10u l={l_um}u ng=1 m=1",
+        ".control", *body, ".endc", ".end", ""])
+
+
+def _report(name, table_value, check_value):
+    print(f"\n{name}: table {table_value:.6g}, check {check_value:.6g}, "
+          f"ratio {table_value / check_value:.5f}")
+
+
+# ----------------------------------------------------------------------------
+# gm against a finite difference of I_D
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_gm_meets_the_slope_of_two_op_runs(tmp_path, device):
+    arrays = tables.read(device, "tt", TABLES)
+    i, j, k = _point(arrays, 2.0, 1.0, 10.0)
+    vgs, step = float(arrays["dc_vgs_v"][k]), 0.005
+    sign = kit.device(device).polarity
+    body = []
+    for name, value in (("low", vgs - step), ("high", vgs + step)):
+        body += [f"alter Vg dc = {sign * value:.6f}", "op",
+                 f"let id_{name} = {-sign} * i(Vd)", f'echo "id_{name} = $&id_{name}"']
+    figures = spice.run(_deck(device, "tt", 2.0, vgs, 1.0, body), ["id_low", "id_high"],
+                        tmp_path / "run")
+    slope = (figures["id_high"] - figures["id_low"]) / (2 * step)
+    _report(f"gm {device} tt L=2 V_GS={vgs:.2f}", arrays["dc_gm_s"][i, j, k], slope)
+    assert arrays["dc_gm_s"][i, j, k] == pytest.approx(slope, rel=0.005)
+
+
+# ----------------------------------------------------------------------------
+# C_GG and C_GD against the gate current of an .ac run
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_capacitances_meet_the_gate_current_of_an_ac_run(tmp_path, device):
+    arrays = tables.read(device, "tt", TABLES)
+    i, j, k = _point(arrays, 2.0, 1.0, 10.0)
+    vgs = float(arrays["dc_vgs_v"][k])
+    body = ["alter Vg ac = 1", "ac lin 1 100k 100k",
+            "let cgg = -imag(i(Vg))/(2*pi*1e5)", 'echo "cgg = $&cgg"',
+            "alter Vg ac = 0", "alter Vd ac = 1", "ac lin 1 100k 100k",
+            "let cgd = imag(i(Vg))/(2*pi*1e5)", 'echo "cgd = $&cgd"']
+    figures = spice.run(_deck(device, "tt", 2.0, vgs, 1.0, body), ["cgg", "cgd"],
+                        tmp_path / "run")
+    _report(f"C_GG {device} tt L=2 V_GS={vgs:.2f}", arrays["dc_cgg_f"][i, j, k],
+            figures["cgg"])
+    _report(f"C_GD {device} tt L=2 V_GS={vgs:.2f}", arrays["dc_cgd_f"][i, j, k],
+            figures["cgd"])
+    assert arrays["dc_cgg_f"][i, j, k] == pytest.approx(figures["cgg"], rel=0.002)
+    assert arrays["dc_cgd_f"][i, j, k] == pytest.approx(figures["cgd"], rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# gamma in strong inversion
+# ----------------------------------------------------------------------------
+
+def test_gamma_meets_4kt_gamma_over_gm_and_the_model_s_channel_noise(tmp_path):
+    device = "sg13_hv_nmos"
+    noise = tables.read_noise(device, "tt", TABLES)
+    pick = np.flatnonzero(np.isclose(noise["noise_l_um"], 2.0))
+    point = pick[np.argmin(noise["noise_gm_s"][pick] / noise["noise_id_a"][pick])]
+    gm, gamma = noise["noise_gm_s"][point], noise["noise_gamma"][point]
+    assert gm / noise["noise_id_a"][point] == pytest.approx(5.0, abs=0.1)
+
+    # By hand, 4 k T gamma / gm at 300.15 K
+    by_hand = 4 * 1.380649e-23 * 300.15 * gamma / gm
+    _report("white PSD NMOS tt L=2 gm/ID=5 (V^2/Hz)", noise["noise_white_v2_hz"][point],
+            by_hand)
+    assert noise["noise_white_v2_hz"][point] == pytest.approx(by_hand, rel=1e-9)
+    top = noise["noise_svg_v2_hz"][point, -1]
+    assert 1.0 < top / by_hand < 1.1
+
+    # The model's own channel noise, sid / (4 k T gm), at the same bias
+    pin = f"@n.xm1.n{device}"
+    body = ["op", f"let sid = {pin}[sid]", f"let gm = {pin}[gm]",
+            'echo "sid = $&sid"', 'echo "gm = $&gm"']
+    deck = _deck(device, "tt", 2.0, float(noise["noise_vgs_v"][point]), 1.0, body)
+    figures = spice.run(deck, ["sid", "gm"], tmp_path / "run")
+    channel = figures["sid"] / (4 * 1.380649e-23 * 300.15 * figures["gm"])
+    _report("gamma NMOS tt L=2 gm/ID=5", gamma, channel)
+    assert figures["gm"] == pytest.approx(gm, rel=1e-4)
+    assert gamma == pytest.approx(channel, rel=0.03)
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+def test_pmos_at_ff_carries_more_current_than_at_tt_in_strong_inversion():
+    tt = tables.read("sg13_hv_pmos", "tt", TABLES)
+    ff = tables.read("sg13_hv_pmos", "ff", TABLES)
+    i = int(np.flatnonzero(np.isclose(tt["dc_l_um"], 1.0))[0])
+    j = int(np.flatnonzero(np.isclose(tt["dc_vds_v"], 1.0))[0])
+    strong = int(np.flatnonzero(np.isclose(tt["dc_vgs_v"], 1.5))[0])
+    ratio = ff["dc_id_a"][i, j, strong] / tt["dc_id_a"][i, j, strong]
+    _report("I_D PMOS ff over tt, L=1 |V_GS|=1.5", ff["dc_id_a"][i, j, strong],
+            tt["dc_id_a"][i, j, strong])
+    assert 1.15 < ratio < 1.5
+
+    # At -40 C the threshold rises, so in weak inversion the order turns over
+    weak = int(np.flatnonzero(np.isclose(tt["dc_vgs_v"], 0.4))[0])
+    assert ff["dc_id_a"][i, j, weak] < 0.5 * tt["dc_id_a"][i, j, weak]

@@ -1,0 +1,290 @@
+# ----------------------------------------------------------------------------
+# test_tables.py   Tests of the device tables on a synthetic device
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from pownoise import kit, tables
+from tests.cases import table_cases as cases
+
+DEVICE = "sg13_hv_nmos"
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tables")
+    cases.write_table(folder)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def table(folder):
+    return tables.DeviceTable.load(DEVICE, "tt", folder)
+
+
+# ----------------------------------------------------------------------------
+# Derived columns
+# ----------------------------------------------------------------------------
+
+def test_ekv_fit_finds_n_and_the_specific_current(table):
+    arrays = table.arrays
+    assert arrays["ekv_n"] == pytest.approx(cases.N, rel=1e-6)
+    expected = cases.ISPEC_SQ * arrays["w_um"] / arrays["dc_l_um"] * (1 + 0.02 * 1.0)
+    assert arrays["ekv_ispec_a"] == pytest.approx(expected, rel=1e-6)
+    assert arrays["ekv_fit_error"].max() < 1e-6
+
+
+def test_inversion_coefficient_meets_equation_5_17(table):
+    ut = tables.thermal_voltage(27.0)
+    for gm_id in (5.0, 12.0, 25.0):
+        ic = table.at("dc_ic", gm_id, 2.0)
+        assert tables.ekv_gm_id(ic, cases.N, ut) == pytest.approx(gm_id, rel=1e-3)
+
+
+def test_gamma_comes_back_from_the_white_part(table):
+    arrays = table.arrays
+    assert arrays["noise_gamma"] == pytest.approx(cases.GAMMA, rel=1e-6)
+    kt4 = 4 * tables.BOLTZMANN * 300.15
+    assert arrays["noise_white_v2_hz"] == pytest.approx(
+        kt4 * cases.GAMMA / arrays["noise_gm_s"], rel=1e-6)
+    assert table.gamma(11.0, 1.3) == pytest.approx(cases.GAMMA, rel=1e-6)
+
+
+def test_per_unit_columns(table):
+    arrays = table.arrays
+    w, lengths = arrays["w_um"], arrays["dc_l_um"][:, None, None]
+    assert arrays["dc_id_w_a_um"] == pytest.approx(arrays["dc_id_a"] / w)
+    assert arrays["dc_cgg_area_f_um2"] == pytest.approx(arrays["dc_cgg_f"] / (w * lengths))
+    assert arrays["dc_ft_hz"] == pytest.approx(
+        arrays["dc_gm_s"] / (2 * np.pi * arrays["dc_cgg_f"]))
+
+
+def test_gate_bulk_overlap_is_added_to_c_gg(table):
+    arrays = table.arrays
+    raw = cases.raw()
+    assert arrays["dc_cgg_f"] - raw["cgg"] == pytest.approx(
+        np.full(raw["cgg"].shape, cases.OVERLAP_F * arrays["w_um"]))
+
+
+# ----------------------------------------------------------------------------
+# Interpolation
+# ----------------------------------------------------------------------------
+
+def test_current_per_width_scales_as_one_over_length(table):
+    short, long_ = table.at("dc_id_w_a_um", 10.0, 1.0), table.at("dc_id_w_a_um", 10.0, 4.0)
+    assert short / long_ == pytest.approx(4.0, rel=1e-3)
+    middle = table.at("dc_id_w_a_um", 10.0, 2.0 ** 0.5)
+    assert short / middle == pytest.approx(2.0 ** 0.5, rel=1e-3)
+
+
+def test_v_ds_defaults_to_the_noise_runs(table):
+    assert table.at("dc_id_w_a_um", 10.0, 1.0) == table.at("dc_id_w_a_um", 10.0, 1.0, 1.0)
+    low = table.at("dc_id_w_a_um", 10.0, 1.0, 0.5)
+    assert table.at("dc_id_w_a_um", 10.0, 1.0) / low == pytest.approx(1.02 / 1.01, rel=1e-3)
+
+
+@pytest.mark.parametrize("l_um, good", [
+    (0.45, True), (0.4499, False), (4.0, True), (4.0001, False)])
+def test_length_range(table, l_um, good):
+    if good:
+        table.at("dc_id_w_a_um", 10.0, l_um)
+    else:
+        with pytest.raises(tables.TableError, match="outside the table"):
+            table.at("dc_id_w_a_um", 10.0, l_um)
+
+
+@pytest.mark.parametrize("vds, good", [(0.5, True), (0.4999, False), (1.0, True),
+                                       (1.0001, False)])
+def test_v_ds_range(table, vds, good):
+    if good:
+        table.at("dc_gm_s", 10.0, 1.0, vds)
+    else:
+        with pytest.raises(tables.TableError, match="V_DS"):
+            table.at("dc_gm_s", 10.0, 1.0, vds)
+
+
+def test_gm_id_past_the_weak_inversion_top_is_out_of_reach(table):
+    top = 1 / (cases.N * tables.thermal_voltage(27.0))
+    table.at("dc_id_w_a_um", top - 0.5, 1.0)
+    with pytest.raises(tables.TableError, match="out of reach"):
+        table.at("dc_id_w_a_um", top + 0.5, 1.0)
+
+
+def test_gamma_outside_the_noise_points_fails(table):
+    with pytest.raises(tables.TableError, match="no .noise point"):
+        table.gamma(26.0, 1.0)
+    with pytest.raises(tables.TableError, match="no .noise point"):
+        table.gamma(4.9, 1.0)
+
+
+def test_unknown_column_fails(table):
+    with pytest.raises(tables.TableError, match="no DC column dc_vth"):
+        table.at("dc_vth", 10.0, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Worst corner
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def two_corners(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("corners")
+    cases.write_table(folder, "sf", scale=0.8)
+    cases.write_table(folder, "fs", scale=1.3)
+    return folder
+
+
+@pytest.mark.parametrize("order", [("sf", "fs"), ("fs", "sf")])
+def test_extreme_corner_in_either_order(two_corners, order):
+    both = tables.Tables(DEVICE, order, two_corners)
+    corner, value = both.extreme("dc_id_w_a_um", 10.0, 1.0, highest=True)
+    assert corner == "fs"
+    assert value == pytest.approx(both.at("dc_id_w_a_um", "fs", 10.0, 1.0))
+    corner, _ = both.extreme("dc_id_w_a_um", 10.0, 1.0, highest=False)
+    assert corner == "sf"
+
+
+def test_tie_goes_to_the_first_corner(tmp_path):
+    cases.write_table(tmp_path, "sf")
+    cases.write_table(tmp_path, "fs")
+    for order in (("sf", "fs"), ("fs", "sf")):
+        both = tables.Tables(DEVICE, order, tmp_path)
+        assert both.extreme("dc_id_w_a_um", 10.0, 1.0)[0] == order[0]
+
+
+def test_corner_not_loaded_fails(two_corners):
+    with pytest.raises(tables.TableError, match="corner tt not loaded"):
+        tables.Tables(DEVICE, ("sf",), two_corners).at("dc_gm_s", "tt", 10.0, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Noise reader
+# ----------------------------------------------------------------------------
+
+def test_noise_reader_gives_the_agreed_keys(folder):
+    noise = tables.read_noise(DEVICE, "tt", folder)
+    assert set(noise) == {"noise_l_um", "noise_w_um", "noise_vgs_v", "noise_vds_v",
+                          "noise_id_a", "noise_gm_s", "noise_freq_hz", "noise_svg_v2_hz",
+                          "noise_white_v2_hz", "noise_gamma"}
+    count, freqs = len(noise["noise_l_um"]), len(noise["noise_freq_hz"])
+    assert noise["noise_svg_v2_hz"].shape == (count, freqs)
+    assert freqs == 61
+    assert noise["noise_freq_hz"][[0, -1]] == pytest.approx([10.0, 10e6])
+    assert set(noise["noise_l_um"]) == {0.45, 1.0, 2.0, 4.0}
+    assert (noise["noise_w_um"] == 10.0).all() and (noise["noise_vds_v"] == 1.0).all()
+
+
+# ----------------------------------------------------------------------------
+# Files that must fail
+# ----------------------------------------------------------------------------
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="missing; `make tables` builds it"):
+        tables.read(DEVICE, "tt", tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    tables.path(DEVICE, "tt", tmp_path).write_bytes(b"not a table\n" * 100)
+    with pytest.raises(tables.TableError, match="not a readable .npz"):
+        tables.read(DEVICE, "tt", tmp_path)
+
+
+@pytest.mark.parametrize("share", [0.5, 0.99])
+def test_truncated_table_fails(folder, tmp_path, share):
+    whole = tables.path(DEVICE, "tt", folder).read_bytes()
+    tables.path(DEVICE, "tt", tmp_path).write_bytes(whole[:int(len(whole) * share)])
+    with pytest.raises(tables.TableError, match="table .* (not a readable|damaged)"):
+        tables.read(DEVICE, "tt", tmp_path)
+
+
+def _rewrite(folder, tmp_path, change):
+    arrays = dict(np.load(tables.path(DEVICE, "tt", folder)))
+    change(arrays)
+    np.savez(tables.path(DEVICE, "tt", tmp_path), **arrays)
+
+
+def test_table_without_a_key_fails(folder, tmp_path):
+    _rewrite(folder, tmp_path, lambda arrays: arrays.pop("noise_gamma"))
+    with pytest.raises(tables.TableError, match="lacks noise_gamma"):
+        tables.read(DEVICE, "tt", tmp_path)
+
+
+def test_table_of_another_format_fails(folder, tmp_path):
+    _rewrite(folder, tmp_path, lambda arrays: arrays.update(format=np.array(0)))
+    with pytest.raises(tables.TableError, match="format 0"):
+        tables.read(DEVICE, "tt", tmp_path)
+
+
+def test_table_with_a_wrong_shape_fails(folder, tmp_path):
+    _rewrite(folder, tmp_path, lambda arrays: arrays.update(dc_gm_s=arrays["dc_gm_s"][:-1]))
+    with pytest.raises(tables.TableError, match="dc_gm_s has shape"):
+        tables.read(DEVICE, "tt", tmp_path)
+
+
+def test_table_with_a_short_spectrum_fails(folder, tmp_path):
+    _rewrite(folder, tmp_path,
+             lambda arrays: arrays.update(noise_svg_v2_hz=arrays["noise_svg_v2_hz"][:, :-1]))
+    with pytest.raises(tables.TableError, match="noise_svg_v2_hz has shape"):
+        tables.read(DEVICE, "tt", tmp_path)
+
+
+def test_table_with_a_value_that_is_not_finite_fails(folder, tmp_path):
+    def spoil(arrays):
+        arrays["noise_gm_s"] = arrays["noise_gm_s"].copy()
+        arrays["noise_gm_s"][3] = np.nan
+    _rewrite(folder, tmp_path, spoil)
+    with pytest.raises(tables.TableError, match="noise_gm_s holds a value that is not finite"):
+        tables.read(DEVICE, "tt", tmp_path)
+
+
+def test_table_of_another_device_fails(folder, tmp_path):
+    _rewrite(folder, tmp_path, lambda arrays: arrays.update(device=np.array("sg13_hv_pmos")))
+    with pytest.raises(tables.TableError, match="holds sg13_hv_pmos tt"):
+        tables.read(DEVICE, "tt", tmp_path)
+
+
+def test_unknown_device_or_corner_fails(folder):
+    with pytest.raises(kit.KitError, match="unknown device"):
+        tables.read("sg13_lv_nmos", "tt", folder)
+    with pytest.raises(kit.KitError, match="unknown MOS corner"):
+        tables.read(DEVICE, "mos_tt", folder)
+
+
+# ----------------------------------------------------------------------------
+# Fits that must fail
+# ----------------------------------------------------------------------------
+
+def test_white_part_needs_eight_frequencies_below_f_t_over_10():
+    freq = cases.PLAN.freq_hz()
+    psd = 1e-12 / freq + 1e-17
+    eighth = freq[7] * tables.FT_SHARE
+    assert tables.white_part(freq, psd, eighth)[0] == pytest.approx(1e-17, rel=1e-6)
+    with pytest.raises(tables.TableError, match="only 7 frequencies"):
+        tables.white_part(freq, psd, eighth * 0.999)
+
+
+def test_spectrum_that_is_not_flicker_plus_white_fails_the_build():
+    bump = lambda freq, psd: psd * (1 + 0.3 * np.exp(-np.log(freq / 1e4) ** 2))
+    with pytest.raises(tables.TableError, match="white-part fit misses"):
+        tables.build(cases.raw(spectrum=bump), DEVICE, "tt", cases.PLAN, "test")
+
+
+@pytest.mark.parametrize("margin, good", [(1.001, True), (0.999, False)])
+def test_white_fit_limit_just_past_the_worst_residual(monkeypatch, margin, good):
+    step = lambda freq, psd: psd * np.where(freq > 1e5, 1.1, 1.0)
+    raw = cases.raw(spectrum=step)
+    worst = max(tables.white_part(raw["freq_hz"], psd, 1e12)[1]
+                for psd in raw["noise"]["svg_v2_hz"])
+    monkeypatch.setattr(tables, "WHITE_FIT_LIMIT", worst * margin)
+    if good:
+        tables.build(raw, DEVICE, "tt", cases.PLAN, "test")
+    else:
+        with pytest.raises(tables.TableError, match="white-part fit misses"):
+            tables.build(raw, DEVICE, "tt", cases.PLAN, "test")
+
+
+def test_ekv_fit_needs_five_points():
+    current = np.array([1e-9, 1e-8, 1e-7, 1e-6])
+    gm = current * np.array([25.0, 20.0, 10.0, 4.0])
+    with pytest.raises(tables.TableError, match="4 sweep points"):
+        tables.fit_ekv(current, gm, 27.0)
