@@ -17,7 +17,8 @@ import numpy as np
 
 from . import kit, spice, tables
 
-DC_COLUMNS = ("id", "gm", "gds", "cgg", "cgs", "cgd")
+DC_COLUMNS    = ("id", "gm", "gds", "cgg", "cgs", "cgd")
+NOISE_COLUMNS = ("l_um", "vgs_v", "id_a", "gm_s", "cgg_f", "svg_v2_hz")
 
 
 class CharacterizeError(RuntimeError):
@@ -51,7 +52,8 @@ class Plan:
     def lengths(self, device):
         """The plan's lengths with the device's minimum added, ascending."""
         shortest = kit.device(device).l_min_um
-        return tuple(sorted({shortest, *(l for l in self.lengths_um if l >= shortest)}))
+        return tuple(sorted({shortest, *(length for length in self.lengths_um
+                                          if length >= shortest)}))
 
     def vgs_points(self):
         return int(round(self.vgs_stop_v / self.vgs_step_v)) + 1
@@ -118,7 +120,7 @@ def _instance(device):
 
 
 def _head(device, corner, l_um, plan, what):
-    section, temp_c = kit.corner(corner)
+    _, temp_c = kit.corner(corner)
     return (f"* {device} {corner} L = {l_um} um, {what}\n"
             f"{kit.model_line(corner, plan.kit_name)}\n"
             f".temp {temp_c}\n")
@@ -263,76 +265,99 @@ def characterize(plan, work, *, executor=None, workers=None, ngspice="ngspice"):
 def _characterize(plan, work, executor, ngspice):
     keys = [(device, corner, length) for device in plan.devices
             for corner in plan.corners for length in plan.lengths(device)]
-    vgs = plan.vgs_v()
-
-    # DC sweeps
-    jobs = [spice.Job(dc_deck(d, c, l, plan), ["cgg_op", "cgg_ac"],
-                      _fresh(work / d / c / f"dc_l{l:g}"), name=f"{d} {c} L={l:g} dc")
-            for d, c, l in keys]
-    figures = spice.run_many(jobs, executor=executor, ngspice=ngspice)
-    dc = {}
-    for key, job, printed in zip(keys, jobs, figures):
-        sweeps = [spice.read_columns(job.folder / f"dc_{index:02d}.dat", DC_COLUMNS,
-                                     len(vgs))
-                  for index in range(len(plan.vds_v))]
-        dc[key] = (sweeps, printed["cgg_ac"] - printed["cgg_op"])
-
-    # Noise runs at the gm/ID targets
-    bias, notes, unreached = {}, [], {}
-    at_noise_vds = plan.vds_v.index(plan.noise_vds_v)
-    for key in keys:
-        sweep = dc[key][0][at_noise_vds]
-        reached, missed = bias_points(vgs, sweep["id"], sweep["gm"], plan.gm_id_targets)
-        if len(reached) < plan.min_bias_points:
-            raise CharacterizeError(
-                f"{key[0]} {key[1]} L={key[2]:g} um: only {len(reached)} gm/ID targets "
-                f"reached, fewer than {plan.min_bias_points}")
-        if missed:
-            unreached.setdefault((key[0], key[1], tuple(missed)), []).append(key[2])
-        bias[key] = reached
-    for (device, corner, missed), lengths in unreached.items():
-        notes.append(f"{device} {corner}: gm/ID {', '.join(f'{t:g}' for t in missed)} 1/V "
-                     f"out of reach at L = {', '.join(f'{l:g}' for l in lengths)} um")
-
-    names = {key: [f"{kind}_{index}" for index in range(len(bias[key]))
-                   for kind in ("id", "gm", "cgg")] for key in keys}
-    jobs = [spice.Job(noise_deck(d, c, l, bias[(d, c, l)], plan), names[(d, c, l)],
-                      _fresh(work / d / c / f"noise_l{l:g}"), name=f"{d} {c} L={l:g} noise")
-            for d, c, l in keys]
-    figures = spice.run_many(jobs, executor=executor, ngspice=ngspice)
+    dc = _dc_runs(plan, keys, work, executor, ngspice)
+    bias, notes = _bias_points(plan, keys, dc)
+    noise = _noise_runs(plan, keys, bias, work, executor, ngspice)
 
     # Results per device and corner
-    frequencies = plan.freq_hz()
     results = {}
     for device in plan.devices:
         for corner in plan.corners:
             lengths = plan.lengths(device)
-            arrays = {name: np.array([[sweep[name] for sweep in dc[(device, corner, l)][0]]
-                                      for l in lengths])
-                      for name in DC_COLUMNS}
-            noise = {name: [] for name in ("l_um", "vgs_v", "id_a", "gm_s", "cgg_f",
-                                                 "svg_v2_hz")}
-            for l in lengths:
-                index = keys.index((device, corner, l))
-                printed, folder = figures[index], jobs[index].folder
-                overlap = dc[(device, corner, l)][1]
-                for point, vgs_point in enumerate(bias[(device, corner, l)]):
-                    density = spice.read_columns(folder / f"noise_{point:02d}.dat",
-                                                 ["onoise_spectrum"], len(frequencies))
-                    noise["l_um"].append(l)
-                    noise["vgs_v"].append(vgs_point)
-                    noise["id_a"].append(printed[f"id_{point}"])
-                    noise["gm_s"].append(printed[f"gm_{point}"])
-                    noise["cgg_f"].append(printed[f"cgg_{point}"] + overlap)
-                    noise["svg_v2_hz"].append(
-                        (density["onoise_spectrum"] / printed[f"gm_{point}"]) ** 2)
+            sweeps = [dc[(device, corner, length)][0] for length in lengths]
+            overlaps = [dc[(device, corner, length)][1] for length in lengths]
+            points = [dict(point, cgg_f=point["cgg_f"] + overlap)
+                      for length, overlap in zip(lengths, overlaps)
+                      for point in noise[(device, corner, length)]]
             results[(device, corner)] = {
-                "l_um":       np.array(lengths),
-                "vds_v":      np.array(plan.vds_v),
-                "vgs_v":      vgs,
-                **arrays,
-                "cgb_overlap_f": np.array([dc[(device, corner, l)][1] for l in lengths]),
-                "noise":      {name: np.array(values) for name, values in noise.items()},
-                "freq_hz":    frequencies,
+                "l_um":          np.array(lengths),
+                "vds_v":         np.array(plan.vds_v),
+                "vgs_v":         plan.vgs_v(),
+                **{name: np.array([[sweep[name] for sweep in run] for run in sweeps])
+                   for name in DC_COLUMNS},
+                "cgb_overlap_f": np.array(overlaps),
+                "noise":         {name: np.array([point[name] for point in points])
+                                  for name in NOISE_COLUMNS},
+                "freq_hz":       plan.freq_hz(),
             }
     return results, notes
+
+
+def _label(key):
+    device, corner, length = key
+    return f"{device} {corner} L={length:g}"
+
+
+def _dc_runs(plan, keys, work, executor, ngspice):
+    """Per key, the V_GS sweeps at every V_DS and the gate-bulk overlap."""
+    jobs = [spice.Job(dc_deck(*key, plan), ["cgg_op", "cgg_ac"],
+                      _fresh(work / key[0] / key[1] / f"dc_l{key[2]:g}"),
+                      name=f"{_label(key)} dc")
+            for key in keys]
+    figures = spice.run_many(jobs, executor=executor, ngspice=ngspice)
+    rows = plan.vgs_points()
+    runs = {}
+    for key, job, printed in zip(keys, jobs, figures):
+        sweeps = [spice.read_columns(job.folder / f"dc_{index:02d}.dat", DC_COLUMNS, rows)
+                  for index in range(len(plan.vds_v))]
+        runs[key] = (sweeps, printed["cgg_ac"] - printed["cgg_op"])
+    return runs
+
+
+def _bias_points(plan, keys, dc):
+    """Per key, V_GS of the reachable gm/ID targets, and notes on the rest."""
+    at_noise_vds = plan.vds_v.index(plan.noise_vds_v)
+    bias, unreached = {}, {}
+    for key in keys:
+        sweep = dc[key][0][at_noise_vds]
+        reached, missed = bias_points(plan.vgs_v(), sweep["id"], sweep["gm"],
+                                      plan.gm_id_targets)
+        if len(reached) < plan.min_bias_points:
+            raise CharacterizeError(
+                f"{_label(key)} um: only {len(reached)} gm/ID targets reached, fewer "
+                f"than {plan.min_bias_points}")
+        if missed:
+            unreached.setdefault((key[0], key[1], tuple(missed)), []).append(key[2])
+        bias[key] = reached
+
+    notes = [f"{device} {corner}: gm/ID {', '.join(f'{target:g}' for target in missed)} "
+             f"1/V out of reach at L = {', '.join(f'{length:g}' for length in lengths)} um"
+             for (device, corner, missed), lengths in unreached.items()]
+    return bias, notes
+
+
+def _noise_runs(plan, keys, bias, work, executor, ngspice):
+    """Per key, one dict per bias point with its operating point and PSD."""
+    names = {key: [f"{kind}_{index}" for index in range(len(bias[key]))
+                   for kind in ("id", "gm", "cgg")] for key in keys}
+    jobs = [spice.Job(noise_deck(*key, bias[key], plan), names[key],
+                      _fresh(work / key[0] / key[1] / f"noise_l{key[2]:g}"),
+                      name=f"{_label(key)} noise")
+            for key in keys]
+    figures = spice.run_many(jobs, executor=executor, ngspice=ngspice)
+    rows = plan.freq_points()
+    runs = {}
+    for key, job, printed in zip(keys, jobs, figures):
+        points = []
+        for index, vgs in enumerate(bias[key]):
+            density = spice.read_columns(job.folder / f"noise_{index:02d}.dat",
+                                         ["onoise_spectrum"], rows)["onoise_spectrum"]
+            gm = printed[f"gm_{index}"]
+            points.append({"l_um":      key[2],
+                           "vgs_v":     vgs,
+                           "id_a":      printed[f"id_{index}"],
+                           "gm_s":      gm,
+                           "cgg_f":     printed[f"cgg_{index}"],
+                           "svg_v2_hz": (density / gm) ** 2})
+        runs[key] = points
+    return runs

@@ -25,6 +25,7 @@ CHARGE    = 1.602176634e-19
 FT_SHARE         = 10     # white part fitted below f_T / FT_SHARE
 WHITE_FIT_LIMIT  = 0.05   # largest log residual of the white-part fit
 WHITE_FIT_POINTS = 8      # fewest frequencies below f_T / FT_SHARE
+WHITE_MIN_SHARE  = 0.25   # least share of the PSD at the top fitted frequency
 EKV_MIN_GM_ID    = 3.0    # 1/V, lowest gm/ID in the fit of n and I_spec
 GM_ID_GRID       = np.round(np.arange(2.0, 40.0 + 1e-9, 0.1), 6)
 
@@ -106,21 +107,27 @@ def white_part(freq_hz, svg_v2_hz, ft_hz):
 
     S(f) = A / f^EF + S_white is fitted in log(S). Above about f_T / 10 the
     drain noise of a long device at low current no longer stays flat, so those
-    frequencies are left out. Returns (S_white, largest log residual).
+    frequencies are left out. The white part must reach WHITE_MIN_SHARE of
+    the PSD at the highest frequency kept. Returns (S_white, largest log
+    residual).
     """
     keep = freq_hz <= ft_hz / FT_SHARE
     if keep.sum() < WHITE_FIT_POINTS:
         raise TableError(f"only {keep.sum()} frequencies below f_T/{FT_SHARE} = "
                          f"{ft_hz / FT_SHARE:.3g} Hz, fewer than {WHITE_FIT_POINTS}")
-    f, s = freq_hz[keep], svg_v2_hz[keep]
-    slope = -np.log(s[1] / s[0]) / np.log(f[1] / f[0])
-    start = [np.log(s[0] * f[0] ** slope), slope, np.log(s[-1])]
+    freq, psd = freq_hz[keep], svg_v2_hz[keep]
+    slope = -np.log(psd[1] / psd[0]) / np.log(freq[1] / freq[0])
+    start = [np.log(psd[0] * freq[0] ** slope), slope, np.log(psd[-1])]
 
     def residual(p):
-        return np.log(np.exp(p[0]) * f ** -p[1] + np.exp(p[2])) - np.log(s)
+        return np.log(np.exp(p[0]) * freq ** -p[1] + np.exp(p[2])) - np.log(psd)
 
     solution = least_squares(residual, start)
-    return float(np.exp(solution.x[2])), float(np.abs(solution.fun).max())
+    white = float(np.exp(solution.x[2]))
+    if white < WHITE_MIN_SHARE * psd[-1]:
+        raise TableError(f"white part {white:.3g} V^2/Hz is under {WHITE_MIN_SHARE:g} of the "
+                         f"PSD at {freq[-1]:.3g} Hz, so flicker hides it")
+    return white, float(np.abs(solution.fun).max())
 
 
 # ----------------------------------------------------------------------------
@@ -152,7 +159,7 @@ def build(raw, device, corner, plan, command):
     noise = raw["noise"]
     freq = raw["freq_hz"]
     ft = noise["gm_s"] / (2 * np.pi * noise["cgg_f"])
-    whites = [white_part(freq, psd, f_t) for psd, f_t in zip(noise["svg_v2_hz"], ft)]
+    whites = [white_part(freq, psd, top) for psd, top in zip(noise["svg_v2_hz"], ft)]
     white, white_error = (np.array(column) for column in zip(*whites))
     worst = int(np.argmax(white_error))
     if white_error[worst] > WHITE_FIT_LIMIT:

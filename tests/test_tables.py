@@ -256,11 +256,23 @@ def test_unknown_device_or_corner_fails(folder):
 
 def test_white_part_needs_eight_frequencies_below_f_t_over_10():
     freq = cases.PLAN.freq_hz()
-    psd = 1e-12 / freq + 1e-17
+    psd = 1e-15 / freq + 1e-17
     eighth = freq[7] * tables.FT_SHARE
     assert tables.white_part(freq, psd, eighth)[0] == pytest.approx(1e-17, rel=1e-6)
     with pytest.raises(tables.TableError, match="only 7 frequencies"):
         tables.white_part(freq, psd, eighth * 0.999)
+
+
+@pytest.mark.parametrize("share, good", [(0.26, True), (0.24, False)])
+def test_white_part_must_show_at_the_top_frequency(share, good):
+    freq = cases.PLAN.freq_hz()
+    white = 1e-17
+    flicker = white * (1 / share - 1) * freq[-1] / freq
+    if good:
+        assert tables.white_part(freq, flicker + white, 1e12)[0] == pytest.approx(white)
+    else:
+        with pytest.raises(tables.TableError, match="flicker hides it"):
+            tables.white_part(freq, flicker + white, 1e12)
 
 
 def test_spectrum_that_is_not_flicker_plus_white_fails_the_build():

@@ -26,7 +26,7 @@ The ports of the three upper cells are given below. tia_feedback has a `vss` por
 | tia_ota | inn out vref vdd vss |
 | tia_feedback | a (input side, C_F top plate) b (output side, C_F bottom plate) vss |
 
-The sizes are the hand-made first cut of "pownoise architecture", section 2.2. The device characterisation, the noise model, the optimiser and the emitted schematics are not built yet. Section 5 says where the open items are kept.
+The sizes are the hand-made first cut of "pownoise architecture", section 2.2. The device tables are built (section 5). The flicker fit, the noise model, the optimiser and the emitted schematics are not built yet. Section 6 says where the open items are kept.
 
 ### 1.1 Sign-off of the first cut
 
@@ -63,7 +63,7 @@ make
 make test
 ```
 
-`make` is the main job. It builds every layout and netlist from source into build/. `make test` passes the pytest tests.
+`make` is the main job. It builds every layout, netlist and device table from source into build/. `make test` passes the pytest tests.
 
 ## 3 Tools
 
@@ -77,7 +77,7 @@ The project needs the tools below. Each was found on this machine at the version
 | netgen | LVS | 1.5.321 |
 | KLayout | kit DRC deck, Python module klayout.db for layout and rule checks | 0.30.8, module 0.30.12 |
 | xschem | schematics and their netlists | 3.4.7 |
-| Python | the package, with klayout and pytest, which pip installs from pyproject.toml (numpy and scipy join with the modules that import them) | 3.11.7 |
+| Python | the package, with klayout, numpy, scipy, matplotlib and pytest, which pip installs from pyproject.toml | 3.11.7 |
 | IHP SG13G2 kit | models, DRC deck, layer map, under `$PDK_ROOT/ihp-sg13g2` | |
 
 `signoff` judges what the project has built and builds nothing itself. Only a run whose last line reads SIGNOFF PASS is signed off.
@@ -90,10 +90,13 @@ The following table lists the Makefile targets that exist now.
 
 | Target | Action |
 |---|---|
-| `make`, `make all` | builds every layout to build/gds/{cell}.gds |
+| `make`, `make all` | builds every layout to build/gds/{cell}.gds and the device tables |
 | `make layout` | builds the layouts alone |
 | `make picture` | writes doc/tia_layout.png, the layout of `tia` in the kit's layer colours (KLayout, sg13g2.lyp) |
-| `make test` | runs pytest |
+| `make tables` | runs `pownoise characterize` into build/tables/ and `pownoise plot` into build/plots/, on `WORKERS` ngspice runs at once (default: every core) |
+| `make figures` | writes doc/figures/{device}_tt.png from the tables |
+| `make bench-tables` | removes the tables, times `make tables` and prints the number of ngspice runs, the wall time and the load average; not a timed test |
+| `make test` | builds the tables, which the cross-checks read, and runs pytest |
 | `make check-guard` | runs rules/guard_ring.py on the pair's layout, and fails with "guard ring missing" unless a closed n-tap ring in the NWell surrounds every PMOS gate, with Metal1 closing around the gates over it and a contact under that metal at least every 2 um |
 | `make check-geometry` | runs rules/pair_geometry.py on the pair's layout (M1 and M2 centroids within 1 nm, a dummy at the end of each row) |
 | `make check-mim` | runs rules/mim_contacts.py on the layout of tia_feedback (every Vmim exactly 0.42 um square and at least 0.42 um from the next, MIM and TopMetal1 around it by at least 0.36 and 0.42 um, every MIM contacted) |
@@ -105,11 +108,29 @@ A single bench runs on the extracted cells with `signoff sim signoff/tia.toml BE
 
 The margin bench finds the phase margin twice. It prints `ugf` (MHz) and `pm` (deg) from the Tian probe, and `ugf_closed` and `pm_closed` from the loop gain T = r / (1 - r), where r is the closed-loop transimpedance over the ideal one of tia_feedback alone. It also prints `peak_db`, the highest r in dB, and `direct`, the share of the ideal gain that reaches `out` from `in` through C_F without the amplifier, at the Tian crossover. The second form leaves that share out, so it reads a few degrees below the first.
 
-## 5 Open items
+## 5 Device tables
+
+`pownoise characterize` sweeps one sg13_hv_nmos and one sg13_hv_pmos of W = 10 um alone at the five MOS corners and at ten lengths from the kit's minimum to 8 um. A DC run per length sweeps V_GS from 0 to 3.3 V at eight V_DS and saves I_D, gm, gds, C_GG, C_GS and C_GD. A noise run per length biases the device at gm/ID from 5 to 25 1/V and runs .noise from 10 Hz to 10 MHz. Each device and corner becomes build/tables/{device}_{corner}.npz, with I_D/W, gm/ID, the inversion coefficient of equation 5.18, f_T, C_GG per unit gate area and the gamma of equation 5.13 as derived columns. pownoise/tables.py reads the files, checks them and interpolates in gm/ID, L and V_DS at a named corner. `pownoise characterize --help` gives every option and limit.
+
+doc/tables.md describes the sweeps, the keys of the files, the fits, the cross-checks against separate ngspice runs, the build time and the model's quirks, with a figure of each device at tt.
+
+The following table lists the modules of the package.
+
+| Module | Role |
+|---|---|
+| cli.py, `__main__.py` | command line `pownoise` with the subcommands characterize and plot |
+| kit.py | SG13G2 facts: model library sections, corner temperatures, device W and L ranges |
+| spice.py | ngspice runs, one folder each, with the kit's .spiceinit; printed figures and wrdata files |
+| characterize.py | DC and .noise sweeps of single devices |
+| tables.py | device tables: derived columns, .npz files, checks and interpolation |
+| plots.py | figures of the device tables |
+| layout/ | klayout.db primitives and the cell generators |
+
+## 6 Open items
 
 signoff/pending lists every sign-off item not yet met and every part of the tool not yet built, one row each with its reason. Rows under `tia:` are the items of `signoff`, and rows under `pownoise:` are the parts of the tool and the hand-over views. `signoff run` ends in SIGNOFF OPEN while everything that fails is on that list. CI (.ci/run) prints the list at the end of each run.
 
-## 6 Repository
+## 7 Repository
 
 The following table gives the folders of the repository.
 
@@ -126,7 +147,7 @@ The following table gives the folders of the repository.
 | tests/cases/ | test inputs written here, including scripts that draw test GDS into pytest's tmp_path |
 | tests/fixtures/ | test inputs taken from elsewhere |
 | tests/faults/ | deliberate-bug patches that sign-off must catch |
-| doc/ | design review, and tia_layout.png, the picture of the block that `make picture` writes |
+| doc/ | design review, tables.md on the device tables with its figures in doc/figures/, and tia_layout.png, the picture of the block that `make picture` writes |
 | .ci/run | CI script, which installs, builds from source, runs `make test` and `signoff run`, and prints signoff/pending |
 
 GDS, extracted netlists, waveforms and logs are written under build/ and are never committed.
