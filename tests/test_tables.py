@@ -281,6 +281,20 @@ def test_spectrum_that_is_not_flicker_plus_white_fails_the_build():
         tables.build(cases.raw(spectrum=bump), DEVICE, "tt", cases.PLAN, "test")
 
 
+@pytest.mark.parametrize("spoiled", ["first", "last"])
+def test_worst_white_fit_is_the_one_named(spoiled):
+    raw = cases.raw()
+    psd = raw["noise"]["svg_v2_hz"]
+    index = 0 if spoiled == "first" else len(psd) - 1
+    other = len(psd) - 1 - index
+    freq = raw["freq_hz"]
+    psd[index] = psd[index] * (1 + 0.5 * np.exp(-np.log(freq / 1e3) ** 2))
+    psd[other] = psd[other] * (1 + 0.2 * np.exp(-np.log(freq / 1e3) ** 2))
+    where = f"L = {raw['noise']['l_um'][index]:g} um, V_GS = {raw['noise']['vgs_v'][index]:.3f} V"
+    with pytest.raises(tables.TableError, match=where):
+        tables.build(raw, DEVICE, "tt", cases.PLAN, "test")
+
+
 @pytest.mark.parametrize("margin, good", [(1.001, True), (0.999, False)])
 def test_white_fit_limit_just_past_the_worst_residual(monkeypatch, margin, good):
     step = lambda freq, psd: psd * np.where(freq > 1e5, 1.1, 1.0)
