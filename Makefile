@@ -2,28 +2,36 @@
 # Makefile   Build, check and sign off pownoise and the TIA
 # ----------------------------------------------------------------------------
 
-SHELL   := /bin/bash
-BUILD   := build
-VENV    := $(BUILD)/venv
-PYTHON  := $(VENV)/bin/python
-CELLS   := tia_pair tia_mirror tia_ota tia_feedback tia
-GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
-NETLIST := $(CELLS:%=$(BUILD)/netlist/%.spice)
-SOURCES := $(wildcard pownoise/layout/*.py) design/tia.json
-DRAWN   := $(wildcard cells/*.sch cells/*.sym)
+SHELL    := /bin/bash
+BUILD    := build
+VENV     := $(BUILD)/venv
+PYTHON   := $(VENV)/bin/python
+CELLS    := tia_pair tia_mirror tia_ota tia_feedback tia
+GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
+NETLIST  := $(CELLS:%=$(BUILD)/netlist/%.spice)
+SOURCES  := $(wildcard pownoise/layout/*.py) design/tia.json
+DRAWN    := $(wildcard cells/*.sch cells/*.sym)
+TABLES   := $(BUILD)/tables
+PLOTS    := $(BUILD)/plots
+TABLE_SOURCES := pownoise/characterize.py pownoise/tables.py pownoise/plots.py \
+                 pownoise/spice.py pownoise/kit.py pownoise/cli.py
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
+# ngspice runs at once in make tables
+WORKERS  ?= $(shell nproc)
+
 # The source tree comes first, so that a patched copy runs its own code.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv layout netlist picture test check-guard check-geometry check-mim signoff clean
+.PHONY: all venv layout netlist tables bench-tables figures picture test check-guard \
+        check-geometry check-mim signoff clean
 
 # xschem leaves a netlist behind even when it reports an error
 .DELETE_ON_ERROR:
 
-all: venv layout netlist
+all: venv layout netlist tables
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -71,10 +79,40 @@ $(BUILD)/netlist/%.spice: cells/%.sch $(DRAWN)
 netlist: $(NETLIST)
 
 # ----------------------------------------------------------------------------
+# Device tables
+# ----------------------------------------------------------------------------
+
+$(TABLES)/.built: $(TABLE_SOURCES) | $(VENV)/.installed
+	$(PYTHON) -m pownoise characterize --workers $(WORKERS) --out $(TABLES)
+	$(PYTHON) -m pownoise plot --tables $(TABLES) --out $(PLOTS)
+	touch $@
+
+tables: $(TABLES)/.built
+
+# Committed views of the tables at tt, one figure per device
+figures: $(TABLES)/.built
+	$(PYTHON) -m pownoise plot --corner tt --tables $(TABLES) --out doc/figures
+
+# Wall time of make tables from nothing; not a timed test
+bench-tables: | $(VENV)/.installed
+	@rm -rf $(TABLES) $(PLOTS)
+	@echo "bench-tables: $(WORKERS) workers on $$(nproc) cores, load average before" \
+	      "$$(cut -d' ' -f1-3 /proc/loadavg)"
+	@start=$$(date +%s.%N); \
+	$(MAKE) --no-print-directory tables WORKERS=$(WORKERS) > $(BUILD)/bench-tables.log \
+	    || { cat $(BUILD)/bench-tables.log; exit 1; }; \
+	end=$$(date +%s.%N); \
+	runs=$$(sed -n 's/^characterize: \([0-9]*\) runs in .*/\1/p' $(BUILD)/bench-tables.log); \
+	awk -v runs="$$runs" -v start="$$start" -v end="$$end" 'BEGIN { \
+	    printf "bench-tables: %s ngspice runs, make tables %.1f s wall\n", runs, end - start }'
+	@echo "bench-tables: load average after $$(cut -d' ' -f1-3 /proc/loadavg)"
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
-test: $(VENV)/.installed
+# The cross-checks read the built tables
+test: $(VENV)/.installed $(TABLES)/.built
 	$(PYTHON) -m pytest -q
 
 check-guard: $(BUILD)/gds/tia_pair.gds
