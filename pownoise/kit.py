@@ -33,6 +33,14 @@ DEVICES = {
     "sg13_hv_pmos": Device("sg13_hv_pmos", -1, 0.30, 10.0, 0.40, 10.0),
 }
 
+# Gate oxide capacitance in F/m2, epsroxo = 3.9 over toxo of the typical
+# corner (sg13g2_moshv_parm.lib, models sg13g2_hv_nmos_psp and
+# sg13g2_hv_pmos_psp). The other corners scale toxo by 0.96 to 1.04.
+OXIDE_CAPACITANCE = {
+    "sg13_hv_nmos": 3.9 * 8.8541878128e-12 / 7.4256e-9,
+    "sg13_hv_pmos": 3.9 * 8.8541878128e-12 / 6.945e-9,
+}
+
 
 # ----------------------------------------------------------------------------
 # Corners

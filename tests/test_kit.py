@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_kit.py   Tests of the SG13G2 facts
 # ----------------------------------------------------------------------------
+import re
 import tomllib
 from pathlib import Path
 
@@ -31,6 +32,17 @@ def test_every_corner_section_is_in_the_model_library():
         section, _ = kit.corner(name)
         assert f".LIB {section}\n" in library
         assert kit.model_line(name).endswith(f"{kit.MODEL_LIBRARY} {section}")
+
+
+def test_oxide_capacitance_follows_the_model_cards():
+    cards = (kit.models() / "sg13g2_moshv_parm.lib").read_text()
+    for name in kit.DEVICES:
+        flavour = name.split("_")[-1]
+        match = re.search(rf"toxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_hv_{flavour}_toxo'", cards)
+        assert match, name
+        thickness = float(match.group(1))
+        assert kit.OXIDE_CAPACITANCE[name] == pytest.approx(3.9 * 8.8541878128e-12 / thickness)
+        assert 4e-3 < kit.OXIDE_CAPACITANCE[name] < 6e-3
 
 
 def test_unknown_device_and_corner_are_refused():
