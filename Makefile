@@ -20,8 +20,8 @@ WORKERS ?= $(shell nproc)
 # The source tree comes first, so that a patched copy runs its own code.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv layout tables bench-tables picture test check-guard check-geometry \
-        check-mim signoff clean
+.PHONY: all venv layout tables bench-tables flicker picture test check-guard \
+        check-geometry check-mim signoff clean
 
 all: venv layout tables
 
@@ -61,6 +61,15 @@ $(TABLES)/.built: $(TABLE_SOURCES) | $(VENV)/.installed
 	touch $@
 
 tables: $(TABLES)/.built
+
+# ----------------------------------------------------------------------------
+# Flicker fit
+# ----------------------------------------------------------------------------
+
+# Writes doc/flicker_fit.md and doc/figures/flicker_*.png, which are committed,
+# and fails when a fit misses the held-out length by more than 1 dB
+flicker: $(TABLES)/.built
+	$(PYTHON) -m pownoise flicker --tables $(TABLES) --plots $(PLOTS)
 
 # ----------------------------------------------------------------------------
 # Checks

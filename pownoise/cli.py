@@ -9,7 +9,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import characterize, kit, plots, spice, tables
+from . import characterize, flicker, kit, plots, spice, tables
 
 
 # ----------------------------------------------------------------------------
@@ -123,6 +123,16 @@ def parser():
     draw.add_argument("--out", default="build/plots",
                       help="folder of the figures (default: %(default)s)")
     draw.set_defaults(run=_plot)
+
+    fit = commands.add_parser(
+        "flicker", help="fit KF, AF and EF of equation 5.16 to the .noise tables",
+        description=("Fit KF, AF and EF to the gate-referred flicker part of the tables "
+                     "of both devices at every MOS corner, write the coefficients, the "
+                     "report and the plots, and fail when a fit is more than "
+                     f"{flicker.LIMIT_DB:g} dB off at the held-out length of "
+                     f"{flicker.HELD_OUT_L_UM:g} um."))
+    flicker.add_arguments(fit)
+    fit.set_defaults(run=flicker.run)
     return top
 
 
@@ -131,12 +141,11 @@ def main(argv=None):
     args = parser().parse_args(argv)
     args.argv = argv
     try:
-        args.run(args)
+        return args.run(args) or 0
     except (characterize.CharacterizeError, tables.TableError, spice.SpiceError,
-            kit.KitError) as error:
+            kit.KitError, flicker.FlickerError) as error:
         print(f"pownoise {args.command}: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_flicker.py   Tests of the flicker fit on made-up tables
 # ----------------------------------------------------------------------------
+import argparse
 import math
 
 import numpy as np
@@ -65,10 +66,46 @@ def test_fitted_psd_follows_equation_5_16():
     result = fit(cases.table({length: PMOS for length in LENGTHS}))
     current, gm = 10e-6, 150e-6
     expected = PMOS.kf * current**PMOS.af / (cases.COX * 1e-12 * 1e3**PMOS.ef * gm**2)
-    assert result.psd(1.0, current, gm, 1e3) == pytest.approx(expected, rel=1e-6)
-    # Twice the current at the same gm/ID raises it by 2^(AF - 2)
-    ratio = result.psd(1.0, 2 * current, 2 * gm, 1e3) / result.psd(1.0, current, gm, 1e3)
+    assert result.psd(1.0, cases.W_UM, current, gm, 1e3) == pytest.approx(expected, rel=1e-6)
+    # Twice the current at the same gm/ID and width raises it by 2^(AF - 2)
+    ratio = (result.psd(1.0, cases.W_UM, 2 * current, 2 * gm, 1e3)
+             / result.psd(1.0, cases.W_UM, current, gm, 1e3))
     assert ratio == pytest.approx(2 ** (PMOS.af - 2), rel=1e-6)
+
+
+@pytest.mark.parametrize("factor", [4.0, 0.25])
+def test_flicker_falls_with_gate_area_at_a_fixed_current_density(factor):
+    result = fit(cases.table({length: PMOS for length in LENGTHS}))
+    current, gm = 10e-6, 150e-6
+    narrow = result.psd(1.0, cases.W_UM, current, gm, 1e3)
+    wide = result.psd(1.0, factor * cases.W_UM, factor * current, factor * gm, 1e3)
+    assert wide == pytest.approx(narrow / factor, rel=1e-9)
+
+
+def test_a_table_of_two_widths_is_refused():
+    noise = cases.table({length: PMOS for length in LENGTHS})
+    noise.w_um[0] = 20.0
+    with pytest.raises(flicker.FlickerError, match="widths 10, 20 um"):
+        fit(noise)
+
+
+def test_every_bias_point_weighs_the_same():
+    # Two bias points at each current, one lending ten frequencies and one the
+    # outer two of those; the latter lie 2 dB high, so equal weights put KF
+    # 1 dB high, where equal points would put it 0.33 dB high
+    rows = []
+    for current in (1e-6, 4e-6):
+        for frequencies, decibels in ((cases.FREQ_HZ[:10], 0.0), (cases.FREQ_HZ[[0, 9]], 2.0)):
+            bias = len({row[5] for row in rows})
+            truth = cases.scaled(PMOS, decibels)
+            for freq in frequencies:
+                part = flicker.psd(truth, cases.COX, 1.0, current, 20 * current, freq)
+                rows.append((1.0, current, 20 * current, freq, part, bias))
+    columns = [np.array(column) for column in zip(*rows)]
+    found = flicker.fit_points(flicker.Points(*columns), cases.COX)
+    assert found.kf == pytest.approx(PMOS.kf * 10 ** 0.1, rel=1e-6)
+    assert found.af == pytest.approx(PMOS.af, abs=1e-7)
+    assert found.ef == pytest.approx(PMOS.ef, abs=1e-7)
 
 
 # ----------------------------------------------------------------------------
@@ -187,11 +224,6 @@ def test_a_table_without_flicker_fails():
 # Missing or garbled tables
 # ----------------------------------------------------------------------------
 
-def write(path, arrays):
-    np.savez(path, **arrays)
-    return path
-
-
 def test_a_missing_table_fails(tmp_path):
     with pytest.raises(flicker.FlickerError, match="sg13_hv_pmos_tt.npz missing; `make tables`"):
         flicker.read_noise(tmp_path, "sg13_hv_pmos", "tt")
@@ -199,14 +231,20 @@ def test_a_missing_table_fails(tmp_path):
 
 def test_a_table_that_is_no_archive_fails(tmp_path):
     (tmp_path / "sg13_hv_pmos_tt.npz").write_bytes(b"not an archive\n")
-    with pytest.raises(flicker.FlickerError, match="can't be read"):
+    with pytest.raises(flicker.FlickerError, match="not a readable .npz"):
         flicker.read_noise(tmp_path, "sg13_hv_pmos", "tt")
 
 
-def test_a_good_table_is_read_back(tmp_path):
+def test_a_table_without_its_keys_fails(tmp_path):
     noise = cases.table({1.0: PMOS, 2.0: PMOS, 4.0: PMOS})
-    write(tmp_path / "sg13_hv_pmos_tt.npz", cases.arrays(noise))
-    read = flicker.read_noise(tmp_path, "sg13_hv_pmos", "tt")
+    np.savez(tmp_path / "sg13_hv_pmos_tt.npz", **cases.arrays(noise))
+    with pytest.raises(flicker.FlickerError, match="lacks format"):
+        flicker.read_noise(tmp_path, "sg13_hv_pmos", "tt")
+
+
+def test_good_arrays_are_taken_whole():
+    noise = cases.table({1.0: PMOS, 2.0: PMOS, 4.0: PMOS})
+    read = flicker.noise_from_arrays(cases.arrays(noise), "sg13_hv_pmos", "tt")
     assert np.array_equal(read.svg_v2_hz, noise.svg_v2_hz)
     assert (read.device, read.corner) == ("sg13_hv_pmos", "tt")
 
@@ -224,20 +262,20 @@ def garbled(change):
     (lambda a: a.update(noise_id_a=a["noise_id_a"][:-1]), "noise_id_a has shape"),
     (lambda a: a["noise_white_v2_hz"].__setitem__(4, np.nan), "noise_white_v2_hz .* not finite"),
     (lambda a: a["noise_id_a"].__setitem__(0, -1e-6), "noise_id_a .* not positive"),
+    (lambda a: a["noise_gm_s"].__setitem__(3, 0.0), "noise_gm_s .* not positive"),
     (lambda a: a.update(noise_freq_hz=a["noise_freq_hz"][::-1].copy()), "does not rise"),
     (lambda a: a.update(noise_l_um=np.array([], dtype=float)), "noise_l_um has shape"),
     (lambda a: a.update(noise_gamma=np.array(["x"] * 21)), "noise_gamma is not numeric"),
 ])
-def test_a_garbled_table_fails(tmp_path, change, message):
-    write(tmp_path / "sg13_hv_pmos_tt.npz", garbled(change))
+def test_garbled_arrays_fail(change, message):
     with pytest.raises(flicker.FlickerError, match=message):
-        flicker.read_noise(tmp_path, "sg13_hv_pmos", "tt")
+        flicker.noise_from_arrays(garbled(change), "sg13_hv_pmos", "tt", source="case")
 
 
 def test_an_unknown_device_or_corner_is_refused(tmp_path):
-    with pytest.raises(flicker.kit.KitError):
+    with pytest.raises(flicker.kit.KitError, match="unknown device"):
         flicker.read_noise(tmp_path, "sg13_lv_nmos", "tt")
-    with pytest.raises(flicker.kit.KitError):
+    with pytest.raises(flicker.kit.KitError, match="unknown MOS corner"):
         flicker.read_noise(tmp_path, "sg13_hv_pmos", "typical")
 
 
@@ -252,7 +290,9 @@ def test_a_stored_fit_reads_back(tmp_path):
     again = flicker.load(tmp_path / "fit.json")[result.device, result.corner]
     assert again.sets == result.sets
     assert again.held_out == result.held_out
-    assert again.psd(2.0, 1e-6, 2e-5, 1e3) == pytest.approx(result.psd(2.0, 1e-6, 2e-5, 1e3))
+    assert again.w_um == cases.W_UM
+    assert again.psd(2.0, 40.0, 4e-6, 8e-5, 1e3) == pytest.approx(
+        result.psd(2.0, 40.0, 4e-6, 8e-5, 1e3))
 
 
 def test_a_missing_or_garbled_fit_fails(tmp_path):
@@ -261,3 +301,66 @@ def test_a_missing_or_garbled_fit_fails(tmp_path):
     (tmp_path / "bad.json").write_text('{"fits": [{"device": "sg13_hv_pmos"}]}')
     with pytest.raises(flicker.FlickerError, match="can't be read"):
         flicker.load(tmp_path / "bad.json")
+
+
+# ----------------------------------------------------------------------------
+# Report, plots and command
+# ----------------------------------------------------------------------------
+
+def shifted(error, corner="tt", device="sg13_hv_pmos"):
+    """A per-length table whose held-out length lies `error` dB off."""
+    low, high = PMOS, cases.scaled(PMOS, 4.0)
+    middle = cases.scaled(cases.midway(low, high), error)
+    return cases.table({1.0: low, 2.0: middle, 4.0: high}, corner=corner, device=device)
+
+
+@pytest.mark.parametrize("errors, named", [((0.5, 0.9), "ss"), ((0.9, 0.5), "tt")])
+def test_report_names_the_worst_held_out_error(errors, named):
+    noises = [shifted(errors[0], "tt"), shifted(errors[1], "ss")]
+    fits = [fit(noise) for noise in noises]
+    text = flicker.report(fits, noises)
+    assert f"worst error at 2 um is {-max(errors):+.2f} dB (sg13_hv_pmos at {named}," in text
+    assert "Every fit is within 1 dB at 2 um." in text
+    assert "Written by `make flicker`" in text
+
+
+def test_report_names_the_fits_over_the_limit():
+    noises = [shifted(0.5, "tt"), shifted(1.01, "ss")]
+    text = flicker.report([fit(noise) for noise in noises], noises)
+    assert "1 of 2 fits are more than 1 dB off at 2 um: sg13_hv_pmos at ss." in text
+    assert "| fail, over 1 dB |" in text
+
+
+def test_plot_is_a_png(tmp_path):
+    noise = shifted(0.0)
+    flicker.plot(fit(noise), noise, tmp_path / "plot.png")
+    assert (tmp_path / "plot.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_command_writes_everything_and_fails_past_1_db(tmp_path, monkeypatch):
+    errors = {("sg13_hv_pmos", "ss"): 1.01}
+    drawn = []
+    monkeypatch.setattr(flicker, "read_noise", lambda folder, device, corner:
+                        shifted(errors.get((device, corner), 0.0), corner, device))
+    monkeypatch.setattr(flicker, "plot", lambda fit, noise, path: drawn.append(path))
+    args = argparse.Namespace(tables=tmp_path, fit=tmp_path / "fit.json",
+                              report=tmp_path / "doc" / "flicker_fit.md",
+                              plots=tmp_path / "plots", figures=tmp_path / "doc" / "figures")
+    assert flicker.run(args) == 1
+    assert len(flicker.load(args.fit)) == 10
+    assert "sg13_hv_pmos at ss" in args.report.read_text()
+    assert len([path for path in drawn if path.parent == args.plots]) == 10
+    assert sorted(path.name for path in drawn if path.parent == args.figures) == [
+        "flicker_sg13_hv_nmos.png", "flicker_sg13_hv_pmos.png"]
+
+    errors.clear()
+    assert flicker.run(args) == 0
+
+
+def test_command_line_fails_on_missing_tables(tmp_path, capsys):
+    from pownoise import cli
+    status = cli.main(["flicker", "--tables", str(tmp_path), "--fit", str(tmp_path / "fit.json"),
+                       "--report", str(tmp_path / "report.md")])
+    assert status == 1
+    assert "pownoise flicker: table" in capsys.readouterr().err
+    assert not (tmp_path / "report.md").exists()

@@ -54,6 +54,12 @@ The picture below shows the block as drawn, tia_ota above and tia_feedback below
 
 ![Layout of tia](doc/tia_layout.png)
 
+### 1.2 Flicker fit
+
+`make flicker` fits KF, AF and EF of equation 5.16 of "Ultra-low-noise readout circuits for magnetoresistive sensors", section 5.2.4, to the gate-referred flicker part of the device tables, for both devices at each of the five MOS corners. pownoise/flicker.py holds the fit and reads the tables through tables.py. The command writes the coefficients to build/tables/flicker_fit.json, its report to doc/flicker_fit.md with one figure per device in doc/figures/, and the plots of every corner to build/plots/.
+
+One set per device leaves points more than 1 dB off, so every device and corner has one set per length, interpolated in log L between lengths. The 2 um length is held out of the fit and must meet it within 1 dB. It misses at six of the ten devices and corners, at the highest and lowest gm/ID of the tables, so `make flicker` fails and the item stays open (section 5). The coefficients hold for the tables' width of 10 um. At another width W the fitted PSD is multiplied by (10 um / W)^(AF - 1), so that flicker falls with gate area at a fixed current density, as in the kit's models.
+
 ## 2 Set-up
 
 On a fresh machine of this kind, the project is set up and checked by exactly two commands, run from the repository's root.
@@ -93,6 +99,7 @@ The following table lists the Makefile targets that exist now.
 | `make`, `make all` | builds every layout to build/gds/{cell}.gds |
 | `make layout` | builds the layouts alone |
 | `make picture` | writes doc/tia_layout.png, the layout of `tia` in the kit's layer colours (KLayout, sg13g2.lyp) |
+| `make flicker` | fits KF, AF and EF to the device tables and writes doc/flicker_fit.md and doc/figures/flicker_{device}.png; fails when a fit misses the held-out length of 2 um by more than 1 dB |
 | `make test` | runs pytest |
 | `make check-guard` | runs rules/guard_ring.py on the pair's layout, and fails with "guard ring missing" unless a closed n-tap ring in the NWell surrounds every PMOS gate, with Metal1 closing around the gates over it and a contact under that metal at least every 2 um |
 | `make check-geometry` | runs rules/pair_geometry.py on the pair's layout (M1 and M2 centroids within 1 nm, a dummy at the end of each row) |
@@ -126,7 +133,7 @@ The following table gives the folders of the repository.
 | tests/cases/ | test inputs written here, including scripts that draw test GDS into pytest's tmp_path |
 | tests/fixtures/ | test inputs taken from elsewhere |
 | tests/faults/ | deliberate-bug patches that sign-off must catch |
-| doc/ | design review, and tia_layout.png, the picture of the block that `make picture` writes |
+| doc/ | design review, tia_layout.png, the picture of the block that `make picture` writes, and flicker_fit.md with figures/, the report of `make flicker` |
 | .ci/run | CI script, which installs, builds from source, runs `make test` and `signoff run`, and prints signoff/pending |
 
 GDS, extracted netlists, waveforms and logs are written under build/ and are never committed.
