@@ -25,8 +25,8 @@ WORKERS  ?= $(shell nproc)
 # The source tree comes first, so that a patched copy runs its own code.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv layout netlist tables bench-tables figures picture test check-guard \
-        check-geometry check-mim signoff clean
+.PHONY: all venv layout netlist tables bench-tables figures flicker picture test \
+        check-guard check-geometry check-mim signoff clean
 
 # xschem leaves a netlist behind even when it reports an error
 .DELETE_ON_ERROR:
@@ -106,6 +106,15 @@ bench-tables: | $(VENV)/.installed
 	awk -v runs="$$runs" -v start="$$start" -v end="$$end" 'BEGIN { \
 	    printf "bench-tables: %s ngspice runs, make tables %.1f s wall\n", runs, end - start }'
 	@echo "bench-tables: load average after $$(cut -d' ' -f1-3 /proc/loadavg)"
+
+# ----------------------------------------------------------------------------
+# Flicker fit
+# ----------------------------------------------------------------------------
+
+# Writes doc/flicker_fit.md and doc/figures/flicker_*.png, which are committed,
+# and fails when a fit misses the held-out length by more than 1 dB
+flicker: $(TABLES)/.built
+	$(PYTHON) -m pownoise flicker --tables $(TABLES) --plots $(PLOTS)
 
 # ----------------------------------------------------------------------------
 # Checks

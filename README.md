@@ -26,7 +26,7 @@ The ports of the three upper cells are given below. tia_feedback has a `vss` por
 | tia_ota | inn out vref vdd vss |
 | tia_feedback | a (input side, C_F top plate) b (output side, C_F bottom plate) vss |
 
-The sizes are the hand-made first cut of "pownoise architecture", section 2.2. The device tables are built (section 5). The flicker fit, the noise model, the optimiser and the emitted schematics are not built yet. Section 6 says where the open items are kept.
+The sizes are the hand-made first cut of "pownoise architecture", section 2.2. The device tables are built (section 5). The flicker fit is made, but misses its limit at the held-out length (section 6). The noise model, the optimiser and the emitted schematics are not built yet. Section 7 says where the open items are kept.
 
 ### 1.1 Sign-off of the first cut
 
@@ -97,6 +97,7 @@ The following table lists the Makefile targets that exist now.
 | `make tables` | runs `pownoise characterize` into build/tables/ and `pownoise plot` into build/plots/, on `WORKERS` ngspice runs at once (default: every core) |
 | `make figures` | writes doc/figures/{device}_tt.png from the tables |
 | `make bench-tables` | removes the tables, times `make tables` and prints the number of ngspice runs, the wall time and the load average; not a timed test |
+| `make flicker` | fits KF, AF and EF to the device tables and writes doc/flicker_fit.md and doc/figures/flicker_{device}.png; fails when a fit misses the held-out length of 2 um by more than 1 dB |
 | `make test` | builds the tables, which the cross-checks read, and runs pytest |
 | `make check-guard` | runs rules/guard_ring.py on the pair's layout, and fails with "guard ring missing" unless a closed n-tap ring in the NWell surrounds every PMOS gate, with Metal1 closing around the gates over it and a contact under that metal at least every 2 um |
 | `make check-geometry` | runs rules/pair_geometry.py on the pair's layout (M1 and M2 centroids within 1 nm, a dummy at the end of each row) |
@@ -126,19 +127,26 @@ The following table lists the modules of the package.
 
 | Module | Role |
 |---|---|
-| cli.py, `__main__.py` | command line `pownoise` with the subcommands characterize and plot |
+| cli.py, `__main__.py` | command line `pownoise` with the subcommands characterize, plot and flicker |
 | kit.py | SG13G2 facts: model library sections, corner temperatures, device W and L ranges |
 | spice.py | ngspice runs, one folder each, with the kit's .spiceinit; printed figures and wrdata files |
 | characterize.py | DC and .noise sweeps of single devices |
 | tables.py | device tables: derived columns, .npz files, checks and interpolation |
 | plots.py | figures of the device tables |
+| flicker.py | fit of KF, AF and EF of equation 5.16 to the .noise tables, its report and its plots |
 | layout/ | klayout.db primitives and the cell generators |
 
-## 6 Open items
+## 6 Flicker fit
+
+`make flicker` fits KF, AF and EF of equation 5.16 of "Ultra-low-noise readout circuits for magnetoresistive sensors", section 5.2.4, to the gate-referred flicker part of the device tables, for both devices at each of the five MOS corners. pownoise/flicker.py holds the fit and reads the tables through tables.py. The command writes the coefficients to build/tables/flicker_fit.json, its report to doc/flicker_fit.md with one figure per device in doc/figures/, and the plots of every corner to build/plots/.
+
+One set per device leaves points more than 1 dB off, so every device and corner has one set per length, interpolated in log L between lengths. The 2 um length is held out of the fit and must meet it within 1 dB. It misses at six of the ten devices and corners, at the highest and lowest gm/ID of the tables, so `make flicker` fails and the item stays open (section 7). The coefficients hold for the tables' width of 10 um. At another width W the fitted PSD is multiplied by (10 um / W)^(AF - 1), so that flicker falls with gate area at a fixed current density, as in the kit's models.
+
+## 7 Open items
 
 signoff/pending lists every sign-off item not yet met and every part of the tool not yet built, one row each with its reason. Rows under `tia:` are the items of `signoff`, and rows under `pownoise:` are the parts of the tool and the hand-over views. `signoff run` ends in SIGNOFF OPEN while everything that fails is on that list. CI (.ci/run) prints the list at the end of each run.
 
-## 7 Repository
+## 8 Repository
 
 The following table gives the folders of the repository.
 
@@ -155,7 +163,7 @@ The following table gives the folders of the repository.
 | tests/cases/ | test inputs written here, including scripts that draw test GDS into pytest's tmp_path |
 | tests/fixtures/ | test inputs taken from elsewhere |
 | tests/faults/ | deliberate-bug patches that sign-off must catch |
-| doc/ | design review, tables.md on the device tables with its figures in doc/figures/, and tia_layout.png, the picture of the block that `make picture` writes |
+| doc/ | design review, tables.md on the device tables and flicker_fit.md, the report of `make flicker`, with their figures in doc/figures/, and tia_layout.png, the picture of the block that `make picture` writes |
 | .ci/run | CI script, which installs, builds from source, runs `make test` and `signoff run`, and prints signoff/pending |
 
 GDS, extracted netlists, waveforms and logs are written under build/ and are never committed.
