@@ -25,13 +25,13 @@ WORKERS  ?= $(shell nproc)
 # The source tree comes first, so that a patched copy runs its own code.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv layout netlist tables bench-tables figures flicker picture test \
+.PHONY: all venv layout netlist tables bench-tables figures fit flicker picture test \
         check-guard check-geometry check-mim signoff clean
 
 # xschem leaves a netlist behind even when it reports an error
 .DELETE_ON_ERROR:
 
-all: venv layout netlist tables
+all: venv layout netlist tables fit
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -111,8 +111,15 @@ bench-tables: | $(VENV)/.installed
 # Flicker fit
 # ----------------------------------------------------------------------------
 
-# Writes doc/flicker_fit.md and doc/figures/flicker_*.png, which are committed,
-# and fails when a fit misses the held-out length by more than 1 dB
+# Both fail when a fit misses the held-out length by more than 1 dB. fit keeps
+# its report under build/, and flicker writes the committed doc/flicker_fit.md
+# and doc/figures/flicker_*.png.
+$(TABLES)/flicker_fit.json: $(TABLES)/.built pownoise/flicker.py
+	$(PYTHON) -m pownoise flicker --tables $(TABLES) --fit $@ --plots $(PLOTS) \
+	    --report $(BUILD)/flicker/flicker_fit.md --figures $(BUILD)/flicker
+
+fit: $(TABLES)/flicker_fit.json
+
 flicker: $(TABLES)/.built
 	$(PYTHON) -m pownoise flicker --tables $(TABLES) --plots $(PLOTS)
 

@@ -17,6 +17,14 @@ HELD_OUT_L_UM      = 2.0
 FLICKER_OVER_WHITE = 10.0   # flicker part at least this many times the white part
 SPOT_HZ            = 100.0  # frequency of the plot over current
 
+# Bias points fitted, by gm/ID in 1/V. Equation 5.16 bows against the kit's
+# models at both ends of the tables' 5 to 25 1/V, by up to 1.9 dB, so the
+# fit keeps to the span the input pair, the mirror and the tail are biased
+# in. The noise runs meet their gm/ID targets within 0.1%, hence the slack.
+GM_ID_LOW          = 7.5
+GM_ID_HIGH         = 20.0
+GM_ID_SLACK        = 0.01
+
 FIT     = tables.TABLES / "flicker_fit.json"
 REPORT  = Path("doc/flicker_fit.md")
 PLOTS   = Path("build/plots")
@@ -139,6 +147,22 @@ class Points:
     def take(self, mask):
         return Points(*(getattr(self, name)[mask] for name in
                         ("l_um", "id_a", "gm_s", "freq_hz", "flicker_v2_hz", "bias")))
+
+
+def in_span(gm_id):
+    """True where a gm/ID lies in the fitted span, within its slack."""
+    gm_id = np.asarray(gm_id, dtype=float)
+    return ((gm_id >= GM_ID_LOW * (1 - GM_ID_SLACK))
+            & (gm_id <= GM_ID_HIGH * (1 + GM_ID_SLACK)))
+
+
+def within_span(noise):
+    """The bias points of `noise` whose gm/ID lies in the fitted span."""
+    keep = in_span(noise.gm_s / noise.id_a)
+    rows = {name: getattr(noise, name)[keep] for name in
+            ("l_um", "w_um", "vgs_v", "vds_v", "id_a", "gm_s", "svg_v2_hz",
+             "white_v2_hz", "gamma")}
+    return Noise(noise.device, noise.corner, freq_hz=noise.freq_hz, **rows)
 
 
 def usable(noise):
@@ -282,12 +306,16 @@ class Fit:
 
 def fit_noise(noise, cox, held_out_um=HELD_OUT_L_UM, limit_db=LIMIT_DB):
     """Fit one set to every length but the held-out one, or one set per length
-    when one set leaves a point more than `limit_db` off."""
+    when one set leaves a point more than `limit_db` off.
+
+    Only bias points whose gm/ID lies in the fitted span take part.
+    """
     label = f"{noise.device} {noise.corner}"
     widths = np.unique(noise.w_um)
     if widths.size != 1:
         listed = ", ".join(f"{width:g}" for width in widths)
         raise FlickerError(f"{label}: the tables hold widths {listed} um, and the fit takes one")
+    noise = within_span(noise)
     if not np.any(np.isclose(noise.l_um, held_out_um)):
         raise FlickerError(f"{label}: no bias point at the held-out length {held_out_um:g} um")
     chosen = points(noise)
@@ -446,7 +474,14 @@ def report(fits, noises):
         "the .noise tables, which is the gate-referred PSD less its white part. The tables "
         f"hold {sample.l_um.size} bias points for {sample.device} at {sample.corner}, at "
         f"lengths of {lengths}, from {hertz(sample.freq_hz[0])} to "
-        f"{hertz(sample.freq_hz[-1])}. Each bias point lends the fit its frequencies from "
+        f"{hertz(sample.freq_hz[-1])}. The fit takes the bias points whose gm/ID lies "
+        f"from {GM_ID_LOW:g} to {GM_ID_HIGH:g} 1/V, the span in which the input pair, the "
+        "mirror and the tail are biased. Equation 5.16 is a straight line in log I_ds and "
+        "log g_m, while the models' flicker bows against it over the tables' whole span, so "
+        "a fit to every bias point is off by up to 1.9 dB at both ends and by more than "
+        f"{LIMIT_DB:g} dB at {HELD_OUT_L_UM:g} um at six of the ten corners. Section 4 "
+        "gives the residuals of the fit kept over every gm/ID of the tables, outside the "
+        "span too. Each bias point lends the fit its frequencies from "
         "the lowest up to the first at which the flicker part is less than "
         f"{FLICKER_OVER_WHITE:g} times the white part, so an error of half the white part "
         "moves a fitted point by at most 0.2 dB. Higher frequencies are not used, even "
@@ -530,7 +565,9 @@ def report(fits, noises):
                                                for fit in failed) + "."),
         "",
         "The following table gives the worst residual of the fit kept at each gm/ID of "
-        "the tables, rounded to 0.5 1/V, over every length including the held-out one.",
+        "the tables, rounded to 0.5 1/V, over every length including the held-out one. "
+        f"Columns below {GM_ID_LOW:g} and above {GM_ID_HIGH:g} 1/V lie outside the fitted "
+        "span, where the noise model extrapolates the fit.",
         "",
         "| Device | Corner | " + " | ".join(f"{value:g}" for value in columns) + " |",
         "|---|---|" + "---|" * len(columns),

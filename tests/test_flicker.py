@@ -53,6 +53,40 @@ def test_sets_per_length_are_recovered_and_interpolated():
     assert result.coefficients(2.0).kf == pytest.approx(truth(2.0).kf, rel=1e-6)
 
 
+# ----------------------------------------------------------------------------
+# Fitted span of gm/ID
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("gm_id, inside", [
+    (7.5 * 0.99 - 0.01, False), (7.5 * 0.99 + 0.01, True), (7.5, True),
+    (20.0, True), (20.0 * 1.01 - 0.01, True), (20.0 * 1.01 + 0.01, False),
+])
+def test_span_edges(gm_id, inside):
+    assert bool(flicker.in_span(gm_id)) is inside
+
+
+def disturbed(noise, select, decibels=6.0):
+    """`noise` with the PSD of the bias points where `select(gm/ID)` moved."""
+    rows = select(noise.gm_s / noise.id_a)
+    noise.svg_v2_hz[rows] *= 10 ** (decibels / 10)
+    return noise
+
+
+def test_points_outside_the_span_take_no_part():
+    noise = disturbed(cases.table({length: PMOS for length in LENGTHS}),
+                      lambda gm_id: ~flicker.in_span(gm_id))
+    result = fit(noise)
+    assert not result.per_length
+    assert result.sets[0].kf == pytest.approx(PMOS.kf, rel=1e-6)
+    assert abs(result.held_out.db) < 1e-6
+
+
+def test_a_point_inside_the_span_moves_the_fit():
+    noise = disturbed(cases.table({length: PMOS for length in LENGTHS}),
+                      lambda gm_id: (gm_id > 16) & (gm_id < 18))
+    assert abs(fit(noise).worst.db) > 1.0
+
+
 def test_coefficients_hold_their_end_values_outside_the_fitted_lengths():
     low, high = PMOS, cases.scaled(PMOS, 6.0)
     result = fit(cases.table({1.0: low, 2.0: cases.midway(low, high), 4.0: high}))
