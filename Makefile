@@ -37,8 +37,8 @@ all: venv layout netlist tables fit
 # Python environment
 # ----------------------------------------------------------------------------
 
-# The environment reuses the machine's klayout, so only pytest comes from the
-# registry.
+# The environment reuses the machine's klayout, and the registry gives numpy,
+# scipy, matplotlib and pytest where the machine lacks them.
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
