@@ -124,11 +124,21 @@ flicker: $(TABLES)/.built
 	$(PYTHON) -m pownoise flicker --tables $(TABLES) --plots $(PLOTS)
 
 # ----------------------------------------------------------------------------
+# Noise model
+# ----------------------------------------------------------------------------
+
+.PHONY: bench-model
+
+# Design points per second of the noise model; not a timed test
+bench-model: $(TABLES)/flicker_fit.json
+	$(PYTHON) -m pownoise.model --tables $(TABLES) --fit $<
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
-# The cross-checks read the built tables
-test: $(VENV)/.installed $(TABLES)/.built
+# The cross-checks read the built tables, and the model tests the fit too
+test: $(VENV)/.installed $(TABLES)/.built $(TABLES)/flicker_fit.json
 	$(PYTHON) -m pytest -q
 
 check-guard: $(BUILD)/gds/tia_pair.gds

@@ -374,9 +374,23 @@ class DeviceTable:
                              f"at L = {l_um} um, V_DS = {vds_v} V")
         return float(np.exp(value)) if logarithmic else value
 
-    def gamma(self, gm_id, l_um):
-        """gamma of equation 5.13 from the .noise points, at the noise V_DS."""
-        self._where(l_um, None)
+    def grid(self, key, vds_v=None):
+        """A DC column on GM_ID_GRID at every length, at one swept |V_DS|.
+
+        Returns (values [L, gm/ID], logarithmic). The values are the log of
+        the column where it interpolates in log, and NaN where a length does
+        not reach that gm/ID. V_DS defaults to that of the noise runs.
+        """
+        vds_v = self.noise_vds if vds_v is None else vds_v
+        match = np.flatnonzero(np.isclose(self.vds, vds_v))
+        if match.size != 1:
+            raise TableError(f"{self.device} {self.corner}: V_DS = {vds_v} V is not one of "
+                             f"the swept {', '.join(f'{v:g}' for v in self.vds)} V")
+        interpolator, logarithmic = self._grid(key)
+        return interpolator.values[:, int(match[0]), :], logarithmic
+
+    def gamma_grid(self):
+        """(lengths, gamma [L, gm/ID]) on GM_ID_GRID, NaN outside the noise points."""
         lengths = np.unique(self.arrays["noise_l_um"])
         if "gamma" not in self._grids:
             grid = np.full((len(lengths), len(GM_ID_GRID)), np.nan)
@@ -389,6 +403,12 @@ class DeviceTable:
                 grid[i, inside] = np.interp(GM_ID_GRID[inside], x, y)
             self._grids["gamma"] = RegularGridInterpolator(
                 (np.log(lengths), GM_ID_GRID), grid, bounds_error=False, fill_value=np.nan)
+        return lengths, self._grids["gamma"].values
+
+    def gamma(self, gm_id, l_um):
+        """gamma of equation 5.13 from the .noise points, at the noise V_DS."""
+        self._where(l_um, None)
+        self.gamma_grid()
         value = float(self._grids["gamma"]([np.log(l_um), gm_id])[0])
         if not np.isfinite(value):
             raise TableError(f"{self.device} {self.corner}: no .noise point brackets "

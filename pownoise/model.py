@@ -1,0 +1,590 @@
+# ----------------------------------------------------------------------------
+# model.py   Input-referred current noise of the R-TIA amplifier
+# ----------------------------------------------------------------------------
+"""The amplifier is the OTA of "Ultra-low-noise readout circuits for
+magnetoresistive sensors", section 5.2.3: a PMOS pair M1 (gate at the
+inverting input, drain at the output) and M2 (gate at vref), the NMOS mirror
+ML1 (at the output) and ML2 (diode, on M2's side), and the PMOS tail MT.
+Every quantity broadcasts as numpy arrays do; doc/model.rst gives the
+equations.
+"""
+
+import argparse
+import math
+import os
+import sys
+import time
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+from . import flicker, kit, tables
+
+DEVICES = ("M1", "M2", "ML1", "ML2", "MT")
+ROLES   = {"pair": "sg13_hv_pmos", "mirror": "sg13_hv_nmos", "tail": "sg13_hv_pmos"}
+ROLE_OF = {"M1": "pair", "M2": "pair", "ML1": "mirror", "ML2": "mirror", "MT": "tail"}
+VDS_V   = 1.0    # |V_DS| of every device, that of the tables' noise runs
+
+BENCH_POINTS = 100_000
+BENCH_REPEAT = 5
+BENCH_SEED   = 1
+
+
+class ModelError(ValueError):
+    """A design, frequency or look-up the model can't evaluate."""
+
+
+# ----------------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Design:
+    """One design point, or many, as numpy-broadcastable fields.
+
+    pair_i_a is the drain current of each pair device; each mirror device
+    carries pair_i_a and the tail 2 pair_i_a.
+    """
+    pair_w_um:   object
+    pair_l_um:   object
+    pair_i_a:    object
+    mirror_w_um: object
+    mirror_l_um: object
+    tail_w_um:   object
+    tail_l_um:   object
+    r_f_ohm:     object = 100e3
+    c_f_f:       object = 1.5e-12
+    c_dut_f:     object = 10e-12
+    r_dut_ohm:   object = np.inf
+
+    @classmethod
+    def from_json(cls, path, **passives):
+        """The sizes of a design file such as design/tia.json.
+
+        R_F, C_F, C_DUT and R_DUT keep their defaults unless given.
+        """
+        import json
+        path = Path(path)
+        try:
+            data = json.loads(path.read_text())
+            pair, mirror, tail = data["pair"], data["mirror"], data["tail"]
+            sizes = {key: float(part[field]) for key, part, field in (
+                ("pair_w_um", pair, "w_um"), ("pair_l_um", pair, "l_um"),
+                ("pair_i_ua", pair, "i_ua"), ("mirror_w_um", mirror, "w_um"),
+                ("mirror_l_um", mirror, "l_um"), ("mirror_i_ua", mirror, "i_ua"),
+                ("tail_w_um", tail, "w_um"), ("tail_l_um", tail, "l_um"),
+                ("tail_i_ua", tail, "i_ua"))}
+            devices = {role: data[role]["device"] for role in ROLES}
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise ModelError(f"design {path} can't be read: {error}") from None
+        for role, device in devices.items():
+            if device != ROLES[role]:
+                raise ModelError(f"design {path}: the {role} is {device}, "
+                                 f"the model knows {ROLES[role]}")
+        pair_i = sizes["pair_i_ua"]
+        if not (math.isclose(sizes["mirror_i_ua"], pair_i)
+                and math.isclose(sizes["tail_i_ua"], 2 * pair_i)):
+            raise ModelError(f"design {path}: mirror {sizes['mirror_i_ua']:g} uA and tail "
+                             f"{sizes['tail_i_ua']:g} uA do not follow a pair current of "
+                             f"{pair_i:g} uA")
+        return cls(sizes["pair_w_um"], sizes["pair_l_um"], pair_i * 1e-6,
+                   sizes["mirror_w_um"], sizes["mirror_l_um"],
+                   sizes["tail_w_um"], sizes["tail_l_um"], **passives)
+
+    def arrays(self):
+        """Every field as a float array, checked for sign."""
+        values = {}
+        for field in fields(self):
+            try:
+                values[field.name] = np.asarray(getattr(self, field.name), dtype=float)
+            except (TypeError, ValueError):
+                raise ModelError(f"design field {field.name} is not numeric") from None
+        positive = ("pair_w_um", "pair_l_um", "pair_i_a", "mirror_w_um", "mirror_l_um",
+                    "tail_w_um", "tail_l_um", "r_f_ohm", "r_dut_ohm")
+        for name in positive:
+            value = values[name]
+            if np.isnan(value).any() or (value <= 0).any():
+                raise ModelError(f"design field {name} holds a value that is not positive")
+        for name in ("c_f_f", "c_dut_f"):
+            value = values[name]
+            if np.isnan(value).any() or (value < 0).any():
+                raise ModelError(f"design field {name} holds a negative value")
+        for name in positive[:7] + ("r_f_ohm", "c_f_f", "c_dut_f"):
+            if np.isinf(values[name]).any():
+                raise ModelError(f"design field {name} holds an infinite value")
+        return values
+
+
+# ----------------------------------------------------------------------------
+# Operating points
+# ----------------------------------------------------------------------------
+
+@dataclass
+class OperatingPoint:
+    """One device role at every design point; NaN where in_tables is False."""
+    device:     str
+    w_um:       np.ndarray
+    l_um:       np.ndarray
+    id_a:       np.ndarray
+    gm_id:      np.ndarray    # 1/V
+    gm_s:       np.ndarray
+    ic:         np.ndarray    # inversion coefficient of equation 5.18
+    cgg_f:      np.ndarray
+    cgs_f:      np.ndarray
+    cgd_f:      np.ndarray
+    gamma:      np.ndarray
+    ft_hz:      np.ndarray
+    in_tables:  np.ndarray    # current density reached at this L
+    in_span:    np.ndarray    # gm/ID inside the flicker fit's span
+    gamma_held: np.ndarray    # gm/ID beyond the noise points, gamma of the nearest
+
+
+def _contiguous_span(finite, label):
+    """First and last index of each row's finite run; -1 for an empty row."""
+    low = np.full(finite.shape[0], -1)
+    high = np.full(finite.shape[0], -1)
+    for row, mask in enumerate(finite):
+        index = np.flatnonzero(mask)
+        if index.size == 0:
+            continue
+        if index[-1] - index[0] + 1 != index.size:
+            raise ModelError(f"{label}: row {row} of the gm/ID grid has a gap")
+        low[row], high[row] = index[0], index[-1]
+    return low, high
+
+
+class Lookup:
+    """Operating points of one device from its table at one |V_DS|.
+
+    Every column is held on the tables' gm/ID grid at each length, and
+    interpolated as tables.DeviceTable does: linear in log L and in gm/ID,
+    in the log of the value. The inverse look-up from current density to
+    gm/ID is exact for that interpolation.
+    """
+
+    COLUMNS = ("dc_cgg_f", "dc_cgs_f", "dc_cgd_f", "dc_ic")
+
+    def __init__(self, device, corner, lengths_um, gm_id_grid, log_density, columns,
+                 gamma_lengths_um, gamma):
+        self.device = device
+        self.corner = corner
+        self.label = f"{device} {corner}"
+        self.lengths_um = np.asarray(lengths_um, dtype=float)
+        self.gm_id_grid = np.asarray(gm_id_grid, dtype=float)
+        if self.lengths_um.size < 2 or np.any(np.diff(self.lengths_um) <= 0):
+            raise ModelError(f"{self.label}: lengths must rise, two at least")
+        if self.gm_id_grid.size < 2 or np.any(np.diff(self.gm_id_grid) <= 0):
+            raise ModelError(f"{self.label}: the gm/ID grid must rise")
+        if not np.array_equal(np.asarray(gamma_lengths_um, float), self.lengths_um):
+            raise ModelError(f"{self.label}: the noise points are not at the DC lengths")
+        self.log_l = np.log(self.lengths_um)
+
+        # Density, the look-up's own axis
+        log_density = np.asarray(log_density, dtype=float)
+        finite = np.isfinite(log_density)
+        self.low, self.high = _contiguous_span(finite, f"{self.label} I_D/W")
+        for row, (low, high) in enumerate(zip(self.low, self.high)):
+            if low >= 0 and np.any(np.diff(log_density[row, low:high + 1]) >= 0):
+                raise ModelError(f"{self.label}: I_D/W does not fall with gm/ID at "
+                                 f"L = {self.lengths_um[row]:g} um")
+        self.log_density = np.where(finite, log_density, 0.0)
+
+        # Columns, finite wherever the density is
+        self.columns = {}
+        for key, values in columns.items():
+            values = np.asarray(values, dtype=float)
+            if values.shape != log_density.shape:
+                raise ModelError(f"{self.label}: {key} has shape {values.shape}, "
+                                 f"not {log_density.shape}")
+            if not np.isfinite(values[finite]).all():
+                raise ModelError(f"{self.label}: {key} is not finite where I_D/W is")
+            self.columns[key] = np.where(finite, values, 0.0)
+
+        gamma = np.asarray(gamma, dtype=float)
+        self.gamma_low, self.gamma_high = _contiguous_span(np.isfinite(gamma),
+                                                           f"{self.label} gamma")
+        if np.any(self.gamma_low < 0):
+            raise ModelError(f"{self.label}: a length has no noise point")
+        self.gamma = np.where(np.isfinite(gamma), gamma, 0.0)
+        self.steps = int(np.ceil(np.log2(self.gm_id_grid.size))) + 1
+
+    @classmethod
+    def from_table(cls, table, vds_v=VDS_V):
+        """Look-up of a tables.DeviceTable, per um of width."""
+        width = float(table.arrays["w_um"])
+        log_density, logarithmic = table.grid("dc_id_w_a_um", vds_v)
+        if not logarithmic:
+            raise ModelError(f"{table.device}: I_D/W is not held in log")
+        columns = {}
+        for key in cls.COLUMNS:
+            values, logarithmic = table.grid(key, vds_v)
+            if not logarithmic:
+                raise ModelError(f"{table.device}: {key} is not held in log")
+            columns[key] = values - math.log(width) if key != "dc_ic" else values
+        gamma_lengths, gamma = table.gamma_grid()
+        return cls(table.device, table.corner, table.lengths, tables.GM_ID_GRID,
+                   log_density, columns, gamma_lengths, gamma)
+
+    # Where a length lies among the table's lengths
+    def _bracket(self, l_um):
+        x = np.log(l_um)
+        inside = (l_um >= self.lengths_um[0]) & (l_um <= self.lengths_um[-1])
+        row = np.clip(np.searchsorted(self.log_l, x, side="right") - 1,
+                      0, self.log_l.size - 2)
+        weight = (x - self.log_l[row]) / (self.log_l[row + 1] - self.log_l[row])
+        weight = np.where(inside, np.clip(weight, 0.0, 1.0), 0.0)
+        return row, weight, inside
+
+    @staticmethod
+    def _span(low, high, row, weight):
+        """Grid nodes usable at a weight between two rows.
+
+        A row of zero weight does not narrow the span.
+        """
+        below = np.where(weight == 0, low[row], np.where(
+            weight == 1, low[row + 1], np.maximum(low[row], low[row + 1])))
+        above = np.where(weight == 0, high[row], np.where(
+            weight == 1, high[row + 1], np.minimum(high[row], high[row + 1])))
+        return below, above
+
+    @staticmethod
+    def _blend(values, row, weight, node):
+        return (1.0 - weight) * values[row, node] + weight * values[row + 1, node]
+
+    def _cell(self, values, row, weight, node, share):
+        return ((1.0 - share) * self._blend(values, row, weight, node)
+                + share * self._blend(values, row, weight, node + 1))
+
+    def gm_id(self, l_um, density_a_um):
+        """gm/ID at L and I_D/W, with the mask of points the table reaches.
+
+        Returns (gm_id, reached, row, weight, node, share); gm_id is NaN
+        where the table does not reach.
+        """
+        l_um, density = np.broadcast_arrays(np.asarray(l_um, float),
+                                            np.asarray(density_a_um, float))
+        row, weight, inside = self._bracket(l_um)
+        below, above = self._span(self.low, self.high, row, weight)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            target = np.log(density)
+        reached = inside & (below >= 0) & (above > below) & np.isfinite(target)
+        below = np.where(reached, below, 0)
+        above = np.where(reached, above, 1)
+        top = self._blend(self.log_density, row, weight, below)
+        bottom = self._blend(self.log_density, row, weight, above)
+        reached &= (target <= top) & (target >= bottom)
+
+        # Bisection over the nodes; the density falls as gm/ID rises
+        low, high = below, above
+        for _ in range(self.steps):
+            middle = (low + high) // 2
+            higher = self._blend(self.log_density, row, weight, middle) >= target
+            low = np.where(higher, middle, low)
+            high = np.where(higher, high, middle)
+        node = np.minimum(low, above - 1)
+        first = self._blend(self.log_density, row, weight, node)
+        second = self._blend(self.log_density, row, weight, node + 1)
+        share = np.clip((first - target) / (first - second), 0.0, 1.0)
+        grid = self.gm_id_grid
+        value = grid[node] + share * (grid[node + 1] - grid[node])
+        return np.where(reached, value, np.nan), reached, row, weight, node, share
+
+    def density(self, l_um, gm_id):
+        """I_D/W in A/um at L and gm/ID; NaN where the table does not reach."""
+        l_um, gm_id = np.broadcast_arrays(np.asarray(l_um, float), np.asarray(gm_id, float))
+        row, weight, inside = self._bracket(l_um)
+        below, above = self._span(self.low, self.high, row, weight)
+        grid = self.gm_id_grid
+        with np.errstate(invalid="ignore"):
+            node = np.clip(np.searchsorted(grid, gm_id, side="right") - 1, 0, grid.size - 2)
+        reached = inside & (below >= 0) & (above > below) & np.isfinite(gm_id)
+        below = np.where(reached, below, 0)
+        above = np.where(reached, above, 1)
+        reached &= (gm_id >= grid[below]) & (gm_id <= grid[above])
+        node = np.clip(node, below, above - 1)
+        share = np.clip((gm_id - grid[node]) / (grid[node + 1] - grid[node]), 0.0, 1.0)
+        value = np.exp(self._cell(self.log_density, row, weight, node, share))
+        return np.where(reached, value, np.nan)
+
+    def point(self, w_um, l_um, id_a):
+        """OperatingPoint at width, length and drain current."""
+        w_um, l_um, id_a = np.broadcast_arrays(*(np.asarray(value, float)
+                                                 for value in (w_um, l_um, id_a)))
+        gm_id, reached, row, weight, node, share = self.gm_id(l_um, id_a / w_um)
+        columns = {key: self._cell(values, row, weight, node, share)
+                   for key, values in self.columns.items()}
+
+        # gamma, held at the nearest noise point beyond them
+        below, above = self._span(self.gamma_low, self.gamma_high, row, weight)
+        grid = self.gm_id_grid
+        lowest, highest = grid[below], grid[above]
+        held = reached & ((gm_id < lowest) | (gm_id > highest))
+        kept = np.clip(np.where(reached, gm_id, lowest), lowest, highest)
+        gamma_node = np.clip(np.searchsorted(grid, kept, side="right") - 1,
+                             below, np.maximum(above - 1, below))
+        gamma_share = np.clip((kept - grid[gamma_node])
+                              / (grid[gamma_node + 1] - grid[gamma_node]), 0.0, 1.0)
+        gamma = self._cell(self.gamma, row, weight, gamma_node, gamma_share)
+
+        def masked(values):
+            return np.where(reached, values, np.nan)
+
+        gm = masked(gm_id * id_a)
+        cgg = masked(np.exp(columns["dc_cgg_f"]) * w_um)
+        return OperatingPoint(
+            device=self.device, w_um=w_um, l_um=l_um, id_a=id_a, gm_id=gm_id, gm_s=gm,
+            ic=masked(np.exp(columns["dc_ic"])), cgg_f=cgg,
+            cgs_f=masked(np.exp(columns["dc_cgs_f"]) * w_um),
+            cgd_f=masked(np.exp(columns["dc_cgd_f"]) * w_um),
+            gamma=masked(gamma), ft_hz=gm / (2 * np.pi * cgg), in_tables=reached,
+            in_span=reached & flicker.in_span(np.nan_to_num(gm_id)), gamma_held=held)
+
+
+# ----------------------------------------------------------------------------
+# Flicker
+# ----------------------------------------------------------------------------
+
+def flicker_v2_hz(fit, l_um, w_um, id_a, gm_s, freq_hz):
+    """flicker.Fit.psd for arrays of L as well.
+
+    log KF, AF and EF are interpolated linearly in log L between the fitted
+    lengths, and the nearest set holds outside them, as in the fit.
+    """
+    l_um = np.asarray(l_um, dtype=float)
+    if len(fit.sets) == 1:
+        kf, af, ef = fit.sets[0].kf, fit.sets[0].af, fit.sets[0].ef
+    else:
+        x = np.log(l_um).ravel()
+        grid = np.log(fit.lengths_um)
+        kf = np.exp(np.interp(x, grid, [math.log(each.kf) for each in fit.sets]))
+        af = np.interp(x, grid, [each.af for each in fit.sets])
+        ef = np.interp(x, grid, [each.ef for each in fit.sets])
+        kf, af, ef = (value.reshape(l_um.shape) for value in (kf, af, ef))
+    length = l_um * 1e-6
+    return (kf * np.power(id_a, af)
+            / (fit.cox * length**2 * np.power(freq_hz, ef) * np.square(gm_s))
+            * np.power(fit.w_um / np.asarray(w_um, float), af - 1))
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Noise:
+    """Input-referred current PSDs in A^2/Hz, broadcast over design and frequency.
+
+    parts, parts_thermal and parts_flicker are keyed by DEVICES. transfer
+    holds, per device, the input-referred PSD per V^2/Hz of that device's
+    gate-referred noise. op holds the operating point of each device.
+    """
+    corner:          str
+    temp_c:          float
+    freq_hz:         np.ndarray
+    amplifier_a2_hz: np.ndarray
+    rf_a2_hz:        np.ndarray
+    rdut_a2_hz:      np.ndarray
+    total_a2_hz:     np.ndarray
+    parts:           dict
+    parts_thermal:   dict
+    parts_flicker:   dict
+    transfer:        dict
+    op:              dict
+
+    @property
+    def in_tables(self):
+        """True where every device's current density lies in the tables."""
+        return self.op["M1"].in_tables & self.op["ML1"].in_tables & self.op["MT"].in_tables
+
+    @property
+    def in_span(self):
+        """Per device, True where gm/ID lies in the flicker fit's span."""
+        return {device: self.op[device].in_span for device in DEVICES}
+
+
+def pa_rthz(a2_hz):
+    """A^2/Hz as pA/rtHz."""
+    return np.sqrt(a2_hz) * 1e12
+
+
+class Model:
+    """The noise model at one corner, with its tables and flicker fit."""
+
+    def __init__(self, corner="tt", tables_folder=tables.TABLES, fit_path=flicker.FIT):
+        try:
+            _, self.temp_c = kit.corner(corner)
+        except kit.KitError as error:
+            raise ModelError(str(error)) from None
+        self.corner = corner
+        self.kt = tables.BOLTZMANN * (self.temp_c + 273.15)
+        fits = flicker.load(fit_path)
+
+        self.lookups, self.fits = {}, {}
+        for role, device in ROLES.items():
+            if device not in self.lookups:
+                table = tables.DeviceTable.load(device, corner, tables_folder)
+                self.lookups[device] = Lookup.from_table(table)
+                if (device, corner) not in fits:
+                    raise ModelError(f"fit {fit_path} holds no {device} at {corner}")
+                fit = fits[device, corner]
+                if not math.isclose(fit.w_um, float(table.arrays["w_um"])):
+                    raise ModelError(f"fit {fit_path}: {device} fitted at W = {fit.w_um:g} um, "
+                                     f"the table holds {float(table.arrays['w_um']):g} um")
+                self.fits[device] = fit
+
+    def current_a(self, role, w_um, l_um, gm_id):
+        """Drain current that biases a device of a role at gm/ID; NaN beyond the tables."""
+        device = self._device(role)
+        return self.lookups[device].density(l_um, gm_id) * np.asarray(w_um, float)
+
+    def operating_points(self, design):
+        """OperatingPoint of the pair, the mirror and the tail."""
+        values = design.arrays() if isinstance(design, Design) else design
+        current = values["pair_i_a"]
+        return {
+            "pair":   self.lookups[ROLES["pair"]].point(
+                values["pair_w_um"], values["pair_l_um"], current),
+            "mirror": self.lookups[ROLES["mirror"]].point(
+                values["mirror_w_um"], values["mirror_l_um"], current),
+            "tail":   self.lookups[ROLES["tail"]].point(
+                values["tail_w_um"], values["tail_l_um"], 2 * current),
+        }
+
+    def noise(self, design, freq_hz, strict=False):
+        """Noise of `design` at `freq_hz`.
+
+        Where a device's current density lies outside its table, every result
+        of that design point is NaN and op[device].in_tables is False. With
+        strict=True such a point raises ModelError instead.
+        """
+        values = design.arrays()
+        freq = np.asarray(freq_hz, dtype=float)
+        if np.isnan(freq).any() or (freq <= 0).any() or np.isinf(freq).any():
+            raise ModelError("every frequency must be positive and finite")
+        points = self.operating_points(values)
+        if strict:
+            self._require(points)
+        with np.errstate(invalid="ignore", divide="ignore"):
+            return self._noise(values, freq, points)
+
+    def _noise(self, values, freq, points):
+        pair, mirror, tail = points["pair"], points["mirror"], points["tail"]
+
+        # Gate-referred PSD of each role, equations 5.13 and 5.16
+        thermal, flick = {}, {}
+        for role, point in points.items():
+            thermal[role] = 4 * self.kt * point.gamma / point.gm_s
+            flick[role] = flicker_v2_hz(self.fits[point.device], point.l_um, point.w_um,
+                                        point.id_a, point.gm_s, freq)
+
+        # Admittances at the inverting input
+        omega = 2 * np.pi * freq
+        conductance = 1 / values["r_f_ohm"] + 1 / values["r_dut_ohm"]
+        shunt = values["c_dut_f"] + values["c_f_f"] + pair.cgd_f
+        outer = conductance + 1j * omega * shunt
+        gate = 1j * omega * (pair.cgg_f - pair.cgd_f)
+        division = gate / (2 * (1 + gate / pair.gm_s))
+
+        mirror_gain = np.square(mirror.gm_s / pair.gm_s)
+        transfer = {
+            "M1":  np.abs(outer + gate / 2 + division) ** 2,
+            "M2":  np.abs(outer + gate / 2 - division) ** 2,
+            "ML1": np.abs(outer + gate / 2) ** 2 * mirror_gain,
+            "MT":  np.abs(division) ** 2 * np.square(tail.gm_s / pair.gm_s),
+        }
+        transfer["ML2"] = transfer["ML1"]
+        transfer = {device: transfer[device] for device in DEVICES}
+
+        parts_thermal = {device: thermal[ROLE_OF[device]] * transfer[device]
+                         for device in DEVICES}
+        parts_flicker = {device: flick[ROLE_OF[device]] * transfer[device]
+                         for device in DEVICES}
+        parts = {device: parts_thermal[device] + parts_flicker[device] for device in DEVICES}
+        amplifier = sum(parts.values())
+        shape = amplifier.shape
+        rf = np.broadcast_to(4 * self.kt / values["r_f_ohm"], shape)
+        rdut = np.broadcast_to(4 * self.kt / values["r_dut_ohm"], shape)
+        op = {device: points[ROLE_OF[device]] for device in DEVICES}
+        return Noise(self.corner, self.temp_c, freq, amplifier, rf, rdut, amplifier + rf,
+                     parts, parts_thermal, parts_flicker, transfer, op)
+
+    def _device(self, role):
+        if role not in ROLES:
+            raise ModelError(f"unknown role {role}; known: {', '.join(ROLES)}")
+        return ROLES[role]
+
+    def _require(self, points):
+        for role, point in points.items():
+            missing = ~point.in_tables
+            if missing.any():
+                index = np.unravel_index(int(np.argmax(missing)), missing.shape)
+                lookup = self.lookups[point.device]
+                w, l, i = (float(point.w_um[index]), float(point.l_um[index]),
+                           float(point.id_a[index]))
+                if not lookup.lengths_um[0] <= l <= lookup.lengths_um[-1]:
+                    reason = (f"L outside the table's {lookup.lengths_um[0]:g} to "
+                              f"{lookup.lengths_um[-1]:g} um")
+                else:
+                    reason = "no gm/ID of the table gives that current density at that L"
+                raise ModelError(f"{role} ({point.device} {self.corner}) at W = {w:g} um, "
+                                 f"L = {l:g} um, I_D = {i:.4g} A, I_D/W = {i / w:.4g} A/um: "
+                                 f"{reason}")
+
+
+# ----------------------------------------------------------------------------
+# Benchmark
+# ----------------------------------------------------------------------------
+
+def random_designs(count, seed=BENCH_SEED):
+    """Design points spread over the search box, at a fixed seed."""
+    draw = np.random.default_rng(seed)
+
+    def spread(low, high):
+        return np.exp(draw.uniform(np.log(low), np.log(high), count))
+
+    return Design(pair_w_um=spread(2, 1000), pair_l_um=spread(0.4, 8),
+                  pair_i_a=spread(1e-6, 300e-6), mirror_w_um=spread(10, 200),
+                  mirror_l_um=spread(1, 8), tail_w_um=spread(20, 400),
+                  tail_l_um=spread(1, 4))
+
+
+def bench(model, count=BENCH_POINTS, repeat=BENCH_REPEAT, freq_hz=50e3):
+    """(design points per second, share in the tables) of the fastest of `repeat` runs."""
+    design = random_designs(count)
+    best = math.inf
+    for _ in range(repeat):
+        start = time.perf_counter()
+        result = model.noise(design, freq_hz)
+        best = min(best, time.perf_counter() - start)
+    return count / best, float(np.mean(result.in_tables)), best
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m pownoise.model",
+        description="Time the noise model over random design points at one frequency.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--tables", type=Path, default=tables.TABLES)
+    parser.add_argument("--fit", type=Path, default=flicker.FIT)
+    parser.add_argument("--points", type=int, default=BENCH_POINTS)
+    parser.add_argument("--repeat", type=int, default=BENCH_REPEAT)
+    args = parser.parse_args(argv)
+    if args.points < 1 or args.repeat < 1:
+        parser.error("--points and --repeat must be 1 or more")
+
+    start = time.perf_counter()
+    model = Model(args.corner, args.tables, args.fit)
+    loading = time.perf_counter() - start
+    load = " ".join(f"{value:.2f}" for value in os.getloadavg())
+    rate, share, best = bench(model, args.points, args.repeat)
+    print(f"bench-model: {args.points} design points at 50 kHz, {args.corner}, "
+          f"fastest of {args.repeat} runs {best * 1e3:.1f} ms, "
+          f"{share * 100:.1f}% of them inside the tables")
+    print(f"bench-model: {rate:.3g} design points per second; tables and fit loaded in "
+          f"{loading:.2f} s; load average before {load}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
