@@ -88,7 +88,7 @@ class Design:
             raise ModelError(f"design {path}: mirror {sizes['mirror_i_ua']:g} uA and tail "
                              f"{sizes['tail_i_ua']:g} uA do not follow a pair current of "
                              f"{pair_i:g} uA")
-        return cls(sizes["pair_w_um"], sizes["pair_l_um"], pair_i * 1e-6,
+        return cls(sizes["pair_w_um"], sizes["pair_l_um"], pair_i / 1e6,
                    sizes["mirror_w_um"], sizes["mirror_l_um"],
                    sizes["tail_w_um"], sizes["tail_l_um"], **passives)
 

@@ -1,0 +1,522 @@
+# ----------------------------------------------------------------------------
+# test_model.py   Noise model against hand figures, laws and ngspice
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import json
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from pownoise import flicker, kit, model, spice, tables
+from tests.cases import model_cases
+
+ROOT   = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "tables"
+FIT    = TABLES / "flicker_fit.json"
+
+KT         = 1.380649e-23 * 300.15    # tt, 27 C
+FREQUENCIES = (50e3, 500e3, 5e6)
+
+# Every length lies between two of the tables' lengths
+HAND = model.Design(pair_w_um=20.0, pair_l_um=1.2, pair_i_a=10e-6,
+                    mirror_w_um=40.0, mirror_l_um=3.0, tail_w_um=70.0, tail_l_um=1.7)
+FIRST_CUT = model.Design(pair_w_um=400.0, pair_l_um=1.0, pair_i_a=50e-6,
+                         mirror_w_um=40.0, mirror_l_um=4.0, tail_w_um=70.0, tail_l_um=2.0)
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return model.Model("tt", TABLES, FIT)
+
+
+def db(value):
+    return 10 * math.log10(value)
+
+
+# ----------------------------------------------------------------------------
+# One point by hand
+# ----------------------------------------------------------------------------
+
+def by_hand(table, fit, w_um, l_um, id_a):
+    """Operating point from DeviceTable look-ups, with gm/ID found by brentq."""
+    reach = []
+    for gm_id in tables.GM_ID_GRID:
+        try:
+            table.at("dc_id_w_a_um", gm_id, l_um)
+            reach.append(gm_id)
+        except tables.TableError:
+            pass
+    target = math.log(id_a / w_um)
+    gm_id = brentq(lambda g: math.log(table.at("dc_id_w_a_um", g, l_um)) - target,
+                   reach[0], reach[-1], xtol=1e-12)
+    per_width = w_um / float(table.arrays["w_um"])
+    gm = gm_id * id_a
+    return {
+        "gm_id": gm_id, "gm": gm, "gamma": table.gamma(gm_id, l_um),
+        "cgg": table.at("dc_cgg_f", gm_id, l_um) * per_width,
+        "cgd": table.at("dc_cgd_f", gm_id, l_um) * per_width,
+        "flicker": lambda f: fit.psd(l_um, w_um, id_a, gm, f),
+    }
+
+
+def test_one_point_meets_the_hand_calculation(tt):
+    pmos = tables.DeviceTable.load("sg13_hv_pmos", "tt", TABLES)
+    nmos = tables.DeviceTable.load("sg13_hv_nmos", "tt", TABLES)
+    fits = flicker.load(FIT)
+    d = HAND
+    pair = by_hand(pmos, fits["sg13_hv_pmos", "tt"], d.pair_w_um, d.pair_l_um, d.pair_i_a)
+    load = by_hand(nmos, fits["sg13_hv_nmos", "tt"], d.mirror_w_um, d.mirror_l_um,
+                   d.pair_i_a)
+    tail = by_hand(pmos, fits["sg13_hv_pmos", "tt"], d.tail_w_um, d.tail_l_um,
+                   2 * d.pair_i_a)
+    for point in (pair, load, tail):
+        assert 7.5 < point["gm_id"] < 20
+
+    for f in FREQUENCIES:
+        w = 2 * math.pi * f
+        g1, gl, gt = pair["gm"], load["gm"], tail["gm"]
+        cx = pair["cgg"] - pair["cgd"]
+        y0 = 1 / d.r_f_ohm + 1j * w * (d.c_dut_f + d.c_f_f + pair["cgd"])
+        z = 1j * w * cx
+        k = z / (2 * (1 + z / g1))
+
+        # Each device, thermal then flicker
+        m1_thermal = 4 * KT * pair["gamma"] / g1 * abs(y0 + z / 2 + k) ** 2
+        m1_flicker = pair["flicker"](f) * abs(y0 + z / 2 + k) ** 2
+        m2_thermal = 4 * KT * pair["gamma"] / g1 * abs(y0 + z / 2 - k) ** 2
+        m2_flicker = pair["flicker"](f) * abs(y0 + z / 2 - k) ** 2
+        ml_thermal = 4 * KT * load["gamma"] * gl / g1**2 * abs(y0 + z / 2) ** 2
+        ml_flicker = load["flicker"](f) * gl**2 / g1**2 * abs(y0 + z / 2) ** 2
+        mt_thermal = 4 * KT * tail["gamma"] * gt * abs(k / g1) ** 2
+        mt_flicker = tail["flicker"](f) * gt**2 * abs(k / g1) ** 2
+
+        hand = {"M1": (m1_thermal, m1_flicker), "M2": (m2_thermal, m2_flicker),
+                "ML1": (ml_thermal, ml_flicker), "ML2": (ml_thermal, ml_flicker),
+                "MT": (mt_thermal, mt_flicker)}
+        noise = tt.noise(d, f)
+        for device, (thermal, flick) in hand.items():
+            assert db(float(noise.parts_thermal[device])) == pytest.approx(db(thermal), abs=0.1)
+            assert db(float(noise.parts_flicker[device])) == pytest.approx(db(flick), abs=0.1)
+        amplifier = sum(sum(pair_) for pair_ in hand.values())
+        print(f"\nhand point at {f / 1e3:g} kHz: amplifier, model "
+              f"{db(float(noise.amplifier_a2_hz)):.4f} dB(A2/Hz) "
+              f"({float(model.pa_rthz(noise.amplifier_a2_hz)):.5f} pA/rtHz), hand "
+              f"{db(amplifier):.4f} dB(A2/Hz) ({math.sqrt(amplifier) * 1e12:.5f} pA/rtHz)")
+        assert db(float(noise.amplifier_a2_hz)) == pytest.approx(db(amplifier), abs=0.1)
+        assert float(noise.op["M1"].gm_id) == pytest.approx(pair["gm_id"], rel=1e-6)
+        assert float(noise.op["MT"].gm_id) == pytest.approx(tail["gm_id"], rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Laws
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("r_f", [100e3, 10e6])
+def test_rf_part_is_exactly_4kt_over_rf(tt, r_f):
+    noise = tt.noise(dataclasses.replace(HAND, r_f_ohm=r_f), np.array(FREQUENCIES))
+    assert noise.rf_a2_hz == pytest.approx(np.full(3, 4 * KT / r_f), rel=1e-12)
+    assert noise.total_a2_hz == pytest.approx(noise.amplifier_a2_hz + 4 * KT / r_f,
+                                              rel=1e-12)
+
+
+def test_parts_add_up_and_split_into_thermal_and_flicker(tt):
+    noise = tt.noise(HAND, np.array(FREQUENCIES))
+    for device in model.DEVICES:
+        assert noise.parts[device] == pytest.approx(
+            noise.parts_thermal[device] + noise.parts_flicker[device], rel=1e-12)
+    assert noise.amplifier_a2_hz == pytest.approx(sum(noise.parts.values()), rel=1e-12)
+
+
+def test_doubling_c_dut_raises_each_part_as_y_squared_says(tt):
+    f = 5e6
+    w = 2 * math.pi * f
+    base = tt.noise(HAND, f)
+    doubled = tt.noise(dataclasses.replace(HAND, c_dut_f=2 * HAND.c_dut_f), f)
+    pair = base.op["M1"]
+    g = 1 / HAND.r_f_ohm
+
+    def y2(c_dut, c_device):
+        return g**2 + (w * (c_dut + HAND.c_f_f + c_device)) ** 2
+
+    c_dut = HAND.c_dut_f
+    shaping = {"M1": float(pair.cgg_f), "M2": float(pair.cgd_f),
+               "ML1": float(pair.cgg_f + pair.cgd_f) / 2}
+    for device, c_device in shaping.items():
+        expected = y2(2 * c_dut, c_device) / y2(c_dut, c_device)
+        ratio = float(doubled.parts[device] / base.parts[device])
+        assert db(ratio) == pytest.approx(db(expected), abs=0.01)
+        assert db(ratio) > 5.0
+    assert float(doubled.parts["MT"]) == pytest.approx(float(base.parts["MT"]), rel=1e-12)
+
+
+def test_m1_is_shaped_by_c_gg_and_m2_by_c_gd(tt):
+    f = 5e6
+    w = 2 * math.pi * f
+    noise = tt.noise(FIRST_CUT, f)
+    pair = noise.op["M1"]
+    cgg, cgd = float(pair.cgg_f), float(pair.cgd_f)
+    assert cgg > 10 * cgd
+
+    def y2(c_device):
+        base = FIRST_CUT.c_dut_f + FIRST_CUT.c_f_f
+        return (1 / FIRST_CUT.r_f_ohm) ** 2 + (w * (base + c_device)) ** 2
+
+    assert db(float(noise.transfer["M1"])) == pytest.approx(db(y2(cgg)), abs=0.02)
+    assert db(float(noise.transfer["M2"])) == pytest.approx(db(y2(cgd)), abs=0.02)
+
+    # Swapped, each misses by far more than the tolerance
+    assert abs(db(float(noise.transfer["M1"])) - db(y2(cgd))) > 0.5
+    assert abs(db(float(noise.transfer["M2"])) - db(y2(cgg))) > 0.5
+
+
+def test_tail_at_low_frequency_follows_5_11(tt):
+    f = 50e3
+    noise = tt.noise(FIRST_CUT, f)
+    pair, tail = noise.op["M1"], noise.op["MT"]
+    gate = float(pair.cgg_f - pair.cgd_f)
+    drain = float((4 * KT * tail.gamma / tail.gm_s
+                   + noise.parts_flicker["MT"] / noise.transfer["MT"]) * tail.gm_s**2)
+    expected = drain * (2 * math.pi * f * gate) ** 2 / (4 * float(pair.gm_s) ** 2)
+    assert db(float(noise.parts["MT"])) == pytest.approx(db(expected), abs=0.01)
+
+
+def test_without_flicker_only_the_thermal_part_is_left(tt):
+    silent = model.Model("tt", TABLES, FIT)
+    for device, fit in silent.fits.items():
+        silent.fits[device] = dataclasses.replace(
+            fit, lengths_um=fit.lengths_um[:1],
+            sets=(flicker.Coefficients(0.0, fit.sets[0].af, fit.sets[0].ef),))
+    freq = np.array(FREQUENCIES)
+    full, quiet = tt.noise(HAND, freq), silent.noise(HAND, freq)
+    assert quiet.amplifier_a2_hz == pytest.approx(sum(full.parts_thermal.values()), rel=1e-12)
+    for device in model.DEVICES:
+        assert np.all(quiet.parts_flicker[device] == 0)
+
+    # A short pair in moderate inversion is flicker-bound at 50 kHz
+    short = tt.noise(dataclasses.replace(HAND, pair_w_um=8.0, pair_l_um=0.5, pair_i_a=13e-6),
+                     50e3)
+    assert db(float(short.parts_flicker["M1"] / short.parts_thermal["M1"])) > 6
+
+
+def test_r_dut_adds_its_conductance_and_keeps_its_noise_apart(tt):
+    f = 50e3
+    w = 2 * math.pi * f
+    noise = tt.noise(dataclasses.replace(FIRST_CUT, r_dut_ohm=1e3), f)
+    pair = noise.op["M1"]
+    g = 1 / FIRST_CUT.r_f_ohm + 1 / 1e3
+    c = FIRST_CUT.c_dut_f + FIRST_CUT.c_f_f + float(pair.cgd_f)
+    assert db(float(noise.transfer["M2"])) == pytest.approx(db(g**2 + (w * c) ** 2), abs=0.01)
+    assert float(noise.rdut_a2_hz) == pytest.approx(4 * KT / 1e3, rel=1e-12)
+    assert float(noise.total_a2_hz) == pytest.approx(
+        float(noise.amplifier_a2_hz + noise.rf_a2_hz), rel=1e-12)
+
+
+def test_m1_c_gd_is_counted_once(tt):
+    f = 5e6
+    noise = tt.noise(FIRST_CUT, f)
+    raised = tt.noise(dataclasses.replace(FIRST_CUT, c_f_f=FIRST_CUT.c_f_f
+                                          + float(noise.op["M1"].cgd_f)), f)
+    # C_GD of M1 is in C_F already: adding it again must move M1's part
+    assert float(raised.transfer["M1"]) > 1.01 * float(noise.transfer["M1"])
+
+
+# ----------------------------------------------------------------------------
+# The model's algebra against ngspice on its own small-signal circuit
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("design", [FIRST_CUT, model.Design(200.0, 4.0, 5e-6, 40.0, 4.0,
+                                                             70.0, 2.0)],
+                         ids=["first_cut", "long_pair"])
+@pytest.mark.parametrize("freq_hz", [50e3, 5e6])
+def test_transfers_meet_an_ac_run_of_the_small_signal_circuit(tt, tmp_path, design, freq_hz):
+    noise = tt.noise(design, freq_hz)
+    pair, load, tail = noise.op["M1"], noise.op["ML1"], noise.op["MT"]
+    deck = model_cases.small_signal_deck(float(pair.gm_s), float(pair.cgg_f),
+                                         float(pair.cgd_f), float(load.gm_s), design, freq_hz)
+    figures = spice.run(deck, ["z", "m1", "m2", "ml1", "ml2", "mt"], tmp_path / "run")
+    gm = {"M1": pair.gm_s, "M2": pair.gm_s, "ML1": load.gm_s, "ML2": load.gm_s,
+          "MT": tail.gm_s}
+    for device in model.DEVICES:
+        simulated = (figures[device.lower()] / figures["z"]) ** 2
+        modelled = float(noise.transfer[device] / gm[device] ** 2)
+        assert db(modelled) == pytest.approx(db(simulated), abs=0.02), device
+
+
+# ----------------------------------------------------------------------------
+# Operating point against ngspice
+# ----------------------------------------------------------------------------
+
+def test_pair_operating_point_meets_an_op_of_the_device(tt, tmp_path):
+    w_um, l_um, current = 20.0, 1.2, 10e-6
+    deck = "\n".join([
+        "* pair device at a fixed current",
+        kit.model_line("tt"),
+        ".temp 27",
+        "Vd d 0 dc -1.0 ac 0",
+        "Vg g 0 dc -0.8 ac 0",
+        f"XM1 d g 0 0 sg13_hv_pmos w={w_um}u l={l_um}u ng=2 m=1",
+        ".control",
+        "dc Vg -0.2 -2.0 -0.0005",
+        "let id = i(Vd)",
+        f"meas dc vg_at find v(g) when id={current}",
+        "alter Vg dc = $&vg_at",
+        "op",
+        "let id_op = i(Vd)",
+        "let gm_op = @n.xm1.nsg13_hv_pmos[gm]",
+        'echo "id_op = $&id_op"',
+        'echo "gm_op = $&gm_op"',
+        "alter Vg ac = 1",
+        "ac lin 1 100k 100k",
+        "let cgg = -imag(i(Vg))/(2*pi*1e5)",
+        'echo "cgg = $&cgg"',
+        ".endc", ".end", ""])
+    figures = spice.run(deck, ["id_op", "gm_op", "cgg"], tmp_path / "run")
+    assert figures["id_op"] == pytest.approx(current, rel=0.01)
+
+    point = tt.operating_points(model.Design(w_um, l_um, figures["id_op"], 40.0, 4.0,
+                                             70.0, 2.0))["pair"]
+    gm, cgg = float(point.gm_s), float(point.cgg_f)
+    print(f"\npair op sg13_hv_pmos {w_um:g}/{l_um:g} um at {figures['id_op'] * 1e6:.4f} uA: "
+          f"gm model {gm * 1e6:.4f} uS, ngspice {figures['gm_op'] * 1e6:.4f} uS; "
+          f"C_GG model {cgg * 1e15:.4f} fF, ngspice {figures['cgg'] * 1e15:.4f} fF")
+    assert gm == pytest.approx(figures["gm_op"], rel=0.03)
+    assert cgg == pytest.approx(figures["cgg"], rel=0.03)
+
+
+# ----------------------------------------------------------------------------
+# Look-up
+# ----------------------------------------------------------------------------
+
+def test_look_up_meets_the_tables_forward_and_back(tt):
+    table = tables.DeviceTable.load("sg13_hv_nmos", "tt", TABLES)
+    lookup = tt.lookups["sg13_hv_nmos"]
+    draw = np.random.default_rng(7)
+    lengths = np.exp(draw.uniform(np.log(0.45), np.log(8.0), 60))
+    gm_ids = draw.uniform(6.0, 20.0, 60)
+    density = lookup.density(lengths, gm_ids)
+    found, reached, *_ = lookup.gm_id(lengths, density)
+    assert reached.all()
+    assert found == pytest.approx(gm_ids, rel=1e-9)
+    for l_um, gm_id, value in zip(lengths, gm_ids, density):
+        assert value == pytest.approx(table.at("dc_id_w_a_um", gm_id, l_um), rel=1e-9)
+
+
+def test_flicker_of_arrays_meets_the_fit(tt):
+    fit = tt.fits["sg13_hv_pmos"]
+    lengths = np.array([0.3, 0.4, 1.0, 1.2, 2.0, 7.0, 8.0, 9.0])
+    for l_um in lengths:
+        assert model.flicker_v2_hz(fit, np.array([l_um]), 30.0, 5e-6, 7e-5, 50e3)[0] == \
+            pytest.approx(fit.psd(l_um, 30.0, 5e-6, 7e-5, 50e3), rel=1e-12)
+
+
+def test_results_broadcast_over_design_and_frequency(tt):
+    widths = np.array([10.0, 40.0, 160.0])
+    freq = np.array([[50e3], [5e6]])
+    noise = tt.noise(dataclasses.replace(HAND, pair_w_um=widths), freq)
+    assert noise.amplifier_a2_hz.shape == (2, 3)
+    assert noise.op["M1"].gm_s.shape == (3,)
+    for row, f in enumerate(freq[:, 0]):
+        for column, width in enumerate(widths):
+            one = tt.noise(dataclasses.replace(HAND, pair_w_um=width), f)
+            assert noise.amplifier_a2_hz[row, column] == pytest.approx(
+                float(one.amplifier_a2_hz), rel=1e-12)
+
+
+@pytest.mark.parametrize("reach", [((0, 7), (2, 9)), ((2, 9), (0, 7))],
+                         ids=["short_reaches_lower", "long_reaches_lower"])
+def test_between_two_lengths_the_narrower_reach_holds(reach):
+    lookup = model_cases.lookup(reach)
+    middle = math.sqrt(2.0)
+    inside = lookup.density(middle, np.array([3.0, 3.01, 7.99, 8.0]))
+    beyond = lookup.density(middle, np.array([2.99, 8.01]))
+    assert np.isfinite(inside).all()
+    assert np.isnan(beyond).all()
+    found, reached, *_ = lookup.gm_id(middle, inside)
+    assert reached.all() and found == pytest.approx([3.0, 3.01, 7.99, 8.0], rel=1e-9)
+
+    # At a table length only that length's reach counts
+    for row, length in enumerate((1.0, 2.0)):
+        first, last = reach[row]
+        edge = model_cases.GRID[[first, last]]
+        assert np.isfinite(lookup.density(length, edge)).all()
+        assert np.isnan(lookup.density(length, edge + [-0.01, 0.01])).all()
+
+
+def test_length_just_past_the_tables_is_flagged(tt):
+    pmos = tt.lookups["sg13_hv_pmos"]
+    top, bottom = pmos.lengths_um[-1], pmos.lengths_um[0]
+    for l_um, expected in ((top, True), (top * (1 + 1e-9), False),
+                           (bottom, True), (bottom * (1 - 1e-9), False)):
+        current = float(tt.current_a("pair", 10.0, min(max(l_um, bottom), top), 10.0))
+        noise = tt.noise(dataclasses.replace(HAND, pair_l_um=l_um, pair_w_um=10.0,
+                                             pair_i_a=current), 50e3)
+        assert bool(noise.op["M1"].in_tables) is expected
+        assert bool(np.isfinite(noise.amplifier_a2_hz)) is expected
+
+
+def test_current_just_past_the_tables_reach_is_nan_and_strict_raises(tt):
+    lookup = tt.lookups["sg13_hv_pmos"]
+    row = int(np.flatnonzero(np.isclose(lookup.lengths_um, 1.0))[0])
+    highest = math.exp(lookup.log_density[row, lookup.low[row]]) * 10.0
+    lowest = math.exp(lookup.log_density[row, lookup.high[row]]) * 10.0
+    cases = ((highest, True), (highest * (1 + 1e-9), False),
+             (lowest, True), (lowest * (1 - 1e-9), False))
+    for current, expected in cases:
+        # Mirror and tail scaled with the current, so that they stay in their tables
+        design = dataclasses.replace(HAND, pair_w_um=10.0, pair_l_um=1.0, pair_i_a=current,
+                                     mirror_w_um=current / 1e-7, tail_w_um=current / 1e-7)
+        noise = tt.noise(design, 50e3)
+        assert bool(noise.op["M1"].in_tables) is expected
+        assert bool(noise.in_tables) is expected
+        for device in model.DEVICES:
+            assert bool(np.isnan(noise.parts[device])) is not expected
+        if not expected:
+            with pytest.raises(model.ModelError, match="pair .* no gm/ID"):
+                tt.noise(design, 50e3, strict=True)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_strict_names_the_point_beyond_the_tables_in_either_order(tt, order):
+    widths = np.array([10.0, 10.0])
+    currents = np.array([10e-6, 1.0])[list(order)]
+    design = dataclasses.replace(HAND, pair_w_um=widths, pair_l_um=1.0, pair_i_a=currents)
+    with pytest.raises(model.ModelError, match="I_D = 1 A"):
+        tt.noise(design, 50e3, strict=True)
+    noise = tt.noise(design, 50e3)
+    assert list(noise.in_tables) == [order[0] == 0, order[1] == 0]
+
+
+@pytest.mark.parametrize("edge", [flicker.GM_ID_LOW, flicker.GM_ID_HIGH])
+def test_flicker_span_ends_just_past_its_limit(tt, edge):
+    outward = -1 if edge == flicker.GM_ID_LOW else 1
+    limit = edge * (1 + outward * flicker.GM_ID_SLACK)
+    for gm_id, expected in ((limit * (1 - outward * 1e-6), True),
+                            (limit * (1 + outward * 1e-6), False)):
+        current = float(tt.current_a("pair", 20.0, 1.2, gm_id))
+        noise = tt.noise(dataclasses.replace(HAND, pair_i_a=current), 50e3)
+        assert float(noise.op["M1"].gm_id) == pytest.approx(gm_id, rel=1e-9)
+        assert bool(noise.in_span["M1"]) is expected
+        assert np.isfinite(noise.amplifier_a2_hz)
+
+
+def test_gamma_is_held_beyond_the_noise_points(tt):
+    lookup = tt.lookups["sg13_hv_pmos"]
+    table = tables.DeviceTable.load("sg13_hv_pmos", "tt", TABLES)
+    edge = 5.0
+    inside = lookup.point(10.0, 2.0, lookup.density(2.0, edge + 0.05) * 10.0)
+    beyond = lookup.point(10.0, 2.0, lookup.density(2.0, edge - 0.5) * 10.0)
+    assert not inside.gamma_held and beyond.gamma_held
+    assert float(beyond.gamma) == pytest.approx(table.gamma(edge, 2.0), rel=1e-9)
+    assert not beyond.in_span
+
+
+# ----------------------------------------------------------------------------
+# Bad inputs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("field, value", [
+    ("pair_w_um", 0.0), ("pair_l_um", -1.0), ("pair_i_a", 0.0), ("mirror_w_um", np.nan),
+    ("tail_l_um", np.inf), ("r_f_ohm", 0.0), ("c_f_f", -1e-15), ("c_dut_f", -1e-15),
+    ("r_dut_ohm", 0.0), ("pair_w_um", "wide")])
+def test_a_bad_design_value_fails(tt, field, value):
+    with pytest.raises(model.ModelError, match=field):
+        tt.noise(dataclasses.replace(HAND, **{field: value}), 50e3)
+
+
+def test_zero_capacitance_and_open_r_dut_are_accepted(tt):
+    noise = tt.noise(dataclasses.replace(HAND, c_f_f=0.0, c_dut_f=0.0), 50e3)
+    assert np.isfinite(noise.amplifier_a2_hz)
+
+
+@pytest.mark.parametrize("freq", [0.0, -50e3, np.inf, np.nan])
+def test_a_bad_frequency_fails(tt, freq):
+    with pytest.raises(model.ModelError, match="frequency"):
+        tt.noise(HAND, np.array([50e3, freq]))
+
+
+def test_missing_tables_fail(tmp_path):
+    shutil.copy(FIT, tmp_path / "fit.json")
+    with pytest.raises(tables.TableError, match="missing"):
+        model.Model("tt", tmp_path, tmp_path / "fit.json")
+
+
+def test_garbled_table_fails(tmp_path):
+    for path in TABLES.glob("*_tt.npz"):
+        shutil.copy(path, tmp_path / path.name)
+    (tmp_path / "sg13_hv_nmos_tt.npz").write_bytes(b"PK\x03\x04 garbled")
+    with pytest.raises(tables.TableError, match="sg13_hv_nmos_tt"):
+        model.Model("tt", tmp_path, FIT)
+
+
+def test_missing_fit_fails(tmp_path):
+    with pytest.raises(flicker.FlickerError, match="missing"):
+        model.Model("tt", TABLES, tmp_path / "none.json")
+
+
+def test_garbled_fit_fails(tmp_path):
+    broken = tmp_path / "fit.json"
+    broken.write_text(FIT.read_text()[:200])
+    with pytest.raises(flicker.FlickerError, match="can't be read"):
+        model.Model("tt", TABLES, broken)
+
+
+def test_fit_without_the_corner_fails(tmp_path):
+    data = json.loads(FIT.read_text())
+    data["fits"] = [row for row in data["fits"]
+                    if not (row["device"] == "sg13_hv_pmos" and row["corner"] == "tt")]
+    partial = tmp_path / "fit.json"
+    partial.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="no sg13_hv_pmos at tt"):
+        model.Model("tt", TABLES, partial)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(model.ModelError, match="nokit_corner"):
+        model.Model("nokit_corner", TABLES, FIT)
+
+
+def test_a_look_up_whose_density_rises_fails():
+    density = np.tile(model_cases.GRID, (2, 1))
+    columns = {key: np.zeros_like(density) for key in model.Lookup.COLUMNS}
+    with pytest.raises(model.ModelError, match="does not fall"):
+        model.Lookup("sg13_hv_pmos", "tt", (1.0, 2.0), model_cases.GRID, density, columns,
+                     (1.0, 2.0), np.full(density.shape, 0.8))
+
+
+def test_a_look_up_with_a_gap_fails():
+    density = -np.tile(model_cases.GRID, (2, 1))
+    density[0, 4] = np.nan
+    columns = {key: np.zeros_like(density) for key in model.Lookup.COLUMNS}
+    with pytest.raises(model.ModelError, match="gap"):
+        model.Lookup("sg13_hv_pmos", "tt", (1.0, 2.0), model_cases.GRID, density, columns,
+                     (1.0, 2.0), np.full(density.shape, 0.8))
+
+
+# ----------------------------------------------------------------------------
+# Design file
+# ----------------------------------------------------------------------------
+
+def test_design_file_gives_the_first_cut():
+    design = model.Design.from_json(ROOT / "design" / "tia.json")
+    assert design == FIRST_CUT
+
+
+def test_design_file_with_a_wrong_tail_current_fails(tmp_path):
+    data = json.loads((ROOT / "design" / "tia.json").read_text())
+    data["tail"]["i_ua"] = 90.0
+    path = tmp_path / "tia.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="tail 90 uA"):
+        model.Design.from_json(path)
+
+
+def test_garbled_design_file_fails(tmp_path):
+    path = tmp_path / "tia.json"
+    path.write_text('{"pair": {"w_um": 4')
+    with pytest.raises(model.ModelError, match="can't be read"):
+        model.Design.from_json(path)
