@@ -10,6 +10,7 @@ equations.
 """
 
 import argparse
+import json
 import math
 import os
 import sys
@@ -64,7 +65,6 @@ class Design:
 
         R_F, C_F, C_DUT and R_DUT keep their defaults unless given.
         """
-        import json
         path = Path(path)
         try:
             data = json.loads(path.read_text())
@@ -113,6 +113,11 @@ class Design:
         for name in positive[:7] + ("r_f_ohm", "c_f_f", "c_dut_f"):
             if np.isinf(values[name]).any():
                 raise ModelError(f"design field {name} holds an infinite value")
+        try:
+            np.broadcast_shapes(*(value.shape for value in values.values()))
+        except ValueError:
+            shapes = ", ".join(f"{name} {value.shape}" for name, value in values.items())
+            raise ModelError(f"design fields do not broadcast: {shapes}") from None
         return values
 
 
@@ -550,7 +555,7 @@ def random_designs(count, seed=BENCH_SEED):
 
 
 def bench(model, count=BENCH_POINTS, repeat=BENCH_REPEAT, freq_hz=50e3):
-    """(design points per second, share in the tables) of the fastest of `repeat` runs."""
+    """(points per second, share inside the tables, seconds) of the fastest run."""
     design = random_designs(count)
     best = math.inf
     for _ in range(repeat):
@@ -560,22 +565,59 @@ def bench(model, count=BENCH_POINTS, repeat=BENCH_REPEAT, freq_hz=50e3):
     return count / best, float(np.mean(result.in_tables)), best
 
 
+def breakdown(model, design, freqs_hz):
+    """Lines of each device's part of one design, in pA/rtHz."""
+    noise = model.noise(design, np.asarray(freqs_hz, dtype=float), strict=True)
+    lines = [f"{'':<10}" + "".join(f"{f / 1e3:>12g} kHz" for f in freqs_hz)]
+
+    def row(label, values):
+        return f"{label:<10}" + "".join(f"{value:>16.4f}" for value in pa_rthz(values))
+
+    for device in DEVICES:
+        lines.append(row(f"{device} th", noise.parts_thermal[device]))
+        lines.append(row(f"{device} fl", noise.parts_flicker[device]))
+    lines += [row("amplifier", noise.amplifier_a2_hz), row("R_F", noise.rf_a2_hz),
+              row("total", noise.total_a2_hz)]
+    lines.append("")
+    for device in ("M1", "ML1", "MT"):
+        op = noise.op[device]
+        lines.append(f"{device:<4} {op.device}  W {float(op.w_um):g} um  L {float(op.l_um):g} um  "
+                     f"I_D {float(op.id_a) * 1e6:.4g} uA  gm/ID {float(op.gm_id):.3f} 1/V  "
+                     f"gm {float(op.gm_s) * 1e6:.2f} uS  IC {float(op.ic):.3g}  "
+                     f"C_GG {float(op.cgg_f) * 1e15:.1f} fF  C_GD {float(op.cgd_f) * 1e15:.2f} fF  "
+                     f"gamma {float(op.gamma):.3f}  in span {bool(op.in_span)}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m pownoise.model",
-        description="Time the noise model over random design points at one frequency.")
+        description="Time the noise model over random design points at one frequency, "
+                    "or, with --design, print each device's part of one design in pA/rtHz.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--tables", type=Path, default=tables.TABLES)
     parser.add_argument("--fit", type=Path, default=flicker.FIT)
     parser.add_argument("--points", type=int, default=BENCH_POINTS)
     parser.add_argument("--repeat", type=int, default=BENCH_REPEAT)
+    parser.add_argument("--design", type=Path, help="design file such as design/tia.json")
+    parser.add_argument("--freq", type=float, nargs="+", default=[50e3, 500e3, 5e6],
+                        help="frequencies in Hz for --design")
     args = parser.parse_args(argv)
     if args.points < 1 or args.repeat < 1:
         parser.error("--points and --repeat must be 1 or more")
 
-    start = time.perf_counter()
-    model = Model(args.corner, args.tables, args.fit)
-    loading = time.perf_counter() - start
+    try:
+        start = time.perf_counter()
+        model = Model(args.corner, args.tables, args.fit)
+        loading = time.perf_counter() - start
+        if args.design:
+            print(f"{args.design} at {args.corner}, pA/rtHz")
+            print("\n".join(breakdown(model, Design.from_json(args.design), args.freq)))
+            return 0
+    except (ModelError, tables.TableError, flicker.FlickerError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
     load = " ".join(f"{value:.2f}" for value in os.getloadavg())
     rate, share, best = bench(model, args.points, args.repeat)
     print(f"bench-model: {args.points} design points at 50 kHz, {args.corner}, "

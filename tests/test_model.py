@@ -241,10 +241,14 @@ def test_transfers_meet_an_ac_run_of_the_small_signal_circuit(tt, tmp_path, desi
     figures = spice.run(deck, ["z", "m1", "m2", "ml1", "ml2", "mt"], tmp_path / "run")
     gm = {"M1": pair.gm_s, "M2": pair.gm_s, "ML1": load.gm_s, "ML2": load.gm_s,
           "MT": tail.gm_s}
+    misses = {}
     for device in model.DEVICES:
         simulated = (figures[device.lower()] / figures["z"]) ** 2
-        modelled = float(noise.transfer[device] / gm[device] ** 2)
-        assert db(modelled) == pytest.approx(db(simulated), abs=0.02), device
+        misses[device] = db(float(noise.transfer[device] / gm[device] ** 2)) - db(simulated)
+    print(f"\nsmall-signal circuit at {freq_hz / 1e3:g} kHz, model less ngspice (dB): "
+          + ", ".join(f"{device} {miss:+.5f}" for device, miss in misses.items()))
+    for device, miss in misses.items():
+        assert abs(miss) < 0.02, device
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,237 @@
+===================================
+Noise model of the TIA's amplifier
+===================================
+
+pownoise/model.py gives the input-referred current noise of the resistive TIA, with the part of each transistor of its amplifier, from the device tables and the flicker fit. It follows "Ultra-low-noise readout circuits for magnetoresistive sensors", section 5.2, equations 5.3 to 5.19, and is vectorised with numpy, so the optimiser and the sweeps evaluate whole grids of design points in one call. Sections 1 to 6 describe the model. The comparison with ngspice on the bare pair bench follows them.
+
+
+1 Circuit
+---------
+
+The amplifier is a single-stage OTA. M1 has its gate at the inverting input and its drain at the output, M2 has its gate at ``vref``, the NMOS mirror has its diode ML2 on M2's side and ML1 at the output, and the PMOS tail MT feeds the pair's common source. R_F and C_F join the output to the input, and the sensor puts C_DUT and, optionally, R_DUT at the input.
+
+The following table gives the devices of the model and the fields of ``model.Design`` that size them. Every field broadcasts as a numpy array does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 34 18
+
+   * - Device
+     - Type
+     - Width, length
+     - Drain current
+   * - M1, M2
+     - sg13_hv_pmos
+     - ``pair_w_um``, ``pair_l_um``
+     - ``pair_i_a`` each
+   * - ML1, ML2
+     - sg13_hv_nmos
+     - ``mirror_w_um``, ``mirror_l_um``
+     - ``pair_i_a`` each
+   * - MT
+     - sg13_hv_pmos
+     - ``tail_w_um``, ``tail_l_um``
+     - 2 ``pair_i_a``
+
+The passive fields and their defaults are ``r_f_ohm`` (100 kOhm), ``c_f_f`` (1.5 pF), ``c_dut_f`` (10 pF) and ``r_dut_ohm`` (infinite, no sensor resistance). ``Design.from_json`` reads the sizes from a design file such as design/tia.json and refuses one whose mirror and tail currents do not follow the pair's.
+
+The model rests on these assumptions.
+
+- The OTA's gain is infinite. Its output current is then zero, and the output node follows whatever the loop needs.
+- Every device sits at \|V_DS\| = 1.0 V with its bulk tied to its source (V_SB = 0), as in the device tables. The gate-bulk capacitance of M1 and M2 therefore lies between the gate and the pair's common source, together with the gate-source capacitance.
+- The tail is an ideal current source for the pair's own noise, the mirror has no pole, and no device has output conductance.
+- Temperature is that of the corner (27 C at tt, 85 C at ss, -40 C at ff).
+
+
+2 Equations
+-----------
+
+The equations below are those of pownoise/model.py. f is the frequency, omega = 2 pi f, and k is Boltzmann's constant. Capacitances are those of M1 unless named otherwise, and M1 and M2 have the same operating point.
+
+::
+
+    (1)  S_I(f)   = 4kT/R_F + S_M1 + S_M2 + S_ML1 + S_ML2 + S_MT
+    (2)  G        = 1/R_F + 1/R_DUT
+    (3)  C_F'     = C_F + C_GD
+    (4)  Y_0      = G + j omega (C_DUT + C_F')
+    (5)  Z        = j omega (C_GG - C_GD)
+    (6)  K        = Z / (2 (1 + Z/g_m1))
+    (7)  S_V,i    = 4kT gamma_i / g_m,i + S_fl,i(f)
+    (8)  S_fl,i   = KF I_D^AF / (C_ox L^2 f^EF g_m,i^2) * (W_t / W)^(AF - 1)
+    (9)  S_M1     = S_V,M1 |Y_0 + Z/2 + K|^2
+    (10) S_M2     = S_V,M2 |Y_0 + Z/2 - K|^2
+    (11) S_MLx    = S_V,ML (g_m,ML / g_m1)^2 |Y_0 + Z/2|^2
+    (12) S_MT     = S_V,MT (g_m,MT / g_m1)^2 |K|^2
+
+The following table gives the source of each equation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - No.
+     - Source
+     - Form in the model
+   * - 1
+     - 5.4 and 5.5
+     - The amplifier's part ``amplifier_a2_hz`` is the sum of the five devices. ``rf_a2_hz`` is 4kT/R_F and ``total_a2_hz`` is their sum.
+   * - 2, 4
+     - 5.3
+     - The admittance is the complex sum of pownoise architecture, section 1, so |Y|^2 = G^2 + (omega C)^2. The thesis writes (omega C + 1/R_F)^2, which lies up to 3 dB higher near f = 1/(2 pi R_F C).
+   * - 3
+     - Design review of the plan, finding 7
+     - M1's drain is the output, so its C_GD lies across R_F and is added to C_F.
+   * - 5, 6
+     - 5.10
+     - The tail's current divides between the two channels (2 g_m1) and the two gate capacitances to the common source. Z holds C_GS and C_GB, since the bulk is at the source.
+   * - 7
+     - 5.7 and 5.13
+     - gamma comes from the tables' noise runs.
+   * - 8
+     - 5.16
+     - KF, AF and EF per device, corner and length, from the flicker fit. W_t = 10 um is the tables' width, and the last factor keeps flicker falling with gate area at a fixed current density ("Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 1).
+   * - 9
+     - 5.6
+     - For f well below f_T, K is Z/2 and (9) becomes |G + j omega (C_DUT + C_F + C_GG)|^2. C_GD appears once, inside C_GG.
+   * - 10
+     - 5.8
+     - For f well below f_T, (10) becomes |G + j omega (C_DUT + C_F + C_GD)|^2. The thesis names the C_GD of M2, which equals that of M1 in a matched pair; in the circuit it is M1's C_GD across R_F.
+   * - 11
+     - 5.9
+     - Both mirror devices have the same part. Noise at the output moves the input by i/g_m1 and the common source by half of that, so the input sees C_DUT + C_F + (C_GG + C_GD)/2.
+   * - 12
+     - 5.10, 5.11, 5.12
+     - At low frequency (12) is S_In,MT (omega (C_GG - C_GD))^2 / (4 g_m1^2), equation 5.11. At high frequency a quarter of the tail's noise reaches the input, where 5.12 gives all of it, because 5.10 leaves out the gate capacitance of M2.
+
+Equations (9) to (12) are exact for the small-signal circuit of section 1, which ``transfer`` of ``model.Noise`` gives per device as the input-referred PSD per V^2/Hz of gate-referred noise. tests/test_model.py builds that circuit in ngspice, with voltage-controlled current sources for g_m, an ideal unity buffer into R_F and a 1e12 ohm load at the output, and compares each device's transfer from an .ac run. At the first cut (pair 400/1.0 um at 50 uA) and with a long pair (200/4.0 um at 5 uA), at 50 kHz and 5 MHz, the model and the run agree within 0.00005 dB, except for the long pair at 5 MHz. There M1 and M2 miss by +0.0048 and -0.0042 dB, because the run's gain at the output falls to about 100 where M1's C_GD loads it, while the model's gain is infinite.
+
+
+3 Operating points
+------------------
+
+Each device's operating point comes from the device tables at \|V_DS\| = 1.0 V and V_SB = 0, at the model's corner ("Device tables of sg13_hv_nmos and sg13_hv_pmos", sections 3 and 5). The look-up starts from the current density I_D/W and the length.
+
+1. The tables' I_D/W, C_GG, C_GS, C_GD (per um of width) and inversion coefficient are held on the tables' gm/ID grid (2 to 40 1/V in steps of 0.1 1/V) at each length, as logarithms, and interpolated as ``tables.DeviceTable`` interpolates them, linearly in log L and in gm/ID. At a length of the tables the look-up takes that length's whole reach in gm/ID, up to about 25 1/V for sg13_hv_pmos at tt. ``tables.DeviceTable.at`` refuses the last 0.1 1/V of it where the next length reaches less, since its interpolator weighs that length's missing value by zero.
+2. gm/ID is found where the interpolated I_D/W equals the device's. I_D/W falls steadily with gm/ID at every length, so a bisection over the grid's nodes, followed by a linear step within the last interval, gives the exact inverse of that interpolation for whole arrays at once.
+3. g_m is gm/ID times I_D, the capacitances are the per-width values times W, and the inversion coefficient is read at the same point.
+4. gamma is interpolated between the noise points, linearly in log L and gm/ID. Beyond the noise points (gm/ID from 5 to 25 1/V, less at ss) it is held at the nearest one.
+5. The flicker PSD of (8) uses the fit's coefficients at L, interpolated in log L between fitted lengths as ``flicker.Fit.psd`` does.
+
+``Noise.op`` holds the operating point of each device. The following table gives its fields, each an array over the design points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Field
+     - Content
+   * - device, w_um, l_um, id_a
+     - kit device, size and drain current
+   * - gm_id, gm_s, ic
+     - gm/ID in 1/V, g_m in S, inversion coefficient of equation 5.18
+   * - cgg_f, cgs_f, cgd_f
+     - C_GG, C_GS and C_GD in F, overlaps included
+   * - gamma, ft_hz
+     - gamma of equation 5.13, and f_T = g_m / (2 pi C_GG)
+   * - in_tables
+     - the tables reach this current density at this length
+   * - in_span
+     - gm/ID lies within the flicker fit's span, 7.5 to 20 1/V with 1% slack (``flicker.GM_ID_LOW``, ``GM_ID_HIGH``)
+   * - gamma_held
+     - gm/ID lies beyond the noise points, so gamma is that of the nearest
+
+Outside the span the model still evaluates (8), which then extrapolates the fit by up to 1.9 dB at gm/ID of 5 and 25 1/V ("Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 4). Where a length lies outside the tables (0.40 or 0.45 to 8 um) or no gm/ID of the tables gives the device's current density, in_tables is False and every noise figure of that design point is NaN, never zero. ``Model.noise(design, freq_hz, strict=True)`` raises ``model.ModelError`` instead, naming the device, its size and current. ``Model.current_a(role, w_um, l_um, gm_id)`` gives the drain current that biases the pair, the mirror or the tail at a chosen gm/ID, so that a grid can be placed inside the span.
+
+A missing or garbled table fails with ``tables.TableError``, a missing or garbled fit with ``flicker.FlickerError``, and a fit that lacks a device at the corner, a width that differs from the tables', an unknown corner, a non-positive size, current, R_F, R_DUT or frequency, or a negative capacitance with ``model.ModelError``.
+
+tests/test_model.py meets one operating point with ngspice. An sg13_hv_pmos of 20/1.2 um (two fingers, so that each is 10 um wide as in the tables) at \|V_DS\| = 1.0 V is biased at 10 uA by a DC sweep of its gate, and an .op and an .ac run at 100 kHz give its g_m and C_GG. The model gives 87.870 uS and 77.618 fF, and ngspice 87.859 uS and 77.559 fF, 0.01% and 0.08% apart, against a bound of 3%. 1.2 um lies between two of the tables' lengths.
+
+
+4 What the model leaves out
+---------------------------
+
+The model holds the circuit of "Ultra-low-noise readout circuits for magnetoresistive sensors", figure 5.5, and leaves out the following, so its agreement with the bare pair bench says nothing about them.
+
+- The cascodes MC1 and MC2 of the block's mirror and their noise.
+- The output stage. The bench has an ideal unity buffer, and the model's gain is infinite, so output conductance, the load at the output and the finite loop gain near crossover (about 10 MHz at the first cut) are not in it.
+- The mirror pole, near 50 MHz at the first cut, and the junction capacitances at the common source and at the drains.
+- Gate resistance, except as it lifts gamma in the tables' single-finger 10 um devices ("Device tables of sg13_hv_nmos and sg13_hv_pmos", section 7). It is not scaled with the number of fingers.
+- V_SB of the block's pair. In the block the pair's NWell sits at ``vdd``, about 0.7 V above the common source. The tables hold V_SB = 0 only, so the threshold shift, the body transconductance, and C_GB moving from the common source to ``vdd`` (which would add C_GB to the shaping of M2, the mirror and the tail) are not modelled.
+- \|V_DS\| other than 1.0 V. In the block the tail and the mirror sit at other drain voltages.
+- The bias network (reference, R_B and the tail's gate), whose noise the bench filters with a large ideal capacitor.
+- The sensor's own thermal noise. ``rdut_a2_hz`` gives 4kT/R_DUT apart and it is not part of ``total_a2_hz``.
+- Mismatch, and corners between the five MOS corners, which are not interpolated.
+
+
+5 The first cut
+---------------
+
+The following table gives each device's part at the first cut of design/tia.json at tt, in pA/rtHz, as ``build/venv/bin/python -m pownoise.model --design design/tia.json --tables build/tables --fit build/tables/flicker_fit.json`` printed it on the sources of this commit. The mirror (gm/ID 5.9 1/V) and the tail (4.3 1/V) lie outside the flicker fit's span, and the tail's gamma is held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Part
+     - 50 kHz
+     - 500 kHz
+     - 5 MHz
+   * - M1, thermal and flicker
+     - 0.0471, 0.0256
+     - 0.1791, 0.0259
+     - 1.7372, 0.0666
+   * - M2, thermal and flicker
+     - 0.0466, 0.0254
+     - 0.1651, 0.0238
+     - 1.5923, 0.0610
+   * - ML1 and ML2 each, thermal and flicker
+     - 0.0279, 0.0348
+     - 0.1026, 0.0404
+     - 0.9926, 0.1236
+   * - MT, thermal and flicker
+     - 0.0006, 0.0007
+     - 0.0058, 0.0018
+     - 0.0575, 0.0047
+   * - Amplifier
+     - 0.0983
+     - 0.2914
+     - 2.7506
+   * - R_F
+     - 0.4071
+     - 0.4071
+     - 0.4071
+   * - Total
+     - 0.4188
+     - 0.5007
+     - 2.7805
+
+M1 runs at gm/ID = 15.3 1/V (IC 1.22) with g_m = 765 uS, C_GG = 1122 fF and C_GD = 67.8 fF. The amplifier's 0.098 pA/rtHz at 50 kHz is 9.1 nV/rtHz at the input over |Y| = 1.08e-5 S.
+
+A device's flicker over its thermal part depends on its length and gm/ID and not on its width, since at a fixed current density both scale with 1/W. For the pair at tt and 50 kHz, flicker is 9.1 dB above thermal at L = 0.5 um and gm/ID = 8 1/V, 1.9 dB at 1 um and -4.8 dB at 2 um, and it falls by 3.4 to 4.3 dB for every 4 1/V of gm/ID from 8 to 16 1/V.
+
+
+6 Speed and hand check
+----------------------
+
+``make bench-model`` times ``Model.noise`` over 100,000 design points drawn at a fixed seed (pair W from 2 to 1000 um, L from 0.4 to 8 um, current from 1 to 300 uA, mirror and tail sizes spread as well) at 50 kHz, and prints the fastest of five calls. It is not a timed test. On the sources of this commit, on this machine of 8 cores shared with other work (load average 0.81, 2.71, 3.86 before the run), it printed 185.7 ms, or 5.39e5 design points per second, against a goal of 1e5. 80.3% of the drawn points lie inside the tables, and the rest cost the same time and give NaN. Loading the tables and the fit takes 0.07 s.
+
+tests/test_model.py computes one point by hand from ``tables.DeviceTable`` look-ups, with gm/ID found by root search, ``flicker.Fit.psd`` and equations (2) to (12) written out per device, thermal and flicker apart. The point is a pair of 20/1.2 um at 10 uA, a mirror of 40/3.0 um and a tail of 70/1.7 um, so that every length lies between two of the tables' lengths. Each part must meet the model within 0.1 dB. The amplifier's noise, as ``build/venv/bin/python -m pytest -s tests/test_model.py`` printed it on the sources of this commit, is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 37 38
+
+   * - Frequency
+     - Model
+     - Hand
+   * - 50 kHz
+     - -248.1732 dB(A^2/Hz), 0.39025 pA/rtHz
+     - -248.1732 dB(A^2/Hz), 0.39025 pA/rtHz
+   * - 500 kHz
+     - -239.3323 dB(A^2/Hz), 1.07990 pA/rtHz
+     - -239.3323 dB(A^2/Hz), 1.07990 pA/rtHz
+   * - 5 MHz
+     - -219.8863 dB(A^2/Hz), 10.13176 pA/rtHz
+     - -219.8863 dB(A^2/Hz), 10.13176 pA/rtHz
+
+The same file holds the laws of section 2. R_F's part is exactly 4kT/R_F at 100 kOhm and 10 MOhm. Doubling C_DUT raises the parts of M1, M2 and the mirror at 5 MHz as |Y|^2 of (9) to (11) says, within 0.01 dB, and leaves the tail's part alone. At the first cut M1's transfer meets |G + j omega (C_DUT + C_F + C_GG)|^2 and M2's meets |G + j omega (C_DUT + C_F + C_GD)|^2 at 5 MHz within 0.02 dB, and with C_GG and C_GD exchanged both miss by more than 0.5 dB. The tail's part at 50 kHz meets equation 5.11 within 0.01 dB. With every KF set to zero only the thermal parts are left.

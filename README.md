@@ -26,7 +26,7 @@ The ports of the three upper cells are given below. tia_feedback has a `vss` por
 | tia_ota | inn out vref vdd vss |
 | tia_feedback | a (input side, C_F top plate) b (output side, C_F bottom plate) vss |
 
-The sizes are the hand-made first cut of "pownoise architecture", section 2.2. The device tables are built (section 5) and the flicker fit is made (section 6). The noise model, the optimiser and the emitted schematics are not built yet. Section 7 says where the open items are kept.
+The sizes are the hand-made first cut of "pownoise architecture", section 2.2. The device tables are built (section 5), the flicker fit is made (section 6) and the noise model is written (section 7). The comparison of the model with ngspice, the optimiser and the emitted schematics are not built yet. Section 8 says where the open items are kept.
 
 ### 1.1 Sign-off of the first cut
 
@@ -99,7 +99,8 @@ The following table lists the Makefile targets that exist now.
 | `make bench-tables` | removes the tables, times `make tables` and prints the number of ngspice runs, the wall time and the load average; not a timed test |
 | `make fit` | fits KF, AF and EF to the device tables into build/tables/flicker_fit.json, with its report under build/flicker/; part of `make all`, and fails when a fit misses the held-out length of 2 um by more than 1 dB |
 | `make flicker` | makes the same fit and writes the committed report doc/flicker_fit.md and doc/figures/flicker_{device}.png |
-| `make test` | builds the tables, which the cross-checks read, and runs pytest |
+| `make bench-model` | times the noise model over 100,000 random design points at 50 kHz and prints design points per second; not a timed test |
+| `make test` | builds the tables and the flicker fit, which the cross-checks and the model's tests read, and runs pytest |
 | `make check-guard` | runs rules/guard_ring.py on the pair's layout, and fails with "guard ring missing" unless a closed n-tap ring in the NWell surrounds every PMOS gate, with Metal1 closing around the gates over it and a contact under that metal at least every 2 um |
 | `make check-geometry` | runs rules/pair_geometry.py on the pair's layout (M1 and M2 centroids within 1 nm, a dummy at the end of each row) |
 | `make check-mim` | runs rules/mim_contacts.py on the layout of tia_feedback (every Vmim exactly 0.42 um square and at least 0.42 um from the next, MIM and TopMetal1 around it by at least 0.36 and 0.42 um, every MIM contacted) |
@@ -135,6 +136,7 @@ The following table lists the modules of the package.
 | tables.py | device tables: derived columns, .npz files, checks and interpolation |
 | plots.py | figures of the device tables |
 | flicker.py | fit of KF, AF and EF of equation 5.16 to the .noise tables, its report and its plots |
+| model.py | input-referred current noise of the TIA's amplifier, per device, from the tables and the fit |
 | layout/ | klayout.db primitives and the cell generators |
 
 ## 6 Flicker fit
@@ -143,11 +145,15 @@ The following table lists the modules of the package.
 
 The fit takes the bias points whose gm/ID lies from 7.5 to 20 1/V, where the input pair, the mirror and the tail are biased. Over the tables' whole span of 5 to 25 1/V, equation 5.16 misses the models by up to 1.9 dB at both ends, and the report gives those residuals too. One set per device leaves points more than 1 dB off, so every device and corner has one set per length, interpolated in log L between lengths. The 2 um length is held out of the fit and meets it within 0.77 dB at every device and corner, against a limit of 1 dB. The coefficients hold for the tables' width of 10 um. At another width W the fitted PSD is multiplied by (10 um / W)^(AF - 1), so that flicker falls with gate area at a fixed current density, as in the kit's models.
 
-## 7 Open items
+## 7 Noise model
+
+pownoise/model.py gives the input-referred current noise of the TIA at a design point: the amplifier's part, that of R_F and the part of each of M1, M2, ML1, ML2 and MT, thermal and flicker apart, following equations 5.3 to 5.19 of "Ultra-low-noise readout circuits for magnetoresistive sensors". `model.Model(corner)` loads the tables and the flicker fit of one corner, and `Model.noise(design, freq_hz)` takes a `model.Design` whose fields are numpy arrays, so whole grids are evaluated in one call (about 5e5 design points per second, `make bench-model`). Operating points come from the tables at |V_DS| = 1.0 V by an inverse look-up of the current density, and each result says whether each device lies in the tables and in the flicker fit's span of gm/ID. `build/venv/bin/python -m pownoise.model --design design/tia.json` prints the parts of a design file. doc/model.rst gives the equations, the look-up, what the model leaves out and its checks.
+
+## 8 Open items
 
 signoff/pending lists every sign-off item not yet met and every part of the tool not yet built, one row each with its reason. Rows under `tia:` are the items of `signoff`, and rows under `pownoise:` are the parts of the tool and the hand-over views. `signoff run` ends in SIGNOFF OPEN while everything that fails is on that list. CI (.ci/run) prints the list at the end of each run.
 
-## 8 Repository
+## 9 Repository
 
 The following table gives the folders of the repository.
 
@@ -164,7 +170,7 @@ The following table gives the folders of the repository.
 | tests/cases/ | test inputs written here, including scripts that draw test GDS into pytest's tmp_path |
 | tests/fixtures/ | test inputs taken from elsewhere |
 | tests/faults/ | deliberate-bug patches that sign-off must catch |
-| doc/ | design review, tables.md on the device tables and flicker_fit.md, the report of `make flicker`, with their figures in doc/figures/, and tia_layout.png, the picture of the block that `make picture` writes |
+| doc/ | design review, tables.md on the device tables, flicker_fit.md, the report of `make flicker`, model.rst on the noise model, with their figures in doc/figures/, and tia_layout.png, the picture of the block that `make picture` writes |
 | .ci/run | CI script, which installs, builds from source, runs `make test` and `signoff run`, and prints signoff/pending |
 
 GDS, extracted netlists, waveforms and logs are written under build/ and are never committed.
