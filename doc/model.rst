@@ -140,7 +140,7 @@ Each device's operating point comes from the device tables at \|V_DS\| = 1.0 V a
    * - gamma_held
      - gm/ID lies beyond the noise points, so gamma is that of the nearest
 
-Outside the span the model still evaluates (8), which then extrapolates the fit by up to 1.9 dB at gm/ID of 5 and 25 1/V ("Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 4). Where a length lies outside the tables (0.40 or 0.45 to 8 um) or no gm/ID of the tables gives the device's current density, in_tables is False and every noise figure of that design point is NaN, never zero. ``Model.noise(design, freq_hz, strict=True)`` raises ``model.ModelError`` instead, naming the device, its size and current. ``Model.current_a(role, w_um, l_um, gm_id)`` gives the drain current that biases the pair, the mirror or the tail at a chosen gm/ID, so that a grid can be placed inside the span.
+Outside the span the model still evaluates (8), which then extrapolates the fit by up to 1.9 dB at gm/ID of 5 and 25 1/V ("Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 4). Where a length lies outside the tables (0.40 or 0.45 to 8 um) or no gm/ID of the tables gives the device's current density, in_tables is False and that device's part, the amplifier's noise and the total of that design point are NaN, never zero. When the pair lies outside, every device's part is NaN, since each is referred through the pair's g_m. ``Model.noise(design, freq_hz, strict=True)`` raises ``model.ModelError`` instead, naming the device, its size and current. ``Model.current_a(role, w_um, l_um, gm_id)`` gives the drain current that biases the pair, the mirror or the tail at a chosen gm/ID, so that a grid can be placed inside the span.
 
 A missing or garbled table fails with ``tables.TableError``, a missing or garbled fit with ``flicker.FlickerError``, and a fit that lacks a device at the corner, a width that differs from the tables', an unknown corner, a non-positive size, current, R_F, R_DUT or frequency, or a negative capacitance with ``model.ModelError``.
 

@@ -109,7 +109,7 @@ class Design:
         for name in ("c_f_f", "c_dut_f"):
             value = values[name]
             if np.isnan(value).any() or (value < 0).any():
-                raise ModelError(f"design field {name} holds a negative value")
+                raise ModelError(f"design field {name} holds a negative value or NaN")
         for name in positive[:7] + ("r_f_ohm", "c_f_f", "c_dut_f"):
             if np.isinf(values[name]).any():
                 raise ModelError(f"design field {name} holds an infinite value")
@@ -459,9 +459,10 @@ class Model:
     def noise(self, design, freq_hz, strict=False):
         """Noise of `design` at `freq_hz`.
 
-        Where a device's current density lies outside its table, every result
-        of that design point is NaN and op[device].in_tables is False. With
-        strict=True such a point raises ModelError instead.
+        Where a device's current density lies outside its table,
+        op[device].in_tables is False and its part, the amplifier's and the
+        total are NaN at that design point. With strict=True such a point
+        raises ModelError instead.
         """
         values = design.arrays()
         freq = np.asarray(freq_hz, dtype=float)

@@ -363,6 +363,22 @@ def test_length_just_past_the_tables_is_flagged(tt):
         assert bool(np.isfinite(noise.amplifier_a2_hz)) is expected
 
 
+@pytest.mark.parametrize("role, field", [("mirror", "mirror_l_um"), ("tail", "tail_l_um")])
+def test_mirror_or_tail_just_past_the_longest_length_is_flagged(tt, role, field):
+    design = dataclasses.replace(HAND, **{field: 8.0 * (1 + 1e-9)})
+    noise = tt.noise(design, 50e3)
+    devices = {"mirror": ("ML1", "ML2"), "tail": ("MT",)}[role]
+    for device in model.DEVICES:
+        outside = device in devices
+        assert bool(noise.op[device].in_tables) is not outside
+        assert bool(np.isnan(noise.parts[device])) is outside
+    assert np.isnan(noise.amplifier_a2_hz) and np.isnan(noise.total_a2_hz)
+    with pytest.raises(model.ModelError, match=f"{role} .* L outside the table"):
+        tt.noise(design, 50e3, strict=True)
+    assert np.isfinite(tt.noise(dataclasses.replace(HAND, **{field: 8.0}), 50e3)
+                       .amplifier_a2_hz)
+
+
 def test_current_just_past_the_tables_reach_is_nan_and_strict_raises(tt):
     lookup = tt.lookups["sg13_hv_pmos"]
     row = int(np.flatnonzero(np.isclose(lookup.lengths_um, 1.0))[0])
@@ -430,6 +446,13 @@ def test_gamma_is_held_beyond_the_noise_points(tt):
 def test_a_bad_design_value_fails(tt, field, value):
     with pytest.raises(model.ModelError, match=field):
         tt.noise(dataclasses.replace(HAND, **{field: value}), 50e3)
+
+
+def test_design_fields_that_do_not_broadcast_fail(tt):
+    design = dataclasses.replace(HAND, pair_w_um=np.array([10.0, 20.0]),
+                                 pair_l_um=np.array([1.0, 2.0, 4.0]))
+    with pytest.raises(model.ModelError, match="do not broadcast"):
+        tt.noise(design, 50e3)
 
 
 def test_zero_capacitance_and_open_r_dut_are_accepted(tt):
@@ -516,6 +539,15 @@ def test_design_file_with_a_wrong_tail_current_fails(tmp_path):
     path = tmp_path / "tia.json"
     path.write_text(json.dumps(data))
     with pytest.raises(model.ModelError, match="tail 90 uA"):
+        model.Design.from_json(path)
+
+
+def test_design_file_with_an_nmos_pair_fails(tmp_path):
+    data = json.loads((ROOT / "design" / "tia.json").read_text())
+    data["pair"]["device"] = "sg13_hv_nmos"
+    path = tmp_path / "tia.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="the pair is sg13_hv_nmos"):
         model.Design.from_json(path)
 
 

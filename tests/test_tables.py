@@ -117,6 +117,28 @@ def test_gamma_outside_the_noise_points_fails(table):
         table.gamma(4.9, 1.0)
 
 
+@pytest.mark.parametrize("vds, good", [(1.0, True), (1.0001, False), (0.5, True)])
+def test_grid_is_the_column_at_a_swept_v_ds(table, vds, good):
+    if not good:
+        with pytest.raises(tables.TableError, match="not one of the swept"):
+            table.grid("dc_id_w_a_um", vds)
+        return
+    values, logarithmic = table.grid("dc_id_w_a_um", vds)
+    assert logarithmic
+    node = int(np.flatnonzero(np.isclose(tables.GM_ID_GRID, 10.0))[0])
+    row = int(np.flatnonzero(np.isclose(table.lengths, 2.0))[0])
+    assert np.exp(values[row, node]) == pytest.approx(
+        table.at("dc_id_w_a_um", 10.0, 2.0, vds), rel=1e-12)
+
+
+def test_gamma_grid_meets_gamma_between_noise_points(table):
+    lengths, grid = table.gamma_grid()
+    row = int(np.flatnonzero(np.isclose(lengths, 2.0))[0])
+    node = int(np.flatnonzero(np.isclose(tables.GM_ID_GRID, 12.3))[0])
+    assert grid[row, node] == pytest.approx(table.gamma(12.3, 2.0), rel=1e-12)
+    assert np.isnan(grid[row, 0])
+
+
 def test_unknown_column_fails(table):
     with pytest.raises(tables.TableError, match="no DC column dc_vth"):
         table.at("dc_vth", 10.0, 1.0)
