@@ -57,7 +57,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - minor
      - M1's C_GD is added to C_F in the model and in the bandwidth budget (pownoise architecture, section 1).
      - ac bench at tt, with f3db compared with the model's figure.
-     - partly run: f3db 1014.5 kHz at tt (signoff sim ac); the comparison waits for the noise model
+     - covered: f3db 1014.5 kHz at tt (signoff run), against 1015.2 kHz for 1/(2 pi R_F (C_F + C_GD)) of the noise model, whose C_GD of M1 is 67.8 fF at the first cut (test_feedback_pole_holds_m1_c_gd_beside_c_f). Without C_GD the pole would be 1061 kHz.
    * - 8
      - A row with mismatch samples and no corners runs at the typical corner alone, so the offset at ss_low_hot, with the tail at its highest current and 85 C, was never sampled.
      - minor

@@ -77,7 +77,7 @@ The following table gives the source of each equation.
      - The amplifier's part ``amplifier_a2_hz`` is the sum of the five devices. ``rf_a2_hz`` is 4kT/R_F and ``total_a2_hz`` is their sum.
    * - 2, 4
      - 5.3
-     - The admittance is the complex sum of pownoise architecture, section 1, so |Y|^2 = G^2 + (omega C)^2. The thesis writes (omega C + 1/R_F)^2, which lies up to 3 dB higher near f = 1/(2 pi R_F C).
+     - The admittance is the complex sum of pownoise architecture, section 1, so \|Y\|^2 = G^2 + (omega C)^2. The thesis writes (omega C + 1/R_F)^2, which lies up to 3 dB higher near f = 1/(2 pi R_F C).
    * - 3
      - Design review of the plan, finding 7
      - M1's drain is the output, so its C_GD lies across R_F and is added to C_F.
@@ -92,16 +92,18 @@ The following table gives the source of each equation.
      - KF, AF and EF per device, corner and length, from the flicker fit. W_t = 10 um is the tables' width, and the last factor keeps flicker falling with gate area at a fixed current density ("Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 1).
    * - 9
      - 5.6
-     - For f well below f_T, K is Z/2 and (9) becomes |G + j omega (C_DUT + C_F + C_GG)|^2. C_GD appears once, inside C_GG.
+     - For f well below f_T, K is Z/2 and (9) becomes \|G + j omega (C_DUT + C_F + C_GG)\|^2. C_GD appears once, inside C_GG.
    * - 10
      - 5.8
-     - For f well below f_T, (10) becomes |G + j omega (C_DUT + C_F + C_GD)|^2. The thesis names the C_GD of M2, which equals that of M1 in a matched pair; in the circuit it is M1's C_GD across R_F.
+     - For f well below f_T, (10) becomes \|G + j omega (C_DUT + C_F + C_GD)\|^2. The thesis names the C_GD of M2, which equals that of M1 in a matched pair; in the circuit it is M1's C_GD across R_F.
    * - 11
      - 5.9
      - Both mirror devices have the same part. Noise at the output moves the input by i/g_m1 and the common source by half of that, so the input sees C_DUT + C_F + (C_GG + C_GD)/2.
    * - 12
      - 5.10, 5.11, 5.12
      - At low frequency (12) is S_In,MT (omega (C_GG - C_GD))^2 / (4 g_m1^2), equation 5.11. At high frequency a quarter of the tail's noise reaches the input, where 5.12 gives all of it, because 5.10 leaves out the gate capacitance of M2.
+
+``Model.feedback_pole_hz(design)`` gives the closed-loop pole 1/(2 pi R_F C_F') of (3). At the first cut it is 1015.2 kHz, and 1061 kHz without C_GD. The ac bench of the extracted block read a 3 dB bandwidth of 1014.5 kHz at tt in the ``signoff run signoff/tia.toml`` of .ci/run on a fresh clone of this branch.
 
 Equations (9) to (12) are exact for the small-signal circuit of section 1, which ``transfer`` of ``model.Noise`` gives per device as the input-referred PSD per V^2/Hz of gate-referred noise. tests/test_model.py builds that circuit in ngspice, with voltage-controlled current sources for g_m, an ideal unity buffer into R_F and a 1e12 ohm load at the output, and compares each device's transfer from an .ac run. At the first cut (pair 400/1.0 um at 50 uA) and with a long pair (200/4.0 um at 5 uA), at 50 kHz and 5 MHz, the model and the run agree within 0.00005 dB, except for the long pair at 5 MHz. There M1 and M2 miss by +0.0048 and -0.0042 dB, because the run's gain at the output falls to about 100 where M1's C_GD loads it, while the model's gain is infinite.
 
@@ -205,7 +207,7 @@ The following table gives each device's part at the first cut of design/tia.json
      - 0.5007
      - 2.7805
 
-M1 runs at gm/ID = 15.3 1/V (IC 1.22) with g_m = 765 uS, C_GG = 1122 fF and C_GD = 67.8 fF. The amplifier's 0.098 pA/rtHz at 50 kHz is 9.1 nV/rtHz at the input over |Y| = 1.08e-5 S.
+M1 runs at gm/ID = 15.3 1/V (IC 1.22) with g_m = 765 uS, C_GG = 1122 fF and C_GD = 67.8 fF. The amplifier's 0.098 pA/rtHz at 50 kHz is 9.1 nV/rtHz at the input over \|Y\| = 1.08e-5 S.
 
 A device's flicker over its thermal part depends on its length and gm/ID and not on its width, since at a fixed current density both scale with 1/W. For the pair at tt and 50 kHz, flicker is 9.1 dB above thermal at L = 0.5 um and gm/ID = 8 1/V, 1.9 dB at 1 um and -4.8 dB at 2 um, and it falls by 3.4 to 4.3 dB for every 4 1/V of gm/ID from 8 to 16 1/V.
 
@@ -234,4 +236,4 @@ tests/test_model.py computes one point by hand from ``tables.DeviceTable`` look-
      - -219.8863 dB(A^2/Hz), 10.13176 pA/rtHz
      - -219.8863 dB(A^2/Hz), 10.13176 pA/rtHz
 
-The same file holds the laws of section 2. R_F's part is exactly 4kT/R_F at 100 kOhm and 10 MOhm. Doubling C_DUT raises the parts of M1, M2 and the mirror at 5 MHz as |Y|^2 of (9) to (11) says, within 0.01 dB, and leaves the tail's part alone. At the first cut M1's transfer meets |G + j omega (C_DUT + C_F + C_GG)|^2 and M2's meets |G + j omega (C_DUT + C_F + C_GD)|^2 at 5 MHz within 0.02 dB, and with C_GG and C_GD exchanged both miss by more than 0.5 dB. The tail's part at 50 kHz meets equation 5.11 within 0.01 dB. With every KF set to zero only the thermal parts are left.
+The same file holds the laws of section 2. R_F's part is exactly 4kT/R_F at 100 kOhm and 10 MOhm. Doubling C_DUT raises the parts of M1, M2 and the mirror at 5 MHz as \|Y\|^2 of (9) to (11) says, within 0.01 dB, and leaves the tail's part alone. At the first cut M1's transfer meets \|G + j omega (C_DUT + C_F + C_GG)\|^2 and M2's meets \|G + j omega (C_DUT + C_F + C_GD)\|^2 at 5 MHz within 0.02 dB, and with C_GG and C_GD exchanged both miss by more than 0.5 dB. The tail's part at 50 kHz meets equation 5.11 within 0.01 dB. With every KF set to zero only the thermal parts are left.

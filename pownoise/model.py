@@ -456,6 +456,12 @@ class Model:
                 values["tail_w_um"], values["tail_l_um"], 2 * current),
         }
 
+    def feedback_pole_hz(self, design):
+        """Closed-loop pole 1/(2 pi R_F (C_F + C_GD of M1)) of an infinite-gain OTA."""
+        values = design.arrays()
+        pair = self.operating_points(values)["pair"]
+        return 1 / (2 * np.pi * values["r_f_ohm"] * (values["c_f_f"] + pair.cgd_f))
+
     def noise(self, design, freq_hz, strict=False):
         """Noise of `design` at `freq_hz`.
 

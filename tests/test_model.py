@@ -225,6 +225,15 @@ def test_m1_c_gd_is_counted_once(tt):
     assert float(raised.transfer["M1"]) > 1.01 * float(noise.transfer["M1"])
 
 
+def test_feedback_pole_holds_m1_c_gd_beside_c_f(tt):
+    pole = float(tt.feedback_pole_hz(FIRST_CUT))
+    cgd = float(tt.noise(FIRST_CUT, 50e3).op["M1"].cgd_f)
+    assert pole == pytest.approx(1 / (2 * math.pi * 100e3 * (1.5e-12 + cgd)), rel=1e-12)
+    assert 50e-15 < cgd < 90e-15
+    print(f"\nfeedback pole of the first cut {pole / 1e3:.1f} kHz, C_GD of M1 "
+          f"{cgd * 1e15:.2f} fF")
+
+
 # ----------------------------------------------------------------------------
 # The model's algebra against ngspice on its own small-signal circuit
 # ----------------------------------------------------------------------------
