@@ -31,9 +31,10 @@ def lookup(reach, lengths_um=(1.0, 2.0)):
 
 SOURCES = ("M1", "M2", "ML1", "ML2", "MT")
 
-# The pair's output drives R_F and C_F through an ideal unity buffer, and
-# a 1e12 ohm load gives the output node a DC path; the OTA's gain is then
-# about gm times 1e12, so the model's infinite gain is met within 1e-6.
+# The pair's output drives R_F and C_F through an ideal unity buffer, and a
+# 1e12 ohm load gives the output node a DC path. M1's C_GD still loads that
+# node, so a long pair's gain falls to about 100 at 5 MHz, where the model's
+# is infinite.
 DECK = """\
 * small-signal circuit of the noise model
 Iin    0   inn  dc 0 ac 0
