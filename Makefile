@@ -133,6 +133,18 @@ flicker: $(TABLES)/.built
 bench-model: $(TABLES)/flicker_fit.json
 	$(PYTHON) -m pownoise.model --tables $(TABLES) --fit $<
 
+.PHONY: check-model model-figure
+
+# The model against the bare pair bench over the fixed grid, on WORKERS
+# ngspice runs at once; misses listed in signoff/pending are printed, not failed
+check-model: $(TABLES)/flicker_fit.json
+	$(PYTHON) -m pownoise check-model --tables $(TABLES) --fit $< --workers $(WORKERS)
+
+# Committed view of the model against the bench's sweep at three grid points
+model-figure: $(TABLES)/flicker_fit.json
+	$(PYTHON) -m pownoise model-figure --tables $(TABLES) --fit $< --workers $(WORKERS) \
+	    --out doc/figures/model_vs_spice.png
+
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------

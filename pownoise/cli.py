@@ -8,8 +8,10 @@ import shlex
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-from . import characterize, flicker, kit, plots, spice, tables
+from . import (characterize, check_model, flicker, kit, model, pair_bench, plots, spice,
+               tables)
 
 
 # ----------------------------------------------------------------------------
@@ -133,6 +135,32 @@ def parser():
                      f"{flicker.HELD_OUT_L_UM:g} um."))
     flicker.add_arguments(fit)
     fit.set_defaults(run=flicker.run)
+
+    check = commands.add_parser(
+        "check-model", help="compare the noise model with the bare pair bench",
+        description=(
+            "Run the bare pair bench in ngspice over a fixed grid at "
+            f"{check_model.CORNER} and compare its input-referred amplifier noise, R_F "
+            "noiseless, with the noise model's at "
+            + ", ".join(label for _, _, label in check_model.FREQUENCIES)
+            + f". Fail when a point is more than {check_model.LIMIT_DB:g} dB off and "
+            f"is not listed as a miss in the row {check_model.PENDING_KEY} of the "
+            "pending list, when a listed miss is garbled, and when no grid point has a "
+            f"modelled flicker part {check_model.FLICKER_MARGIN_DB:g} dB above its "
+            "thermal part at 50 kHz."))
+    check_model.add_arguments(check)
+    check.set_defaults(run=check_model.run)
+
+    figure = commands.add_parser(
+        "model-figure", help="draw the model against the pair bench at three grid points",
+        description=(
+            "Run the pair bench's sweep from 10 Hz to 10 MHz at the grid's most "
+            "flicker-bound point, its point nearest an even split and its most "
+            "thermal-bound point, and draw the bench's amplifier noise with the model's."))
+    check_model.add_arguments(figure)
+    figure.add_argument("--out", type=Path, default=check_model.FIGURE,
+                        help="PNG to write (default: %(default)s)")
+    figure.set_defaults(run=check_model.draw)
     return top
 
 
@@ -143,7 +171,8 @@ def main(argv=None):
     try:
         return args.run(args) or 0
     except (characterize.CharacterizeError, tables.TableError, spice.SpiceError,
-            kit.KitError, flicker.FlickerError) as error:
+            kit.KitError, flicker.FlickerError, model.ModelError,
+            check_model.CheckError, pair_bench.BenchError) as error:
         print(f"pownoise {args.command}: {error}", file=sys.stderr)
         return 1
 

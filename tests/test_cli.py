@@ -11,7 +11,7 @@ def _options(parser):
             if option not in ("-h", "--help")]
 
 
-@pytest.mark.parametrize("command", ["characterize", "plot"])
+@pytest.mark.parametrize("command", ["characterize", "plot", "check-model", "model-figure"])
 def test_help_explains_every_option(capsys, command):
     with pytest.raises(SystemExit) as stop:
         cli.main([command, "--help"])
