@@ -27,7 +27,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - major
      - R_F is noiseless in the pair bench and the amplifier's own noise is compared. The grid starts at W = 2 um and holds three lengths. check-model fails when no grid point has a modelled flicker part at least 6 dB above its thermal part (pownoise architecture, section 3.2).
      - ``make check-model`` on a clean copy and with the flicker_dropped patch, printing the dB difference of each point, and one point compared with a hand calculation.
-     - not yet run: needs the device tables and the noise model
+     - covered: ``make check-model`` compares the amplifier's own noise, R_F noiseless, at 60 grid points (pair W from 2 um, L of 0.4, 1.0 and 4.0 um) and meets ngspice within +0.17, +0.20 and +0.21 dB at 50 kHz, 500 kHz and 5 MHz, with no listed miss. At the grid's most flicker-bound point (W = 2 um, L = 0.4 um, 3.5 uA, gate area 0.8 um2, flicker 8.4 dB over thermal) dropping the flicker term moves the amplifier noise at 50 kHz from 1.3815 to 0.4896 pA/rtHz, by -9.01 dB, and the total with R_F by -7.09 dB (make check-model on the sources and on a copy with tests/faults/flicker_dropped.patch). The fault flicker_dropped fails check-model with 40 of 60 points more than 2 dB off at 50 kHz, and is caught (signoff run). The hand calculation meets the model within 0.0001 dB at the grid point W = 5 um, L = 1 um, 1.05 uA, where ngspice gives 0.945 pA/rtHz at 50 kHz, 0.08 dB above the model (tests/test_model.py).
    * - 3
      - The optimiser's 1 dB proof was made on total noise. A design whose amplifier adds less than 19 nV/rtHz at 50 kHz lies within 1 dB of the best total, so the hand first cut (8 to 14 nV/rtHz) passes without any optimisation.
      - major
@@ -69,7 +69,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - major
      - Rule for when it is built. A gated project check on the extracted tia at the design point sums the ngspice noise contributions without that of R_F, and requires agreement with the model's amplifier noise within 2 dB at 50 kHz. The rule stands on the pending list with the model's row.
      - that check at 50 kHz on the extracted tia, with a test case just past 2 dB.
-     - not yet run: needs the noise model, the optimiser and the extracted block
+     - not yet run: the model meets the bare pair bench (row 2), and check-block-noise waits for the block built from a design point. The rule stands in the row pownoise:r1:model_vs_pair of signoff/pending.
    * - 10
      - check-sizing compares the optimiser with an unconstrained sweep, so it passes an optimiser that ignores the supply budget. At ``--idd 0.3m``, with the 1.2 corner spread and 40 uA of bias, a correct point has at most about 105 uA per side. An optimiser that lost its supply constraint and returned 250 uA per side lands near the grid's best and passes, while the block draws about 0.65 mA at the worst corner, over twice the budget but within the 1.5 mA row. The correct 105 uA point can have up to 3.8 dB more thermal noise than the 250 uA grid point, and so fail the 1 dB limit.
      - major
@@ -105,7 +105,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - minor
      - Rule for when it is built. check-block-noise finds R_F by its nets, the chain from in to out, and prints the sum it leaves out.
      - check-block-noise, with the left-out sum within 0.2 dB of R_F's group in a .noise run (0.409 pA/rtHz at tt)
-     - not yet run: needs the noise model
+     - not yet run: needs check-block-noise, which waits for the block built from a design point
    * - 16
      - tia_feedback has a third port, vss, which the plan does not list. A loop bench written to two ports stops with too few subcircuit parameters, which is loud rather than silent.
      - minor

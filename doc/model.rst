@@ -237,3 +237,174 @@ tests/test_model.py computes one point by hand from ``tables.DeviceTable`` look-
      - -219.8863 dB(A^2/Hz), 10.13176 pA/rtHz
 
 The same file holds the laws of section 2. R_F's part is exactly 4kT/R_F at 100 kOhm and 10 MOhm. Doubling C_DUT raises the parts of M1, M2 and the mirror at 5 MHz as \|Y\|^2 of (9) to (11) says, within 0.01 dB, and leaves the tail's part alone. At the first cut M1's transfer meets \|G + j omega (C_DUT + C_F + C_GG)\|^2 and M2's meets \|G + j omega (C_DUT + C_F + C_GD)\|^2 at 5 MHz within 0.02 dB, and with C_GG and C_GD exchanged both miss by more than 0.5 dB. The tail's part at 50 kHz meets equation 5.11 within 0.01 dB. With every KF set to zero only the thermal parts are left.
+
+
+7 Comparison with the bare pair bench
+-------------------------------------
+
+``make check-model`` (``pownoise check-model``) runs the bare pair bench of "pownoise architecture", section 3.2, in ngspice over a fixed grid at tt and compares its input-referred amplifier noise with the model's ``amplifier_a2_hz`` at 50 kHz, 500 kHz and 5 MHz. R_F is noiseless in the bench and 4kT/R_F is left out of the compared figure, since at 100 kOhm R_F's 0.41 pA/rtHz would hide the transistors ("Design review of the plan", finding 2). Both totals, with 4kT/R_F added, are printed beside it.
+
+7.1 Bench
+~~~~~~~~~
+
+pownoise/pair_bench.py writes the bench's deck for one ``model.Design``. The circuit is that of section 1, with the kit's models from ``kit.model_line``. The following table gives its elements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Element
+     - Bench
+   * - M1, M2
+     - sg13_hv_pmos of the design's pair size, gates ``in`` and ``vref``, drains ``out`` and ``dm``, source and bulk both on the common source ``tail``, so V_SB = 0 as in the tables
+   * - ML1, ML2
+     - sg13_hv_nmos of the mirror's size, ML2 diode-connected on ``dm``, ML1 at ``out``, sources and bulks on ground
+   * - MT
+     - sg13_hv_pmos of the tail's size, source and bulk on ``vdd``, gate ``pbias``
+   * - MREF, Iref, Cbias
+     - a copy of MT, diode-connected on ``pbias``, fed by an ideal current of twice the pair current, with an ideal 1 mF capacitor from ``pbias`` to ``vdd``
+   * - Ebuf
+     - ideal unity buffer from ``out`` to ``fb``
+   * - R_F, C_F
+     - ideal, from ``fb`` to ``in``, 100 kOhm with ``noisy=0`` and 1.5 pF
+   * - C_DUT, R_DUT
+     - ideal, from ``in`` to ``vref``, 10 pF; R_DUT only when the design gives one, noiseless too
+   * - Supplies
+     - ``vdd`` 3.3 V, ``vref`` 1.65 V; the input current source ``Iin`` drives ``in``
+
+Devices wider than 10 um are split into fingers of at most 10 um. The deck runs an .op and prints ``id_m1``, ``id_m2`` (A), ``gm_m1``, ``gm_m2`` (S), ``vsd_m1`` and ``vsd_mt`` (V), then one single-point .noise run per frequency, each printing ``in_50k``, ``in_500k`` and ``in_5meg``, the input-referred noise in pA/rtHz. ``pair_bench.deck(design, sweep=True)`` adds a .noise sweep from 10 Hz to 10 MHz at 10 points a decade, written to spectrum.dat, for the figure of section 7.5.
+
+The bench differs from the model's assumptions in two ways. The ideal buffer holds ``out`` at ``vref``, so M1's \|V_DS\| is its own V_SG, 0.59 to 0.88 V over the grid, and MT's is 0.78 to 1.07 V, against the tables' 1.0 V. ML1 sits at 1.65 V and ML2 at its V_GS, so the mirror's output conductance moves 2.2 to 4.0% of the current from M2 to M1, and the bench's pair gm/ID lies within 1.8% of the model's.
+
+7.2 Grid
+~~~~~~~~
+
+The grid has five pair widths, 2, 3, 5, 8 and 12 um, at every length, and four currents per length, 60 points in all. The currents scale with the length so that the pair's gm/ID lies inside the flicker fit's span, 7.5 to 20 1/V, at every width. The mirror and the tail have fixed sizes at each length, which keep them inside the span over that length's currents. The following table gives the grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 20 20 20
+
+   * - Pair L (um)
+     - Pair current, each device (uA)
+     - Mirror W / L (um)
+     - Tail W / L (um)
+     - Pair gate area (um2)
+   * - 0.4
+     - 1.6, 2.1, 2.7, 3.5
+     - 6 / 2
+     - 20 / 2
+     - 0.8 to 4.8
+   * - 1.0
+     - 0.62, 0.8, 1.05, 1.35
+     - 3 / 2
+     - 8 / 2
+     - 2 to 12
+   * - 4.0
+     - 0.18, 0.23, 0.3, 0.39
+     - 2 / 2
+     - 2.5 / 2
+     - 8 to 48
+
+In the model the pair's gm/ID runs from 7.64 to 19.24 1/V, the mirror's from 10.5 to 19.1 1/V and the tail's from 8.1 to 11.5 1/V, so every device of every point lies in the span. The model's flicker part over its thermal part at 50 kHz runs from +8.43 dB (W = 2 um, L = 0.4 um, 3.5 uA) down to -5.39 dB (W = 12 um, L = 4 um, 0.18 uA). Five points have flicker at least 6 dB above thermal, all at L = 0.4 um with gate areas of 1.2 um2 and less. The L = 1 um points lie between -3.0 and +1.9 dB, and the L = 4 um points are thermal-bound, from -2.0 to -5.4 dB, since the mirror's flicker keeps them from going lower.
+
+7.3 Rules
+~~~~~~~~~
+
+check-model prints, for every point and frequency, the pair's gm/ID in the model and in the bench, M1's current in the bench, the model's amplifier noise, the ngspice figure, their difference (model over ngspice, in dB), both totals with 4kT/R_F added, the model's flicker over thermal at 50 kHz and the devices outside the span. Then it prints the worst difference at each frequency and the most flicker-bound point, and writes every figure to build/check-model/results.csv. The 60 ngspice runs, one folder each under build/check-model/, go through ``spice.run_many`` on a thread pool of ``--workers`` runs (``make check-model WORKERS=N``, every core by default).
+
+The run fails in these cases.
+
+- A point is more than 2 dB off at any frequency and is not listed as a miss.
+- No point has a modelled flicker part at least 6 dB above its thermal part at 50 kHz.
+- The listed misses are garbled, listed twice or name a point or frequency off the grid.
+- A table or the flicker fit is missing or garbled, the tables do not reach a point, a run fails or a deck prints no noise figure.
+
+A point that misses is never dropped from the grid or swapped for another. Either the model is mended at the cause, or the point is listed, with its figure, in the reason of the row pownoise:r1:model_vs_pair of signoff/pending, in the form ``[miss W=2um L=0.4um I=1.6uA f=5MHz +2.31dB]`` (f is 50kHz, 500kHz or 5MHz, the figure is model over ngspice with two decimals). check-model reads that row, prints each listed miss that still misses without failing on it, and prints each listed point that has come within 2 dB, so that it can be taken off the list. Any text in the reason that starts a listing with ``[miss`` and does not keep to the form fails the run.
+
+7.4 Results
+~~~~~~~~~~~
+
+The following table gives the differences of the model from ngspice at each frequency over the 60 points, as ``make check-model WORKERS=4`` printed them on the sources of this commit (180 comparisons in 1.1 s). No point misses, and the row lists no miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 40 28
+
+   * - Frequency
+     - Worst (dB)
+     - At
+     - All points (dB)
+   * - 50 kHz
+     - +0.17
+     - W = 2 um, L = 0.4 um, 3.5 uA
+     - -0.11 to +0.17
+   * - 500 kHz
+     - +0.20
+     - W = 2 um, L = 0.4 um, 3.5 uA
+     - -0.03 to +0.20
+   * - 5 MHz
+     - +0.21
+     - W = 2 um, L = 0.4 um, 3.5 uA
+     - -0.01 to +0.21
+
+The worst point is the grid's shortest and most strongly inverted pair, where M1's V_SD is furthest below the tables' 1.0 V.
+
+tests/test_model.py repeats the hand calculation of section 6 at the grid point W = 5 um, L = 1 um, 1.05 uA (mirror 3/2 um, tail 8/2 um) and runs the pair bench at both points. The following table gives the amplifier's noise, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k hand_calculation`` printed it on the sources of this commit. Hand and model agree within 0.0001 dB at both points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 18 18 16
+
+   * - Point
+     - Frequency
+     - Model and hand (pA/rtHz)
+     - ngspice (pA/rtHz)
+     - Model over ngspice (dB)
+   * - Grid, 5/1.0 um, 1.05 uA
+     - 50 kHz
+     - 0.93619
+     - 0.94498
+     - -0.081
+   * - Grid, 5/1.0 um, 1.05 uA
+     - 500 kHz
+     - 2.49237
+     - 2.49050
+     - +0.007
+   * - Grid, 5/1.0 um, 1.05 uA
+     - 5 MHz
+     - 23.18346
+     - 23.14520
+     - +0.014
+   * - Section 6, 20/1.2 um, 10 uA
+     - 50 kHz
+     - 0.39025
+     - 0.39193
+     - -0.037
+   * - Section 6, 20/1.2 um, 10 uA
+     - 500 kHz
+     - 1.07990
+     - 1.08367
+     - -0.030
+   * - Section 6, 20/1.2 um, 10 uA
+     - 5 MHz
+     - 10.13176
+     - 10.20360
+     - -0.061
+
+7.5 Spectra
+~~~~~~~~~~~
+
+The figure below gives the model's amplifier noise (lines) and the bench's .noise sweep (markers) from 10 Hz to 10 MHz at three grid points: the most flicker-bound (W = 2 um, L = 0.4 um, 3.5 uA, flicker 8.4 dB over thermal at 50 kHz), the one nearest an even split (W = 2 um, L = 1 um, 0.8 uA, +0.1 dB) and the most thermal-bound (W = 12 um, L = 4 um, 0.18 uA, -5.4 dB). It is written by ``make model-figure``, which runs ``pownoise model-figure`` and picks the three points from the model.
+
+.. image:: figures/model_vs_spice.png
+
+7.6 Without the flicker term
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fault flicker_dropped (tests/faults/flicker_dropped.patch) sets every device's flicker PSD in model.py to zero. At the grid's most flicker-bound point the model's amplifier noise at 50 kHz then falls from 1.3815 to 0.4896 pA/rtHz, a shift of -9.01 dB, and the total with R_F from 1.4403 to 0.6368 pA/rtHz (-7.09 dB). ``make check-model`` on the patched copy fails with 40 of the 60 points more than 2 dB off at 50 kHz, the worst -8.84 dB against ngspice, and with no point flicker-bound. ``signoff run signoff/tia.toml --only faults`` catches the fault by the printed words "more than 2 dB off".
+
+7.7 What the grid does not test
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The grid keeps the pair small so that it stays inside the flicker fit's span at every width and current. Its C_GG is 2.7 to 128 fF, at most 1.1% of the 11.5 pF of C_DUT and C_F, so the difference between the shaping of M1 by C_GG and of M2 by C_GD moves the compared figures by about 0.1 dB at most, and a model that exchanged them would still pass. The tail's part is below 1e-5 of the amplifier's at every point and frequency, so check-model does not test equation (12) either. Both are tested against the small-signal circuit in tests/test_model.py (section 2), and large pairs come into ngspice through the sweep of release 2 and check-block-noise on the extracted block.

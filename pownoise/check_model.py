@@ -385,7 +385,8 @@ def write_csv(path, entries, predicted, points, printed):
         writer = csv.writer(stream)
         writer.writerow(["w_um", "l_um", "i_ua", "freq", "model_pa", "spice_pa", "diff_db",
                          "model_total_pa", "spice_total_pa", "flicker_db_50k", "gm_id",
-                         "bench_gm_id", "bench_id_m1_ua", "bench_id_m2_ua", "outside"])
+                         "bench_gm_id", "bench_id_m1_ua", "bench_id_m2_ua", "bench_vsd_m1_v",
+                         "bench_vsd_mt_v", "outside"])
         for position, entry in enumerate(entries):
             index = position // count
             figures = printed[index]
@@ -396,6 +397,7 @@ def write_csv(path, entries, predicted, points, printed):
                              f"{predicted.gm_id[index]:.4f}",
                              f"{figures['gm_m1'] / figures['id_m1']:.4f}",
                              f"{figures['id_m1'] * 1e6:.5g}", f"{figures['id_m2'] * 1e6:.5g}",
+                             f"{figures['vsd_m1']:.4f}", f"{figures['vsd_mt']:.4f}",
                              " ".join(predicted.outside[index])])
 
 

@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from pownoise import flicker, kit, model, spice, tables
+from pownoise import check_model, flicker, kit, model, pair_bench, spice, tables
 from tests.cases import model_cases
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -25,6 +25,9 @@ FREQUENCIES = (50e3, 500e3, 5e6)
 # Every length lies between two of the tables' lengths
 HAND = model.Design(pair_w_um=20.0, pair_l_um=1.2, pair_i_a=10e-6,
                     mirror_w_um=40.0, mirror_l_um=3.0, tail_w_um=70.0, tail_l_um=1.7)
+# W = 5 um, L = 1 um, 1.05 uA of the grid of check-model, with its loads
+GRID_POINT = next(point.design for point in check_model.grid()
+                  if (point.w_um, point.l_um, point.i_ua) == (5.0, 1.0, 1.05))
 FIRST_CUT = model.Design(pair_w_um=400.0, pair_l_um=1.0, pair_i_a=50e-6,
                          mirror_w_um=40.0, mirror_l_um=4.0, tail_w_um=70.0, tail_l_um=2.0)
 
@@ -64,11 +67,23 @@ def by_hand(table, fit, w_um, l_um, id_a):
     }
 
 
-def test_one_point_meets_the_hand_calculation(tt):
+@pytest.fixture(scope="module")
+def bench_figures(tmp_path_factory):
+    """ngspice figures of the pair bench at each hand point, run once."""
+    designs = {"hand": HAND, "grid": GRID_POINT}
+    folder = tmp_path_factory.mktemp("hand_bench")
+    return {name: spice.run(pair_bench.deck(design), pair_bench.figures(), folder / name,
+                            name=f"pair bench at the {name} point")
+            for name, design in designs.items()}
+
+
+@pytest.mark.parametrize("name", ["hand", "grid"])
+def test_one_point_meets_the_hand_calculation(tt, bench_figures, name):
     pmos = tables.DeviceTable.load("sg13_hv_pmos", "tt", TABLES)
     nmos = tables.DeviceTable.load("sg13_hv_nmos", "tt", TABLES)
     fits = flicker.load(FIT)
-    d = HAND
+    d = {"hand": HAND, "grid": GRID_POINT}[name]
+    figures = bench_figures[name]
     pair = by_hand(pmos, fits["sg13_hv_pmos", "tt"], d.pair_w_um, d.pair_l_um, d.pair_i_a)
     load = by_hand(nmos, fits["sg13_hv_nmos", "tt"], d.mirror_w_um, d.mirror_l_um,
                    d.pair_i_a)
@@ -77,7 +92,7 @@ def test_one_point_meets_the_hand_calculation(tt):
     for point in (pair, load, tail):
         assert 7.5 < point["gm_id"] < 20
 
-    for f in FREQUENCIES:
+    for f, figure in zip(FREQUENCIES, pair_bench.FREQUENCIES):
         w = 2 * math.pi * f
         g1, gl, gt = pair["gm"], load["gm"], tail["gm"]
         cx = pair["cgg"] - pair["cgd"]
@@ -103,11 +118,15 @@ def test_one_point_meets_the_hand_calculation(tt):
             assert db(float(noise.parts_thermal[device])) == pytest.approx(db(thermal), abs=0.1)
             assert db(float(noise.parts_flicker[device])) == pytest.approx(db(flick), abs=0.1)
         amplifier = sum(sum(pair_) for pair_ in hand.values())
-        print(f"\nhand point at {f / 1e3:g} kHz: amplifier, model "
+        modelled = float(model.pa_rthz(noise.amplifier_a2_hz))
+        print(f"\n{name} point at {f / 1e3:g} kHz: amplifier, model "
               f"{db(float(noise.amplifier_a2_hz)):.4f} dB(A2/Hz) "
-              f"({float(model.pa_rthz(noise.amplifier_a2_hz)):.5f} pA/rtHz), hand "
-              f"{db(amplifier):.4f} dB(A2/Hz) ({math.sqrt(amplifier) * 1e12:.5f} pA/rtHz)")
+              f"({modelled:.5f} pA/rtHz), hand "
+              f"{db(amplifier):.4f} dB(A2/Hz) ({math.sqrt(amplifier) * 1e12:.5f} pA/rtHz), "
+              f"pair bench in ngspice {figures[figure]:.5f} pA/rtHz, model over ngspice "
+              f"{20 * math.log10(modelled / figures[figure]):+.3f} dB")
         assert db(float(noise.amplifier_a2_hz)) == pytest.approx(db(amplifier), abs=0.1)
+        assert abs(20 * math.log10(modelled / figures[figure])) <= check_model.LIMIT_DB
         assert float(noise.op["M1"].gm_id) == pytest.approx(pair["gm_id"], rel=1e-6)
         assert float(noise.op["MT"].gm_id) == pytest.approx(tail["gm_id"], rel=1e-6)
 
