@@ -27,7 +27,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - major
      - R_F is noiseless in the pair bench and the amplifier's own noise is compared. The grid starts at W = 2 um and holds three lengths. check-model fails when no grid point has a modelled flicker part at least 6 dB above its thermal part (pownoise architecture, section 3.2).
      - ``make check-model`` on a clean copy and with the flicker_dropped patch, printing the dB difference of each point, and one point compared with a hand calculation.
-     - covered: ``make check-model`` compares the amplifier's own noise, R_F noiseless, at 60 grid points (pair W from 2 um, L of 0.4, 1.0 and 4.0 um) and meets ngspice within +0.17, +0.20 and +0.21 dB at 50 kHz, 500 kHz and 5 MHz, with no listed miss. At the grid's most flicker-bound point (W = 2 um, L = 0.4 um, 3.5 uA, gate area 0.8 um2, flicker 8.4 dB over thermal) dropping the flicker term moves the amplifier noise at 50 kHz from 1.3815 to 0.4896 pA/rtHz, by -9.01 dB, and the total with R_F by -7.09 dB (make check-model on the sources and on a copy with tests/faults/flicker_dropped.patch). The fault flicker_dropped fails check-model with 40 of 60 points more than 2 dB off at 50 kHz, and is caught (signoff run). The hand calculation meets the model within 0.0001 dB at the grid point W = 5 um, L = 1 um, 1.05 uA, where ngspice gives 0.945 pA/rtHz at 50 kHz, 0.08 dB above the model (tests/test_model.py).
+     - covered: ``make check-model`` compares the amplifier's own noise, R_F noiseless, at 64 grid points (pair W from 2 um, L of 0.4, 1.0 and 4.0 um, and four large pairs up to 3000/4 um) and meets ngspice within 0.27, 0.42 and 0.33 dB at 50 kHz, 500 kHz and 5 MHz, with no listed miss. At the grid's most flicker-bound point (W = 2 um, L = 0.4 um, 3.5 uA, gate area 0.8 um2, flicker 8.4 dB over thermal) dropping the flicker term moves the amplifier noise at 50 kHz from 1.3815 to 0.4896 pA/rtHz, by -9.01 dB, and the total with R_F by -7.09 dB (make check-model on the sources and on a copy with tests/faults/flicker_dropped.patch). The fault flicker_dropped fails check-model with 44 of 64 points more than 2 dB off at 50 kHz, and is caught (signoff run). The hand calculation meets the model within 0.0001 dB at the grid point W = 5 um, L = 1 um, 1.05 uA, where ngspice gives 0.945 pA/rtHz at 50 kHz, 0.08 dB above the model (tests/test_model.py).
    * - 3
      - The optimiser's 1 dB proof was made on total noise. A design whose amplifier adds less than 19 nV/rtHz at 50 kHz lies within 1 dB of the best total, so the hand first cut (8 to 14 nV/rtHz) passes without any optimisation.
      - major

@@ -279,7 +279,7 @@ The bench differs from the model's assumptions in two ways. The ideal buffer hol
 7.2 Grid
 ~~~~~~~~
 
-The grid has five pair widths, 2, 3, 5, 8 and 12 um, at every length, and four currents per length, 60 points in all. The currents scale with the length so that the pair's gm/ID lies inside the flicker fit's span, 7.5 to 20 1/V, at every width. The mirror and the tail have fixed sizes at each length, which keep them inside the span over that length's currents. The following table gives the grid.
+The grid has five pair widths, 2, 3, 5, 8 and 12 um, at every length, and four currents per length, 60 points, and four large pairs after them, 64 points in all. The currents scale with the length so that the pair's gm/ID lies inside the flicker fit's span, 7.5 to 20 1/V, at every width. The mirror and the tail have fixed sizes at each length, which keep them inside the span over that length's currents. The following table gives the grid.
 
 .. list-table::
    :header-rows: 1
@@ -306,12 +306,44 @@ The grid has five pair widths, 2, 3, 5, 8 and 12 um, at every length, and four c
      - 2.5 / 2
      - 8 to 48
 
-In the model the pair's gm/ID runs from 7.64 to 19.24 1/V, the mirror's from 10.5 to 19.1 1/V and the tail's from 8.1 to 11.5 1/V, so every device of every point lies in the span. The model's flicker part over its thermal part at 50 kHz runs from +8.43 dB (W = 2 um, L = 0.4 um, 3.5 uA) down to -5.39 dB (W = 12 um, L = 4 um, 0.18 uA). Five points have flicker at least 6 dB above thermal, all at L = 0.4 um with gate areas of 1.2 um2 and less. The L = 1 um points lie between -3.0 and +1.9 dB, and the L = 4 um points are thermal-bound, from -2.0 to -5.4 dB, since the mirror's flicker keeps them from going lower.
+The four large pairs bring the gate capacitance into the comparison. Their C_GG runs from about a tenth of the 11.5 pF of C_DUT and C_F to over twice C_DUT, and their mirror and tail are sized for a gm/ID near 10 1/V. The following table gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Pair W / L (um)
+     - Pair current, each device (uA)
+     - Mirror W / L (um)
+     - Tail W / L (um)
+     - Pair gm/ID in the model (1/V)
+   * - 400 / 1.0
+     - 54
+     - 80 / 2
+     - 245 / 1
+     - 14.97
+   * - 1000 / 2.0
+     - 64
+     - 95 / 2
+     - 291 / 1
+     - 14.98
+   * - 2000 / 4.0
+     - 122
+     - 181 / 2
+     - 557 / 1
+     - 12.00
+   * - 3000 / 4.0
+     - 92
+     - 136 / 2
+     - 420 / 1
+     - 15.00
+
+In the model the pair's gm/ID runs from 7.64 to 19.24 1/V, the mirror's from 10.5 to 19.1 1/V and the tail's from 8.1 to 11.5 1/V, so every device of every point lies in the span. The model's flicker part over its thermal part at 50 kHz runs from +8.43 dB (W = 2 um, L = 0.4 um, 3.5 uA) down to -5.39 dB (W = 12 um, L = 4 um, 0.18 uA). Five points have flicker at least 6 dB above thermal, all at L = 0.4 um with gate areas of 1.2 um2 and less. The L = 1 um points lie between -3.0 and +1.9 dB, and the L = 4 um points are thermal-bound, from -2.0 to -5.4 dB, since the mirror's flicker keeps them from going lower. The large pairs lie between -0.9 and +0.2 dB.
 
 7.3 Rules
 ~~~~~~~~~
 
-check-model prints, for every point and frequency, the pair's gm/ID in the model and in the bench, M1's current in the bench, the model's amplifier noise, the ngspice figure, their difference (model over ngspice, in dB), both totals with 4kT/R_F added, the model's flicker over thermal at 50 kHz and the devices outside the span. Then it prints the worst difference at each frequency and the most flicker-bound point, and writes every figure to build/check-model/results.csv. The 60 ngspice runs, one folder each under build/check-model/, go through ``spice.run_many`` on a thread pool of ``--workers`` runs (``make check-model WORKERS=N``, every core by default).
+check-model prints, for every point and frequency, the pair's gm/ID in the model and in the bench, M1's current in the bench, the model's amplifier noise, the ngspice figure, their difference (model over ngspice, in dB), both totals with 4kT/R_F added, the model's flicker over thermal at 50 kHz and the devices outside the span. Then it prints the worst difference at each frequency and the most flicker-bound point, and writes every figure to build/check-model/results.csv. The 64 ngspice runs, one folder each under build/check-model/, go through ``spice.run_many`` on a thread pool of ``--workers`` runs (``make check-model WORKERS=N``, every core by default).
 
 The run fails in these cases.
 
@@ -325,30 +357,34 @@ A point that misses is never dropped from the grid or swapped for another. Eithe
 7.4 Results
 ~~~~~~~~~~~
 
-The following table gives the differences of the model from ngspice at each frequency over the 60 points, as ``make check-model WORKERS=4`` printed them on the sources of this commit (180 comparisons in 1.1 s). No point misses, and the row lists no miss.
+The following table gives the differences of the model from ngspice at each frequency over the 64 points, as ``make check-model WORKERS=4`` printed them on the sources of this commit (192 comparisons in 1.3 s). No point misses, and the row lists no miss.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 18 40 28
+   :widths: 14 14 34 19 19
 
    * - Frequency
      - Worst (dB)
      - At
-     - All points (dB)
+     - Small pairs (dB)
+     - Large pairs (dB)
    * - 50 kHz
-     - +0.17
-     - W = 2 um, L = 0.4 um, 3.5 uA
+     - -0.27
+     - W = 3000 um, L = 4 um, 92 uA
      - -0.11 to +0.17
+     - -0.27 to -0.17
    * - 500 kHz
-     - +0.20
-     - W = 2 um, L = 0.4 um, 3.5 uA
+     - -0.42
+     - W = 3000 um, L = 4 um, 92 uA
      - -0.03 to +0.20
+     - -0.42 to -0.23
    * - 5 MHz
-     - +0.21
-     - W = 2 um, L = 0.4 um, 3.5 uA
+     - -0.33
+     - W = 2000 um, L = 4 um, 122 uA
      - -0.01 to +0.21
+     - -0.33 to -0.22
 
-The worst point is the grid's shortest and most strongly inverted pair, where M1's V_SD is furthest below the tables' 1.0 V.
+Among the small pairs the worst point is the shortest and most strongly inverted pair (W = 2 um, L = 0.4 um, 3.5 uA), where M1's V_SD is furthest below the tables' 1.0 V. The large pairs read 0.2 to 0.4 dB below ngspice at every frequency.
 
 tests/test_model.py repeats the hand calculation of section 6 at the grid point W = 5 um, L = 1 um, 1.05 uA (mirror 3/2 um, tail 8/2 um) and runs the pair bench at both points. The following table gives the amplifier's noise, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k hand_calculation`` printed it on the sources of this commit. Hand and model agree within 0.0001 dB at both points.
 
@@ -402,9 +438,9 @@ The figure below gives the model's amplifier noise (lines) and the bench's .nois
 7.6 Without the flicker term
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The fault flicker_dropped (tests/faults/flicker_dropped.patch) sets every device's flicker PSD in model.py to zero. At the grid's most flicker-bound point the model's amplifier noise at 50 kHz then falls from 1.3815 to 0.4896 pA/rtHz, a shift of -9.01 dB, and the total with R_F from 1.4403 to 0.6368 pA/rtHz (-7.09 dB). ``make check-model`` on the patched copy fails with 40 of the 60 points more than 2 dB off at 50 kHz, the worst -8.84 dB against ngspice, and with no point flicker-bound. ``signoff run signoff/tia.toml --only faults`` catches the fault by the printed words "more than 2 dB off".
+The fault flicker_dropped (tests/faults/flicker_dropped.patch) sets every device's flicker PSD in model.py to zero. At the grid's most flicker-bound point the model's amplifier noise at 50 kHz then falls from 1.3815 to 0.4896 pA/rtHz, a shift of -9.01 dB, and the total with R_F from 1.4403 to 0.6368 pA/rtHz (-7.09 dB). ``make check-model`` on the patched copy fails with 44 of the 64 points more than 2 dB off at 50 kHz, the four large pairs among them, the worst -8.84 dB against ngspice, and with no point flicker-bound. ``signoff run signoff/tia.toml --only faults`` catches the fault by the printed words "more than 2 dB off".
 
 7.7 What the grid does not test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The grid keeps the pair small so that it stays inside the flicker fit's span at every width and current. Its C_GG is 2.7 to 128 fF, at most 1.1% of the 11.5 pF of C_DUT and C_F, so the difference between the shaping of M1 by C_GG and of M2 by C_GD moves the compared figures by about 0.1 dB at most, and a model that exchanged them would still pass. The tail's part is below 1e-5 of the amplifier's at every point and frequency, so check-model does not test equation (12) either. Both are tested against the small-signal circuit in tests/test_model.py (section 2), and large pairs come into ngspice through the sweep of release 2 and check-block-noise on the extracted block.
+The comparison is made on the amplifier's total, in which M1 and M2 carry the same gate-referred noise. A model that exchanged the shaping of M1 by C_GG and of M2 by C_GD would therefore give the same total and pass, so that exchange is tested per device against the small-signal circuit in tests/test_model.py (section 2). A model that shaped M1 by C_GD as well, and so left C_GG out, moves the large pairs by up to 2.9 dB at 500 kHz and would fail (tests/test_check_model.py). The tail's part stays below 0.5 dB of the amplifier's noise even at the large pairs, so a tail term left out would move no point past 2 dB, and equation (12) is tested against the small-signal circuit alone.

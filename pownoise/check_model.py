@@ -64,6 +64,18 @@ LENGTHS = (
 )
 
 
+# Large pairs, whose C_GG is from a tenth of the input capacitance to over
+# twice C_DUT, so that the comparison sees the gate capacitance and the tail.
+# Their mirror and tail keep gm/ID near 10 1/V.
+LARGE_PAIRS = (
+    # W (um)   L (um)  I (uA)   mirror W/L     tail W/L
+    (400.0,    1.0,    54.0,    (80.0,  2.0),  (245.0, 1.0)),
+    (1000.0,   2.0,    64.0,    (95.0,  2.0),  (291.0, 1.0)),
+    (2000.0,   4.0,    122.0,   (181.0, 2.0),  (557.0, 1.0)),
+    (3000.0,   4.0,    92.0,    (136.0, 2.0),  (420.0, 1.0)),
+)
+
+
 @dataclass(frozen=True)
 class Point:
     w_um: float
@@ -76,18 +88,24 @@ class Point:
         return f"W={self.w_um:g}um L={self.l_um:g}um I={self.i_ua:g}uA"
 
 
-def grid(lengths=LENGTHS, widths=WIDTHS_UM):
-    """Every point of the grid, length first, then current, then width."""
+def grid(lengths=LENGTHS, widths=WIDTHS_UM, large=LARGE_PAIRS):
+    """Every point of the grid, length first, then current, then width, and
+    the large pairs after them."""
     points = []
     for length in lengths:
         for current in length.currents_ua:
             for width in widths:
-                design = model.Design(
-                    pair_w_um=width, pair_l_um=length.l_um, pair_i_a=current * 1e-6,
-                    mirror_w_um=length.mirror[0], mirror_l_um=length.mirror[1],
-                    tail_w_um=length.tail[0], tail_l_um=length.tail[1])
-                points.append(Point(width, length.l_um, current, design))
+                points.append(point(width, length.l_um, current, length.mirror, length.tail))
+    for width, l_um, current, mirror, tail in large:
+        points.append(point(width, l_um, current, mirror, tail))
     return points
+
+
+def point(width, l_um, current, mirror, tail):
+    design = model.Design(pair_w_um=width, pair_l_um=l_um, pair_i_a=current * 1e-6,
+                          mirror_w_um=mirror[0], mirror_l_um=mirror[1],
+                          tail_w_um=tail[0], tail_l_um=tail[1])
+    return Point(width, l_um, current, design)
 
 
 def stacked(points):
@@ -345,10 +363,10 @@ def judge(entries, listed, flicker_db):
 # Report
 # ----------------------------------------------------------------------------
 
-HEADER = (f"{'W':>5} {'L':>4} {'I':>5} {'gm/ID':>6} {'bench':>6} {'I_M1':>6} "
+HEADER = (f"{'W':>5} {'L':>4} {'I':>5} {'gm/ID':>6} {'bench':>6} {'I_M1':>7} "
           f"{'f':>6} {'model':>8} {'ngspice':>8} {'diff':>6} {'tot.mod':>8} "
           f"{'tot.ngs':>8} {'fl-th':>6} {'span':<8} result")
-UNITS = (f"{'um':>5} {'um':>4} {'uA':>5} {'1/V':>6} {'1/V':>6} {'uA':>6} "
+UNITS = (f"{'um':>5} {'um':>4} {'uA':>5} {'1/V':>6} {'1/V':>6} {'uA':>7} "
          f"{'':>6} {'pA/rtHz':>8} {'pA/rtHz':>8} {'dB':>6} {'pA/rtHz':>8} "
          f"{'pA/rtHz':>8} {'dB':>6}")
 
@@ -367,7 +385,7 @@ def rows(points, predicted, printed, entries, listed):
                       else "MISS" if entry.miss else "ok")
             head = (f"{point.w_um:5g} {point.l_um:4g} {point.i_ua:5g} "
                     f"{predicted.gm_id[index]:6.2f} {bench_gm_id:6.2f} "
-                    f"{figures['id_m1'] * 1e6:6.3f}")
+                    f"{figures['id_m1'] * 1e6:7.3f}")
             tail = f"{predicted.flicker_db[index]:+6.1f} {span:<8}"
             if column:
                 head, tail = " " * len(head), " " * len(tail)

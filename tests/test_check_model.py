@@ -199,7 +199,7 @@ def test_committed_pending_row_parses():
 # ----------------------------------------------------------------------------
 
 def test_grid_has_five_widths_four_currents_and_three_lengths():
-    points = check_model.grid()
+    points = check_model.grid(large=())
     widths = sorted({point.w_um for point in points})
     assert len(widths) >= 5 and widths[0] == 2.0
     lengths = sorted({point.l_um for point in points})
@@ -210,6 +210,26 @@ def test_grid_has_five_widths_four_currents_and_three_lengths():
     assert len(points) == len(widths) * sum(len(each.currents_ua)
                                             for each in check_model.LENGTHS)
     assert check_model.CORNER == "tt"
+
+
+def test_large_pairs_follow_the_product_grid():
+    points = check_model.grid()
+    large = points[-len(check_model.LARGE_PAIRS):]
+    assert len(points) == len(check_model.grid(large=())) + len(check_model.LARGE_PAIRS)
+    assert [point.w_um for point in large] == [row[0] for row in check_model.LARGE_PAIRS]
+
+
+def test_large_pairs_see_the_gate_capacitance():
+    # A model that shaped M1 by C_GD, as M2 is, would move the largest pair
+    # by more than the 2 dB limit plus the model's own error there.
+    noise_model = model.Model("tt", TABLES, FIT)
+    points = check_model.grid(lengths=(), large=check_model.LARGE_PAIRS)
+    noise = noise_model.noise(check_model.stacked(points), np.array([[500e3]]))
+    amplifier = noise.amplifier_a2_hz[:, 0]
+    without = amplifier - noise.parts["M1"][:, 0] + noise.parts["M2"][:, 0]
+    shift_db = 10 * np.log10(without / amplifier)
+    assert shift_db[0] > -0.5
+    assert shift_db.min() < -2.5
 
 
 @pytest.fixture(scope="module")
