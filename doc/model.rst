@@ -142,7 +142,7 @@ Each device's operating point comes from the device tables at \|V_DS\| = 1.0 V a
    * - gamma_held
      - gm/ID lies beyond the noise points, so gamma is that of the nearest
 
-Outside the span the model still evaluates (8), which then extrapolates the fit by up to 1.9 dB at gm/ID of 5 and 25 1/V ("Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 4). Where a length lies outside the tables (0.40 or 0.45 to 8 um) or no gm/ID of the tables gives the device's current density, in_tables is False and that device's part, the amplifier's noise and the total of that design point are NaN, never zero. When the pair lies outside, every device's part is NaN, since each is referred through the pair's g_m. ``Model.noise(design, freq_hz, strict=True)`` raises ``model.ModelError`` instead, naming the device, its size and current. ``Model.current_a(role, w_um, l_um, gm_id)`` gives the drain current that biases the pair, the mirror or the tail at a chosen gm/ID, so that a grid can be placed inside the span.
+Outside the span the model still evaluates (8), which then extrapolates the fit. At gm/ID = 5 1/V the fit lies up to 1.6 dB above the .noise runs, and at 25 1/V up to 5.2 dB above them, so the model overstates the flicker of a pair in weak inversion ("Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 4). Where a length lies outside the tables (0.40 or 0.45 to 8 um) or no gm/ID of the tables gives the device's current density, in_tables is False and that device's part, the amplifier's noise and the total of that design point are NaN, never zero. When the pair lies outside, every device's part is NaN, since each is referred through the pair's g_m. ``Model.noise(design, freq_hz, strict=True)`` raises ``model.ModelError`` instead, naming the device, its size and current. ``Model.current_a(role, w_um, l_um, gm_id)`` gives the drain current that biases the pair, the mirror or the tail at a chosen gm/ID, so that a grid can be placed inside the span.
 
 A missing or garbled table fails with ``tables.TableError``, a missing or garbled fit with ``flicker.FlickerError``, and a fit that lacks a device at the corner, a width that differs from the tables', an unknown corner, a non-positive size, current, R_F, R_DUT or frequency, or a negative capacitance with ``model.ModelError``.
 
@@ -279,7 +279,7 @@ The bench differs from the model's assumptions in two ways. The ideal buffer hol
 7.2 Grid
 ~~~~~~~~
 
-The grid has five pair widths, 2, 3, 5, 8 and 12 um, at every length, and four currents per length, 60 points, and four large pairs after them, 64 points in all. The currents scale with the length so that the pair's gm/ID lies inside the flicker fit's span, 7.5 to 20 1/V, at every width. The mirror and the tail have fixed sizes at each length, which keep them inside the span over that length's currents. The following table gives the grid.
+The grid has five pair widths, 2, 3, 5, 8 and 12 um, at every length, and four currents per length, 60 points, then four large pairs and three optima, 67 points in all. The currents scale with the length so that the pair's gm/ID lies inside the flicker fit's span, 7.5 to 20 1/V, at every width. The mirror and the tail have fixed sizes at each length, which keep them inside the span over that length's currents. The following table gives the grid.
 
 .. list-table::
    :header-rows: 1
@@ -340,10 +340,37 @@ The four large pairs bring the gate capacitance into the comparison. Their C_GG 
 
 In the model the pair's gm/ID runs from 7.64 to 19.24 1/V, the mirror's from 10.5 to 19.1 1/V and the tail's from 8.1 to 11.5 1/V, so every device of every point lies in the span. The model's flicker part over its thermal part at 50 kHz runs from +8.43 dB (W = 2 um, L = 0.4 um, 3.5 uA) down to -5.39 dB (W = 12 um, L = 4 um, 0.18 uA). Five points have flicker at least 6 dB above thermal, all at L = 0.4 um with gate areas of 1.2 um2 and less. The L = 1 um points lie between -3.0 and +1.9 dB, and the L = 4 um points are thermal-bound, from -2.0 to -5.4 dB, since the mirror's flicker keeps them from going lower. The large pairs lie between -0.9 and +0.2 dB.
 
+The three optima are the pairs at which the model is least noisy at 50 kHz for 100, 300 and 700 uA a side, over W from 20 um to 60 mm and the tables' lengths, at tt with R_F = 100 kOhm. They show the model where a search for the least noise goes. Each lies at L = 0.4 um in weak inversion, with the pair's gm/ID of 23.3 to 25.3 1/V beyond the flicker fit's span, and its mirror and tail are sized for a gm/ID near 10 1/V. tests/test_check_model.py checks that each beats its neighbours in W and L. The following table gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Pair W / L (um)
+     - Pair current, each device (uA)
+     - Mirror W / L (um)
+     - Tail W / L (um)
+     - Pair gm/ID in the model (1/V)
+   * - 8496 / 0.4
+     - 100
+     - 148 / 2
+     - 456 / 1
+     - 25.3
+   * - 12696 / 0.4
+     - 300
+     - 445 / 2
+     - 1369 / 1
+     - 24.4
+   * - 17507 / 0.4
+     - 700
+     - 1038 / 2
+     - 3194 / 1
+     - 23.3
+
 7.3 Rules
 ~~~~~~~~~
 
-check-model prints, for every point and frequency, the pair's gm/ID in the model and in the bench, M1's current in the bench, the model's amplifier noise, the ngspice figure, their difference (model over ngspice, in dB), both totals with 4kT/R_F added, the model's flicker over thermal at 50 kHz and the devices outside the span. Then it prints the worst difference at each frequency and the most flicker-bound point, and writes every figure to build/check-model/results.csv. The 64 ngspice runs, one folder each under build/check-model/, go through ``spice.run_many`` on a thread pool of ``--workers`` runs (``make check-model WORKERS=N``, every core by default).
+check-model prints, for every point and frequency, the pair's gm/ID in the model and in the bench, M1's current in the bench, the model's amplifier noise, the ngspice figure, their difference (model over ngspice, in dB), both totals with 4kT/R_F added, the model's flicker over thermal at 50 kHz and the devices outside the span. Then it prints the worst difference at each frequency and the most flicker-bound point, and writes every figure to build/check-model/results.csv. The 67 ngspice runs, one folder each under build/check-model/, go through ``spice.run_many`` on a thread pool of ``--workers`` runs (``make check-model WORKERS=N``, every core by default).
 
 The run fails in these cases.
 
@@ -357,34 +384,34 @@ A point that misses is never dropped from the grid or swapped for another. Eithe
 7.4 Results
 ~~~~~~~~~~~
 
-The following table gives the differences of the model from ngspice at each frequency over the 64 points, as ``make check-model WORKERS=4`` printed them on the sources of this commit (192 comparisons in 1.3 s). No point misses, and the row lists no miss.
+The following table gives the differences of the model from ngspice at each frequency over the 67 points, as ``make check-model WORKERS=4`` printed them on the sources of this commit (201 comparisons in 1.3 s). Every small and large pair lies within 0.42 dB. Two of the three optima miss, and their five comparisons are listed as misses in the row pownoise:r1:model_vs_pair.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 34 19 19
+   :widths: 14 20 20 20 26
 
    * - Frequency
-     - Worst (dB)
-     - At
      - Small pairs (dB)
      - Large pairs (dB)
+     - Optima (dB)
+     - Worst
    * - 50 kHz
-     - -0.27
-     - W = 3000 um, L = 4 um, 92 uA
      - -0.11 to +0.17
      - -0.27 to -0.17
+     - -2.35 to -0.30
+     - -2.35 dB at 17507/0.4 um, 700 uA
    * - 500 kHz
-     - -0.42
-     - W = 3000 um, L = 4 um, 92 uA
      - -0.03 to +0.20
      - -0.42 to -0.23
+     - -4.76 to -1.00
+     - -4.76 dB at 17507/0.4 um, 700 uA
    * - 5 MHz
-     - -0.33
-     - W = 2000 um, L = 4 um, 122 uA
      - -0.01 to +0.21
      - -0.33 to -0.22
+     - -4.96 to -1.08
+     - -4.96 dB at 17507/0.4 um, 700 uA
 
-Among the small pairs the worst point is the shortest and most strongly inverted pair (W = 2 um, L = 0.4 um, 3.5 uA), where M1's V_SD is furthest below the tables' 1.0 V. The large pairs read 0.2 to 0.4 dB below ngspice at every frequency.
+Among the small pairs the worst point is the shortest and most strongly inverted pair (W = 2 um, L = 0.4 um, 3.5 uA), where M1's V_SD is furthest below the tables' 1.0 V. The large pairs read 0.2 to 0.4 dB below ngspice at every frequency. The optima read low because the model leaves out the noise of the kit's substrate resistances. The model card sets them from ng/w, so they keep their value for any number of fingers of one width, and their noise, referred to the gate through gmb/gm, does not fall with the pair's width as its channel noise does. An ngspice breakdown of the bench's noise by device and source at the 700 uA optimum puts M1's substrate noise (rbulk and rwell) at 24.8% of the total at 50 kHz and 53.6% at 500 kHz, against 2.5% at the first cut (400/1.0 um, 50 uA) at 500 kHz.
 
 tests/test_model.py repeats the hand calculation of section 6 at the grid point W = 5 um, L = 1 um, 1.05 uA (mirror 3/2 um, tail 8/2 um) and runs the pair bench at both points. The following table gives the amplifier's noise, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k hand_calculation`` printed it on the sources of this commit. Hand and model agree within 0.0001 dB at both points.
 
@@ -443,4 +470,4 @@ The fault flicker_dropped (tests/faults/flicker_dropped.patch) sets every device
 7.7 What the grid does not test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The comparison is made on the amplifier's total, in which M1 and M2 carry the same gate-referred noise. A model that exchanged the shaping of M1 by C_GG and of M2 by C_GD would therefore give the same total and pass, so that exchange is tested per device against the small-signal circuit in tests/test_model.py (section 2). A model that shaped M1 by C_GD as well, and so left C_GG out, moves the large pairs by up to 2.9 dB at 500 kHz and would fail (tests/test_check_model.py). The tail's part stays below 0.5 dB of the amplifier's noise even at the large pairs, so a tail term left out would move no point past 2 dB, and equation (12) is tested against the small-signal circuit alone.
+The comparison is made on the amplifier's total, in which M1 and M2 carry the same gate-referred noise. A model that exchanged the shaping of M1 by C_GG and of M2 by C_GD would therefore give the same total and pass, so that exchange is tested per device against the small-signal circuit in tests/test_model.py (section 2). A model that shaped M1 by C_GD as well, and so left C_GG out, moves the large pairs by up to 2.9 dB at 500 kHz and would fail (tests/test_check_model.py). The tail's part stays below 0.5 dB of the amplifier's noise even at the large pairs, so a tail term left out would move no point past 2 dB, and equation (12) is tested against the small-signal circuit alone. The grid is run at tt alone. The design review found the 64 small and large pairs within 0.48 dB at ss, ff, sf and fs too, in runs that are not part of check-model.

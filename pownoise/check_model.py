@@ -76,6 +76,17 @@ LARGE_PAIRS = (
 )
 
 
+# Pairs where the model puts its least noise at 50 kHz for 100, 300 and 700 uA
+# a side (R_F = 100 kOhm, tt, L from 0.4 um up), in weak inversion beyond the
+# flicker fit's span. They show how far the model holds where a search goes.
+OPTIMA = (
+    # W (um)   L (um)  I (uA)   mirror W/L      tail W/L
+    (8496.0,   0.4,    100.0,   (148.0,  2.0),  (456.0,  1.0)),
+    (12696.0,  0.4,    300.0,   (445.0,  2.0),  (1369.0, 1.0)),
+    (17507.0,  0.4,    700.0,   (1038.0, 2.0),  (3194.0, 1.0)),
+)
+
+
 @dataclass(frozen=True)
 class Point:
     w_um: float
@@ -88,15 +99,15 @@ class Point:
         return f"W={self.w_um:g}um L={self.l_um:g}um I={self.i_ua:g}uA"
 
 
-def grid(lengths=LENGTHS, widths=WIDTHS_UM, large=LARGE_PAIRS):
+def grid(lengths=LENGTHS, widths=WIDTHS_UM, large=LARGE_PAIRS, optima=OPTIMA):
     """Every point of the grid, length first, then current, then width, and
-    the large pairs after them."""
+    the large pairs and the optima after them."""
     points = []
     for length in lengths:
         for current in length.currents_ua:
             for width in widths:
                 points.append(point(width, length.l_um, current, length.mirror, length.tail))
-    for width, l_um, current, mirror, tail in large:
+    for width, l_um, current, mirror, tail in (*large, *optima):
         points.append(point(width, l_um, current, mirror, tail))
     return points
 

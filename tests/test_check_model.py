@@ -199,7 +199,7 @@ def test_committed_pending_row_parses():
 # ----------------------------------------------------------------------------
 
 def test_grid_has_five_widths_four_currents_and_three_lengths():
-    points = check_model.grid(large=())
+    points = check_model.grid(large=(), optima=())
     widths = sorted({point.w_um for point in points})
     assert len(widths) >= 5 and widths[0] == 2.0
     lengths = sorted({point.l_um for point in points})
@@ -212,11 +212,23 @@ def test_grid_has_five_widths_four_currents_and_three_lengths():
     assert check_model.CORNER == "tt"
 
 
-def test_large_pairs_follow_the_product_grid():
+def test_large_pairs_and_optima_follow_the_product_grid():
     points = check_model.grid()
-    large = points[-len(check_model.LARGE_PAIRS):]
-    assert len(points) == len(check_model.grid(large=())) + len(check_model.LARGE_PAIRS)
-    assert [point.w_um for point in large] == [row[0] for row in check_model.LARGE_PAIRS]
+    extra = (*check_model.LARGE_PAIRS, *check_model.OPTIMA)
+    assert len(points) == len(check_model.grid(large=(), optima=())) + len(extra)
+    assert [point.w_um for point in points[-len(extra):]] == [row[0] for row in extra]
+
+
+def test_optima_lie_where_the_model_is_least_noisy():
+    # Each optimum beats its neighbours in W and L at its own current
+    noise_model = model.Model("tt", TABLES, FIT)
+    for width, l_um, current, mirror, tail in check_model.OPTIMA:
+        designs = [check_model.point(w, l, current, mirror, tail).design
+                   for w, l in ((width, l_um), (width * 0.8, l_um), (width * 1.25, l_um),
+                                (width, 0.5))]
+        figures = [float(noise_model.noise(design, 50e3).amplifier_a2_hz)
+                   for design in designs]
+        assert figures[0] == min(figures), (width, figures)
 
 
 def test_large_pairs_see_the_gate_capacitance():
@@ -238,10 +250,12 @@ def predicted():
     return check_model.predict(noise_model, check_model.grid())
 
 
-def test_every_device_of_the_grid_lies_in_the_fits_span(predicted):
-    assert all(not roles for roles in predicted.outside)
-    assert np.all(predicted.gm_id >= flicker.GM_ID_LOW)
-    assert np.all(predicted.gm_id <= flicker.GM_ID_HIGH)
+def test_every_device_but_the_optima_lies_in_the_fits_span(predicted):
+    count = len(check_model.OPTIMA)
+    assert all(not roles for roles in predicted.outside[:-count])
+    assert np.all(predicted.gm_id[:-count] >= flicker.GM_ID_LOW)
+    assert np.all(predicted.gm_id[:-count] <= flicker.GM_ID_HIGH)
+    assert all(roles == ["pair"] for roles in predicted.outside[-count:])
 
 
 def test_grid_holds_flicker_bound_small_pairs_and_thermal_bound_points(predicted):

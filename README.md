@@ -147,7 +147,7 @@ The following table lists the modules of the package.
 
 `make fit` fits KF, AF and EF of equation 5.16 of "Ultra-low-noise readout circuits for magnetoresistive sensors", section 5.2.4, to the gate-referred flicker part of the device tables, for both devices at each of the five MOS corners. pownoise/flicker.py holds the fit and reads the tables through tables.py. The command writes the coefficients to build/tables/flicker_fit.json and the plots of every corner to build/plots/. `make flicker` writes the committed report, doc/flicker_fit.md, with one figure per device in doc/figures/.
 
-The fit takes the bias points whose gm/ID lies from 7.5 to 20 1/V, where the input pair, the mirror and the tail are biased. Over the tables' whole span of 5 to 25 1/V, equation 5.16 misses the models by up to 1.9 dB at both ends, and the report gives those residuals too. One set per device leaves points more than 1 dB off, so every device and corner has one set per length, interpolated in log L between lengths. The 2 um length is held out of the fit and meets it within 0.77 dB at every device and corner, against a limit of 1 dB. The coefficients hold for the tables' width of 10 um. At another width W the fitted PSD is multiplied by (10 um / W)^(AF - 1), so that flicker falls with gate area at a fixed current density, as in the kit's models.
+The fit takes the bias points whose gm/ID lies from 7.5 to 20 1/V, where the input pair, the mirror and the tail are biased. A fit to the tables' whole span of 5 to 25 1/V misses the models by up to 1.9 dB at both ends. The fit kept lies up to 1.6 dB above the models at 5 1/V and up to 5.2 dB above them at 25 1/V, where the noise model extrapolates it, and the report gives those residuals. One set per device leaves points more than 1 dB off, so every device and corner has one set per length, interpolated in log L between lengths. The 2 um length is held out of the fit and meets it within 0.77 dB at every device and corner, against a limit of 1 dB. The coefficients hold for the tables' width of 10 um. At another width W the fitted PSD is multiplied by (10 um / W)^(AF - 1), so that flicker falls with gate area at a fixed current density, as in the kit's models.
 
 ## 7 Noise model
 
