@@ -2,7 +2,7 @@
 Design review
 =============
 
-The table holds the findings of "Design review of the plan", section 1, as rows 1 to 8, and its cases of section 3 as rows 9 to 11. Rows 12 to 18 come from the review of the first-cut block, whose changes against "pownoise architecture", sections 2.1 and 2.2, are a third port on tia_feedback, the bias drawn as two branches with the reference diode as the cascode bias, and R_F as nine segments. That review read the plan, the locked specification and the schematics and ran ngspice on the schematics at the seven locked corners. Rows 19 and 20 come from the swing and margin benches on the extracted block.
+The table holds the findings of "Design review of the plan", section 1, as rows 1 to 8, and its cases of section 3 as rows 9 to 11. Rows 12 to 18 come from the review of the first-cut block, whose changes against "pownoise architecture", sections 2.1 and 2.2, are a third port on tia_feedback, the bias drawn as two branches with the reference diode as the cascode bias, and R_F as nine segments. That review read the plan, the locked specification and the schematics and ran ngspice on the schematics at the seven locked corners. Rows 19 and 20 come from the swing and margin benches on the extracted block. Rows 21 to 26 come from the review of the noise model and the flicker fit, whose changes against "pownoise architecture", sections 1 and 3.2, are a flicker fit kept to gm/ID from 7.5 to 20 1/V, a width factor on the fitted flicker, and the model's own forms of the mirror's and the tail's shaping. That review read the model, the fit and check-model and ran the pair bench in ngspice at points the grid does not hold, at every MOS corner. Figures marked "review run" come from those runs.
 
 Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/run on a clean clone, and figures marked "signoff sim" from ``signoff sim signoff/tia.toml BENCH --corner C`` on the extracted cells of the same build.
 
@@ -136,3 +136,39 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - The margin bench finds the loop gain a second way, as T = r / (1 - r), where r is the closed-loop transimpedance over the ideal one of the extracted tia_feedback with ``a`` held at ``vref``. That form leaves out the direct path from ``in`` to ``out`` through C_F, which it prints as a share of the ideal gain at crossover. A capacitive divider of C_F, about 11.5 pF at ``in`` and about 1 pF at ``out`` puts that share near -0.08.
      - margin bench at every corner; step overshoot and ac peaking at every corner
      - covered: at tt the Tian probe gives 83.7 degrees at 9.74 MHz and the closed loop 78.8 degrees at 8.76 MHz, with a direct share of -0.12. Over the seven corners the two differ by 4.1 to 5.6 degrees, and the closed loop stays 0.10 to 0.15 dB below its ideal gain (signoff sim margin). Overshoot is 0% and the ac peaking 0 dB at every corner (signoff sim step, signoff sim ac), as expected above 76 degrees.
+   * - 21
+     - The model leaves out the noise of the kit's substrate resistances (rbulk, rwell). The model card sets them from ng/w, so they keep their value for any number of fingers of one width, and their noise, referred to the gate through gmb/gm, does not fall with the pair's width as the channel noise does. Where the model is least noisy, wide pairs in weak inversion, it reads low against the bench, and a search would take twice the gate area for nothing.
+     - major
+     - The term is to be characterised and added to the model. Until then the three optima stand in check-model, and the two that miss are listed in the row pownoise:r1:model_vs_pair with their figures.
+     - check-model, optima at 100, 300 and 700 uA a side
+     - open: -0.30, -1.13 and -2.35 dB at 50 kHz and -1.08, -2.83 and -4.96 dB at 5 MHz (make check-model). M1's rbulk and rwell make 24.8% of the bench's noise at 50 kHz and 53.6% at 500 kHz at the 700 uA optimum, against 2.5% at the first cut (review run)
+   * - 22
+     - check-model's grid kept every pair inside the flicker fit's span, at 122 uA a side or less and at tt, while the model's optimum at tt lies outside the span at every current. The check never met the model where a search goes.
+     - major
+     - The three optima join the grid. The grid stays at tt with R_F = 100 kOhm, since the listed-miss form names W, L, I and f only.
+     - check-model; tests/test_check_model.py checks that each optimum beats its neighbours in W and L
+     - partly covered: optima in check-model (row 21). The 64 small and large pairs lie within 0.48 dB at ss, ff, sf and fs, and at 100 uA a side the model stays within 1.21 dB at every corner (review run), outside check-model
+   * - 23
+     - The model's documents said that it extrapolates the flicker fit by up to 1.9 dB outside the span. That figure belongs to a fit over the whole span. The fit kept lies up to 5.2 dB above the .noise runs at gm/ID = 25 1/V (sg13_hv_pmos at fs), so the model overstates a weak-inversion pair's flicker at low frequency.
+     - minor
+     - The documents give the fit kept's residuals outside the span. A fit over the whole span needs a form with curvature, which equation 5.16 does not have.
+     - the residual table of "Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 4
+     - covered for the documents. A single device at gm/ID 25 (tt) and 33 (ff) reads +3.89 and +4.79 dB at 100 Hz against ngspice (review run)
+   * - 24
+     - The held-out check of the flicker fit runs at the tables' width of 10 um, where the width factor (10 um / W)^(AF - 1) is exactly 1, so it does not test that factor.
+     - minor
+     - None needed for the figure, which holds. A test of one narrow device at ss, where AF is largest, guards the exponent.
+     - tests/test_flicker_spice.py, a 40 um device at tt and a 1 um device at ss
+     - covered: 40 um at tt within 0.10 dB, and 1 um at ss (L = 1 um, AF = 1.75, a width factor of 5.8 dB) within 0.37 dB at 1 kHz and 0.07 dB at 100 kHz (make test). Single devices of 1, 2, 10 and 40 um at tt, ss and ff, L of 0.4, 1 and 4 um lie within 0.27 dB at 100 Hz (review run)
+   * - 25
+     - The tables hold V_SB = 0, while the block's pair has its NWell at ``vdd``, about 0.7 V above its source. V_SG is then 0.24 to 0.35 V higher than the tables say, and a headroom limit read from them would overstate the tail's room by about 0.3 V. The noise moves by up to 0.75 dB.
+     - major for the optimiser, minor for the noise
+     - The pmos tables are to gain a V_SB axis, and the pair bench a variant with the NWell at ``vdd``, before the optimiser takes its headroom from them.
+     - not yet written
+     - open: with the bulk at ``vdd`` the bench's gm/ID rises by up to 2.1 1/V and the worst difference at 100 uA a side becomes 1.25 dB (review run)
+   * - 26
+     - The model departs from the thesis in form: the admittance is abs(G + j omega C)^2 rather than (omega C + 1/R)^2, the mirror sees (C_GG + C_GD)/2 of the pair, and a quarter of the tail's noise reaches the input at high frequency.
+     - none
+     - None. The thesis form would read about 2.3 dB high at 50 kHz. The other two follow the small-signal circuit.
+     - tests/test_model.py against the small-signal circuit in ngspice; check-model
+     - covered: within 0.00005 dB of the small-signal circuit except 0.005 dB for a long pair at 5 MHz (make test), and the small and large pairs within 0.42 dB (make check-model)
