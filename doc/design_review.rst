@@ -159,7 +159,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - minor
      - None needed for the figure, which holds. A test of one narrow device at ss, where AF is largest, guards the exponent.
      - tests/test_flicker_spice.py, a 40 um device at tt and a 1 um device at ss
-     - covered: 40 um at tt within 0.10 dB, and 1 um at ss (L = 1 um, AF = 1.75, a width factor of 5.8 dB) within 0.37 dB at 1 kHz and 0.07 dB at 100 kHz (make test). Single devices of 1, 2, 10 and 40 um at tt, ss and ff, L of 0.4, 1 and 4 um lie within 0.27 dB at 100 Hz (review run)
+     - covered: 40 um at tt within 0.10 dB, and 1 um at ss (L = 1 um, AF = 1.75, a width factor of 7.5 dB) within 0.37 dB at 1 kHz and 0.07 dB at 100 kHz (make test). Single devices of 1, 2, 10 and 40 um at tt, ss and ff, L of 0.4, 1 and 4 um lie within 0.27 dB at 100 Hz (review run)
    * - 25
      - The tables hold V_SB = 0, while the block's pair has its NWell at ``vdd``, about 0.7 V above its source. V_SG is then 0.24 to 0.35 V higher than the tables say, and a headroom limit read from them would overstate the tail's room by about 0.3 V. The noise moves by up to 0.75 dB.
      - major for the optimiser, minor for the noise
