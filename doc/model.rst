@@ -39,6 +39,7 @@ The model rests on these assumptions.
 
 - The OTA's gain is infinite. Its output current is then zero, and the output node follows whatever the loop needs.
 - Every device sits at \|V_DS\| = 1.0 V with its bulk tied to its source (V_SB = 0), as in the device tables. The gate-bulk capacitance of M1 and M2 therefore lies between the gate and the pair's common source, together with the gate-source capacitance.
+- Every device is drawn in the fewest fingers of at most 10 um (``kit.fingers``), as the pair bench draws it. The number of fingers sets the gate resistance and the substrate network of section 2.1.
 - The tail is an ideal current source for the pair's own noise, the mirror has no pole, and no device has output conductance.
 - Temperature is that of the corner (27 C at tt, 85 C at ss, -40 C at ff).
 
@@ -63,7 +64,7 @@ The equations below are those of pownoise/model.py. f is the frequency, omega = 
     (11) S_MLx    = S_V,ML (g_m,ML / g_m1)^2 |Y_0 + Z/2|^2
     (12) S_MT     = S_V,MT (g_m,MT / g_m1)^2 |K|^2
 
-The following table gives the source of each equation.
+Equations (9) to (12) hold for the flicker part of (7) as written. Section 2.1 splits the white part, 4kT gamma_i / g_m,i, into the channel, the substrate network and the gate resistance, each with its own weight. The following table gives the source of each equation.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +78,7 @@ The following table gives the source of each equation.
      - The amplifier's part ``amplifier_a2_hz`` is the sum of the five devices. ``rf_a2_hz`` is 4kT/R_F and ``total_a2_hz`` is their sum.
    * - 2, 4
      - 5.3
-     - The admittance is the complex sum of pownoise architecture, section 1, so \|Y\|^2 = G^2 + (omega C)^2. The thesis writes (omega C + 1/R_F)^2, which lies up to 3 dB higher near f = 1/(2 pi R_F C).
+     - The admittance is the complex sum of "pownoise architecture", section 1, so \|Y\|^2 = G^2 + (omega C)^2. The thesis writes (omega C + 1/R_F)^2, which lies up to 3 dB higher near f = 1/(2 pi R_F C).
    * - 3
      - Design review of the plan, finding 7
      - M1's drain is the output, so its C_GD lies across R_F and is added to C_F.
@@ -105,7 +106,92 @@ The following table gives the source of each equation.
 
 ``Model.feedback_pole_hz(design)`` gives the closed-loop pole 1/(2 pi R_F C_F') of (3). At the first cut it is 1015.2 kHz, and 1061 kHz without C_GD. The ac bench of the extracted block read a 3 dB bandwidth of 1014.5 kHz at tt in the ``signoff run signoff/tia.toml`` of .ci/run on a fresh clone of this branch.
 
-Equations (9) to (12) are exact for the small-signal circuit of section 1, which ``transfer`` of ``model.Noise`` gives per device as the input-referred PSD per V^2/Hz of gate-referred noise. tests/test_model.py builds that circuit in ngspice, with voltage-controlled current sources for g_m, an ideal unity buffer into R_F and a 1e12 ohm load at the output, and compares each device's transfer from an .ac run. At the first cut (pair 400/1.0 um at 50 uA) and with a long pair (200/4.0 um at 5 uA), at 50 kHz and 5 MHz, the model and the run agree within 0.00005 dB, except for the long pair at 5 MHz. There M1 and M2 miss by +0.0048 and -0.0042 dB, because the run's gain at the output falls to about 100 where M1's C_GD loads it, while the model's gain is infinite.
+Equations (9) to (12) are exact for the small-signal circuit of section 1, which ``transfer`` of ``model.Noise`` gives per device as the input-referred PSD per V^2/Hz of gate-referred noise. tests/test_model.py builds that circuit in ngspice, with voltage-controlled current sources for g_m, an ideal unity buffer into R_F and a 1e12 ohm load at the output, and compares each device's transfer from an .ac run. The same deck holds the parts of section 2.1: each pair device has an inner gate behind a zero-volt source and an inner bulk, moved by g_mb and tied to the common source through another, and the correlated drain and gate currents of (17) and (18) drive it together. At the first cut (pair 400/1.0 um at 50 uA) and with a long pair (200/4.0 um at 5 uA), at 50 kHz and 5 MHz, the model and the run agree within 0.0001 dB, for ``transfer``, ``transfer_channel``, ``transfer_bulk`` and ``transfer_gate`` alike, except for the long pair at 5 MHz. There they miss by up to 0.008 dB (M2's bulk), because the run's gain at the output falls to about 100 where M1's C_GD loads it, while the model's gain is infinite. The figures are those that ``build/venv/bin/python -m pytest -s tests/test_model.py -k small_signal`` printed on the sources of this commit.
+
+2.1 Substrate network, gate resistance and induced gate noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's PSP cards give every hv device a substrate network (rbulk from the channel's inner bulk to an inner node, rwell from there to the bulk terminal) and a gate resistance, each with its own thermal noise, and a correlated induced gate noise. The device tables run single fingers of W_t = 10 um with gate and bulk held, so their gamma holds the first two at that one size, and (7) scales them with 1/W as it scales the channel. The substrate network does not scale so. The card sets rbulko and rwello to a coefficient times ng/w, and PSP puts NF rbulko into each of NF fingers in parallel, so the network is that coefficient over the finger width, 300 ohm (PMOS) or 400 ohm (NMOS) for 10 um fingers, whatever the number of fingers. Its noise reaches the drain through g_mb, so referred to the gate it stays at 4kT R_sub (g_mb/g_m)^2 as the device grows, while the channel's falls as 1/W. At the model's optima it is the larger part (section 6). The gate resistance falls to the card's rgo, 15 ohm (PMOS) or 35 ohm (NMOS), rather than to zero. The model therefore takes the tables' own share out of gamma and adds each device's own, with the weight that its node gives it.
+
+::
+
+    (13) N_i       = ceil(W_i / 10 um),   beta_i = g_mb,i / g_m,i
+    (14) R_sub,i   = (r_bulk + r_well) N_i / W_i
+    (15) R_G,i     = R_GO + R_SHG (W_i / (6 N_i) + X_GW) / (2 L_f N_i) + R_INT / (W_i L_f)
+    (16) S_ch,i    = 4kT gamma_i / g_m,i - 4kT (W_t / W_i) (R_sub(W_t, 1) beta_i^2 + R_G(W_t, 1, L_i))
+    (17) S_M1,w    = S_ch,M1 [(1 - c^2) |A_1|^2 + c^2 |A_1 - j omega C_ig (1 + A_2 / (2 g_m1))|^2]
+                   + 4kT R_sub,M1 |beta A_1 + j omega C_GB (1 - K / g_m1)|^2
+                   + 4kT R_G,M1 |Y_0 - j omega C_GD|^2
+    (18) S_M2,w    = S_ch,M2 [(1 - c^2) |A_2|^2 + c^2 |A_2 - j omega C_ig A_1 / (2 g_m1)|^2]
+                   + 4kT R_sub,M2 |beta A_2 + j omega C_GB K / g_m1|^2
+                   + 4kT R_G,M2 |Y_0|^2
+    (19) S_i,w     = (S_ch,i + 4kT R_sub,i beta_i^2 + 4kT R_G,i) H_i      for ML1, ML2 and MT
+
+A_1 = Y_0 + Z/2 + K and A_2 = Y_0 + Z/2 - K are the brackets of (9) and (10), and H_i is the weight of (11) or (12). beta, C_GB = C_GG - C_GS - C_GD, c and C_ig are those of the pair, and L_f = L + L_VARO (1 + L_VARL 1 um / L). S_M1,w and S_M2,w replace the white part of (9) and (10), and S_i,w that of (11) and (12). The following table gives the source of each equation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - No.
+     - Source
+     - Form in the model
+   * - 13, 14
+     - The model card (rbulko, rwello) and PSP 103.6, RBULK = NF RBULKO per finger with NF fingers in parallel
+     - ``kit.fingers`` and ``kit.substrate_ohm``. The fingers are those of the pair bench. g_mb comes from the tables' new column dc_gmb_s, interpolated as C_GG is.
+   * - 15
+     - PSP 103.6, RG of one finger with the gate contacted at both ends (ngcon = 2 in the kit's subcircuit), NF fingers in parallel and rgo once
+     - ``kit.gate_ohm``. DLSIL and RVPOLY are zero in the cards, and X_GW is PSP's default.
+   * - 16
+     - The tables' noise runs, gate and bulk held, W_t = 10 um, one finger
+     - The tables' white part less the substrate network and gate resistance of their own finger, scaled as (7) scales it. At W = W_t the white noise of a device is the tables' own.
+   * - 17, 18
+     - PSP 103.6: the share cigid^2 of the channel noise drives a gate current, half into the source and half into the drain
+     - The tables' noise runs print PSP's sid, sig (its induced gate noise at 1 kHz) and cigid at every bias point, and keep C_ig = g_m sqrt(sig / (cigid^2 sid)) / (2 pi 1 kHz), so that the gate current is j omega C_ig i_dc / g_m for the correlated drain noise i_dc. M1 draws it from the input, where it takes away part of the correlated share, since both rise with omega. M2 draws it from ``vref``, which leaves only its return through the common source.
+   * - 17, 18
+     - The circuit of section 1 with each pair device's inner bulk moved by v_b against the common source
+     - The drain current moves by g_mb v_b and the gate charge by C_GB v_b. For M1 both reach the input, and C_GB raises the weight 2.6 times over that of g_mb alone at the 700 uA optimum at 500 kHz. For M2 the charge flows into ``vref``. The gate resistance's noise lies outside the gate's capacitances, so M1's reaches the input through Y_0 less M1's own C_GD, and M2's through Y_0.
+   * - 19
+     - The mirror's gates sit on ML2's diode and the tail's on the filtered ``pbias``
+     - Their gate and bulk noise reaches the drain as the channel's does.
+
+The following table gives the cards' values (sg13g2_moshv_parm.lib, models sg13g2_hv_nmos_psp and sg13g2_hv_pmos_psp), held in ``kit.PARASITICS``. The cards set them alike for every MOS corner, and PSP does not scale them with temperature: ngspice reads the same rg, lp_rbulk and lp_rwell at all five corners. Their noise is 4kT at the corner's temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Value
+     - sg13_hv_nmos
+     - sg13_hv_pmos
+   * - r_bulk, rbulko w / ng
+     - 2000 ohm um
+     - 2000 ohm um
+   * - r_well, rwello w / ng
+     - 2000 ohm um
+     - 1000 ohm um
+   * - R_SHG, rshg
+     - 20 ohm
+     - 40 ohm
+   * - R_GO, rgo
+     - 35 ohm
+     - 15 ohm
+   * - R_INT, rint
+     - 3.0856 ohm um2
+     - 0
+   * - L_VARO, lvaro
+     - 0.03499 um
+     - -0.001735 um
+   * - L_VARL, lvarl
+     - -0.09125
+     - 0
+   * - X_GW, PSP's default
+     - 0.1 um
+     - 0.1 um
+
+tests/test_kit.py reads these values back from the cards, and meets ``kit.gate_ohm`` and ``kit.substrate_ohm`` with ngspice's rg and lp_rbulk + lp_rwell of five sizes of each device, from 5 um in one finger to 2000 um in 200, within 1e-5.
+
+``model.Noise`` gives ``parts_substrate`` and ``parts_gate``, the shares of ``parts_thermal`` that the substrate network and the gate resistance bring, and ``transfer_channel``, ``transfer_bulk`` and ``transfer_gate``, the weights of the channel's white noise, of the inner bulk's noise voltage and of the gate resistance's. ``transfer`` stays the weight of a drain noise current over g_m, which flicker noise has. ``gate_v2_hz`` gives each device's gate-referred white PSD with gate and bulk held, S_ch + 4kT R_sub beta^2 + 4kT R_G, which a .noise run of the device alone gives.
 
 
 3 Operating points
@@ -113,11 +199,12 @@ Equations (9) to (12) are exact for the small-signal circuit of section 1, which
 
 Each device's operating point comes from the device tables at \|V_DS\| = 1.0 V and V_SB = 0, at the model's corner ("Device tables of sg13_hv_nmos and sg13_hv_pmos", sections 3 and 5). The look-up starts from the current density I_D/W and the length.
 
-1. The tables' I_D/W, C_GG, C_GS, C_GD (per um of width) and inversion coefficient are held on the tables' gm/ID grid (2 to 40 1/V in steps of 0.1 1/V) at each length, as logarithms, and interpolated as ``tables.DeviceTable`` interpolates them, linearly in log L and in gm/ID. At a length of the tables the look-up takes that length's whole reach in gm/ID, up to about 25 1/V for sg13_hv_pmos at tt. ``tables.DeviceTable.at`` refuses the last 0.1 1/V of it where the next length reaches less, since its interpolator weighs that length's missing value by zero.
+1. The tables' I_D/W, g_mb, C_GG, C_GS, C_GD (per um of width) and inversion coefficient are held on the tables' gm/ID grid (2 to 40 1/V in steps of 0.1 1/V) at each length, as logarithms, and interpolated as ``tables.DeviceTable`` interpolates them, linearly in log L and in gm/ID. At a length of the tables the look-up takes that length's whole reach in gm/ID, up to about 25 1/V for sg13_hv_pmos at tt. ``tables.DeviceTable.at`` refuses the last 0.1 1/V of it where the next length reaches less, since its interpolator weighs that length's missing value by zero.
 2. gm/ID is found where the interpolated I_D/W equals the device's. I_D/W falls steadily with gm/ID at every length, so a bisection over the grid's nodes, followed by a linear step within the last interval, gives the exact inverse of that interpolation for whole arrays at once.
-3. g_m is gm/ID times I_D, the capacitances are the per-width values times W, and the inversion coefficient is read at the same point.
-4. gamma is interpolated between the noise points, linearly in log L and gm/ID. Beyond the noise points (gm/ID from 5 to 25 1/V, less at ss) it is held at the nearest one.
+3. g_m is gm/ID times I_D, g_mb and the capacitances are the per-width values times W, and the inversion coefficient is read at the same point. C_GB is C_GG less C_GS and C_GD.
+4. gamma, and the induced gate noise's cigid and C_ig per um of width, are interpolated between the noise points, linearly in log L and gm/ID. Beyond the noise points (gm/ID from 5 to 25 1/V, less at ss) each is held at the nearest one.
 5. The flicker PSD of (8) uses the fit's coefficients at L, interpolated in log L between fitted lengths as ``flicker.Fit.psd`` does.
+6. The number of fingers, R_sub and R_G follow from W and L by (13) to (15).
 
 ``Noise.op`` holds the operating point of each device. The following table gives its fields, each an array over the design points.
 
@@ -129,18 +216,22 @@ Each device's operating point comes from the device tables at \|V_DS\| = 1.0 V a
      - Content
    * - device, w_um, l_um, id_a
      - kit device, size and drain current
-   * - gm_id, gm_s, ic
-     - gm/ID in 1/V, g_m in S, inversion coefficient of equation 5.18
-   * - cgg_f, cgs_f, cgd_f
-     - C_GG, C_GS and C_GD in F, overlaps included
+   * - gm_id, gm_s, gmb_s, ic
+     - gm/ID in 1/V, g_m and g_mb in S, inversion coefficient of equation 5.18
+   * - cgg_f, cgs_f, cgd_f, cgb_f
+     - C_GG, C_GS, C_GD and C_GB in F, overlaps included
    * - gamma, ft_hz
      - gamma of equation 5.13, and f_T = g_m / (2 pi C_GG)
+   * - cigid, c_ig_f
+     - correlation of the induced gate noise and its C_ig in F, of (17) and (18)
+   * - fingers, r_sub_ohm, r_gate_ohm
+     - N, R_sub and R_G of (13) to (15)
    * - in_tables
      - the tables reach this current density at this length
    * - in_span
      - gm/ID lies within the flicker fit's span, 7.5 to 20 1/V with 1% slack (``flicker.GM_ID_LOW``, ``GM_ID_HIGH``)
    * - gamma_held
-     - gm/ID lies beyond the noise points, so gamma is that of the nearest
+     - gm/ID lies beyond the noise points, so gamma, cigid and C_ig are those of the nearest
 
 Outside the span the model still evaluates (8), which then extrapolates the fit by up to 1.9 dB at gm/ID of 5 and 25 1/V ("Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 4). Where a length lies outside the tables (0.40 or 0.45 to 8 um) or no gm/ID of the tables gives the device's current density, in_tables is False and that device's part, the amplifier's noise and the total of that design point are NaN, never zero. When the pair lies outside, every device's part is NaN, since each is referred through the pair's g_m. ``Model.noise(design, freq_hz, strict=True)`` raises ``model.ModelError`` instead, naming the device, its size and current. ``Model.current_a(role, w_um, l_um, gm_id)`` gives the drain current that biases the pair, the mirror or the tail at a chosen gm/ID, so that a grid can be placed inside the span.
 
@@ -157,7 +248,10 @@ The model holds the circuit of "Ultra-low-noise readout circuits for magnetoresi
 - The cascodes MC1 and MC2 of the block's mirror and their noise.
 - The output stage. The bench has an ideal unity buffer, and the model's gain is infinite, so output conductance, the load at the output and the finite loop gain near crossover (about 10 MHz at the first cut) are not in it.
 - The mirror pole, near 50 MHz at the first cut, and the junction capacitances at the common source and at the drains.
-- Gate resistance, except as it lifts gamma in the tables' single-finger 10 um devices ("Device tables of sg13_hv_nmos and sg13_hv_pmos", section 7). It is not scaled with the number of fingers.
+- The substrate network's own capacitances. Section 2.1 takes it as a resistance that holds the inner bulk, so the bulk's capacitance to the gate, which begins to shunt it at the top of the band in long wide pairs, is left out. At 5 MHz the model's substrate part of M1 lies 1.7% above the bench's at the 700 uA optimum and 8% above it at the large pair of 3000/4.0 um.
+- The source and drain junction resistances (rjuns, rjund), the junctions' shot noise and the gate leakage's shot noise, each below 0.01% of the bench's noise in the breakdowns of section 6.
+- The induced gate noise of the mirror and the tail, whose gates sit on driven nodes, and any roll-off of PSP's induced gate noise, which the model takes as rising with omega at every frequency.
+- Fingers narrower than 10 um. The tables hold 10 um fingers, and a single finger of 5 um reads 0.74% more white noise in the model than in ngspice (section 6).
 - V_SB of the block's pair. In the block the pair's NWell sits at ``vdd``, about 0.7 V above the common source. The tables hold V_SB = 0 only, so the threshold shift, the body transconductance, and C_GB moving from the common source to ``vdd`` (which would add C_GB to the shaping of M2, the mirror and the tail) are not modelled.
 - \|V_DS\| other than 1.0 V. In the block the tail and the mirror sit at other drain voltages.
 - The bias network (reference, R_B and the tail's gate), whose noise the bench filters with a large ideal capacitor.
@@ -168,7 +262,7 @@ The model holds the circuit of "Ultra-low-noise readout circuits for magnetoresi
 5 The first cut
 ---------------
 
-The following table gives each device's part at the first cut of design/tia.json at tt, in pA/rtHz, as ``build/venv/bin/python -m pownoise.model --design design/tia.json --tables build/tables --fit build/tables/flicker_fit.json`` printed it on the sources of this commit. The mirror (gm/ID 5.9 1/V) and the tail (4.3 1/V) lie outside the flicker fit's span, and the tail's gamma is held.
+The following table gives each device's part at the first cut of design/tia.json at tt, in pA/rtHz, as ``build/venv/bin/python -m pownoise.model --design design/tia.json --tables build/tables --fit build/tables/flicker_fit.json`` printed it on the sources of this commit. The thermal part holds the substrate network's and the gate resistance's shares, which are given apart in brackets. The mirror (gm/ID 5.9 1/V) and the tail (4.3 1/V) lie outside the flicker fit's span, and the tail's gamma is held.
 
 .. list-table::
    :header-rows: 1
@@ -178,65 +272,253 @@ The following table gives each device's part at the first cut of design/tia.json
      - 50 kHz
      - 500 kHz
      - 5 MHz
-   * - M1, thermal and flicker
-     - 0.0471, 0.0256
-     - 0.1791, 0.0259
-     - 1.7372, 0.0666
-   * - M2, thermal and flicker
-     - 0.0466, 0.0254
-     - 0.1651, 0.0238
-     - 1.5923, 0.0610
-   * - ML1 and ML2 each, thermal and flicker
-     - 0.0279, 0.0348
-     - 0.1026, 0.0404
-     - 0.9926, 0.1236
-   * - MT, thermal and flicker
-     - 0.0006, 0.0007
-     - 0.0058, 0.0018
-     - 0.0575, 0.0047
+   * - M1, thermal (substrate, gate) and flicker
+     - 0.0488 (0.0119, 0.0055), 0.0256
+     - 0.1845 (0.0474, 0.0192), 0.0259
+     - 1.7889 (0.4613, 0.1855), 0.0666
+   * - M2, thermal (substrate, gate) and flicker
+     - 0.0483 (0.0117, 0.0055), 0.0254
+     - 0.1711 (0.0414, 0.0193), 0.0238
+     - 1.6500 (0.3990, 0.1866), 0.0610
+   * - ML1 and ML2 each, thermal (substrate, gate) and flicker
+     - 0.0282 (0.0034, 0.0032), 0.0348
+     - 0.1036 (0.0124, 0.0117), 0.0404
+     - 1.0027 (0.1198, 0.1134), 0.1236
+   * - MT, thermal (substrate, gate) and flicker
+     - 0.0006 (0.0001, 0.0001), 0.0007
+     - 0.0059 (0.0010, 0.0005), 0.0018
+     - 0.0585 (0.0103, 0.0050), 0.0047
    * - Amplifier
-     - 0.0983
-     - 0.2914
-     - 2.7506
+     - 0.1001
+     - 0.2989
+     - 2.8241
    * - R_F
      - 0.4071
      - 0.4071
      - 0.4071
    * - Total
-     - 0.4188
-     - 0.5007
-     - 2.7805
+     - 0.4193
+     - 0.5051
+     - 2.8533
 
-M1 runs at gm/ID = 15.3 1/V (IC 1.22) with g_m = 765 uS, C_GG = 1122 fF and C_GD = 67.8 fF. The amplifier's 0.098 pA/rtHz at 50 kHz is 9.1 nV/rtHz at the input over \|Y\| = 1.08e-5 S.
+M1 runs at gm/ID = 15.3 1/V (IC 1.22) with g_m = 765 uS, C_GG = 1122 fF and C_GD = 67.8 fF. It has 40 fingers, g_mb/g_m = 0.492, C_GB = 371 fF, R_sub = 300 ohm, R_G = 15.9 ohm, cigid = 0.503 and C_ig = 483 fF. The amplifier's 0.100 pA/rtHz at 50 kHz is 9.3 nV/rtHz at the input over \|Y\| = 1.08e-5 S. The substrate network carries 3.0%, 4.8% and 5.0% of the amplifier's noise at 50 kHz, 500 kHz and 5 MHz, and the parts of section 2.1 together raise it by 0.16, 0.22 and 0.23 dB over the model before them (0.0983, 0.2914 and 2.7506 pA/rtHz on the sources of commit 40321b6).
 
-A device's flicker over its thermal part depends on its length and gm/ID and not on its width, since at a fixed current density both scale with 1/W. For the pair at tt and 50 kHz, flicker is 9.1 dB above thermal at L = 0.5 um and gm/ID = 8 1/V, 1.9 dB at 1 um and -4.8 dB at 2 um, and it falls by 3.4 to 4.3 dB for every 4 1/V of gm/ID from 8 to 16 1/V.
+A device's flicker over its thermal part depends on its length and gm/ID and not on its width, since at a fixed current density both scale with 1/W. For the pair at tt and 50 kHz, flicker is 9.1 dB above thermal at L = 0.5 um and gm/ID = 8 1/V, 1.9 dB at 1 um and -4.8 dB at 2 um, and it falls by 3.4 to 4.3 dB for every 4 1/V of gm/ID from 8 to 16 1/V. These figures hold for single 10 um fingers. In a wider device the substrate network and the gate resistance keep the thermal part from falling as 1/W, so flicker stands lower against it.
 
 
-6 Speed and hand check
-----------------------
+6 Speed and checks
+------------------
 
-``make bench-model`` times ``Model.noise`` over 100,000 design points drawn at a fixed seed (pair W from 2 to 1000 um, L from 0.4 to 8 um, current from 1 to 300 uA, mirror and tail sizes spread as well) at 50 kHz, and prints the fastest of five calls. It is not a timed test. On the sources of this commit, on this machine of 8 cores shared with other work (load average 0.81, 2.71, 3.86 before the run), it printed 185.7 ms, or 5.39e5 design points per second, against a goal of 1e5. 80.3% of the drawn points lie inside the tables, and the rest cost the same time and give NaN. Loading the tables and the fit takes 0.07 s.
+6.1 Speed
+~~~~~~~~~
 
-tests/test_model.py computes one point by hand from ``tables.DeviceTable`` look-ups, with gm/ID found by root search, ``flicker.Fit.psd`` and equations (2) to (12) written out per device, thermal and flicker apart. The point is a pair of 20/1.2 um at 10 uA, a mirror of 40/3.0 um and a tail of 70/1.7 um, so that every length lies between two of the tables' lengths. Each part must meet the model within 0.1 dB. The amplifier's noise, as ``build/venv/bin/python -m pytest -s tests/test_model.py`` printed it on the sources of this commit, is given below.
+``make bench-model`` times ``Model.noise`` over 100,000 design points drawn at a fixed seed (pair W from 2 to 1000 um, L from 0.4 to 8 um, current from 1 to 300 uA, mirror and tail sizes spread as well) at 50 kHz, and prints the fastest of five calls. It is not a timed test. On the sources of this commit, on this machine of 8 cores shared with other work (load average 0.31, 0.80, 1.61 before the run), it printed 246.9 ms, or 4.05e5 design points per second, against a goal of 1e5. The sources of commit 40321b6, which lack the parts of section 2.1, printed 260.5 and 215.0 ms just before and just after, so those parts cost less than the spread between runs. 80.3% of the drawn points lie inside the tables, and the rest cost the same time and give NaN. Loading the tables and the fit takes 0.11 s.
+
+6.2 Hand check
+~~~~~~~~~~~~~~
+
+tests/test_model.py computes three points by hand from ``tables.DeviceTable`` look-ups, with gm/ID found by root search, ``flicker.Fit.psd`` and equations (2) to (19) written out per device, thermal and flicker apart. The substrate network and the gate resistance are written out from the cards' values, not taken from ``kit``. The first point is a pair of 20/1.2 um at 10 uA, a mirror of 40/3.0 um and a tail of 70/1.7 um, and the third a wide pair of 4000/0.5 um at 400 uA, a mirror of 600/2.4 um and a tail of 1500/1.2 um, so that every length lies between two of the tables' lengths. The second is a point of the grid of section 7. Each part, and each substrate share, must meet the model within 0.01 dB. The amplifier's noise, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k hand_calculation`` printed it on the sources of this commit, is given below. Hand and model agree within 0.0001 dB.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 37 38
+   :widths: 24 12 22 22 20
 
-   * - Frequency
-     - Model
-     - Hand
-   * - 50 kHz
-     - -248.1732 dB(A^2/Hz), 0.39025 pA/rtHz
-     - -248.1732 dB(A^2/Hz), 0.39025 pA/rtHz
-   * - 500 kHz
-     - -239.3323 dB(A^2/Hz), 1.07990 pA/rtHz
-     - -239.3323 dB(A^2/Hz), 1.07990 pA/rtHz
-   * - 5 MHz
-     - -219.8863 dB(A^2/Hz), 10.13176 pA/rtHz
-     - -219.8863 dB(A^2/Hz), 10.13176 pA/rtHz
+   * - Point
+     - Frequency
+     - Model and hand
+     - Substrate network
+     - Model over the pair bench in ngspice
+   * - 20/1.2 um, 10 uA
+     - 50 kHz
+     - 0.39098 pA/rtHz
+     - 0.4%
+     - -0.021 dB
+   * - 20/1.2 um, 10 uA
+     - 500 kHz
+     - 1.08303 pA/rtHz
+     - 0.6%
+     - -0.005 dB
+   * - 20/1.2 um, 10 uA
+     - 5 MHz
+     - 10.16262 pA/rtHz
+     - 0.6%
+     - -0.035 dB
+   * - 4000/0.5 um, 400 uA
+     - 50 kHz
+     - 0.04138 pA/rtHz
+     - 18.2%
+     - +0.007 dB
+   * - 4000/0.5 um, 400 uA
+     - 500 kHz
+     - 0.14528 pA/rtHz
+     - 34.3%
+     - -0.036 dB
+   * - 4000/0.5 um, 400 uA
+     - 5 MHz
+     - 1.38890 pA/rtHz
+     - 36.3%
+     - -0.039 dB
+
+6.3 Laws
+~~~~~~~~
 
 The same file holds the laws of section 2. R_F's part is exactly 4kT/R_F at 100 kOhm and 10 MOhm. Doubling C_DUT raises the parts of M1, M2 and the mirror at 5 MHz as \|Y\|^2 of (9) to (11) says, within 0.01 dB, and leaves the tail's part alone. At the first cut M1's transfer meets \|G + j omega (C_DUT + C_F + C_GG)\|^2 and M2's meets \|G + j omega (C_DUT + C_F + C_GD)\|^2 at 5 MHz within 0.02 dB, and with C_GG and C_GD exchanged both miss by more than 0.5 dB. The tail's part at 50 kHz meets equation 5.11 within 0.01 dB. With every KF set to zero only the thermal parts are left.
+
+The laws of section 2.1 are these. At the tables' own size, one finger of 10 um, each device's white noise is the tables' 4kT gamma/g_m exactly. At a fixed current density and L = 0.4 um the substrate network's gate-referred noise is the same from 10 um in one finger to 10,000 um in 1000, while its share of the white noise rises from under 1% to over 30%. The substrate network carries 3.0% to 5.0% of the amplifier's noise at the first cut and 36.4%, 62.6% and 64.5% at 50 kHz, 500 kHz and 5 MHz at the 700 uA optimum (pair 17507/0.4 um, mirror 1038/2 um, tail 3194/1 um), as ``pytest -s tests/test_model.py -k share_is_small`` printed them. There, at 5 MHz, C_GB raises M1's bulk weight to over twice that of g_mb alone, while M2's stays within 5% of it. The mirror's and the tail's bulk weights are beta^2 times their channel's. The induced gate noise lowers M1's channel weight at the wide pair of section 6.2, by under 1% at 50 kHz and over 3% at 500 kHz and 5 MHz, by less than the share cigid^2, and with cigid set to zero the channel weight is that of the drain current alone.
+
+6.4 Single devices in ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/test_model.py biases single devices at a fixed current by a DC sweep of the gate, at \|V_DS\| = 1.0 V with the bulk on the source and the gate on an ideal source, drawn in fingers of at most 10 um, and runs .noise at 1 MHz with every source printed. The white gate-referred PSD is the drain noise less its flicker sources over g_m^2. The model's is ``gate_v2_hz``. Each must meet within 1%, and so must the substrate network's part, rbulk and rwell over g_m^2 against 4kT R_sub beta^2. The following table gives the figures as ``build/venv/bin/python -m pytest -s tests/test_model.py -k own_noise_run`` printed them on the sources of this commit. The last column gives the tables' 4kT gamma/g_m, which the model scaled with 1/W alone before section 2.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 16 16 14 16
+
+   * - Device, corner, W/L (um), fingers
+     - gm/ID (1/V)
+     - ngspice white (V^2/Hz)
+     - Model
+     - Substrate share, model
+     - Tables scaled with 1/W
+   * - sg13_hv_pmos tt, 10/0.4, 1
+     - 15
+     - 2.69805e-16
+     - -0.00%
+     - 0.3%, -0.05%
+     - -0.0%
+   * - sg13_hv_pmos tt, 100/0.4, 10
+     - 15
+     - 2.80481e-17
+     - -0.00%
+     - 3.3%, -0.05%
+     - -3.8%
+   * - sg13_hv_pmos tt, 1000/0.4, 100
+     - 15
+     - 3.87238e-18
+     - -0.01%
+     - 24.2%, -0.05%
+     - -30.3%
+   * - sg13_hv_pmos tt, 17500/0.4, 1750
+     - 15
+     - 1.33930e-18
+     - -0.01%
+     - 70.0%, -0.01%
+     - -88.5%
+   * - sg13_hv_pmos tt, 1000/4.0, 100
+     - 12
+     - 2.22022e-17
+     - -0.02%
+     - 5.5%, -0.05%
+     - -6.5%
+   * - sg13_hv_pmos tt, 5/0.4, 1
+     - 15
+     - 5.33254e-16
+     - +0.74%
+     - 0.4%, -0.42%
+     - +1.2%
+   * - sg13_hv_nmos tt, 1000/2.0, 100
+     - 12
+     - 3.95107e-18
+     - -0.04%
+     - 16.7%, -0.03%
+     - -31.1%
+   * - sg13_hv_pmos ss, 1000/0.4, 100
+     - 15
+     - 6.86998e-18
+     - +0.00%
+     - 19.2%, -0.03%
+     - -23.2%
+   * - sg13_hv_nmos ff, 1000/2.0, 100
+     - 12
+     - 2.31298e-18
+     - -0.05%
+     - 18.5%, -0.04%
+     - -37.6%
+
+The model's column and the substrate network's are the model over ngspice. Only the single 5 um finger, narrower than the tables' fingers, misses by more than 0.05%.
+
+6.5 The pair bench, source by source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/test_model.py also runs the pair bench of section 7 at the 700 uA optimum and at the large pair of 3000/4.0 um at 92 uA (mirror 136/2 um, tail 420/1 um), prints every device's noise sources and sums them into the channel (idid, igig), the substrate network (rbulk, rwell, rjuns, rjund) and the gate resistance (rgate), each referred to the input. Each must meet the model's part within 10%, or 12% for the large pair at 5 MHz, near its f_T of 6.9 MHz, or within 1% of the bench's noise. The following table gives M1's parts, in percent of the bench's noise, ngspice before the model, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k bench_breakdown`` printed them on the sources of this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 16 16 16 16
+
+   * - Point
+     - Frequency
+     - M1 substrate
+     - M1 gate
+     - M1 channel
+     - Model over ngspice
+   * - 700 uA optimum
+     - 500 kHz
+     - 53.61, 53.41
+     - 0.88, 0.88
+     - 15.70, 15.91
+     - +0.01 dB
+   * - 700 uA optimum
+     - 5 MHz
+     - 55.06, 55.99
+     - 0.86, 0.86
+     - 16.10, 16.55
+     - +0.06 dB
+   * - 3000/4.0 um, 92 uA
+     - 500 kHz
+     - 12.77, 12.78
+     - 0.08, 0.08
+     - 40.80, 41.20
+     - +0.03 dB
+   * - 3000/4.0 um, 92 uA
+     - 5 MHz
+     - 11.34, 12.26
+     - 0.10, 0.10
+     - 37.00, 40.78
+     - +0.25 dB
+
+Without its induced gate noise, M1's channel part would read 16.74% at the optimum at 500 kHz and 48.13% at the large pair, 18% above ngspice's. The other devices' parts lie within 0.21% of the bench's noise of ngspice's, except at the large pair at 5 MHz, where the mirror's channel parts lie up to 0.96% above.
+
+6.6 Check-model with the optima
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The following table gives the model over the bench in dB over check-model's grid of section 7 with the three optima of ``check_model.OPTIMA`` (8496/0.4 um at 100 uA, 12696/0.4 um at 300 uA and 17507/0.4 um at 700 uA) added to it, 67 points, from ``make check-model WORKERS=3`` with those rows in the grid, on the sources of this commit (after) and on those of commit 40321b6 (before).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Frequency
+     - Small pairs, before
+     - Small pairs, after
+     - Large pairs, before
+     - Large pairs, after
+     - Optima, before
+     - Optima, after
+   * - 50 kHz
+     - -0.11 to +0.17
+     - -0.11 to +0.17
+     - -0.27 to -0.17
+     - -0.04 to -0.00
+     - -2.35 to -0.30
+     - +0.10 to +0.19
+   * - 500 kHz
+     - -0.03 to +0.20
+     - -0.03 to +0.18
+     - -0.42 to -0.23
+     - -0.00 to +0.03
+     - -4.76 to -1.00
+     - +0.01 to +0.04
+   * - 5 MHz
+     - -0.01 to +0.21
+     - -0.02 to +0.18
+     - -0.33 to -0.22
+     - +0.00 to +0.25
+     - -4.96 to -1.08
+     - +0.04 to +0.06
+
+Every point now lies within 0.25 dB. The worst is the large pair of 3000/4.0 um at 5 MHz, whose f_T is 6.9 MHz, where the bench's channel noise of M1 falls 9% below the model's.
 
 
 7 Comparison with the bare pair bench

@@ -2,8 +2,8 @@
 # characterize.py   DC and .noise sweeps of single hv MOS devices
 # ----------------------------------------------------------------------------
 """Each device is swept alone at each MOS corner and length, W fixed. The DC
-run sweeps V_GS at every V_DS of the plan and writes I_D, gm, gds, C_GG, C_GS
-and C_GD. The noise run then biases the device at V_GS values taken from the
+run sweeps V_GS at every V_DS of the plan and writes I_D, gm, gmb, gds, C_GG,
+C_GS and C_GD. The noise run then biases the device at V_GS values taken from the
 DC run for a list of gm/ID targets and writes the gate-referred voltage noise.
 Voltages and currents are magnitudes, so a PMOS reads like an NMOS.
 """
@@ -17,8 +17,13 @@ import numpy as np
 
 from . import kit, spice, tables
 
-DC_COLUMNS    = ("id", "gm", "gds", "cgg", "cgs", "cgd")
-NOISE_COLUMNS = ("l_um", "vgs_v", "id_a", "gm_s", "cgg_f", "svg_v2_hz")
+DC_COLUMNS    = ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd")
+NOISE_COLUMNS = ("l_um", "vgs_v", "id_a", "gm_s", "cgg_f", "sid_a2_hz", "sig_a2_hz", "cigid",
+                 "svg_v2_hz")
+
+# PSP's channel noise figures of the operating point, by the names of the
+# noise run's printed values
+PSP_NOISE = {"sid": "sid_a2_hz", "sig": "sig_a2_hz", "cigid": "cigid"}
 
 
 class CharacterizeError(RuntimeError):
@@ -138,8 +143,8 @@ def dc_deck(device, corner, l_um, plan):
              ".control",
              "set wr_singlescale",
              "set wr_vecnames",
-             f"save i(Vd) i(Vg) {pin}[gm] {pin}[gds] {pin}[cgg] {pin}[cgs] {pin}[cgd] "
-             f"{pin}[cgsol] {pin}[cgdol]"]
+             f"save i(Vd) i(Vg) {pin}[gm] {pin}[gmb] {pin}[gds] {pin}[cgg] {pin}[cgs] "
+             f"{pin}[cgd] {pin}[cgsol] {pin}[cgdol]"]
 
     # V_GS sweeps
     stop = sign * plan.vgs_step_v * (plan.vgs_points() - 1)
@@ -148,6 +153,7 @@ def dc_deck(device, corner, l_um, plan):
                   f"dc Vg 0 {stop:.6g} {sign * plan.vgs_step_v}",
                   f"let id = {-sign} * i(Vd)",
                   f"let gm = {pin}[gm]",
+                  f"let gmb = {pin}[gmb]",
                   f"let gds = {pin}[gds]",
                   f"let cgg = {pin}[cgg] + {pin}[cgsol] + {pin}[cgdol]",
                   f"let cgs = {pin}[cgs] + {pin}[cgsol]",
@@ -173,7 +179,9 @@ def noise_deck(device, corner, l_um, vgs_list, plan):
     """One .op and one .noise per V_GS.
 
     A CCVS of 1 ohm turns the drain current into the output voltage, so the
-    output density is the drain noise current with gate and drain held.
+    output density is the drain noise current with gate and drain held. The
+    .op prints PSP's white channel noise sid, its induced gate noise sig
+    (at 1 kHz) and their correlation cigid, which a held gate hides.
     """
     sign = kit.device(device).polarity
     pin = _instance(device)
@@ -194,6 +202,9 @@ def noise_deck(device, corner, l_um, vgs_list, plan):
                   f'echo "id_{index} = $&id_{index}"',
                   f'echo "gm_{index} = $&gm_{index}"',
                   f'echo "cgg_{index} = $&cgg_{index}"',
+                  *(line for name in PSP_NOISE
+                    for line in (f"let {name}_{index} = {pin}[{name}]",
+                                 f'echo "{name}_{index} = $&{name}_{index}"')),
                   f"noise v(out) Vg dec {plan.points_per_decade} "
                   f"{plan.freq_start_hz:g} {plan.freq_stop_hz:g}",
                   "setplot previous",
@@ -339,7 +350,7 @@ def _bias_points(plan, keys, dc):
 def _noise_runs(plan, keys, bias, work, executor, ngspice):
     """Per key, one dict per bias point with its operating point and PSD."""
     names = {key: [f"{kind}_{index}" for index in range(len(bias[key]))
-                   for kind in ("id", "gm", "cgg")] for key in keys}
+                   for kind in ("id", "gm", "cgg", *PSP_NOISE)] for key in keys}
     jobs = [spice.Job(noise_deck(*key, bias[key], plan), names[key],
                       _fresh(work / key[0] / key[1] / f"noise_l{key[2]:g}"),
                       name=f"{_label(key)} noise")
@@ -358,6 +369,8 @@ def _noise_runs(plan, keys, bias, work, executor, ngspice):
                            "id_a":      printed[f"id_{index}"],
                            "gm_s":      gm,
                            "cgg_f":     printed[f"cgg_{index}"],
+                           **{column: printed[f"{name}_{index}"]
+                              for name, column in PSP_NOISE.items()},
                            "svg_v2_hz": (density / gm) ** 2})
         runs[key] = points
     return runs

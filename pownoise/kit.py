@@ -6,6 +6,8 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 NAME = "ihp-sg13g2"
 
 
@@ -40,6 +42,68 @@ OXIDE_CAPACITANCE = {
     "sg13_hv_nmos": 3.9 * 8.8541878128e-12 / 7.4256e-9,
     "sg13_hv_pmos": 3.9 * 8.8541878128e-12 / 6.945e-9,
 }
+
+
+# ----------------------------------------------------------------------------
+# Parasitic resistances
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Parasitics:
+    """Gate and substrate resistances of one device's PSP card.
+
+    The card sets rbulko and rwello to a coefficient times ng/w, and PSP
+    puts NF times each in every finger, so the substrate network of a
+    device is the coefficient over the finger width, whatever the finger
+    count. The gate resistance follows PSP's RG with the gate contacted at
+    both ends (ngcon = 2 in the kit's subcircuit): a distributed part per
+    finger, the fingers in parallel, and rgo once for the device.
+    """
+    bulk_ohm_um:  float    # rbulko * w / ng
+    well_ohm_um:  float    # rwello * w / ng
+    rshg_ohm:     float    # gate sheet resistance, per square
+    rgo_ohm:      float    # gate resistance beside the distributed part
+    rint_ohm_um2: float    # gate contact resistance
+    lvaro_um:     float    # length offset and its 1/L term
+    lvarl:        float
+    xgw_um:       float    # gate contact to channel edge, PSP's default
+
+
+# sg13g2_moshv_parm.lib, models sg13g2_hv_nmos_psp and sg13g2_hv_pmos_psp
+PARASITICS = {
+    "sg13_hv_nmos": Parasitics(2000.0, 2000.0, 20.0, 35.0, 3.0856, 0.03499, -0.09125, 0.1),
+    "sg13_hv_pmos": Parasitics(2000.0, 1000.0, 40.0, 15.0, 0.0, -0.001735, 0.0, 0.1),
+}
+GATE_CONTACTS = 2
+
+
+def fingers(name, w_um):
+    """Fewest fingers that keep each within the device's widest finger."""
+    widest = device(name).w_max_um
+    return np.maximum(1.0, np.ceil(np.asarray(w_um, dtype=float) / widest - 1e-9))
+
+
+def substrate_ohm(name, w_um, count):
+    """Bulk plus well resistance of the substrate network, in ohm."""
+    card = _parasitics(name)
+    finger = np.asarray(w_um, dtype=float) / count
+    return (card.bulk_ohm_um + card.well_ohm_um) / finger
+
+
+def gate_ohm(name, w_um, l_um, count):
+    """Gate resistance of `count` fingers in parallel, in ohm."""
+    card = _parasitics(name)
+    finger = np.asarray(w_um, dtype=float) / count
+    l_um = np.asarray(l_um, dtype=float)
+    length = l_um + card.lvaro_um * (1.0 + card.lvarl / l_um)
+    spread = card.rshg_ohm * (finger / (3 * GATE_CONTACTS) + card.xgw_um) / (
+        GATE_CONTACTS * length)
+    return (spread + card.rint_ohm_um2 / (finger * length)) / count + card.rgo_ohm
+
+
+def _parasitics(name):
+    device(name)
+    return PARASITICS[name]
 
 
 # ----------------------------------------------------------------------------

@@ -134,15 +134,22 @@ class OperatingPoint:
     id_a:       np.ndarray
     gm_id:      np.ndarray    # 1/V
     gm_s:       np.ndarray
+    gmb_s:      np.ndarray
     ic:         np.ndarray    # inversion coefficient of equation 5.18
     cgg_f:      np.ndarray
     cgs_f:      np.ndarray
     cgd_f:      np.ndarray
+    cgb_f:      np.ndarray    # C_GG less C_GS and C_GD
     gamma:      np.ndarray
+    cigid:      np.ndarray    # correlation of the induced gate noise
+    c_ig_f:     np.ndarray    # its i_g = j omega C_ig i_dc / gm
     ft_hz:      np.ndarray
+    fingers:    np.ndarray    # of at most the kit's widest finger
+    r_sub_ohm:  np.ndarray    # substrate network, bulk and well
+    r_gate_ohm: np.ndarray
     in_tables:  np.ndarray    # current density reached at this L
     in_span:    np.ndarray    # gm/ID inside the flicker fit's span
-    gamma_held: np.ndarray    # gm/ID beyond the noise points, gamma of the nearest
+    gamma_held: np.ndarray    # gm/ID beyond the noise points, their nearest holds
 
 
 def _contiguous_span(finite, label):
@@ -165,13 +172,15 @@ class Lookup:
     Every column is held on the tables' gm/ID grid at each length, and
     interpolated as tables.DeviceTable does: linear in log L and in gm/ID,
     in the log of the value. The inverse look-up from current density to
-    gm/ID is exact for that interpolation.
+    gm/ID is exact for that interpolation. The noise columns, gamma and,
+    where given, the induced gate noise's cigid and C_ig per um of width,
+    share the gm/ID grid and are linear in their values.
     """
 
-    COLUMNS = ("dc_cgg_f", "dc_cgs_f", "dc_cgd_f", "dc_ic")
+    COLUMNS = ("dc_gmb_s", "dc_cgg_f", "dc_cgs_f", "dc_cgd_f", "dc_ic")
 
     def __init__(self, device, corner, lengths_um, gm_id_grid, log_density, columns,
-                 gamma_lengths_um, gamma):
+                 gamma_lengths_um, gamma, cigid=None, c_ig_f=None):
         self.device = device
         self.corner = corner
         self.label = f"{device} {corner}"
@@ -207,11 +216,16 @@ class Lookup:
             self.columns[key] = np.where(finite, values, 0.0)
 
         gamma = np.asarray(gamma, dtype=float)
-        self.gamma_low, self.gamma_high = _contiguous_span(np.isfinite(gamma),
-                                                           f"{self.label} gamma")
+        noisy = np.isfinite(gamma)
+        self.gamma_low, self.gamma_high = _contiguous_span(noisy, f"{self.label} gamma")
         if np.any(self.gamma_low < 0):
             raise ModelError(f"{self.label}: a length has no noise point")
-        self.gamma = np.where(np.isfinite(gamma), gamma, 0.0)
+        self.noise = {}
+        for key, values in (("gamma", gamma), ("cigid", cigid), ("c_ig_f", c_ig_f)):
+            values = np.zeros_like(gamma) if values is None else np.asarray(values, float)
+            if values.shape != gamma.shape or not np.isfinite(values[noisy]).all():
+                raise ModelError(f"{self.label}: {key} is not finite at every noise point")
+            self.noise[key] = np.where(noisy, values, 0.0)
         self.steps = int(np.ceil(np.log2(self.gm_id_grid.size))) + 1
 
     @classmethod
@@ -228,8 +242,10 @@ class Lookup:
                 raise ModelError(f"{table.device}: {key} is not held in log")
             columns[key] = values - math.log(width) if key != "dc_ic" else values
         gamma_lengths, gamma = table.gamma_grid()
+        _, cigid = table.noise_grid("noise_cigid")
+        _, c_ig = table.noise_grid("noise_c_ig_f")
         return cls(table.device, table.corner, table.lengths, tables.GM_ID_GRID,
-                   log_density, columns, gamma_lengths, gamma)
+                   log_density, columns, gamma_lengths, gamma, cigid, c_ig / width)
 
     # Where a length lies among the table's lengths
     def _bracket(self, l_um):
@@ -320,7 +336,7 @@ class Lookup:
         columns = {key: self._cell(values, row, weight, node, share)
                    for key, values in self.columns.items()}
 
-        # gamma, held at the nearest noise point beyond them
+        # Noise columns, held at the nearest noise point beyond them
         below, above = self._span(self.gamma_low, self.gamma_high, row, weight)
         grid = self.gm_id_grid
         lowest, highest = grid[below], grid[above]
@@ -330,19 +346,26 @@ class Lookup:
                              below, np.maximum(above - 1, below))
         gamma_share = np.clip((kept - grid[gamma_node])
                               / (grid[gamma_node + 1] - grid[gamma_node]), 0.0, 1.0)
-        gamma = self._cell(self.gamma, row, weight, gamma_node, gamma_share)
+        noise = {key: self._cell(values, row, weight, gamma_node, gamma_share)
+                 for key, values in self.noise.items()}
 
         def masked(values):
             return np.where(reached, values, np.nan)
 
         gm = masked(gm_id * id_a)
         cgg = masked(np.exp(columns["dc_cgg_f"]) * w_um)
+        cgs = masked(np.exp(columns["dc_cgs_f"]) * w_um)
+        cgd = masked(np.exp(columns["dc_cgd_f"]) * w_um)
+        count = kit.fingers(self.device, w_um)
         return OperatingPoint(
             device=self.device, w_um=w_um, l_um=l_um, id_a=id_a, gm_id=gm_id, gm_s=gm,
-            ic=masked(np.exp(columns["dc_ic"])), cgg_f=cgg,
-            cgs_f=masked(np.exp(columns["dc_cgs_f"]) * w_um),
-            cgd_f=masked(np.exp(columns["dc_cgd_f"]) * w_um),
-            gamma=masked(gamma), ft_hz=gm / (2 * np.pi * cgg), in_tables=reached,
+            gmb_s=masked(np.exp(columns["dc_gmb_s"]) * w_um),
+            ic=masked(np.exp(columns["dc_ic"])), cgg_f=cgg, cgs_f=cgs, cgd_f=cgd,
+            cgb_f=cgg - cgs - cgd, gamma=masked(noise["gamma"]),
+            cigid=masked(noise["cigid"]), c_ig_f=masked(noise["c_ig_f"] * w_um),
+            ft_hz=gm / (2 * np.pi * cgg),
+            fingers=count, r_sub_ohm=kit.substrate_ohm(self.device, w_um, count),
+            r_gate_ohm=kit.gate_ohm(self.device, w_um, l_um, count), in_tables=reached,
             in_span=reached & flicker.in_span(np.nan_to_num(gm_id)), gamma_held=held)
 
 
@@ -380,9 +403,16 @@ def flicker_v2_hz(fit, l_um, w_um, id_a, gm_s, freq_hz):
 class Noise:
     """Input-referred current PSDs in A^2/Hz, broadcast over design and frequency.
 
-    parts, parts_thermal and parts_flicker are keyed by DEVICES. transfer
-    holds, per device, the input-referred PSD per V^2/Hz of that device's
-    gate-referred noise. op holds the operating point of each device.
+    parts, parts_thermal and parts_flicker are keyed by DEVICES, and so are
+    parts_substrate and parts_gate, the shares of parts_thermal that come
+    from the substrate network and the gate resistance. transfer holds, per
+    device, the input-referred PSD per V^2/Hz of a drain noise current over
+    gm (flicker), transfer_channel the same for white channel noise with its
+    induced gate noise, transfer_bulk per V^2/Hz at the inner bulk node, and
+    transfer_gate per V^2/Hz in series with the gate. gate_v2_hz holds each
+    device's gate-referred white PSD with its gate and bulk held, as a .noise
+    run of the device alone gives it. op holds the operating point of each
+    device.
     """
     corner:          str
     temp_c:          float
@@ -394,7 +424,13 @@ class Noise:
     parts:           dict
     parts_thermal:   dict
     parts_flicker:   dict
+    parts_substrate: dict
+    parts_gate:      dict
     transfer:        dict
+    transfer_channel: dict
+    transfer_bulk:   dict
+    transfer_gate:   dict
+    gate_v2_hz:      dict
     op:              dict
 
     @property
@@ -425,11 +461,12 @@ class Model:
         self.kt = tables.BOLTZMANN * (self.temp_c + 273.15)
         fits = flicker.load(fit_path)
 
-        self.lookups, self.fits = {}, {}
+        self.lookups, self.fits, self.table_w_um = {}, {}, {}
         for role, device in ROLES.items():
             if device not in self.lookups:
                 table = tables.DeviceTable.load(device, corner, tables_folder)
                 self.lookups[device] = Lookup.from_table(table)
+                self.table_w_um[device] = float(table.arrays["w_um"])
                 if (device, corner) not in fits:
                     raise ModelError(f"fit {fit_path} holds no {device} at {corner}")
                 fit = fits[device, corner]
@@ -482,11 +519,23 @@ class Model:
 
     def _noise(self, values, freq, points):
         pair, mirror, tail = points["pair"], points["mirror"], points["tail"]
+        kt4 = 4 * self.kt
 
-        # Gate-referred PSD of each role, equations 5.13 and 5.16
-        thermal, flick = {}, {}
+        # Gate-referred PSD of each role, equations 5.13 and 5.16. The tables'
+        # gamma holds the substrate network and gate resistance of their own
+        # single finger, scaled with 1/W as the channel is; that share is
+        # taken out and each device's own is put back in apart.
+        channel, bulk, gate, alone, flick = {}, {}, {}, {}, {}
         for role, point in points.items():
-            thermal[role] = 4 * self.kt * point.gamma / point.gm_s
+            beta = point.gmb_s / point.gm_s
+            width = self.table_w_um[point.device]
+            own = width / point.w_um * (
+                kit.substrate_ohm(point.device, width, 1) * np.square(beta)
+                + kit.gate_ohm(point.device, width, point.l_um, 1))
+            channel[role] = kt4 * (point.gamma / point.gm_s - own)
+            bulk[role] = kt4 * point.r_sub_ohm
+            gate[role] = kt4 * point.r_gate_ohm
+            alone[role] = channel[role] + np.square(beta) * bulk[role] + gate[role]
             flick[role] = flicker_v2_hz(self.fits[point.device], point.l_um, point.w_um,
                                         point.id_a, point.gm_s, freq)
 
@@ -495,20 +544,56 @@ class Model:
         conductance = 1 / values["r_f_ohm"] + 1 / values["r_dut_ohm"]
         shunt = values["c_dut_f"] + values["c_f_f"] + pair.cgd_f
         outer = conductance + 1j * omega * shunt
-        gate = 1j * omega * (pair.cgg_f - pair.cgd_f)
-        division = gate / (2 * (1 + gate / pair.gm_s))
+        gate_node = 1j * omega * (pair.cgg_f - pair.cgd_f)
+        division = gate_node / (2 * (1 + gate_node / pair.gm_s))
 
+        first = outer + gate_node / 2 + division
+        second = outer + gate_node / 2 - division
         mirror_gain = np.square(mirror.gm_s / pair.gm_s)
         transfer = {
-            "M1":  np.abs(outer + gate / 2 + division) ** 2,
-            "M2":  np.abs(outer + gate / 2 - division) ** 2,
-            "ML1": np.abs(outer + gate / 2) ** 2 * mirror_gain,
+            "M1":  np.abs(first) ** 2,
+            "M2":  np.abs(second) ** 2,
+            "ML1": np.abs(outer + gate_node / 2) ** 2 * mirror_gain,
             "MT":  np.abs(division) ** 2 * np.square(tail.gm_s / pair.gm_s),
         }
         transfer["ML2"] = transfer["ML1"]
         transfer = {device: transfer[device] for device in DEVICES}
 
-        parts_thermal = {device: thermal[ROLE_OF[device]] * transfer[device]
+        # The share cigid^2 of the pair's channel noise comes with a gate
+        # current j omega C_ig i_dc / gm, which M1 draws from the input
+        correlated = np.square(pair.cigid)
+        induced = 1j * omega * pair.c_ig_f
+        transfer_channel = dict(transfer)
+        transfer_channel["M1"] = ((1 - correlated) * transfer["M1"] + correlated * np.abs(
+            first - induced * (1 + second / (2 * pair.gm_s))) ** 2)
+        transfer_channel["M2"] = ((1 - correlated) * transfer["M2"] + correlated * np.abs(
+            second - induced * first / (2 * pair.gm_s)) ** 2)
+
+        # The pair's inner bulk moves the input through C_GB as well as the
+        # drain through gmb. M1's gate resistance lies outside its
+        # capacitances, and the mirror's and tail's gates sit on driven nodes.
+        beta = pair.gmb_s / pair.gm_s
+        coupling = 1j * omega * pair.cgb_f
+        share = division / pair.gm_s
+        transfer_bulk = {
+            "M1":  np.abs(beta * first + coupling * (1 - share)) ** 2,
+            "M2":  np.abs(beta * second + coupling * share) ** 2,
+            "ML1": transfer["ML1"] * np.square(mirror.gmb_s / mirror.gm_s),
+            "ML2": transfer["ML2"] * np.square(mirror.gmb_s / mirror.gm_s),
+            "MT":  transfer["MT"] * np.square(tail.gmb_s / tail.gm_s),
+        }
+        transfer_gate = {
+            "M1":  np.abs(outer - 1j * omega * pair.cgd_f) ** 2,
+            "M2":  np.abs(outer) ** 2,
+            "ML1": transfer["ML1"], "ML2": transfer["ML2"], "MT": transfer["MT"],
+        }
+
+        parts_substrate = {device: bulk[ROLE_OF[device]] * transfer_bulk[device]
+                           for device in DEVICES}
+        parts_gate = {device: gate[ROLE_OF[device]] * transfer_gate[device]
+                      for device in DEVICES}
+        parts_thermal = {device: channel[ROLE_OF[device]] * transfer_channel[device]
+                         + parts_substrate[device] + parts_gate[device]
                          for device in DEVICES}
         parts_flicker = {device: flick[ROLE_OF[device]] * transfer[device]
                          for device in DEVICES}
@@ -518,8 +603,10 @@ class Model:
         rf = np.broadcast_to(4 * self.kt / values["r_f_ohm"], shape)
         rdut = np.broadcast_to(4 * self.kt / values["r_dut_ohm"], shape)
         op = {device: points[ROLE_OF[device]] for device in DEVICES}
+        gate_v2_hz = {device: alone[ROLE_OF[device]] for device in DEVICES}
         return Noise(self.corner, self.temp_c, freq, amplifier, rf, rdut, amplifier + rf,
-                     parts, parts_thermal, parts_flicker, transfer, op)
+                     parts, parts_thermal, parts_flicker, parts_substrate, parts_gate,
+                     transfer, transfer_channel, transfer_bulk, transfer_gate, gate_v2_hz, op)
 
     def _device(self, role):
         if role not in ROLES:
@@ -580,8 +667,11 @@ def breakdown(model, design, freqs_hz):
     def row(label, values):
         return f"{label:<10}" + "".join(f"{value:>16.4f}" for value in pa_rthz(values))
 
+    # sub and rg are the substrate network's and the gate resistance's shares of th
     for device in DEVICES:
         lines.append(row(f"{device} th", noise.parts_thermal[device]))
+        lines.append(row(f"{device} sub", noise.parts_substrate[device]))
+        lines.append(row(f"{device} rg", noise.parts_gate[device]))
         lines.append(row(f"{device} fl", noise.parts_flicker[device]))
     lines += [row("amplifier", noise.amplifier_a2_hz), row("R_F", noise.rf_a2_hz),
               row("total", noise.total_a2_hz)]
@@ -593,6 +683,10 @@ def breakdown(model, design, freqs_hz):
                      f"gm {float(op.gm_s) * 1e6:.2f} uS  IC {float(op.ic):.3g}  "
                      f"C_GG {float(op.cgg_f) * 1e15:.1f} fF  C_GD {float(op.cgd_f) * 1e15:.2f} fF  "
                      f"gamma {float(op.gamma):.3f}  in span {bool(op.in_span)}")
+        lines.append(f"{'':<4} {int(op.fingers)} fingers  gmb/gm {float(op.gmb_s / op.gm_s):.3f}  "
+                     f"C_GB {float(op.cgb_f) * 1e15:.1f} fF  R_sub {float(op.r_sub_ohm):.1f} ohm  "
+                     f"R_G {float(op.r_gate_ohm):.2f} ohm  cigid {float(op.cigid):.3f}  "
+                     f"C_ig {float(op.c_ig_f) * 1e15:.1f} fF")
     return lines
 
 

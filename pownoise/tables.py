@@ -18,7 +18,7 @@ from scipy.optimize import least_squares
 from . import kit
 
 TABLES    = Path("build/tables")
-FORMAT    = 1
+FORMAT    = 2
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
 
@@ -31,12 +31,14 @@ GM_ID_GRID       = np.round(np.arange(2.0, 40.0 + 1e-9, 0.1), 6)
 
 SCALARS = ("format", "device", "corner", "kit", "temp_c", "w_um", "command")
 DC_AXES = ("dc_l_um", "dc_vds_v", "dc_vgs_v")
-DC_KEYS = ("dc_id_a", "dc_gm_s", "dc_gds_s", "dc_cgg_f", "dc_cgs_f", "dc_cgd_f",
+DC_KEYS = ("dc_id_a", "dc_gm_s", "dc_gmb_s", "dc_gds_s", "dc_cgg_f", "dc_cgs_f", "dc_cgd_f",
            "dc_id_w_a_um", "dc_gm_id", "dc_ic", "dc_ft_hz", "dc_cgg_area_f_um2")
 LENGTH_KEYS = ("dc_cgb_overlap_f", "ekv_n", "ekv_ispec_a", "ekv_fit_error")
 NOISE_KEYS = ("noise_l_um", "noise_w_um", "noise_vgs_v", "noise_vds_v", "noise_id_a",
               "noise_gm_s", "noise_cgg_f", "noise_white_v2_hz", "noise_gamma",
-              "noise_white_fit_error")
+              "noise_white_fit_error", "noise_sid_a2_hz", "noise_sig_a2_hz", "noise_cigid",
+              "noise_c_ig_f")
+GATE_NOISE_HZ = 1e3   # PSP gives its induced gate noise sig at this frequency
 NOISE_READ = ("noise_l_um", "noise_w_um", "noise_vgs_v", "noise_vds_v", "noise_id_a",
               "noise_gm_s", "noise_freq_hz", "noise_svg_v2_hz", "noise_white_v2_hz",
               "noise_gamma")
@@ -170,6 +172,13 @@ def build(raw, device, corner, plan, command):
     kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
     count = len(noise["l_um"])
 
+    # Induced gate noise i_g = j omega C_ig i_dc / gm, where i_dc is the
+    # share cigid^2 of the channel noise that it is correlated with
+    correlated = np.square(noise["cigid"]) * noise["sid_a2_hz"]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        c_ig = np.where(correlated > 0, noise["gm_s"] * np.sqrt(
+            noise["sig_a2_hz"] / correlated) / (2 * np.pi * GATE_NOISE_HZ), 0.0)
+
     return {
         "format":              np.array(FORMAT),
         "device":              np.array(device),
@@ -183,6 +192,7 @@ def build(raw, device, corner, plan, command):
         "dc_vgs_v":            raw["vgs_v"],
         "dc_id_a":             id_a,
         "dc_gm_s":             raw["gm"],
+        "dc_gmb_s":            raw["gmb"],
         "dc_gds_s":            raw["gds"],
         "dc_cgg_f":            cgg,
         "dc_cgs_f":            raw["cgs"],
@@ -208,6 +218,10 @@ def build(raw, device, corner, plan, command):
         "noise_white_v2_hz":   white,
         "noise_gamma":         white * noise["gm_s"] / kt4,
         "noise_white_fit_error": white_error,
+        "noise_sid_a2_hz":     noise["sid_a2_hz"],
+        "noise_sig_a2_hz":     noise["sig_a2_hz"],
+        "noise_cigid":         noise["cigid"],
+        "noise_c_ig_f":        c_ig,
     }
 
 
@@ -272,7 +286,7 @@ def _check(arrays, device, corner, source):
         raise TableError(f"table {source}: noise_svg_v2_hz has shape "
                          f"{arrays['noise_svg_v2_hz'].shape}, not {spectrum}")
 
-    finite = [*DC_AXES, "dc_id_a", "dc_gm_s", "dc_gds_s", "dc_cgg_f", "dc_cgs_f",
+    finite = [*DC_AXES, "dc_id_a", "dc_gm_s", "dc_gmb_s", "dc_gds_s", "dc_cgg_f", "dc_cgs_f",
               "dc_cgd_f", *LENGTH_KEYS, *NOISE_KEYS, "noise_freq_hz", "noise_svg_v2_hz"]
     for key in finite:
         if not np.isfinite(arrays[key]).all():
@@ -389,27 +403,41 @@ class DeviceTable:
         interpolator, logarithmic = self._grid(key)
         return interpolator.values[:, int(match[0]), :], logarithmic
 
-    def gamma_grid(self):
-        """(lengths, gamma [L, gm/ID]) on GM_ID_GRID, NaN outside the noise points."""
+    def noise_grid(self, key="noise_gamma"):
+        """(lengths, values [L, gm/ID]) of one noise key on GM_ID_GRID.
+
+        Linear in gm/ID between the noise points of each length, NaN outside
+        them.
+        """
+        if key not in NOISE_KEYS:
+            raise TableError(f"no noise key {key}; known: {', '.join(NOISE_KEYS)}")
         lengths = np.unique(self.arrays["noise_l_um"])
-        if "gamma" not in self._grids:
+        if key not in self._grids:
             grid = np.full((len(lengths), len(GM_ID_GRID)), np.nan)
             for i, length in enumerate(lengths):
                 pick = self.arrays["noise_l_um"] == length
                 ratio = self.arrays["noise_gm_s"][pick] / self.arrays["noise_id_a"][pick]
                 order = np.argsort(ratio)
-                x, y = ratio[order], self.arrays["noise_gamma"][pick][order]
+                x, y = ratio[order], self.arrays[key][pick][order]
                 inside = (GM_ID_GRID >= x[0]) & (GM_ID_GRID <= x[-1])
                 grid[i, inside] = np.interp(GM_ID_GRID[inside], x, y)
-            self._grids["gamma"] = RegularGridInterpolator(
+            self._grids[key] = RegularGridInterpolator(
                 (np.log(lengths), GM_ID_GRID), grid, bounds_error=False, fill_value=np.nan)
-        return lengths, self._grids["gamma"].values
+        return lengths, self._grids[key].values
+
+    def gamma_grid(self):
+        """(lengths, gamma [L, gm/ID]) on GM_ID_GRID, NaN outside the noise points."""
+        return self.noise_grid("noise_gamma")
 
     def gamma(self, gm_id, l_um):
         """gamma of equation 5.13 from the .noise points, at the noise V_DS."""
+        return self.noise_at("noise_gamma", gm_id, l_um)
+
+    def noise_at(self, key, gm_id, l_um):
+        """A noise key between the .noise points, in gm/ID and log(L)."""
         self._where(l_um, None)
-        self.gamma_grid()
-        value = float(self._grids["gamma"]([np.log(l_um), gm_id])[0])
+        self.noise_grid(key)
+        value = float(self._grids[key]([np.log(l_um), gm_id])[0])
         if not np.isfinite(value):
             raise TableError(f"{self.device} {self.corner}: no .noise point brackets "
                              f"gm/ID = {gm_id} 1/V at L = {l_um} um")

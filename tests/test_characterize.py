@@ -130,6 +130,16 @@ def test_nmos_noise_deck_has_one_op_and_noise_per_point():
     assert deck.count("noise v(out) Vg dec 10 10 1e+07") == 3
     assert "alter Vg dc = 0.800000" in deck
     assert "let id_2 = -1 * i(Vd)" in deck
+    for name in ("sid", "sig", "cigid"):
+        assert f"let {name}_1 = @n.xm1.nsg13_hv_nmos[{name}]" in deck
+        assert f'echo "{name}_1 = ${name}_1"'.replace("$", "$&") in deck
+
+
+def test_dc_deck_writes_gmb_beside_gm():
+    deck = characterize.dc_deck("sg13_hv_nmos", "tt", 1.0, PLAN)
+    assert "let gmb = @n.xm1.nsg13_hv_nmos[gmb]" in deck
+    assert deck.count("wrdata dc_") == len(PLAN.vds_v)
+    assert "wrdata dc_00.dat id gm gmb gds cgg cgs cgd" in deck
 
 
 # ----------------------------------------------------------------------------
@@ -149,6 +159,9 @@ def test_small_run_gives_consistent_arrays(tmp_path):
     assert noise["svg_v2_hz"].shape == (18, 61)
     ratio = noise["gm_s"] / noise["id_a"]
     assert ratio[:9] == pytest.approx(PLAN.gm_id_targets, abs=0.1)
+    assert (raw["gmb"][:, 4, -1] > 0).all()
+    assert ((noise["cigid"] > 0) & (noise["cigid"] < 1)).all()
+    assert (noise["sid_a2_hz"] > 0).all() and (noise["sig_a2_hz"] > 0).all()
     assert (noise["svg_v2_hz"][:, 0] > noise["svg_v2_hz"][:, -1]).all()
 
 

@@ -68,3 +68,69 @@ def test_sizes_inside_the_kit_range(name, w, l, good):
     else:
         with pytest.raises(kit.KitError):
             kit.check_size(name, w, l)
+
+
+# ----------------------------------------------------------------------------
+# Parasitic resistances
+# ----------------------------------------------------------------------------
+
+def _card(flavour):
+    """Parameters of the non-RF card of one flavour, as text values."""
+    cards = (kit.models() / "sg13g2_moshv_parm.lib").read_text()
+    start = cards.index(f".model sg13g2_hv_{flavour}_psp ")
+    end = cards.index(".model", start + 1)
+    return dict(re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", cards[start:end]))
+
+
+def test_parasitics_follow_the_model_cards():
+    for name, card in kit.PARASITICS.items():
+        values = _card(name.split("_")[-1])
+        assert values["rbulko"] == f"'{card.bulk_ohm_um * 1e-6:g} * ng/w'", name
+        assert values["rwello"] == f"'{card.well_ohm_um * 1e-6:g} * ng/w'", name
+        assert float(values["rshg"].strip("'")) == card.rshg_ohm
+        assert float(values["rgo"].strip("'")) == card.rgo_ohm
+        assert float(values["rint"]) == pytest.approx(card.rint_ohm_um2 * 1e-12)
+        assert float(values["lvaro"]) == pytest.approx(card.lvaro_um * 1e-6)
+        assert float(values["lvarl"]) == card.lvarl
+        assert "xgw" not in values and "ngcon" not in values
+        assert float(values["rvpoly"]) == 0 and float(values["dlsil"]) == 0
+
+
+@pytest.mark.parametrize("name", list(kit.DEVICES))
+def test_parasitics_meet_the_operating_point_of_ngspice(name, tmp_path):
+    from pownoise import spice
+    sizes = [(10.0, 1, 1.0), (5.0, 1, 0.45), (100.0, 10, 0.45), (2000.0, 200, 4.0),
+             (34.0, 4, 2.0)]
+    sign = kit.device(name).polarity
+    lines = ["* gate and substrate resistances", kit.model_line("tt"), ".temp 27",
+             f"Vd d 0 dc {sign}", f"Vg g 0 dc {sign * 1.2}"]
+    names = []
+    for index, (w_um, count, l_um) in enumerate(sizes):
+        lines.append(f"XM{index} d g 0 0 {name} w={w_um}u l={l_um}u ng={count} m=1")
+    lines += [".control", "op"]
+    for index in range(len(sizes)):
+        pin = f"@n.xm{index}.n{name}"
+        lines += [f"let rg_{index} = {pin}[rg]",
+                  f"let rsub_{index} = ({pin}[lp_rbulk] + {pin}[lp_rwell]) / {sizes[index][1]}",
+                  f'echo "rg_{index} = $&rg_{index}"', f'echo "rsub_{index} = $&rsub_{index}"']
+        names += [f"rg_{index}", f"rsub_{index}"]
+    lines += [".endc", ".end", ""]
+    figures = spice.run("\n".join(lines), names, tmp_path / "run")
+    for index, (w_um, count, l_um) in enumerate(sizes):
+        assert float(kit.gate_ohm(name, w_um, l_um, count)) == pytest.approx(
+            figures[f"rg_{index}"], rel=1e-5)
+        assert float(kit.substrate_ohm(name, w_um, count)) == pytest.approx(
+            figures[f"rsub_{index}"], rel=1e-5)
+
+
+@pytest.mark.parametrize("w_um, count", [(0.3, 1), (10.0, 1), (10.01, 2), (20.0, 2),
+                                         (17507.0, 1751)])
+def test_fingers_are_at_most_the_widest(w_um, count):
+    assert kit.fingers("sg13_hv_pmos", w_um) == count
+
+
+def test_parasitics_of_an_unknown_device_are_refused():
+    with pytest.raises(kit.KitError, match="unknown device"):
+        kit.gate_ohm("sg13_lv_nmos", 10.0, 1.0, 1)
+    with pytest.raises(kit.KitError, match="unknown device"):
+        kit.substrate_ohm("sg13_lv_pmos", 10.0, 1)

@@ -5,6 +5,7 @@
 import dataclasses
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -30,6 +31,14 @@ GRID_POINT = next(point.design for point in check_model.grid()
                   if (point.w_um, point.l_um, point.i_ua) == (5.0, 1.0, 1.05))
 FIRST_CUT = model.Design(pair_w_um=400.0, pair_l_um=1.0, pair_i_a=50e-6,
                          mirror_w_um=40.0, mirror_l_um=4.0, tail_w_um=70.0, tail_l_um=2.0)
+# A wide pair of 400 fingers, where the substrate network carries a third of
+# the noise at 500 kHz; every length lies between two of the tables' lengths
+WIDE = model.Design(pair_w_um=4000.0, pair_l_um=0.5, pair_i_a=400e-6,
+                    mirror_w_um=600.0, mirror_l_um=2.4, tail_w_um=1500.0, tail_l_um=1.2)
+# The largest optimum of the sizing, pair W/L/I 17507/0.4/700 uA
+OPTIMUM = model.Design(pair_w_um=17507.0, pair_l_um=0.4, pair_i_a=700e-6,
+                       mirror_w_um=1038.0, mirror_l_um=2.0, tail_w_um=3194.0, tail_l_um=1.0)
+TABLE_W_UM = 10.0
 
 
 @pytest.fixture(scope="module")
@@ -59,30 +68,68 @@ def by_hand(table, fit, w_um, l_um, id_a):
                    reach[0], reach[-1], xtol=1e-12)
     per_width = w_um / float(table.arrays["w_um"])
     gm = gm_id * id_a
+    cgg, cgs, cgd = (table.at(key, gm_id, l_um) * per_width
+                     for key in ("dc_cgg_f", "dc_cgs_f", "dc_cgd_f"))
     return {
         "gm_id": gm_id, "gm": gm, "gamma": table.gamma(gm_id, l_um),
-        "cgg": table.at("dc_cgg_f", gm_id, l_um) * per_width,
-        "cgd": table.at("dc_cgd_f", gm_id, l_um) * per_width,
+        "beta": table.at("dc_gmb_s", gm_id, l_um) * per_width / gm,
+        "cgg": cgg, "cgd": cgd, "cgb": cgg - cgs - cgd,
+        "cigid": table.noise_at("noise_cigid", gm_id, l_um),
+        "c_ig": table.noise_at("noise_c_ig_f", gm_id, l_um) * per_width,
         "flicker": lambda f: fit.psd(l_um, w_um, id_a, gm, f),
     }
+
+
+def substrate_by_hand(device, w_um):
+    """rbulko + rwello of the model card, 0.002 + 0.001 (PMOS) or 0.002 +
+    0.002 (NMOS) ohm m times ng/w, over fingers of at most 10 um."""
+    count = math.ceil(w_um / 10.0 - 1e-9)
+    coefficient = 3000.0 if device == "sg13_hv_pmos" else 4000.0
+    return coefficient / (w_um / count)
+
+
+def gate_by_hand(device, w_um, l_um):
+    """PSP's gate resistance with rshg, rgo, rint, lvaro and lvarl of the card,
+    xgw = 0.1 um and the gate contacted at both ends."""
+    count = math.ceil(w_um / 10.0 - 1e-9)
+    finger = w_um / count
+    if device == "sg13_hv_pmos":
+        length = l_um - 0.001735
+        return 40.0 * (finger / 6 + 0.1) / (2 * length) / count + 15.0
+    length = l_um + 0.03499 * (1 - 0.09125 / l_um)
+    return (20.0 * (finger / 6 + 0.1) / (2 * length) + 3.0856 / (finger * length)) / count + 35.0
+
+
+def white_by_hand(device, point, w_um, l_um):
+    """(channel, bulk node, gate) PSDs in V^2/Hz: the table's white noise less
+    the substrate and gate resistance of its own 10 um finger, and the
+    device's own."""
+    own = (substrate_by_hand(device, TABLE_W_UM) * point["beta"] ** 2
+           + gate_by_hand(device, TABLE_W_UM, l_um))
+    channel = 4 * KT * (point["gamma"] / point["gm"] - TABLE_W_UM / w_um * own)
+    return (channel, 4 * KT * substrate_by_hand(device, w_um),
+            4 * KT * gate_by_hand(device, w_um, l_um))
+
+
+HAND_POINTS = {"hand": HAND, "grid": GRID_POINT, "wide": WIDE}
 
 
 @pytest.fixture(scope="module")
 def bench_figures(tmp_path_factory):
     """ngspice figures of the pair bench at each hand point, run once."""
-    designs = {"hand": HAND, "grid": GRID_POINT}
+    designs = HAND_POINTS
     folder = tmp_path_factory.mktemp("hand_bench")
     return {name: spice.run(pair_bench.deck(design), pair_bench.figures(), folder / name,
                             name=f"pair bench at the {name} point")
             for name, design in designs.items()}
 
 
-@pytest.mark.parametrize("name", ["hand", "grid"])
+@pytest.mark.parametrize("name", list(HAND_POINTS))
 def test_one_point_meets_the_hand_calculation(tt, bench_figures, name):
     pmos = tables.DeviceTable.load("sg13_hv_pmos", "tt", TABLES)
     nmos = tables.DeviceTable.load("sg13_hv_nmos", "tt", TABLES)
     fits = flicker.load(FIT)
-    d = {"hand": HAND, "grid": GRID_POINT}[name]
+    d = HAND_POINTS[name]
     figures = bench_figures[name]
     pair = by_hand(pmos, fits["sg13_hv_pmos", "tt"], d.pair_w_um, d.pair_l_um, d.pair_i_a)
     load = by_hand(nmos, fits["sg13_hv_nmos", "tt"], d.mirror_w_um, d.mirror_l_um,
@@ -91,6 +138,12 @@ def test_one_point_meets_the_hand_calculation(tt, bench_figures, name):
                    2 * d.pair_i_a)
     for point in (pair, load, tail):
         assert 7.5 < point["gm_id"] < 20
+    pair_ch, pair_bulk, pair_gate = white_by_hand("sg13_hv_pmos", pair, d.pair_w_um,
+                                                  d.pair_l_um)
+    load_ch, load_bulk, load_gate = white_by_hand("sg13_hv_nmos", load, d.mirror_w_um,
+                                                  d.mirror_l_um)
+    tail_ch, tail_bulk, tail_gate = white_by_hand("sg13_hv_pmos", tail, d.tail_w_um,
+                                                  d.tail_l_um)
 
     for f, figure in zip(FREQUENCIES, pair_bench.FREQUENCIES):
         w = 2 * math.pi * f
@@ -99,33 +152,58 @@ def test_one_point_meets_the_hand_calculation(tt, bench_figures, name):
         y0 = 1 / d.r_f_ohm + 1j * w * (d.c_dut_f + d.c_f_f + pair["cgd"])
         z = 1j * w * cx
         k = z / (2 * (1 + z / g1))
+        a1, a2 = y0 + z / 2 + k, y0 + z / 2 - k
 
-        # Each device, thermal then flicker
-        m1_thermal = 4 * KT * pair["gamma"] / g1 * abs(y0 + z / 2 + k) ** 2
-        m1_flicker = pair["flicker"](f) * abs(y0 + z / 2 + k) ** 2
-        m2_thermal = 4 * KT * pair["gamma"] / g1 * abs(y0 + z / 2 - k) ** 2
-        m2_flicker = pair["flicker"](f) * abs(y0 + z / 2 - k) ** 2
-        ml_thermal = 4 * KT * load["gamma"] * gl / g1**2 * abs(y0 + z / 2) ** 2
-        ml_flicker = load["flicker"](f) * gl**2 / g1**2 * abs(y0 + z / 2) ** 2
-        mt_thermal = 4 * KT * tail["gamma"] * gt * abs(k / g1) ** 2
-        mt_flicker = tail["flicker"](f) * gt**2 * abs(k / g1) ** 2
+        # Channel, with the induced gate current j w C_ig i_dc / gm of the
+        # correlated share c^2 of the pair's channel noise
+        c2, ig = pair["cigid"] ** 2, 1j * w * pair["c_ig"]
+        m1_channel = pair_ch * ((1 - c2) * abs(a1) ** 2
+                                + c2 * abs(a1 - ig * (1 + a2 / (2 * g1))) ** 2)
+        m2_channel = pair_ch * ((1 - c2) * abs(a2) ** 2 + c2 * abs(a2 - ig * a1 / (2 * g1)) ** 2)
+
+        # Substrate network at the inner bulk, through gmb and, for the pair, C_GB
+        beta, cgb = pair["beta"], pair["cgb"]
+        m1_bulk = pair_bulk * abs(beta * a1 + 1j * w * cgb * (1 - k / g1)) ** 2
+        m2_bulk = pair_bulk * abs(beta * a2 + 1j * w * cgb * k / g1) ** 2
+
+        # Gate resistance, outside M1's capacitances
+        m1_gate = pair_gate * abs(y0 - 1j * w * pair["cgd"]) ** 2
+        m2_gate = pair_gate * abs(y0) ** 2
+
+        mirror = gl**2 / g1**2 * abs(y0 + z / 2) ** 2
+        shaping = gt**2 * abs(k / g1) ** 2
+        m1_thermal = m1_channel + m1_bulk + m1_gate
+        m2_thermal = m2_channel + m2_bulk + m2_gate
+        ml_thermal = (load_ch + load["beta"] ** 2 * load_bulk + load_gate) * mirror
+        mt_thermal = (tail_ch + tail["beta"] ** 2 * tail_bulk + tail_gate) * shaping
+        m1_flicker = pair["flicker"](f) * abs(a1) ** 2
+        m2_flicker = pair["flicker"](f) * abs(a2) ** 2
+        ml_flicker = load["flicker"](f) * mirror
+        mt_flicker = tail["flicker"](f) * shaping
 
         hand = {"M1": (m1_thermal, m1_flicker), "M2": (m2_thermal, m2_flicker),
                 "ML1": (ml_thermal, ml_flicker), "ML2": (ml_thermal, ml_flicker),
                 "MT": (mt_thermal, mt_flicker)}
+        load_substrate = load["beta"] ** 2 * load_bulk * mirror
+        substrate = {"M1": m1_bulk, "M2": m2_bulk, "ML1": load_substrate,
+                     "ML2": load_substrate, "MT": tail["beta"] ** 2 * tail_bulk * shaping}
         noise = tt.noise(d, f)
         for device, (thermal, flick) in hand.items():
-            assert db(float(noise.parts_thermal[device])) == pytest.approx(db(thermal), abs=0.1)
-            assert db(float(noise.parts_flicker[device])) == pytest.approx(db(flick), abs=0.1)
+            assert db(float(noise.parts_thermal[device])) == pytest.approx(db(thermal), abs=0.01)
+            assert db(float(noise.parts_flicker[device])) == pytest.approx(db(flick), abs=0.01)
+        for device, part in substrate.items():
+            assert db(float(noise.parts_substrate[device])) == pytest.approx(db(part), abs=0.01)
         amplifier = sum(sum(pair_) for pair_ in hand.values())
+        shares = sum(substrate.values())
         modelled = float(model.pa_rthz(noise.amplifier_a2_hz))
         print(f"\n{name} point at {f / 1e3:g} kHz: amplifier, model "
               f"{db(float(noise.amplifier_a2_hz)):.4f} dB(A2/Hz) "
               f"({modelled:.5f} pA/rtHz), hand "
               f"{db(amplifier):.4f} dB(A2/Hz) ({math.sqrt(amplifier) * 1e12:.5f} pA/rtHz), "
+              f"substrate network {100 * shares / amplifier:.1f}% of it, "
               f"pair bench in ngspice {figures[figure]:.5f} pA/rtHz, model over ngspice "
               f"{20 * math.log10(modelled / figures[figure]):+.3f} dB")
-        assert db(float(noise.amplifier_a2_hz)) == pytest.approx(db(amplifier), abs=0.1)
+        assert db(float(noise.amplifier_a2_hz)) == pytest.approx(db(amplifier), abs=0.01)
         assert abs(20 * math.log10(modelled / figures[figure])) <= check_model.LIMIT_DB
         assert float(noise.op["M1"].gm_id) == pytest.approx(pair["gm_id"], rel=1e-6)
         assert float(noise.op["MT"].gm_id) == pytest.approx(tail["gm_id"], rel=1e-6)
@@ -198,7 +276,7 @@ def test_tail_at_low_frequency_follows_5_11(tt):
     noise = tt.noise(FIRST_CUT, f)
     pair, tail = noise.op["M1"], noise.op["MT"]
     gate = float(pair.cgg_f - pair.cgd_f)
-    drain = float((4 * KT * tail.gamma / tail.gm_s
+    drain = float((noise.gate_v2_hz["MT"]
                    + noise.parts_flicker["MT"] / noise.transfer["MT"]) * tail.gm_s**2)
     expected = drain * (2 * math.pi * f * gate) ** 2 / (4 * float(pair.gm_s) ** 2)
     assert db(float(noise.parts["MT"])) == pytest.approx(db(expected), abs=0.01)
@@ -254,6 +332,237 @@ def test_feedback_pole_holds_m1_c_gd_beside_c_f(tt):
 
 
 # ----------------------------------------------------------------------------
+# Substrate network, gate resistance and induced gate noise
+# ----------------------------------------------------------------------------
+
+def test_at_the_tables_own_size_the_white_noise_is_the_tables(tt):
+    design = dataclasses.replace(HAND, pair_w_um=TABLE_W_UM, pair_i_a=2e-6,
+                                 mirror_w_um=TABLE_W_UM, tail_w_um=TABLE_W_UM,
+                                 tail_l_um=8.0)
+    noise = tt.noise(design, 50e3)
+    for device in ("M1", "ML1", "MT"):
+        op = noise.op[device]
+        assert float(op.fingers) == 1
+        assert float(noise.gate_v2_hz[device]) == pytest.approx(
+            float(4 * KT * op.gamma / op.gm_s), rel=1e-12), device
+
+
+def test_substrate_noise_at_the_gate_stays_as_fingers_are_added(tt):
+    widths = np.array([10.0, 100.0, 1000.0, 10000.0])
+    design = dataclasses.replace(HAND, pair_w_um=widths, pair_l_um=0.4,
+                                 pair_i_a=widths * 35e-9)
+    noise = tt.noise(design, 50e3)
+    op = noise.op["M1"]
+    substrate = 4 * KT * op.r_sub_ohm * (op.gmb_s / op.gm_s) ** 2
+    assert op.fingers == pytest.approx(widths / 10)
+    assert op.r_sub_ohm == pytest.approx(np.full(4, 300.0))
+    assert substrate == pytest.approx(np.full(4, substrate[0]), rel=1e-9)
+
+    # The channel falls as 1/W, so the network's share of the white noise rises
+    share = substrate / noise.gate_v2_hz["M1"]
+    assert share[0] < 0.01 and share[-1] > 0.3
+    assert np.all(np.diff(share) > 0)
+
+
+def test_substrate_share_is_small_at_the_first_cut_and_large_at_an_optimum(tt):
+    freq = np.array(FREQUENCIES)
+    shares = {}
+    for name, design in (("first cut", FIRST_CUT), ("optimum", OPTIMUM)):
+        noise = tt.noise(design, freq)
+        shares[name] = sum(noise.parts_substrate.values()) / noise.amplifier_a2_hz
+        print(f"\nsubstrate network at the {name}: "
+              + ", ".join(f"{f / 1e3:g} kHz {100 * share:.1f}%"
+                          for f, share in zip(FREQUENCIES, shares[name])))
+    assert np.all((shares["first cut"] > 0.01) & (shares["first cut"] < 0.08))
+    assert np.all(shares["optimum"] > 0.3)
+
+
+def test_mirror_and_tail_bulks_follow_their_channel(tt):
+    noise = tt.noise(WIDE, np.array(FREQUENCIES))
+    for device in ("ML1", "ML2", "MT"):
+        op = noise.op[device]
+        assert noise.transfer_bulk[device] == pytest.approx(
+            noise.transfer[device] * (op.gmb_s / op.gm_s) ** 2, rel=1e-12)
+        assert noise.transfer_gate[device] == pytest.approx(noise.transfer[device], rel=1e-12)
+        assert noise.transfer_channel[device] == pytest.approx(noise.transfer[device],
+                                                               rel=1e-12)
+
+
+def test_m1_bulk_reaches_the_input_through_c_gb_as_well(tt):
+    f = 5e6
+    noise = tt.noise(OPTIMUM, f)
+    op = noise.op["M1"]
+    through_gmb = float(noise.transfer["M1"] * (op.gmb_s / op.gm_s) ** 2)
+    assert float(noise.transfer_bulk["M1"]) > 2 * through_gmb
+    assert float(noise.transfer_bulk["M2"]) == pytest.approx(
+        float(noise.transfer["M2"] * (op.gmb_s / op.gm_s) ** 2), rel=0.05)
+
+
+def test_induced_gate_noise_lowers_m1_of_a_wide_pair(tt):
+    noise = tt.noise(WIDE, np.array(FREQUENCIES))
+    ratio = noise.transfer_channel["M1"] / noise.transfer["M1"]
+    assert np.all(ratio < 1) and np.all(ratio[1:] < 0.97)
+    assert np.all(ratio > 1 - float(noise.op["M1"].cigid) ** 2)
+    quiet = model.Model("tt", TABLES, FIT)
+    lookup = quiet.lookups["sg13_hv_pmos"]
+    lookup.noise["cigid"] = np.zeros_like(lookup.noise["cigid"])
+    plain = quiet.noise(WIDE, np.array(FREQUENCIES))
+    assert plain.transfer_channel["M1"] == pytest.approx(plain.transfer["M1"], rel=1e-12)
+
+
+def test_model_fingers_are_those_of_the_bench():
+    for w_um in (0.5, 9.99, 10.0, 10.01, 400.0, 17507.0):
+        assert float(kit.fingers(pair_bench.PAIR, w_um)) == pair_bench.fingers(w_um)
+
+
+NOISE_LINE = r"^onoise_n\.xm1\.n(?:sg13_hv_pmos|sg13_hv_nmos)_(\w+) = (\S+)$"
+
+# Device, W, L, gm/ID and corner of the single devices met with ngspice
+SINGLE = (
+    ("sg13_hv_pmos", 10.0,    0.4, 15.0, "tt"),
+    ("sg13_hv_pmos", 100.0,   0.4, 15.0, "tt"),
+    ("sg13_hv_pmos", 1000.0,  0.4, 15.0, "tt"),
+    ("sg13_hv_pmos", 17500.0, 0.4, 15.0, "tt"),
+    ("sg13_hv_pmos", 1000.0,  4.0, 12.0, "tt"),
+    ("sg13_hv_pmos", 5.0,     0.4, 15.0, "tt"),
+    ("sg13_hv_nmos", 1000.0,  2.0, 12.0, "tt"),
+    ("sg13_hv_pmos", 1000.0,  0.4, 15.0, "ss"),
+    ("sg13_hv_nmos", 1000.0,  2.0, 12.0, "ff"),
+)
+
+
+@pytest.mark.parametrize("device, w_um, l_um, gm_id, corner", SINGLE)
+def test_a_device_meets_its_own_noise_run(tmp_path, device, w_um, l_um, gm_id, corner):
+    noise_model = tt_model(corner)
+    role = "pair" if device == "sg13_hv_pmos" else "mirror"
+    current = float(noise_model.current_a(role, w_um, l_um, gm_id))
+    count = int(kit.fingers(device, w_um))
+    sign = kit.device(device).polarity
+    pin = f"@n.xm1.n{device}"
+    freq = 1e6
+    deck = "\n".join([
+        "* one device at a fixed current, drain noise with gate and bulk held",
+        kit.model_line(corner),
+        f".temp {kit.corner(corner)[1]:g}",
+        f"Vd d 0 dc {sign}",
+        "Vg g 0 dc 0 ac 1",
+        f"XM1 d g 0 0 {device} w={w_um}u l={l_um}u ng={count} m=1",
+        "Hsense out 0 Vd 1",
+        ".control",
+        f"dc Vg 0 {2.0 * sign} {0.0005 * sign}",
+        f"let id = {-sign} * i(Vd)",
+        f"meas dc vg_at find v(g) when id={current}",
+        "alter Vg dc = $&vg_at",
+        "op",
+        f"let gm_op = {pin}[gm]",
+        'echo "gm_op = $&gm_op"',
+        f"noise v(out) Vg lin 1 {freq:g} {freq:g} 1",
+        "setplot noise1",
+        "print all",
+        "let density = onoise_spectrum",
+        'echo "density = $&density"',
+        ".endc", ".end", ""])
+    figures = spice.run(deck, ["gm_op", "density"], tmp_path / "run")
+    sources = {}
+    for name, value in re.findall(NOISE_LINE, (tmp_path / "run" / "run.log").read_text(),
+                                  re.MULTILINE):
+        sources[name] = sources.get(name, 0.0) + float(value) ** 2
+    gm = figures["gm_op"]
+    white = (figures["density"] ** 2 - sources["flicker"]) / gm**2
+    substrate = (sources["rbulk"] + sources["rwell"]) / gm**2
+
+    fields = ({"pair_w_um": w_um, "pair_l_um": l_um} if role == "pair"
+              else {"mirror_w_um": w_um, "mirror_l_um": l_um})
+    noise = noise_model.noise(dataclasses.replace(HAND, pair_i_a=current, **fields), freq)
+    name = "M1" if role == "pair" else "ML1"
+    op = noise.op[name]
+    kt4 = 4 * noise_model.kt
+    modelled = float(noise.gate_v2_hz[name])
+    modelled_substrate = float(kt4 * op.r_sub_ohm * (op.gmb_s / op.gm_s) ** 2)
+    scaled = float(kt4 * op.gamma / op.gm_s)
+    print(f"\n{device} {corner} {w_um:g}/{l_um:g} um, {count} fingers, "
+          f"{current * 1e6:.4g} uA: white gate-referred PSD at {freq / 1e6:g} MHz, ngspice "
+          f"{white:.5e}, model {modelled:.5e} V2/Hz ({100 * (modelled / white - 1):+.2f}%), "
+          f"tables scaled with 1/W {100 * (scaled / white - 1):+.1f}%; substrate network "
+          f"ngspice {substrate:.5e}, model {modelled_substrate:.5e} V2/Hz "
+          f"({100 * (modelled_substrate / substrate - 1):+.2f}%), "
+          f"{100 * substrate / white:.1f}% of the white noise")
+    assert gm == pytest.approx(float(op.gm_s), rel=0.01)
+    assert modelled == pytest.approx(white, rel=0.01)
+    assert modelled_substrate == pytest.approx(substrate, rel=0.01)
+    if w_um >= 1000:
+        assert scaled < 0.95 * white
+
+
+BENCH_LINE = r"^onoise_n\.x(m1|m2|ml1|ml2|mt)\.nsg13_hv_[np]mos_(\w+) = (\S+)$"
+SUBSTRATE_SOURCES = ("rbulk", "rwell", "rjuns", "rjund")
+CHANNEL_SOURCES = ("idid", "igig", "ididedge")
+
+
+# The largest pair of check-model's grid, where C_GG is three times C_DUT
+LONG_PAIR = model.Design(pair_w_um=3000.0, pair_l_um=4.0, pair_i_a=92e-6,
+                         mirror_w_um=136.0, mirror_l_um=2.0, tail_w_um=420.0, tail_l_um=1.0)
+
+
+# At 5 MHz the long pair is near its f_T of 6.9 MHz, where the bench's
+# channel noise of M1 falls about 9% below the model's
+@pytest.mark.parametrize("name, design, freq_hz, share", [
+    ("700 uA optimum", OPTIMUM, 500e3, 0.1), ("700 uA optimum", OPTIMUM, 5e6, 0.1),
+    ("3000/4.0 um pair", LONG_PAIR, 500e3, 0.1), ("3000/4.0 um pair", LONG_PAIR, 5e6, 0.12)])
+def test_parts_meet_the_bench_breakdown(tt, tmp_path, name, design, freq_hz, share):
+    deck = pair_bench.deck(design, title=f"pair bench, {name}")
+    deck = deck[:deck.index(".control")] + "\n".join([
+        ".control", "op", f"noise v(fb) Iin lin 1 {freq_hz:g} {freq_hz:g} 1", "setplot noise1",
+        "print all", "let input = inoise_spectrum", "let output = onoise_spectrum",
+        'echo "input = $&input"', 'echo "output = $&output"', ".endc", ".end", ""])
+    figures = spice.run(deck, ["input", "output"], tmp_path / "run")
+    gain = figures["output"] / figures["input"]
+    sources = {}
+    for device, source, value in re.findall(BENCH_LINE, (tmp_path / "run" / "run.log")
+                                            .read_text(), re.MULTILINE):
+        key = (device.upper(), source)
+        sources[key] = sources.get(key, 0.0) + (float(value) / gain) ** 2
+    total = figures["input"] ** 2
+    noise = tt.noise(design, freq_hz)
+
+    lines = []
+    for device in model.DEVICES:
+        simulated = {
+            "substrate": sum(sources.get((device, name), 0.0) for name in SUBSTRATE_SOURCES),
+            "gate": sources[device, "rgate"],
+            "channel": sum(sources.get((device, name), 0.0) for name in CHANNEL_SOURCES)}
+        substrate, gate = (float(noise.parts_substrate[device]),
+                           float(noise.parts_gate[device]))
+        modelled = {"substrate": substrate, "gate": gate,
+                    "channel": float(noise.parts_thermal[device]) - substrate - gate}
+        lines.append(f"{device} " + ", ".join(
+            f"{part} {100 * simulated[part] / total:.2f}%/{100 * modelled[part] / total:.2f}%"
+            for part in simulated))
+        for part in simulated:
+            assert modelled[part] == pytest.approx(simulated[part], abs=0.01 * total,
+                                                   rel=share), (device, part)
+    difference = 10 * math.log10(float(noise.amplifier_a2_hz) / total)
+    channel = float(noise.parts_thermal["M1"] - noise.parts_substrate["M1"]
+                    - noise.parts_gate["M1"])
+    plain = channel * float(noise.transfer["M1"] / noise.transfer_channel["M1"])
+    print(f"\n{name} at {freq_hz / 1e3:g} kHz, share of the bench's noise, ngspice/model: "
+          + "; ".join(lines) + f"; M1's channel without its induced gate noise "
+          f"{100 * plain / total:.2f}%; amplifier {figures['input'] * 1e12:.4f} pA/rtHz in "
+          f"ngspice, model over ngspice {difference:+.2f} dB")
+    assert abs(difference) < 0.3
+
+
+_MODELS = {}
+
+
+def tt_model(corner):
+    """The model at a corner, loaded once."""
+    if corner not in _MODELS:
+        _MODELS[corner] = model.Model(corner, TABLES, FIT)
+    return _MODELS[corner]
+
+
+# ----------------------------------------------------------------------------
 # The model's algebra against ngspice on its own small-signal circuit
 # ----------------------------------------------------------------------------
 
@@ -264,15 +573,33 @@ def test_feedback_pole_holds_m1_c_gd_beside_c_f(tt):
 def test_transfers_meet_an_ac_run_of_the_small_signal_circuit(tt, tmp_path, design, freq_hz):
     noise = tt.noise(design, freq_hz)
     pair, load, tail = noise.op["M1"], noise.op["ML1"], noise.op["MT"]
-    deck = model_cases.small_signal_deck(float(pair.gm_s), float(pair.cgg_f),
-                                         float(pair.cgd_f), float(load.gm_s), design, freq_hz)
-    figures = spice.run(deck, ["z", "m1", "m2", "ml1", "ml2", "mt"], tmp_path / "run")
+    deck = model_cases.small_signal_deck(
+        float(pair.gm_s), float(pair.cgg_f), float(pair.cgd_f), float(load.gm_s), design,
+        freq_hz, pair_cgb=float(pair.cgb_f), pair_gmb=float(pair.gmb_s),
+        pair_c_ig=float(pair.c_ig_f))
+    figures = spice.run(deck, model_cases.names(), tmp_path / "run")
     gm = {"M1": pair.gm_s, "M2": pair.gm_s, "ML1": load.gm_s, "ML2": load.gm_s,
           "MT": tail.gm_s}
+
+    def simulated(name):
+        return (figures[name] / figures["z"]) ** 2
+
     misses = {}
     for device in model.DEVICES:
-        simulated = (figures[device.lower()] / figures["z"]) ** 2
-        misses[device] = db(float(noise.transfer[device] / gm[device] ** 2)) - db(simulated)
+        misses[device] = db(float(noise.transfer[device] / gm[device] ** 2)) - db(
+            simulated(device.lower()))
+    for device, run in (("M1", "1"), ("M2", "2")):
+        misses[f"{device} bulk"] = db(float(noise.transfer_bulk[device])) - db(
+            simulated(f"b{run}"))
+        misses[f"{device} gate"] = db(float(noise.transfer_gate[device])) - db(
+            simulated(f"g{run}"))
+
+        # The correlated share alone, from the channel's transfer
+        c2 = float(pair.cigid) ** 2
+        correlated = (float(noise.transfer_channel[device])
+                      - (1 - c2) * float(noise.transfer[device])) / c2
+        misses[f"{device} induced"] = db(correlated / float(pair.gm_s) ** 2) - db(
+            simulated(f"c{run}"))
     print(f"\nsmall-signal circuit at {freq_hz / 1e3:g} kHz, model less ngspice (dB): "
           + ", ".join(f"{device} {miss:+.5f}" for device, miss in misses.items()))
     for device, miss in misses.items():

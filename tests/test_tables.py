@@ -50,6 +50,31 @@ def test_gamma_comes_back_from_the_white_part(table):
     assert table.gamma(11.0, 1.3) == pytest.approx(cases.GAMMA, rel=1e-6)
 
 
+def test_induced_gate_noise_comes_back_as_c_ig(table):
+    arrays = table.arrays
+    assert arrays["noise_cigid"] == pytest.approx(np.full(len(arrays["noise_l_um"]),
+                                                          cases.CIGID))
+    expected = cases.C_IG_F_UM2 * arrays["w_um"] * arrays["noise_l_um"]
+    assert arrays["noise_c_ig_f"] == pytest.approx(expected, rel=1e-9)
+    assert table.noise_at("noise_c_ig_f", 11.0, 2.0) == pytest.approx(
+        cases.C_IG_F_UM2 * 10.0 * 2.0, rel=1e-9)
+
+
+def test_uncorrelated_gate_noise_gives_no_c_ig():
+    results = cases.raw()
+    results["noise"]["cigid"] = np.zeros_like(results["noise"]["cigid"])
+    arrays = tables.build(results, "sg13_hv_nmos", "tt", cases.PLAN, "table_cases")
+    assert np.all(arrays["noise_c_ig_f"] == 0)
+    assert np.isfinite(arrays["noise_c_ig_f"]).all()
+
+
+def test_gmb_is_kept_beside_gm(table):
+    arrays = table.arrays
+    assert arrays["dc_gmb_s"] == pytest.approx((cases.N - 1) * arrays["dc_gm_s"])
+    assert table.at("dc_gmb_s", 12.0, 2.0) == pytest.approx(
+        (cases.N - 1) * table.at("dc_gm_s", 12.0, 2.0), rel=1e-9)
+
+
 def test_per_unit_columns(table):
     arrays = table.arrays
     w, lengths = arrays["w_um"], arrays["dc_l_um"][:, None, None]
@@ -142,6 +167,13 @@ def test_gamma_grid_meets_gamma_between_noise_points(table):
 def test_unknown_column_fails(table):
     with pytest.raises(tables.TableError, match="no DC column dc_vth"):
         table.at("dc_vth", 10.0, 1.0)
+
+
+def test_unknown_noise_key_fails(table):
+    with pytest.raises(tables.TableError, match="no noise key noise_sfl"):
+        table.noise_at("noise_sfl", 10.0, 1.0)
+    with pytest.raises(tables.TableError, match="no .noise point"):
+        table.noise_at("noise_cigid", 26.0, 1.0)
 
 
 # ----------------------------------------------------------------------------

@@ -2,6 +2,8 @@
 # model_cases.py   Synthetic look-ups and the model's small-signal deck
 # ----------------------------------------------------------------------------
 
+import math
+
 import numpy as np
 
 from pownoise import model
@@ -34,7 +36,9 @@ SOURCES = ("M1", "M2", "ML1", "ML2", "MT")
 # The pair's output drives R_F and C_F through an ideal unity buffer, and a
 # 1e12 ohm load gives the output node a DC path. M1's C_GD still loads that
 # node, so a long pair's gain falls to about 100 at 5 MHz, where the model's
-# is infinite.
+# is infinite. Each pair device has its capacitances on an inner gate behind
+# a source for the gate resistance's noise, and an inner bulk behind one for
+# the substrate network's, held to the common source.
 DECK = """\
 * small-signal circuit of the noise model
 Iin    0   inn  dc 0 ac 0
@@ -42,11 +46,19 @@ Cdut   inn 0    {c_dut}
 Rf     inn fb   {r_f}
 Cf     inn fb   {c_f}
 Eb     fb  0    out 0 1
-Cgd1   inn out  {cgd}
-Cx1    inn s    {cx}
-Cx2    s   0    {cx}
-G1     s   out  s inn {gm}
-G2     s   dm   s 0   {gm}
+VG1    inn g1   dc 0 ac 0
+Cgd1   g1  out  {cgd}
+Cgs1   g1  s    {cgs}
+Cgb1   g1  b1   {cgb}
+VB1    b1  s    dc 0 ac 0
+VG2    0   g2   dc 0 ac 0
+Cgs2   g2  s    {cgs}
+Cgb2   g2  b2   {cgb}
+VB2    b2  s    dc 0 ac 0
+G1     s   out  s g1 {gm}
+G1b    s   out  s b1 {gmb}
+G2     s   dm   s g2 {gm}
+G2b    s   dm   s b2 {gmb}
 Gl2    dm  0    dm 0  {gml}
 Gl1    out 0    dm 0  {gml}
 Ro     out 0    1e12
@@ -55,20 +67,41 @@ IM2    s   dm   dc 0 ac 0
 IML1   out 0    dc 0 ac 0
 IML2   dm  0    dc 0 ac 0
 IMT    0   s    dc 0 ac 0
+IC1    out s    dc 0 ac 0
+IGS1   g1  s    dc 0 ac 0 90
+IGD1   g1  out  dc 0 ac 0 90
+IC2    dm  s    dc 0 ac 0
+IGS2   g2  s    dc 0 ac 0 90
+IGD2   g2  dm   dc 0 ac 0 90
 .control
 {runs}
 .endc
 .end
 """
 
+# Printed name and the sources each run drives, with their magnitudes. The
+# correlated runs drive 1 A of drain noise from drain to source with its
+# induced gate current, half to each side, 90 degrees ahead.
+RUNS = (("z", ("Iin",)), *((each.lower(), (f"I{each}",)) for each in SOURCES),
+        ("b1", ("VB1",)), ("b2", ("VB2",)), ("g1", ("VG1",)), ("g2", ("VG2",)),
+        ("c1", ("IC1", "IGS1", "IGD1")), ("c2", ("IC2", "IGS2", "IGD2")))
 
-def small_signal_deck(pair_gm, pair_cgg, pair_cgd, mirror_gm, design, freq_hz):
-    """Deck printing z (the transimpedance) and one output per noise current."""
+
+def small_signal_deck(pair_gm, pair_cgg, pair_cgd, mirror_gm, design, freq_hz,
+                      pair_cgb=0.0, pair_gmb=0.0, pair_c_ig=0.0):
+    """Deck printing z (the transimpedance) and one output per noise source."""
+    half = math.pi * freq_hz * pair_c_ig / pair_gm
+    magnitude = {"IGS1": half, "IGD1": half, "IGS2": half, "IGD2": half}
     runs = []
-    for source, name in (("Iin", "z"), *((f"I{each}", each.lower()) for each in SOURCES)):
-        runs += [f"alter {source} ac = 1", f"ac lin 1 {freq_hz:.6g} {freq_hz:.6g}",
-                 f"let {name} = mag(v(out))", f'echo "{name} = $&{name}"',
-                 f"alter {source} ac = 0"]
+    for name, sources in RUNS:
+        runs += [f"alter {source} ac = {magnitude.get(source, 1):.9g}" for source in sources]
+        runs += [f"ac lin 1 {freq_hz:.6g} {freq_hz:.6g}",
+                 f"let {name} = mag(v(out))", f'echo "{name} = $&{name}"']
+        runs += [f"alter {source} ac = 0" for source in sources]
     return DECK.format(c_dut=design.c_dut_f, r_f=design.r_f_ohm, c_f=design.c_f_f,
-                       cgd=pair_cgd, cx=pair_cgg - pair_cgd, gm=pair_gm, gml=mirror_gm,
-                       runs="\n".join(runs))
+                       cgd=pair_cgd, cgs=pair_cgg - pair_cgd - pair_cgb, cgb=pair_cgb,
+                       gm=pair_gm, gmb=pair_gmb, gml=mirror_gm, runs="\n".join(runs))
+
+
+def names():
+    return [name for name, _ in RUNS]

@@ -19,6 +19,8 @@ EF         = 1.0
 COX_F_UM2  = 4.5e-15
 OVERLAP_F  = 2.0e-16   # gate-bulk overlap, per um of W
 CGD_F_UM   = 0.35e-15
+CIGID      = 0.5       # correlation of the induced gate noise
+C_IG_F_UM2 = 1.5e-15   # its C_ig, per um2 of gate
 
 PLAN = characterize.Plan(devices=("sg13_hv_nmos",), corners=("tt",),
                          lengths_um=(1.0, 2.0, 4.0), vds_v=(0.5, 1.0))
@@ -58,6 +60,7 @@ def raw(plan=PLAN, corner="tt", device="sg13_hv_nmos", spectrum=None, scale=1.0)
             id_a, gm_s = sweep(vgs, l_um, w, temp_c, vds, scale)
             arrays["id"][i, j] = id_a
             arrays["gm"][i, j] = gm_s
+            arrays["gmb"][i, j] = (N - 1) * gm_s
             arrays["gds"][i, j] = 0.02 * id_a / (1 + 0.02 * vds) + 1e-15
             intrinsic = (2 / 3) * COX_F_UM2 * w * l_um * np.clip(vgs - VT + 0.3, 0.1, 1)
             arrays["cgs"][i, j] = intrinsic + 0.5 * CGD_F_UM * w
@@ -68,7 +71,7 @@ def raw(plan=PLAN, corner="tt", device="sg13_hv_nmos", spectrum=None, scale=1.0)
     freq = plan.freq_hz()
     kt4 = 4 * tables.BOLTZMANN * (temp_c + 273.15)
     at_vds = plan.vds_v.index(plan.noise_vds_v)
-    noise = {name: [] for name in ("l_um", "vgs_v", "id_a", "gm_s", "cgg_f", "svg_v2_hz")}
+    noise = {name: [] for name in characterize.NOISE_COLUMNS}
     for i, l_um in enumerate(lengths):
         id_a, gm_s = arrays["id"][i, at_vds], arrays["gm"][i, at_vds]
         reached, _ = characterize.bias_points(vgs, id_a, gm_s, plan.gm_id_targets)
@@ -81,6 +84,11 @@ def raw(plan=PLAN, corner="tt", device="sg13_hv_nmos", spectrum=None, scale=1.0)
             noise["id_a"].append(point_id)
             noise["gm_s"].append(point_gm)
             noise["cgg_f"].append(1e-15 * w * l_um)
+            noise["sid_a2_hz"].append(kt4 * GAMMA * point_gm)
+            noise["sig_a2_hz"].append(kt4 * GAMMA * point_gm * (CIGID * 2e3 * np.pi
+                                                                 * C_IG_F_UM2 * w * l_um
+                                                                 / point_gm) ** 2)
+            noise["cigid"].append(CIGID)
             noise["svg_v2_hz"].append(psd if spectrum is None else spectrum(freq, psd))
 
     return {"l_um": lengths, "vds_v": np.array(plan.vds_v), "vgs_v": vgs, **arrays,

@@ -13,9 +13,10 @@ The following table gives the sweeps. Voltages and currents are magnitudes, so a
 | Lengths L | the kit's minimum (0.45 um NMOS, 0.40 um PMOS), 0.6, 0.8, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0 um |
 | MOS corners | tt (27 C), ss (85 C), ff (-40 C), sf and fs (27 C), sections of cornerMOShv.lib |
 | DC sweep | \|V_GS\| from 0 to 3.3 V in 10 mV steps, at \|V_DS\| = 0.1, 0.2, 0.4, 0.7, 1.0, 1.65, 2.5 and 3.3 V |
-| DC values | I_D, gm, gds, C_GG, C_GS, C_GD |
+| DC values | I_D, gm, gmb, gds, C_GG, C_GS, C_GD |
 | Noise bias | \|V_DS\| = 1.0 V, V_GS for gm/ID = 5, 7.5, 10, ..., 25 1/V, from the DC sweep at that V_DS |
 | Noise sweep | .noise from 10 Hz to 10 MHz, 10 points a decade (61 frequencies) |
+| Noise figures of PSP | sid, sig and cigid of the .op at each bias point |
 
 Every length is also a noise length, so 2 um is among them for the flicker fit to leave out and compare.
 
@@ -40,9 +41,9 @@ The following table gives the keys of each .npz file. n is the number of noise b
 
 | Key | Shape | Unit | Content |
 |---|---|---|---|
-| format, device, corner, kit, temp_c, w_um, command | scalar | | table format (1), names, temperature in C, W in um, and the command that wrote the file |
+| format, device, corner, kit, temp_c, w_um, command | scalar | | table format (2), names, temperature in C, W in um, and the command that wrote the file |
 | dc_l_um, dc_vds_v, dc_vgs_v | axes | um, V, V | DC axes |
-| dc_id_a, dc_gm_s, dc_gds_s | [L, V_DS, V_GS] | A, S, S | drain current, gm, gds of the W = 10 um device |
+| dc_id_a, dc_gm_s, dc_gmb_s, dc_gds_s | [L, V_DS, V_GS] | A, S, S, S | drain current, gm, gmb, gds of the W = 10 um device |
 | dc_cgg_f, dc_cgs_f, dc_cgd_f | [L, V_DS, V_GS] | F | C_GG, C_GS and C_GD, overlaps included (section 4) |
 | dc_id_w_a_um | [L, V_DS, V_GS] | A/um | I_D/W |
 | dc_gm_id | [L, V_DS, V_GS] | 1/V | gm/ID, NaN where I_D is not positive |
@@ -59,6 +60,10 @@ The following table gives the keys of each .npz file. n is the number of noise b
 | noise_white_v2_hz | [n] | V^2/Hz | white part of noise_svg_v2_hz |
 | noise_gamma | [n] | | gamma of equation 5.13, noise_white_v2_hz gm / 4kT |
 | noise_white_fit_error | [n] | | largest log residual of the white-part fit |
+| noise_sid_a2_hz | [n] | A^2/Hz | PSP's white channel noise sid of the drain current |
+| noise_sig_a2_hz | [n] | A^2/Hz | PSP's induced gate noise sig, at 1 kHz |
+| noise_cigid | [n] | | PSP's cigid, the correlation of the induced gate noise with the drain noise |
+| noise_c_ig_f | [n] | F | C_ig of the induced gate noise (section 4) |
 
 `tables.read(device, corner)` returns every key after checking keys, shapes, finite values and the format. A missing, garbled or truncated file fails with a message that names it. `tables.read_noise(device, corner)` returns the ten noise keys that the flicker fit reads: noise_l_um, noise_w_um, noise_vgs_v, noise_vds_v, noise_id_a, noise_gm_s, noise_freq_hz, noise_svg_v2_hz, noise_white_v2_hz and noise_gamma.
 
@@ -68,11 +73,13 @@ C_GG is PSP's intrinsic cgg plus its overlaps cgsol and cgdol, plus the gate-bul
 
 n and I_spec are fitted per device, corner and length to equation 5.17 at \|V_DS\| = 1.0 V, by least squares in log(gm/ID) over the part of the sweep where gm/ID falls steadily with V_GS, down to gm/ID = 3 1/V. The inversion coefficient of every point is then I_D/I_spec.
 
-The noise deck senses the drain current with a 1 ohm current-controlled voltage source while gate and drain sit on ideal sources, so its output density is the drain noise current S_In. The table stores S_In/gm^2 with gm of the operating point. The white part S_white comes from a least-squares fit of S(f) = A/f^EF + S_white in log(S), over the frequencies below f_T/10 of the bias point, with at least 8 such frequencies. The build fails when the fit's log residual exceeds 0.05 at any frequency, or when the white part is under a quarter of the PSD at the highest fitted frequency, where flicker would hide it. gamma = S_white gm/(4kT), with T of the corner.
+The noise deck senses the drain current with a 1 ohm current-controlled voltage source while gate and drain sit on ideal sources, so its output density is the drain noise current S_In. Held gate and bulk hide the induced gate noise and keep the device's own substrate network and gate resistance in S_In, for one finger of 10 um. The table stores S_In/gm^2 with gm of the operating point. The white part S_white comes from a least-squares fit of S(f) = A/f^EF + S_white in log(S), over the frequencies below f_T/10 of the bias point, with at least 8 such frequencies. The build fails when the fit's log residual exceeds 0.05 at any frequency, or when the white part is under a quarter of the PSD at the highest fitted frequency, where flicker would hide it. gamma = S_white gm/(4kT), with T of the corner.
+
+PSP drives a share cigid^2 of its channel noise sid into a gate current as well, which rises with frequency and is sig at 1 kHz. The table keeps C_ig = gm sqrt(sig / (cigid^2 sid)) / (2 pi 1 kHz), so that the gate current is j omega C_ig i_dc/gm for the correlated drain noise i_dc, and C_ig is zero where cigid is. The noise model reads cigid and C_ig beside gamma ("Noise model of the TIA's amplifier", section 2.1).
 
 ## 5 Interpolation
 
-`tables.DeviceTable` interpolates any DC column at a given gm/ID, L and \|V_DS\| (by default 1.0 V, that of the noise runs), linearly in log(L), in V_DS and in gm/ID, and in the log of the value for every column but V_GS. Each sweep is first resampled onto a gm/ID grid along the part where gm/ID falls steadily with V_GS. `DeviceTable.gamma` interpolates gamma between the noise points in gm/ID and log(L). A point outside the swept lengths or V_DS, or at a gm/ID that a length does not reach, fails with a message. Corners are separate processes and are not interpolated between. `tables.Tables` holds the corners of one device and gives a column at a named corner, or the corner with the highest or lowest value.
+`tables.DeviceTable` interpolates any DC column at a given gm/ID, L and \|V_DS\| (by default 1.0 V, that of the noise runs), linearly in log(L), in V_DS and in gm/ID, and in the log of the value for every column but V_GS. Each sweep is first resampled onto a gm/ID grid along the part where gm/ID falls steadily with V_GS. `DeviceTable.gamma` interpolates gamma between the noise points in gm/ID and log(L), and `DeviceTable.noise_at` any other noise key the same way. A point outside the swept lengths or V_DS, or at a gm/ID that a length does not reach, fails with a message. Corners are separate processes and are not interpolated between. `tables.Tables` holds the corners of one device and gives a column at a named corner, or the corner with the highest or lowest value.
 
 The following table gives values at tt and \|V_DS\| = 1.0 V from the tables of the run in section 8.
 
@@ -122,13 +129,14 @@ The PSD at 10 MHz of the same noise point must also lie between 1.0 and 1.1 time
 
 ## 8 Build time
 
-The following table gives the wall time of `make tables` from an empty build/tables/, as `make bench-tables WORKERS=4` printed it on the sources of this commit, on this machine of 8 cores shared with other work. The run kept to 4 workers because the machine was shared.
+The following table gives the wall time of `make tables` from an empty build/tables/, as `make bench-tables WORKERS=3` printed it on the sources of this commit, on this machine of 8 cores shared with other work. The run kept to 3 workers because the machine was shared. The second row gives, for comparison, the same two commands (`pownoise characterize --workers 3` and `pownoise plot`) on the sources of commit 40321b6, before gmb and PSP's noise figures were added, run just before it.
 
-| ngspice runs | Workers | Wall time | Of which the runs | Load average before (1, 5, 15 min) |
-|---|---|---|---|---|
-| 200 | 4 | 14.3 s | 7.7 s | 5.54, 5.09, 3.92 |
+| Sources | ngspice runs | Workers | Wall time | Of which the runs | Load average before (1, 5, 15 min) |
+|---|---|---|---|---|---|
+| this commit | 200 | 3 | 18.7 s | 11.2 s | 0.67, 0.83, 1.59 |
+| commit 40321b6 | 200 | 3 | 22.2 s | 11.8 s | 0.31, 0.77, 1.59 |
 
-The rest of the time is the ten figures of build/plots/ and the fits. The goal of 2 minutes on 8 cores is met with room to spare.
+The added column and figures cost no run of their own and no time that the spread between runs shows. The rest of the time is the ten figures of build/plots/ and the fits. The goal of 2 minutes on 8 cores is met with room to spare.
 
 ## 9 Model behaviour and limits of the tables
 
@@ -140,5 +148,5 @@ The rest of the time is the ten figures of build/plots/ and the fits. The goal o
 - gm/ID = 25 1/V is out of reach at ss (85 C) for both devices, and 22.5 1/V too for sg13_hv_pmos. At fs, 25 1/V is out of reach for sg13_hv_pmos at L of 1.4 um and more. `pownoise characterize` prints these as notes, and the noise runs hold 70 to 90 points per table.
 - Equation 5.17 meets PSP's gm/ID within 3 to 6% at most lengths and corners, and within 11% for sg13_hv_nmos at ff.
 - The tables hold V_SB = 0 only. The input pair of the block has its NWell at `vdd`, about 0.7 V above its sources, which the tables do not cover.
-- The tables hold one finger of 10 um. Junction capacitances and the changes with the number of fingers are not in them.
+- The tables hold one finger of 10 um. Junction capacitances are not in them. The noise model adds the gate resistance and the substrate network of other widths and finger counts from the model cards ("Noise model of the TIA's amplifier", section 2.1).
 - Operating-point values are read from ngspice's printed lines with six significant digits.
