@@ -147,7 +147,7 @@ A_1 = Y_0 + Z/2 + K and A_2 = Y_0 + Z/2 - K are the brackets of (9) and (10), an
      - The tables' white part less the substrate network and gate resistance of their own finger, scaled as (7) scales it. At W = W_t the white noise of a device is the tables' own.
    * - 17, 18
      - PSP 103.6: the share cigid^2 of the channel noise drives a gate current, half into the source and half into the drain
-     - The tables' noise runs print PSP's sid, sig (its induced gate noise at 1 kHz) and cigid at every bias point, and keep C_ig = g_m sqrt(sig / (cigid^2 sid)) / (2 pi 1 kHz), so that the gate current is j omega C_ig i_dc / g_m for the correlated drain noise i_dc. M1 draws it from the input, where it takes away part of the correlated share, since both rise with omega. M2 draws it from ``vref``, which leaves only its return through the common source.
+     - The tables' noise runs print PSP's sid, sig (its induced gate noise at 1 kHz) and cigid at every bias point, and keep C_ig = g_m sqrt(sig / (cigid^2 sid)) / (2 pi 1 kHz), so that the gate current is j omega C_ig i_dc / g_m for the correlated drain noise i_dc. M1 draws it from the input, where it takes away part of the correlated share, since both rise with omega. M2 draws it from ``vref``, so it acts only through the halves that enter M2's source and drain, which (18) weighs by A_1 / (2 g_m1).
    * - 17, 18
      - The circuit of section 1 with each pair device's inner bulk moved by v_b against the common source
      - The drain current moves by g_mb v_b and the gate charge by C_GB v_b. For M1 both reach the input, and C_GB raises the weight 2.6 times over that of g_mb alone at the 700 uA optimum at 500 kHz. For M2 the charge flows into ``vref``. The gate resistance's noise lies outside the gate's capacitances, so M1's reaches the input through Y_0 less M1's own C_GD, and M2's through Y_0.
@@ -364,7 +364,7 @@ tests/test_model.py computes three points by hand from ``tables.DeviceTable`` lo
 
 The same file holds the laws of section 2. R_F's part is exactly 4kT/R_F at 100 kOhm and 10 MOhm. Doubling C_DUT raises the parts of M1, M2 and the mirror at 5 MHz as \|Y\|^2 of (9) to (11) says, within 0.01 dB, and leaves the tail's part alone. At the first cut M1's transfer meets \|G + j omega (C_DUT + C_F + C_GG)\|^2 and M2's meets \|G + j omega (C_DUT + C_F + C_GD)\|^2 at 5 MHz within 0.02 dB, and with C_GG and C_GD exchanged both miss by more than 0.5 dB. The tail's part at 50 kHz meets equation 5.11 within 0.01 dB. With every KF set to zero only the thermal parts are left.
 
-The laws of section 2.1 are these. At the tables' own size, one finger of 10 um, each device's white noise is the tables' 4kT gamma/g_m exactly. At a fixed current density and L = 0.4 um the substrate network's gate-referred noise is the same from 10 um in one finger to 10,000 um in 1000, while its share of the white noise rises from under 1% to over 30%. The substrate network carries 3.0% to 5.0% of the amplifier's noise at the first cut and 36.4%, 62.6% and 64.5% at 50 kHz, 500 kHz and 5 MHz at the 700 uA optimum (pair 17507/0.4 um, mirror 1038/2 um, tail 3194/1 um), as ``pytest -s tests/test_model.py -k share_is_small`` printed them. There, at 5 MHz, C_GB raises M1's bulk weight to over twice that of g_mb alone, while M2's stays within 5% of it. The mirror's and the tail's bulk weights are beta^2 times their channel's. The induced gate noise lowers M1's channel weight at the wide pair of section 6.2, by under 1% at 50 kHz and over 3% at 500 kHz and 5 MHz, by less than the share cigid^2, and with cigid set to zero the channel weight is that of the drain current alone.
+The laws of section 2.1 are these. At the tables' own size, one finger of 10 um, each device's white noise is the tables' 4kT gamma/g_m exactly. At a fixed current density and L = 0.4 um the substrate network's gate-referred noise is the same from 10 um in one finger to 10,000 um in 1000, while its share of the white noise rises from under 1% to over 30%. The substrate network carries 3.0% to 5.0% of the amplifier's noise at the first cut and 36.4%, 62.6% and 64.5% at 50 kHz, 500 kHz and 5 MHz at the 700 uA optimum (pair 17507/0.4 um, mirror 1038/2 um, tail 3194/1 um), as ``pytest -s tests/test_model.py -k share_is_small`` printed them. There, at 5 MHz, C_GB raises M1's bulk weight to over twice that of g_mb alone, while M2's stays within 5% of it. The mirror's and the tail's bulk weights are beta^2 times their channel's. The induced gate noise lowers M1's channel weight at the wide pair of section 6.2 at every frequency, by over 3% at 500 kHz and 5 MHz and by less than the share cigid^2, and with cigid set to zero the channel weight is that of the drain current alone.
 
 6.4 Single devices in ngspice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
