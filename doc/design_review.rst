@@ -27,7 +27,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - major
      - R_F is noiseless in the pair bench and the amplifier's own noise is compared. The grid starts at W = 2 um and holds three lengths. check-model fails when no grid point has a modelled flicker part at least 6 dB above its thermal part (pownoise architecture, section 3.2).
      - ``make check-model`` on a clean copy and with the flicker_dropped patch, printing the dB difference of each point, and one point compared with a hand calculation.
-     - covered: ``make check-model`` compares the amplifier's own noise, R_F noiseless, at 64 grid points (pair W from 2 um, L of 0.4, 1.0 and 4.0 um, and four large pairs up to 3000/4 um) and meets ngspice within 0.27, 0.42 and 0.33 dB at 50 kHz, 500 kHz and 5 MHz, with no listed miss. At the grid's most flicker-bound point (W = 2 um, L = 0.4 um, 3.5 uA, gate area 0.8 um2, flicker 8.4 dB over thermal) dropping the flicker term moves the amplifier noise at 50 kHz from 1.3815 to 0.4896 pA/rtHz, by -9.01 dB, and the total with R_F by -7.09 dB (make check-model on the sources and on a copy with tests/faults/flicker_dropped.patch). The fault flicker_dropped fails check-model with 44 of 64 points more than 2 dB off at 50 kHz, and is caught (signoff run). The hand calculation meets the model within 0.0001 dB at the grid point W = 5 um, L = 1 um, 1.05 uA, where ngspice gives 0.945 pA/rtHz at 50 kHz, 0.08 dB above the model (tests/test_model.py).
+     - covered: ``make check-model`` compares the amplifier's own noise, R_F noiseless, at 70 grid points (pair W from 2 um, L of 0.4, 1.0 and 4.0 um, four large pairs up to 3000/4 um and six optima up to 17507/0.4 um) and meets ngspice within 0.19, 0.18 and 0.25 dB at 50 kHz, 500 kHz and 5 MHz at every one of its 70 points, the model's optima among them, with no listed miss. At the grid's most flicker-bound point (W = 2 um, L = 0.4 um, 3.5 uA, gate area 0.8 um2, flicker 8.5 dB over thermal) dropping the flicker term moves the amplifier noise at 50 kHz from 1.3808 to 0.4875 pA/rtHz, by -9.04 dB, and the total with R_F by -7.11 dB (make check-model on the sources and on a copy with tests/faults/flicker_dropped.patch). The fault flicker_dropped fails check-model with 46 of 70 points more than 2 dB off at 50 kHz, and is caught (signoff run). The hand calculation meets the model within 0.0001 dB at the grid point W = 5 um, L = 1 um, 1.05 uA, where ngspice gives 0.945 pA/rtHz at 50 kHz, 0.08 dB above the model's 0.936 pA/rtHz (tests/test_model.py).
    * - 3
      - The optimiser's 1 dB proof was made on total noise. A design whose amplifier adds less than 19 nV/rtHz at 50 kHz lies within 1 dB of the best total, so the hand first cut (8 to 14 nV/rtHz) passes without any optimisation.
      - major
@@ -139,9 +139,9 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
    * - 21
      - The model leaves out the noise of the kit's substrate resistances (rbulk, rwell). The model card sets them from ng/w, so they keep their value for any number of fingers of one width, and their noise, referred to the gate through gmb/gm, does not fall with the pair's width as the channel noise does. Where the model is least noisy, wide pairs in weak inversion, it reads low against the bench, and a search would take twice the gate area for nothing.
      - major
-     - The term is to be characterised and added to the model. Until then the three optima stand in check-model, and the two that miss are listed in the row pownoise:r1:model_vs_pair with their figures.
-     - check-model, optima at 100, 300 and 700 uA a side
-     - open: -0.30, -1.13 and -2.35 dB at 50 kHz and -1.08, -2.83 and -4.96 dB at 5 MHz (make check-model). M1's rbulk and rwell make 24.8% of the bench's noise at 50 kHz and 53.6% at 500 kHz at the 700 uA optimum, against 2.5% at the first cut (review run)
+     - The model takes each finger's own substrate and gate-resistance noise out of the tables' gamma and adds each device's, for its own fingers, from the model card, with M1's substrate noise weighted through C_GB as well, and adds induced gate noise ("Noise model of the TIA's amplifier", section 2.1). The model's optima moved to narrower pairs, and its earlier optima stay in check-model as cases.
+     - check-model, present and earlier optima at 100, 300 and 700 uA a side; tests/test_model.py against single wide devices in ngspice
+     - covered: the earlier optima read -0.30, -1.13 and -2.35 dB at 50 kHz and -1.08, -2.83 and -4.96 dB at 5 MHz before the change, and +0.10 to +0.19 dB and +0.04 to +0.06 dB after it, and the present optima +0.08 to +0.19 dB and +0.02 to +0.04 dB (make check-model). The model's substrate share of M1 at the 700 uA earlier optimum is 53.41% at 500 kHz against 53.61% in ngspice (make test)
    * - 22
      - check-model's grid kept every pair inside the flicker fit's span, at 122 uA a side or less and at tt, while the model's optimum at tt lies outside the span at every current. The check never met the model where a search goes.
      - major

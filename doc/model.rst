@@ -561,7 +561,7 @@ The bench differs from the model's assumptions in two ways. The ideal buffer hol
 7.2 Grid
 ~~~~~~~~
 
-The grid has five pair widths, 2, 3, 5, 8 and 12 um, at every length, and four currents per length, 60 points, then four large pairs and three optima, 67 points in all. The currents scale with the length so that the pair's gm/ID lies inside the flicker fit's span, 7.5 to 20 1/V, at every width. The mirror and the tail have fixed sizes at each length, which keep them inside the span over that length's currents. The following table gives the grid.
+The grid has five pair widths, 2, 3, 5, 8 and 12 um, at every length, and four currents per length, 60 points, then four large pairs and six optima, 70 points in all. The currents scale with the length so that the pair's gm/ID lies inside the flicker fit's span, 7.5 to 20 1/V, at every width. The mirror and the tail have fixed sizes at each length, which keep them inside the span over that length's currents. The following table gives the grid.
 
 .. list-table::
    :header-rows: 1
@@ -620,39 +620,61 @@ The four large pairs bring the gate capacitance into the comparison. Their C_GG 
      - 420 / 1
      - 15.00
 
-In the model the pair's gm/ID runs from 7.64 to 19.24 1/V, the mirror's from 10.5 to 19.1 1/V and the tail's from 8.1 to 11.5 1/V, so every device of every point lies in the span. The model's flicker part over its thermal part at 50 kHz runs from +8.43 dB (W = 2 um, L = 0.4 um, 3.5 uA) down to -5.39 dB (W = 12 um, L = 4 um, 0.18 uA). Five points have flicker at least 6 dB above thermal, all at L = 0.4 um with gate areas of 1.2 um2 and less. The L = 1 um points lie between -3.0 and +1.9 dB, and the L = 4 um points are thermal-bound, from -2.0 to -5.4 dB, since the mirror's flicker keeps them from going lower. The large pairs lie between -0.9 and +0.2 dB.
+In the model the pair's gm/ID runs from 7.64 to 19.24 1/V, the mirror's from 10.5 to 19.1 1/V and the tail's from 8.1 to 11.5 1/V, so every device of every point lies in the span. The model's flicker part over its thermal part at 50 kHz runs from +8.46 dB (W = 2 um, L = 0.4 um, 3.5 uA) down to -5.39 dB (W = 12 um, L = 4 um, 0.18 uA). Five points have flicker at least 6 dB above thermal, all at L = 0.4 um with gate areas of 1.2 um2 and less. The L = 1 um points lie between -3.0 and +1.9 dB, and the L = 4 um points are thermal-bound, from -2.0 to -5.4 dB, since the mirror's flicker keeps them from going lower. The large pairs lie between -1.4 and -0.05 dB.
 
-The three optima are the pairs at which the model is least noisy at 50 kHz for 100, 300 and 700 uA a side, over W from 20 um to 60 mm and the tables' lengths, at tt with R_F = 100 kOhm. They show the model where a search for the least noise goes. Each lies at L = 0.4 um in weak inversion, with the pair's gm/ID of 23.3 to 25.3 1/V beyond the flicker fit's span, and its mirror and tail are sized for a gm/ID near 10 1/V. tests/test_check_model.py checks that each beats its neighbours in W and L. The following table gives them.
+The optima are the pairs at which the model is least noisy at 50 kHz for 100, 300 and 700 uA a side, over W from 20 um to 60 mm and the tables' lengths, at tt with R_F = 100 kOhm. They show the model where a search for the least noise goes. Three are the optima of the present model. The other three are those of the model before it held the substrate resistances and the gate's own noise (section 2.1), where it read up to 5 dB below ngspice, and they stay in the grid as cases. Each lies at L = 0.4 um in weak inversion, with the pair's gm/ID of 22.1 to 25.3 1/V beyond the flicker fit's span, and its mirror and tail are sized for a gm/ID near 10 1/V. tests/test_check_model.py checks that each present optimum beats its neighbours in W and L. The following table gives them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 16 18 16 16 18
 
    * - Pair W / L (um)
      - Pair current, each device (uA)
      - Mirror W / L (um)
      - Tail W / L (um)
      - Pair gm/ID in the model (1/V)
+     - Optimum of
+   * - 7506 / 0.4
+     - 100
+     - 148 / 2
+     - 456 / 1
+     - 25.2
+     - present model
+   * - 9777 / 0.4
+     - 300
+     - 445 / 2
+     - 1369 / 1
+     - 23.9
+     - present model
+   * - 11429 / 0.4
+     - 700
+     - 1038 / 2
+     - 3194 / 1
+     - 22.1
+     - present model
    * - 8496 / 0.4
      - 100
      - 148 / 2
      - 456 / 1
      - 25.3
+     - earlier model
    * - 12696 / 0.4
      - 300
      - 445 / 2
      - 1369 / 1
      - 24.4
+     - earlier model
    * - 17507 / 0.4
      - 700
      - 1038 / 2
      - 3194 / 1
      - 23.3
+     - earlier model
 
 7.3 Rules
 ~~~~~~~~~
 
-check-model prints, for every point and frequency, the pair's gm/ID in the model and in the bench, M1's current in the bench, the model's amplifier noise, the ngspice figure, their difference (model over ngspice, in dB), both totals with 4kT/R_F added, the model's flicker over thermal at 50 kHz and the devices outside the span. Then it prints the worst difference at each frequency and the most flicker-bound point, and writes every figure to build/check-model/results.csv. The 67 ngspice runs, one folder each under build/check-model/, go through ``spice.run_many`` on a thread pool of ``--workers`` runs (``make check-model WORKERS=N``, every core by default).
+check-model prints, for every point and frequency, the pair's gm/ID in the model and in the bench, M1's current in the bench, the model's amplifier noise, the ngspice figure, their difference (model over ngspice, in dB), both totals with 4kT/R_F added, the model's flicker over thermal at 50 kHz and the devices outside the span. Then it prints the worst difference at each frequency and the most flicker-bound point, and writes every figure to build/check-model/results.csv. The 70 ngspice runs, one folder each under build/check-model/, go through ``spice.run_many`` on a thread pool of ``--workers`` runs (``make check-model WORKERS=N``, every core by default).
 
 The run fails in these cases.
 
@@ -666,11 +688,11 @@ A point that misses is never dropped from the grid or swapped for another. Eithe
 7.4 Results
 ~~~~~~~~~~~
 
-The following table gives the differences of the model from ngspice at each frequency over the 67 points, as ``make check-model WORKERS=4`` printed them on the sources of this commit (201 comparisons in 1.3 s). Every small and large pair lies within 0.42 dB. Two of the three optima miss, and their five comparisons are listed as misses in the row pownoise:r1:model_vs_pair.
+The following table gives the differences of the model from ngspice at each frequency over the 70 points, as ``make check-model WORKERS=6`` printed them on the sources of this commit (210 comparisons in 1.4 s). No point misses, and the row lists no miss.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 20 20 20 26
+   :widths: 14 18 18 18 32
 
    * - Frequency
      - Small pairs (dB)
@@ -679,23 +701,23 @@ The following table gives the differences of the model from ngspice at each freq
      - Worst
    * - 50 kHz
      - -0.11 to +0.17
-     - -0.27 to -0.17
-     - -2.35 to -0.30
-     - -2.35 dB at 17507/0.4 um, 700 uA
+     - -0.04 to -0.00
+     - +0.08 to +0.19
+     - +0.19 dB at 7506/0.4 um, 100 uA
    * - 500 kHz
-     - -0.03 to +0.20
-     - -0.42 to -0.23
-     - -4.76 to -1.00
-     - -4.76 dB at 17507/0.4 um, 700 uA
+     - -0.03 to +0.18
+     - -0.00 to +0.03
+     - +0.01 to +0.04
+     - +0.18 dB at 2/0.4 um, 3.5 uA
    * - 5 MHz
-     - -0.01 to +0.21
-     - -0.33 to -0.22
-     - -4.96 to -1.08
-     - -4.96 dB at 17507/0.4 um, 700 uA
+     - -0.02 to +0.18
+     - +0.00 to +0.25
+     - +0.02 to +0.06
+     - +0.25 dB at 3000/4 um, 92 uA
 
-Among the small pairs the worst point is the shortest and most strongly inverted pair (W = 2 um, L = 0.4 um, 3.5 uA), where M1's V_SD is furthest below the tables' 1.0 V. The large pairs read 0.2 to 0.4 dB below ngspice at every frequency. The optima read low because the model leaves out the noise of the kit's substrate resistances. The model card sets them from ng/w, so they keep their value for any number of fingers of one width, and their noise, referred to the gate through gmb/gm, does not fall with the pair's width as its channel noise does. An ngspice breakdown of the bench's noise by device and source at the 700 uA optimum puts M1's substrate noise (rbulk and rwell) at 24.8% of the total at 50 kHz and 53.6% at 500 kHz, against 2.5% at the first cut (400/1.0 um, 50 uA) at 500 kHz.
+Among the small pairs the worst point is the shortest and most strongly inverted pair (W = 2 um, L = 0.4 um, 3.5 uA), where M1's V_SD is furthest below the tables' 1.0 V. The 3000/4 um pair at 5 MHz lies near its f_T of 6.9 MHz, where ngspice's channel noise of M1 falls below the model's. Before the model held the substrate resistances and the gate's own noise, the large pairs read 0.2 to 0.4 dB below ngspice and the earlier optima up to 2.35 dB below at 50 kHz and 4.96 dB below at 5 MHz. An ngspice breakdown of the bench's noise by device and source at the 700 uA earlier optimum puts M1's substrate noise (rbulk and rwell) at 24.8% of the total at 50 kHz and 53.6% at 500 kHz, against 2.5% at the first cut (400/1.0 um, 50 uA) at 500 kHz.
 
-tests/test_model.py repeats the hand calculation of section 6 at the grid point W = 5 um, L = 1 um, 1.05 uA (mirror 3/2 um, tail 8/2 um) and runs the pair bench at both points. The following table gives the amplifier's noise, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k hand_calculation`` printed it on the sources of this commit. Hand and model agree within 0.0001 dB at both points.
+tests/test_model.py repeats the hand calculation of section 6 at the grid point W = 5 um, L = 1 um, 1.05 uA (mirror 3/2 um, tail 8/2 um) and at a wide pair, and runs the pair bench at each point. The following table gives the amplifier's noise, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k hand_calculation`` printed it on the sources of this commit. Hand and model agree within 0.0001 dB at every point.
 
 .. list-table::
    :header-rows: 1
@@ -708,48 +730,63 @@ tests/test_model.py repeats the hand calculation of section 6 at the grid point 
      - Model over ngspice (dB)
    * - Grid, 5/1.0 um, 1.05 uA
      - 50 kHz
-     - 0.93619
+     - 0.93585
      - 0.94498
-     - -0.081
+     - -0.084
    * - Grid, 5/1.0 um, 1.05 uA
      - 500 kHz
-     - 2.49237
+     - 2.49071
      - 2.49050
-     - +0.007
+     - +0.001
    * - Grid, 5/1.0 um, 1.05 uA
      - 5 MHz
-     - 23.18346
+     - 23.16687
      - 23.14520
-     - +0.014
+     - +0.008
    * - Section 6, 20/1.2 um, 10 uA
      - 50 kHz
-     - 0.39025
+     - 0.39098
      - 0.39193
-     - -0.037
+     - -0.021
    * - Section 6, 20/1.2 um, 10 uA
      - 500 kHz
-     - 1.07990
+     - 1.08303
      - 1.08367
-     - -0.030
+     - -0.005
    * - Section 6, 20/1.2 um, 10 uA
      - 5 MHz
-     - 10.13176
+     - 10.16262
      - 10.20360
-     - -0.061
+     - -0.035
+   * - Wide, 17507/0.4 um, 700 uA
+     - 50 kHz
+     - 0.04138
+     - 0.04134
+     - +0.007
+   * - Wide, 17507/0.4 um, 700 uA
+     - 500 kHz
+     - 0.14528
+     - 0.14588
+     - -0.036
+   * - Wide, 17507/0.4 um, 700 uA
+     - 5 MHz
+     - 1.38890
+     - 1.39511
+     - -0.039
 
 7.5 Spectra
 ~~~~~~~~~~~
 
-The figure below gives the model's amplifier noise (lines) and the bench's .noise sweep (markers) from 10 Hz to 10 MHz at three grid points: the most flicker-bound (W = 2 um, L = 0.4 um, 3.5 uA, flicker 8.4 dB over thermal at 50 kHz), the one nearest an even split (W = 2 um, L = 1 um, 0.8 uA, +0.1 dB) and the most thermal-bound (W = 12 um, L = 4 um, 0.18 uA, -5.4 dB). It is written by ``make model-figure``, which runs ``pownoise model-figure`` and picks the three points from the model.
+The figure below gives the model's amplifier noise (lines) and the bench's .noise sweep (markers) from 10 Hz to 10 MHz at three grid points: the most flicker-bound (W = 2 um, L = 0.4 um, 3.5 uA, flicker 8.5 dB over thermal at 50 kHz), the one nearest an even split (W = 400 um, L = 1 um, 54 uA, -0.05 dB) and the most thermal-bound (W = 12 um, L = 4 um, 0.18 uA, -5.4 dB). It is written by ``make model-figure``, which runs ``pownoise model-figure`` and picks the three points from the model.
 
 .. image:: figures/model_vs_spice.png
 
 7.6 Without the flicker term
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The fault flicker_dropped (tests/faults/flicker_dropped.patch) sets every device's flicker PSD in model.py to zero. At the grid's most flicker-bound point the model's amplifier noise at 50 kHz then falls from 1.3815 to 0.4896 pA/rtHz, a shift of -9.01 dB, and the total with R_F from 1.4403 to 0.6368 pA/rtHz (-7.09 dB). ``make check-model`` on the patched copy fails with 44 of the 64 points more than 2 dB off at 50 kHz, the four large pairs among them, the worst -8.84 dB against ngspice, and with no point flicker-bound. ``signoff run signoff/tia.toml --only faults`` catches the fault by the printed words "more than 2 dB off".
+The fault flicker_dropped (tests/faults/flicker_dropped.patch) sets every device's flicker PSD in model.py to zero. At the grid's most flicker-bound point the model's amplifier noise at 50 kHz then falls from 1.3808 to 0.4875 pA/rtHz, a shift of -9.04 dB, and the total with R_F from 1.4396 to 0.6352 pA/rtHz (-7.11 dB). ``make check-model`` on the patched copy fails with 46 of the 70 points more than 2 dB off at 50 kHz, the four large pairs and two optima among them, the worst -8.88 dB against ngspice, and with no point flicker-bound. ``signoff run signoff/tia.toml --only faults`` catches the fault by the printed words "more than 2 dB off".
 
 7.7 What the grid does not test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The comparison is made on the amplifier's total, in which M1 and M2 carry the same gate-referred noise. A model that exchanged the shaping of M1 by C_GG and of M2 by C_GD would therefore give the same total and pass, so that exchange is tested per device against the small-signal circuit in tests/test_model.py (section 2). A model that shaped M1 by C_GD as well, and so left C_GG out, moves the large pairs by up to 2.9 dB at 500 kHz and would fail (tests/test_check_model.py). The tail's part stays below 0.5 dB of the amplifier's noise even at the large pairs, so a tail term left out would move no point past 2 dB, and equation (12) is tested against the small-signal circuit alone. The grid is run at tt alone. The design review found the 64 small and large pairs within 0.48 dB at ss, ff, sf and fs too, in runs that are not part of check-model.
+The comparison is made on the amplifier's total, in which M1 and M2 carry the same gate-referred noise. A model that exchanged the shaping of M1 by C_GG and of M2 by C_GD would therefore give the same total and pass, so that exchange is tested per device against the small-signal circuit in tests/test_model.py (section 2). A model that shaped M1 by C_GD as well, and so left C_GG out, moves the large pairs by up to 3.0 dB at 500 kHz and would fail (tests/test_check_model.py). The tail's part stays below 0.5 dB of the amplifier's noise even at the large pairs, so a tail term left out would move no point past 2 dB, and equation (12) is tested against the small-signal circuit alone. The grid is run at tt alone. Before the model held the substrate resistances, the design review found the 64 small and large pairs within 0.48 dB at ss, ff, sf and fs too, in runs that are not part of check-model.

@@ -81,6 +81,15 @@ LARGE_PAIRS = (
 # flicker fit's span. They show how far the model holds where a search goes.
 OPTIMA = (
     # W (um)   L (um)  I (uA)   mirror W/L      tail W/L
+    (7506.0,   0.4,    100.0,   (148.0,  2.0),  (456.0,  1.0)),
+    (9777.0,   0.4,    300.0,   (445.0,  2.0),  (1369.0, 1.0)),
+    (11429.0,  0.4,    700.0,   (1038.0, 2.0),  (3194.0, 1.0)),
+)
+
+# The optima of the model before it held the substrate resistances and the
+# gate's own noise, where it read up to 5 dB low. They stay as cases.
+EARLIER_OPTIMA = (
+    # W (um)   L (um)  I (uA)   mirror W/L      tail W/L
     (8496.0,   0.4,    100.0,   (148.0,  2.0),  (456.0,  1.0)),
     (12696.0,  0.4,    300.0,   (445.0,  2.0),  (1369.0, 1.0)),
     (17507.0,  0.4,    700.0,   (1038.0, 2.0),  (3194.0, 1.0)),
@@ -99,7 +108,8 @@ class Point:
         return f"W={self.w_um:g}um L={self.l_um:g}um I={self.i_ua:g}uA"
 
 
-def grid(lengths=LENGTHS, widths=WIDTHS_UM, large=LARGE_PAIRS, optima=OPTIMA):
+def grid(lengths=LENGTHS, widths=WIDTHS_UM, large=LARGE_PAIRS,
+         optima=(*OPTIMA, *EARLIER_OPTIMA)):
     """Every point of the grid, length first, then current, then width, and
     the large pairs and the optima after them."""
     points = []

@@ -214,7 +214,7 @@ def test_grid_has_five_widths_four_currents_and_three_lengths():
 
 def test_large_pairs_and_optima_follow_the_product_grid():
     points = check_model.grid()
-    extra = (*check_model.LARGE_PAIRS, *check_model.OPTIMA)
+    extra = (*check_model.LARGE_PAIRS, *check_model.OPTIMA, *check_model.EARLIER_OPTIMA)
     assert len(points) == len(check_model.grid(large=(), optima=())) + len(extra)
     assert [point.w_um for point in points[-len(extra):]] == [row[0] for row in extra]
 
@@ -251,7 +251,7 @@ def predicted():
 
 
 def test_every_device_but_the_optima_lies_in_the_fits_span(predicted):
-    count = len(check_model.OPTIMA)
+    count = len(check_model.OPTIMA) + len(check_model.EARLIER_OPTIMA)
     assert all(not roles for roles in predicted.outside[:-count])
     assert np.all(predicted.gm_id[:-count] >= flicker.GM_ID_LOW)
     assert np.all(predicted.gm_id[:-count] <= flicker.GM_ID_HIGH)

@@ -153,7 +153,7 @@ The fit takes the bias points whose gm/ID lies from 7.5 to 20 1/V, where the inp
 
 pownoise/model.py gives the input-referred current noise of the TIA at a design point: the amplifier's part, that of R_F and the part of each of M1, M2, ML1, ML2 and MT, thermal and flicker apart, following equations 5.3 to 5.19 of "Ultra-low-noise readout circuits for magnetoresistive sensors". The thermal part holds each device's substrate network and gate resistance for its own number of fingers, from the kit's model cards, and the pair's induced gate noise. `model.Model(corner)` loads the tables and the flicker fit of one corner, and `Model.noise(design, freq_hz)` takes a `model.Design` whose fields are numpy arrays, so whole grids are evaluated in one call (about 4e5 design points per second, `make bench-model`). Operating points come from the tables at |V_DS| = 1.0 V by an inverse look-up of the current density, and each result says whether each device lies in the tables and in the flicker fit's span of gm/ID. `build/venv/bin/python -m pownoise.model --design design/tia.json` prints the parts of a design file. doc/model.rst gives the equations, the look-up, what the model leaves out and its checks.
 
-`make check-model` compares the model with ngspice runs of the bare pair bench (pownoise/pair_bench.py): the pair, the NMOS mirror and a PMOS tail as kit transistors, the pair's bulks on their common source, the tail's gate held by a filtered diode-connected copy, an ideal unity buffer before R_F, and R_F noiseless, so that the amplifier's own noise is compared. The grid holds pair widths of 2, 3, 5, 8 and 12 um, four currents at each of the lengths 0.4, 1.0 and 4.0 um, and the mirror and tail sized per length, all inside the flicker fit's gm/ID span, and four large pairs from 400/1 to 3000/4 um whose gate capacitance reaches over twice C_DUT. Each point is compared at 50 kHz, 500 kHz and 5 MHz, and must lie within 2 dB unless the row pownoise:r1:model_vs_pair of signoff/pending lists it as `[miss W=2um L=0.4um I=1.6uA f=5MHz +2.31dB]`. The run also fails when no point has a modelled flicker part 6 dB above its thermal part at 50 kHz. Every point lies within 0.42 dB, and the fault flicker_dropped, which removes the flicker term from model.py, makes it fail. doc/model.rst, section 7, gives the bench, the grid and the results.
+`make check-model` compares the model with ngspice runs of the bare pair bench (pownoise/pair_bench.py): the pair, the NMOS mirror and a PMOS tail as kit transistors, the pair's bulks on their common source, the tail's gate held by a filtered diode-connected copy, an ideal unity buffer before R_F, and R_F noiseless, so that the amplifier's own noise is compared. The grid holds pair widths of 2, 3, 5, 8 and 12 um, four currents at each of the lengths 0.4, 1.0 and 4.0 um, and the mirror and tail sized per length, all inside the flicker fit's gm/ID span, four large pairs from 400/1 to 3000/4 um whose gate capacitance reaches over twice C_DUT, and six optima, the pairs at which the present model and the model before it held the substrate resistances are least noisy at 100, 300 and 700 uA a side. Each point is compared at 50 kHz, 500 kHz and 5 MHz, and must lie within 2 dB unless the row pownoise:r1:model_vs_pair of signoff/pending lists it as `[miss W=2um L=0.4um I=1.6uA f=5MHz +2.31dB]`. The run also fails when no point has a modelled flicker part 6 dB above its thermal part at 50 kHz. Every point lies within 0.25 dB, and the fault flicker_dropped, which removes the flicker term from model.py, makes it fail. doc/model.rst, section 7, gives the bench, the grid and the results.
 
 ## 8 Open items
 
