@@ -238,16 +238,19 @@ class Spot:
 def coefficients_at(lengths_um, sets, l_um):
     """KF, AF and EF at `l_um`, linear in log L between fitted lengths.
 
-    Outside the fitted lengths the nearest set holds.
+    Outside the fitted lengths the nearest set holds. An array of lengths
+    gives arrays of the same shape, a single length floats.
     """
     if len(sets) == 1:
         return sets[0]
     grid = np.log(lengths_um)
-    where = math.log(l_um)
-    kf = np.interp(where, grid, [math.log(each.kf) for each in sets])
+    where = np.log(np.asarray(l_um, dtype=float))
+    kf = np.exp(np.interp(where, grid, [math.log(each.kf) for each in sets]))
     af = np.interp(where, grid, [each.af for each in sets])
     ef = np.interp(where, grid, [each.ef for each in sets])
-    return Coefficients(math.exp(float(kf)), float(af), float(ef))
+    if where.ndim == 0:
+        return Coefficients(float(kf), float(af), float(ef))
+    return Coefficients(kf, af, ef)
 
 
 def evaluate(lengths_um, sets, cox, chosen):
@@ -301,7 +304,7 @@ class Fit:
         """
         coefficients = self.coefficients(l_um)
         return (psd(coefficients, self.cox, l_um, id_a, gm_s, freq_hz)
-                * (self.w_um / w_um) ** (coefficients.af - 1))
+                * np.power(self.w_um / np.asarray(w_um, dtype=float), coefficients.af - 1))
 
 
 def fit_noise(noise, cox, held_out_um=HELD_OUT_L_UM, limit_db=LIMIT_DB):

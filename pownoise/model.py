@@ -370,32 +370,6 @@ class Lookup:
 
 
 # ----------------------------------------------------------------------------
-# Flicker
-# ----------------------------------------------------------------------------
-
-def flicker_v2_hz(fit, l_um, w_um, id_a, gm_s, freq_hz):
-    """flicker.Fit.psd for arrays of L as well.
-
-    log KF, AF and EF are interpolated linearly in log L between the fitted
-    lengths, and the nearest set holds outside them, as in the fit.
-    """
-    l_um = np.asarray(l_um, dtype=float)
-    if len(fit.sets) == 1:
-        kf, af, ef = fit.sets[0].kf, fit.sets[0].af, fit.sets[0].ef
-    else:
-        x = np.log(l_um).ravel()
-        grid = np.log(fit.lengths_um)
-        kf = np.exp(np.interp(x, grid, [math.log(each.kf) for each in fit.sets]))
-        af = np.interp(x, grid, [each.af for each in fit.sets])
-        ef = np.interp(x, grid, [each.ef for each in fit.sets])
-        kf, af, ef = (value.reshape(l_um.shape) for value in (kf, af, ef))
-    length = l_um * 1e-6
-    return (kf * np.power(id_a, af)
-            / (fit.cox * length**2 * np.power(freq_hz, ef) * np.square(gm_s))
-            * np.power(fit.w_um / np.asarray(w_um, float), af - 1))
-
-
-# ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
 
@@ -536,8 +510,8 @@ class Model:
             bulk[role] = kt4 * point.r_sub_ohm
             gate[role] = kt4 * point.r_gate_ohm
             alone[role] = channel[role] + np.square(beta) * bulk[role] + gate[role]
-            flick[role] = flicker_v2_hz(self.fits[point.device], point.l_um, point.w_um,
-                                        point.id_a, point.gm_s, freq)
+            flick[role] = self.fits[point.device].psd(point.l_um, point.w_um, point.id_a,
+                                                      point.gm_s, freq)
 
         # Admittances at the inverting input
         omega = 2 * np.pi * freq

@@ -665,12 +665,13 @@ def test_look_up_meets_the_tables_forward_and_back(tt):
         assert value == pytest.approx(table.at("dc_id_w_a_um", gm_id, l_um), rel=1e-9)
 
 
-def test_flicker_of_arrays_meets_the_fit(tt):
+def test_flicker_of_arrays_meets_the_fit_length_by_length(tt):
     fit = tt.fits["sg13_hv_pmos"]
     lengths = np.array([0.3, 0.4, 1.0, 1.2, 2.0, 7.0, 8.0, 9.0])
-    for l_um in lengths:
-        assert model.flicker_v2_hz(fit, np.array([l_um]), 30.0, 5e-6, 7e-5, 50e3)[0] == \
-            pytest.approx(fit.psd(l_um, 30.0, 5e-6, 7e-5, 50e3), rel=1e-12)
+    together = fit.psd(lengths, 30.0, 5e-6, 7e-5, 50e3)
+    assert together.shape == lengths.shape
+    for l_um, value in zip(lengths, together):
+        assert value == pytest.approx(fit.psd(float(l_um), 30.0, 5e-6, 7e-5, 50e3), rel=1e-12)
 
 
 def test_results_broadcast_over_design_and_frequency(tt):
