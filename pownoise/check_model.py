@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import flicker, model, pair_bench, spice, tables
+from . import flicker, model, pair_bench, plots, spice, tables
 
 LIMIT_DB          = 2.0
 FLICKER_MARGIN_DB = 6.0
@@ -529,10 +529,7 @@ def shown(predicted):
 
 def draw(args):
     """Model against the bench's sweep at three grid points, as one PNG."""
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
+    pyplot = plots.pyplot()
     points = grid()
     try:
         noise_model = model.Model(CORNER, args.tables, args.fit)
@@ -566,14 +563,9 @@ def draw(args):
     axes.set_title(f"Noise model against the bare pair bench at {CORNER}, R_F noiseless")
     axes.grid(True, which="major", alpha=0.3)
     axes.legend(fontsize=7)
-    figure.text(0.5, 0.005, f"lines: pownoise/model.py; markers: ngspice .noise of the pair "
-                f"bench; dotted: the frequencies of check-model. Written by {FIGURE_COMMAND}.",
-                ha="center", fontsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=110, metadata={"Software": None})
-    pyplot.close(figure)
+    out = plots.save(figure, args.out,
+                     f"lines: pownoise/model.py; markers: ngspice .noise of the pair bench; "
+                     f"dotted: the frequencies of check-model. Written by {FIGURE_COMMAND}.")
     for point, kind in zip(chosen, kinds):
         print(f"model-figure: {kind} {point.label}")
     print(f"model-figure: {out}")

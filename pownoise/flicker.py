@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, tables
+from . import kit, plots, tables
 
 LIMIT_DB           = 1.0    # worst residual of one set; error at the held-out length
 HELD_OUT_L_UM      = 2.0
@@ -602,10 +602,7 @@ def report(fits, noises):
 
 def plot(fit, noise, path):
     """Fitted flicker PSD over the .noise points of one device and corner."""
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
+    pyplot = plots.pyplot()
     mask = usable(noise)
     flicker = noise.svg_v2_hz - noise.white_v2_hz[:, None]
     lengths = np.unique(noise.l_um)
@@ -659,14 +656,8 @@ def plot(fit, noise, path):
     over_current.grid(True, which="major", alpha=0.3)
     over_current.legend(fontsize=7)
 
-    figure.text(0.5, 0.005, f"markers: .noise flicker part; lines: fit; dashed: "
-                f"{fit.held_out_um:g} um, held out. Written by {COMMAND}.",
-                ha="center", fontsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=110, metadata={"Software": None})
-    pyplot.close(figure)
+    plots.save(figure, path, f"markers: .noise flicker part; lines: fit; dashed: "
+                             f"{fit.held_out_um:g} um, held out. Written by {COMMAND}.")
 
 
 # ----------------------------------------------------------------------------

@@ -9,24 +9,36 @@ import numpy as np
 from . import tables
 
 
-def _pyplot():
+def pyplot():
+    """matplotlib's pyplot on the Agg back end, which needs no display."""
     import matplotlib
     matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-    return pyplot
+    import matplotlib.pyplot as module
+    return module
+
+
+def save(figure, target, caption=None):
+    """Write `figure` to `target` as a PNG, with `caption` along its foot."""
+    if caption is not None:
+        figure.text(0.5, 0.005, caption, ha="center", fontsize=7)
+        figure.tight_layout(rect=(0, 0.03, 1, 1))
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target, dpi=110, metadata={"Software": None})
+    pyplot().close(figure)
+    return target
 
 
 def device_figure(arrays, target):
     """gm/ID against the inversion coefficient, and I_D/W against gm/ID, one
     curve per length, at the V_DS of the noise runs."""
-    pyplot = _pyplot()
     device, corner = str(arrays["device"]), str(arrays["corner"])
     vds = float(arrays["noise_vds_v"][0])
     at_vds = int(np.argmin(np.abs(arrays["dc_vds_v"] - vds)))
     lengths = arrays["dc_l_um"]
-    colours = pyplot.cm.viridis(np.linspace(0.0, 0.9, len(lengths)))
+    colours = pyplot().cm.viridis(np.linspace(0.0, 0.9, len(lengths)))
 
-    figure, (left, right) = pyplot.subplots(1, 2, figsize=(11, 4.5))
+    figure, (left, right) = pyplot().subplots(1, 2, figsize=(11, 4.5))
     for index, (length, colour) in enumerate(zip(lengths, colours)):
         gm_id = arrays["dc_gm_id"][index, at_vds]
         start = tables.falling_branch(np.nan_to_num(gm_id, nan=-np.inf))
@@ -55,11 +67,7 @@ def device_figure(arrays, target):
                     f"|V_DS| = {vds:g} V, W = {float(arrays['w_um']):g} um")
     figure.subplots_adjust(left=0.06, right=0.98, bottom=0.11, top=0.9, wspace=0.22)
 
-    target = Path(target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target, dpi=110)
-    pyplot.close(figure)
-    return target
+    return save(figure, target)
 
 
 def plot(devices, corners, folder, out):
