@@ -125,10 +125,18 @@ def _instance(device):
 
 
 def _head(device, corner, l_um, plan, what):
+    """Title, models and the device between held gate and drain sources."""
     _, temp_c = kit.corner(corner)
-    return (f"* {device} {corner} L = {l_um} um, {what}\n"
+    sign = kit.device(device).polarity
+    return [f"* {device} {corner} L = {l_um} um, {what}\n"
             f"{kit.model_line(corner, plan.kit_name)}\n"
-            f".temp {temp_c}\n")
+            f".temp {temp_c}\n",
+            f"Vd d 0 dc {sign * plan.noise_vds_v}",
+            "Vg g 0 dc 0 ac 1",
+            f"XM1 d g 0 0 {device} w={plan.w_um}u l={l_um}u ng=1 m=1"]
+
+
+CONTROL = [".control", "set wr_singlescale", "set wr_vecnames"]
 
 
 def dc_deck(device, corner, l_um, plan):
@@ -136,13 +144,7 @@ def dc_deck(device, corner, l_um, plan):
     that PSP leaves out of its operating-point values."""
     sign = kit.device(device).polarity
     pin = _instance(device)
-    lines = [_head(device, corner, l_um, plan, "DC sweeps"),
-             f"Vd d 0 dc {sign * plan.noise_vds_v}",
-             "Vg g 0 dc 0 ac 1",
-             f"XM1 d g 0 0 {device} w={plan.w_um}u l={l_um}u ng=1 m=1",
-             ".control",
-             "set wr_singlescale",
-             "set wr_vecnames",
+    lines = [*_head(device, corner, l_um, plan, "DC sweeps"), *CONTROL,
              f"save i(Vd) i(Vg) {pin}[gm] {pin}[gmb] {pin}[gds] {pin}[cgg] {pin}[cgs] "
              f"{pin}[cgd] {pin}[cgsol] {pin}[cgdol]"]
 
@@ -185,14 +187,7 @@ def noise_deck(device, corner, l_um, vgs_list, plan):
     """
     sign = kit.device(device).polarity
     pin = _instance(device)
-    lines = [_head(device, corner, l_um, plan, "noise"),
-             f"Vd d 0 dc {sign * plan.noise_vds_v}",
-             "Vg g 0 dc 0 ac 1",
-             f"XM1 d g 0 0 {device} w={plan.w_um}u l={l_um}u ng=1 m=1",
-             "Hsense out 0 Vd 1",
-             ".control",
-             "set wr_singlescale",
-             "set wr_vecnames"]
+    lines = [*_head(device, corner, l_um, plan, "noise"), "Hsense out 0 Vd 1", *CONTROL]
     for index, vgs in enumerate(vgs_list):
         lines += [f"alter Vg dc = {sign * vgs:.6f}",
                   "op",
