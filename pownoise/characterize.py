@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
 # characterize.py   DC and .noise sweeps of single hv MOS devices
 # ----------------------------------------------------------------------------
-"""Each device is swept alone at each MOS corner and length, W fixed. The DC
-run sweeps V_GS at every V_DS of the plan and writes I_D, gm, gmb, gds, C_GG,
-C_GS and C_GD. The noise run then biases the device at V_GS values taken from the
-DC run for a list of gm/ID targets and writes the gate-referred voltage noise.
-Voltages and currents are magnitudes, so a PMOS reads like an NMOS.
+"""Each device is swept alone at each MOS corner, V_SB and length, W fixed.
+The DC run sweeps V_GS at every V_DS of the plan and writes I_D, gm, gmb, gds,
+C_GG, C_GS and C_GD. The noise run then biases the device at V_GS values taken
+from the DC run for a list of gm/ID targets and writes the gate-referred
+voltage noise. Voltages and currents are magnitudes, so a PMOS reads like an
+NMOS, and V_SB is the source-to-bulk reverse bias of either.
 """
 
 import shutil
@@ -18,7 +19,7 @@ import numpy as np
 from . import kit, spice, tables
 
 DC_COLUMNS    = ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd")
-NOISE_COLUMNS = ("l_um", "vgs_v", "id_a", "gm_s", "cgg_f", "sid_a2_hz", "sig_a2_hz", "cigid",
+NOISE_COLUMNS = ("vsb_v", "l_um", "vgs_v", "id_a", "gm_s", "cgg_f", "sid_a2_hz", "sig_a2_hz", "cigid",
                  "svg_v2_hz")
 
 # PSP's channel noise figures of the operating point, by the names of the
@@ -44,14 +45,18 @@ class Plan:
     vgs_step_v:        float = 0.01
     vds_v:             tuple = (0.1, 0.2, 0.4, 0.7, 1.0, 1.65, 2.5, 3.3)
     noise_vds_v:       float = 1.0
-    gm_id_targets:     tuple = (5.0, 7.5, 10.0, 12.5, 15.0, 17.5, 20.0, 22.5, 25.0)
+    vsb_v:             tuple = (0.0, 0.4, 0.8, 1.2)
+    vsb_devices:       tuple = ("sg13_hv_pmos",)
+    gm_id_targets:     tuple = (3.0, 4.0, 5.0, 6.0, 7.5, 10.0, 12.5, 15.0, 17.5, 20.0,
+                                22.5, 25.0)
     min_bias_points:   int   = 4
-    freq_start_hz:     float = 10.0
+    min_vsb_points:    int   = 4
+    freq_start_hz:     float = 1.0
     freq_stop_hz:      float = 10e6
     points_per_decade: int   = 10
     max_sweep_points:  int   = 4000
     max_noise_points:  int   = 2000
-    max_runs:          int   = 400
+    max_runs:          int   = 600
     kit_name:          str   = kit.NAME
 
     def lengths(self, device):
@@ -59,6 +64,10 @@ class Plan:
         shortest = kit.device(device).l_min_um
         return tuple(sorted({shortest, *(length for length in self.lengths_um
                                           if length >= shortest)}))
+
+    def vsb(self, device):
+        """The plan's V_SB values for a device; V_SB = 0 alone where it has no axis."""
+        return tuple(self.vsb_v) if device in self.vsb_devices else (0.0,)
 
     def vgs_points(self):
         return int(round(self.vgs_stop_v / self.vgs_step_v)) + 1
@@ -75,7 +84,8 @@ class Plan:
         return self.freq_start_hz * 10.0 ** steps
 
     def runs(self):
-        return 2 * sum(len(self.lengths(device)) * len(self.corners) for device in self.devices)
+        return 2 * sum(len(self.lengths(device)) * len(self.vsb(device)) * len(self.corners)
+                       for device in self.devices)
 
     def check(self):
         """Refuse a plan that passes a limit or leaves the kit's ranges."""
@@ -108,6 +118,17 @@ class Plan:
             raise CharacterizeError(f"V_DS values must lie in (0, {kit.SUPPLY_V}] V")
         if self.vgs_stop_v > kit.SUPPLY_V:
             raise CharacterizeError(f"V_GS sweep ends above {kit.SUPPLY_V} V")
+        vsb = tuple(self.vsb_v)
+        if not vsb or vsb[0] != 0.0 or any(b <= a for a, b in zip(vsb, vsb[1:])):
+            raise CharacterizeError("V_SB values must start at 0 V and rise")
+        if vsb[-1] > kit.SUPPLY_V:
+            raise CharacterizeError(f"V_SB values must lie in [0, {kit.SUPPLY_V}] V")
+        unknown = [device for device in self.vsb_devices if device not in kit.DEVICES]
+        if unknown:
+            kit.device(unknown[0])
+        if self.vsb_devices and len(vsb) < self.min_vsb_points:
+            raise CharacterizeError(
+                f"{len(vsb)} V_SB values, fewer than {self.min_vsb_points}")
         if len(self.gm_id_targets) < self.min_bias_points:
             raise CharacterizeError(
                 f"{len(self.gm_id_targets)} gm/ID targets, fewer than "
@@ -124,27 +145,28 @@ def _instance(device):
     return f"@n.xm1.n{device}"
 
 
-def _head(device, corner, l_um, plan, what):
-    """Title, models and the device between held gate and drain sources."""
+def _head(device, corner, vsb_v, l_um, plan, what):
+    """Title, models and the device between held gate, drain and bulk sources."""
     _, temp_c = kit.corner(corner)
     sign = kit.device(device).polarity
-    return [f"* {device} {corner} L = {l_um} um, {what}\n"
+    return [f"* {device} {corner} V_SB = {vsb_v:g} V, L = {l_um} um, {what}\n"
             f"{kit.model_line(corner, plan.kit_name)}\n"
             f".temp {temp_c}\n",
             f"Vd d 0 dc {sign * plan.noise_vds_v}",
             "Vg g 0 dc 0 ac 1",
-            f"XM1 d g 0 0 {device} w={plan.w_um}u l={l_um}u ng=1 m=1"]
+            f"Vb b 0 dc {-sign * vsb_v + 0.0:g}",
+            f"XM1 d g 0 b {device} w={plan.w_um}u l={l_um}u ng=1 m=1"]
 
 
 CONTROL = [".control", "set wr_singlescale", "set wr_vecnames"]
 
 
-def dc_deck(device, corner, l_um, plan):
+def dc_deck(device, corner, vsb_v, l_um, plan):
     """V_GS sweeps at every V_DS, then one .ac point for the capacitance
     that PSP leaves out of its operating-point values."""
     sign = kit.device(device).polarity
     pin = _instance(device)
-    lines = [*_head(device, corner, l_um, plan, "DC sweeps"), *CONTROL,
+    lines = [*_head(device, corner, vsb_v, l_um, plan, "DC sweeps"), *CONTROL,
              f"save i(Vd) i(Vg) {pin}[gm] {pin}[gmb] {pin}[gds] {pin}[cgg] {pin}[cgs] "
              f"{pin}[cgd] {pin}[cgsol] {pin}[cgdol]"]
 
@@ -177,7 +199,7 @@ def dc_deck(device, corner, l_um, plan):
     return "\n".join(lines)
 
 
-def noise_deck(device, corner, l_um, vgs_list, plan):
+def noise_deck(device, corner, vsb_v, l_um, vgs_list, plan):
     """One .op and one .noise per V_GS.
 
     A CCVS of 1 ohm turns the drain current into the output voltage, so the
@@ -187,7 +209,8 @@ def noise_deck(device, corner, l_um, vgs_list, plan):
     """
     sign = kit.device(device).polarity
     pin = _instance(device)
-    lines = [*_head(device, corner, l_um, plan, "noise"), "Hsense out 0 Vd 1", *CONTROL]
+    lines = [*_head(device, corner, vsb_v, l_um, plan, "noise"), "Hsense out 0 Vd 1",
+             *CONTROL]
     for index, vgs in enumerate(vgs_list):
         lines += [f"alter Vg dc = {sign * vgs:.6f}",
                   "op",
@@ -253,8 +276,9 @@ def characterize(plan, work, *, executor=None, workers=None, ngspice="ngspice"):
     """Run the plan and return the raw results per (device, corner) and
     notes on the gm/ID targets that were out of reach.
 
-    Each result holds the DC arrays [length, V_DS, V_GS], the measured
-    gate-bulk overlap per length, and the noise points of every length.
+    Each result holds the DC arrays [V_SB, length, V_DS, V_GS], the measured
+    gate-bulk overlap per V_SB and length, and the noise points of every V_SB
+    and length.
     """
     plan.check()
     work = Path(work)
@@ -269,8 +293,9 @@ def characterize(plan, work, *, executor=None, workers=None, ngspice="ngspice"):
 
 
 def _characterize(plan, work, executor, ngspice):
-    keys = [(device, corner, length) for device in plan.devices
-            for corner in plan.corners for length in plan.lengths(device)]
+    keys = [(device, corner, vsb, length) for device in plan.devices
+            for corner in plan.corners for vsb in plan.vsb(device)
+            for length in plan.lengths(device)]
     dc = _dc_runs(plan, keys, work, executor, ngspice)
     bias, notes = _bias_points(plan, keys, dc)
     noise = _noise_runs(plan, keys, bias, work, executor, ngspice)
@@ -279,19 +304,22 @@ def _characterize(plan, work, executor, ngspice):
     results = {}
     for device in plan.devices:
         for corner in plan.corners:
-            lengths = plan.lengths(device)
-            sweeps = [dc[(device, corner, length)][0] for length in lengths]
-            overlaps = [dc[(device, corner, length)][1] for length in lengths]
-            points = [dict(point, cgg_f=point["cgg_f"] + overlap)
-                      for length, overlap in zip(lengths, overlaps)
-                      for point in noise[(device, corner, length)]]
+            lengths, body = plan.lengths(device), plan.vsb(device)
+            slices = [(vsb, length) for vsb in body for length in lengths]
+            overlaps = {key: dc[(device, corner, *key)][1] for key in slices}
+            points = [dict(point, cgg_f=point["cgg_f"] + overlaps[key])
+                      for key in slices for point in noise[(device, corner, *key)]]
             results[(device, corner)] = {
+                "vsb_v":         np.array(body),
                 "l_um":          np.array(lengths),
                 "vds_v":         np.array(plan.vds_v),
                 "vgs_v":         plan.vgs_v(),
-                **{name: np.array([[sweep[name] for sweep in run] for run in sweeps])
+                **{name: np.array([[[sweep[name] for sweep in dc[(device, corner, vsb,
+                                                                   length)][0]]
+                                    for length in lengths] for vsb in body])
                    for name in DC_COLUMNS},
-                "cgb_overlap_f": np.array(overlaps),
+                "cgb_overlap_f": np.array([[overlaps[vsb, length] for length in lengths]
+                                           for vsb in body]),
                 "noise":         {name: np.array([point[name] for point in points])
                                   for name in NOISE_COLUMNS},
                 "freq_hz":       plan.freq_hz(),
@@ -300,14 +328,20 @@ def _characterize(plan, work, executor, ngspice):
 
 
 def _label(key):
-    device, corner, length = key
-    return f"{device} {corner} L={length:g}"
+    device, corner, vsb, length = key
+    body = f" V_SB={vsb:g}" if vsb else ""
+    return f"{device} {corner}{body} L={length:g}"
+
+
+def _folder(work, key, kind):
+    device, corner, vsb, length = key
+    return _fresh(Path(work) / device / corner / f"vsb{vsb:g}" / f"{kind}_l{length:g}")
 
 
 def _dc_runs(plan, keys, work, executor, ngspice):
     """Per key, the V_GS sweeps at every V_DS and the gate-bulk overlap."""
     jobs = [spice.Job(dc_deck(*key, plan), ["cgg_op", "cgg_ac"],
-                      _fresh(work / key[0] / key[1] / f"dc_l{key[2]:g}"),
+                      _folder(work, key, "dc"),
                       name=f"{_label(key)} dc")
             for key in keys]
     figures = spice.run_many(jobs, executor=executor, ngspice=ngspice)
@@ -333,12 +367,13 @@ def _bias_points(plan, keys, dc):
                 f"{_label(key)} um: only {len(reached)} gm/ID targets reached, fewer "
                 f"than {plan.min_bias_points}")
         if missed:
-            unreached.setdefault((key[0], key[1], tuple(missed)), []).append(key[2])
+            unreached.setdefault((*key[:3], tuple(missed)), []).append(key[3])
         bias[key] = reached
 
-    notes = [f"{device} {corner}: gm/ID {', '.join(f'{target:g}' for target in missed)} "
+    notes = [f"{device} {corner}{f' V_SB = {vsb:g} V' if vsb else ''}: gm/ID "
+             f"{', '.join(f'{target:g}' for target in missed)} "
              f"1/V out of reach at L = {', '.join(f'{length:g}' for length in lengths)} um"
-             for (device, corner, missed), lengths in unreached.items()]
+             for (device, corner, vsb, missed), lengths in unreached.items()]
     return bias, notes
 
 
@@ -347,7 +382,7 @@ def _noise_runs(plan, keys, bias, work, executor, ngspice):
     names = {key: [f"{kind}_{index}" for index in range(len(bias[key]))
                    for kind in ("id", "gm", "cgg", *PSP_NOISE)] for key in keys}
     jobs = [spice.Job(noise_deck(*key, bias[key], plan), names[key],
-                      _fresh(work / key[0] / key[1] / f"noise_l{key[2]:g}"),
+                      _folder(work, key, "noise"),
                       name=f"{_label(key)} noise")
             for key in keys]
     figures = spice.run_many(jobs, executor=executor, ngspice=ngspice)
@@ -359,7 +394,8 @@ def _noise_runs(plan, keys, bias, work, executor, ngspice):
             density = spice.read_columns(job.folder / f"noise_{index:02d}.dat",
                                          ["onoise_spectrum"], rows)["onoise_spectrum"]
             gm = printed[f"gm_{index}"]
-            points.append({"l_um":      key[2],
+            points.append({"vsb_v":     key[2],
+                           "l_um":      key[3],
                            "vgs_v":     vgs,
                            "id_a":      printed[f"id_{index}"],
                            "gm_s":      gm,

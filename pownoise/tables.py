@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 """One file per device and MOS corner, build/tables/{device}_{corner}.npz.
 
-DC keys hold arrays over [length, V_DS, V_GS] of one device of width w_um.
-Noise keys hold one entry per bias point of the .noise runs. Voltages and
-currents are magnitudes, so a PMOS reads like an NMOS.
+DC keys hold arrays over [V_SB, length, V_DS, V_GS] of one device of width
+w_um. Noise keys hold one entry per bias point of the .noise runs. Voltages
+and currents are magnitudes, so a PMOS reads like an NMOS.
 """
 
 import zipfile
@@ -18,7 +18,7 @@ from scipy.optimize import least_squares
 from . import kit
 
 TABLES    = Path("build/tables")
-FORMAT    = 2
+FORMAT    = 3
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
 
@@ -30,16 +30,16 @@ EKV_MIN_GM_ID    = 3.0    # 1/V, lowest gm/ID in the fit of n and I_spec
 GM_ID_GRID       = np.round(np.arange(2.0, 40.0 + 1e-9, 0.1), 6)
 
 SCALARS = ("format", "device", "corner", "kit", "temp_c", "w_um", "command")
-DC_AXES = ("dc_l_um", "dc_vds_v", "dc_vgs_v")
+DC_AXES = ("dc_vsb_v", "dc_l_um", "dc_vds_v", "dc_vgs_v")
 DC_KEYS = ("dc_id_a", "dc_gm_s", "dc_gmb_s", "dc_gds_s", "dc_cgg_f", "dc_cgs_f", "dc_cgd_f",
            "dc_id_w_a_um", "dc_gm_id", "dc_ic", "dc_ft_hz", "dc_cgg_area_f_um2")
 LENGTH_KEYS = ("dc_cgb_overlap_f", "ekv_n", "ekv_ispec_a", "ekv_fit_error")
-NOISE_KEYS = ("noise_l_um", "noise_w_um", "noise_vgs_v", "noise_vds_v", "noise_id_a",
+NOISE_KEYS = ("noise_vsb_v", "noise_l_um", "noise_w_um", "noise_vgs_v", "noise_vds_v", "noise_id_a",
               "noise_gm_s", "noise_cgg_f", "noise_white_v2_hz", "noise_gamma",
               "noise_white_fit_error", "noise_sid_a2_hz", "noise_sig_a2_hz", "noise_cigid",
               "noise_c_ig_f")
 GATE_NOISE_HZ = 1e3   # PSP gives its induced gate noise sig at this frequency
-NOISE_READ = ("noise_l_um", "noise_w_um", "noise_vgs_v", "noise_vds_v", "noise_id_a",
+NOISE_READ = ("noise_vsb_v", "noise_l_um", "noise_w_um", "noise_vgs_v", "noise_vds_v", "noise_id_a",
               "noise_gm_s", "noise_freq_hz", "noise_svg_v2_hz", "noise_white_v2_hz",
               "noise_gamma")
 
@@ -139,23 +139,25 @@ def white_part(freq_hz, svg_v2_hz, ft_hz):
 def build(raw, device, corner, plan, command):
     """Arrays of one table from the raw results of characterize()."""
     _, temp_c = kit.corner(corner)
-    w_um, lengths = plan.w_um, raw["l_um"]
+    w_um, lengths, body = plan.w_um, raw["l_um"], raw["vsb_v"]
     at_noise_vds = list(raw["vds_v"]).index(plan.noise_vds_v)
 
-    # EKV fit per length at the noise V_DS
-    fits = [fit_ekv(raw["id"][index, at_noise_vds], raw["gm"][index, at_noise_vds], temp_c)
-            for index in range(len(lengths))]
-    n, ispec, fit_error = (np.array(column) for column in zip(*fits))
+    # EKV fit per V_SB and length at the noise V_DS
+    fits = [[fit_ekv(raw["id"][slab, index, at_noise_vds],
+                     raw["gm"][slab, index, at_noise_vds], temp_c)
+             for index in range(len(lengths))] for slab in range(len(body))]
+    n, ispec, fit_error = (np.array([[fit[column] for fit in row] for row in fits])
+                           for column in range(3))
 
     # DC columns
-    overlap = raw["cgb_overlap_f"][:, None, None]
+    overlap = raw["cgb_overlap_f"][:, :, None, None]
     cgg = raw["cgg"] + overlap
     id_a = raw["id"]
     positive = id_a > 0
     with np.errstate(divide="ignore", invalid="ignore"):
         gm_id = np.where(positive, raw["gm"] / id_a, np.nan)
-        ic = np.where(positive, id_a / ispec[:, None, None], np.nan)
-    area = w_um * lengths[:, None, None]
+        ic = np.where(positive, id_a / ispec[:, :, None, None], np.nan)
+    area = w_um * lengths[None, :, None, None]
 
     # Noise columns
     noise = raw["noise"]
@@ -167,8 +169,8 @@ def build(raw, device, corner, plan, command):
     if white_error[worst] > WHITE_FIT_LIMIT:
         raise TableError(
             f"{device} {corner}: white-part fit misses by {white_error[worst]:.3f} in log "
-            f"at L = {noise['l_um'][worst]:g} um, V_GS = {noise['vgs_v'][worst]:.3f} V "
-            f"(limit {WHITE_FIT_LIMIT})")
+            f"at V_SB = {noise['vsb_v'][worst]:g} V, L = {noise['l_um'][worst]:g} um, "
+            f"V_GS = {noise['vgs_v'][worst]:.3f} V (limit {WHITE_FIT_LIMIT})")
     kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
     count = len(noise["l_um"])
 
@@ -187,6 +189,7 @@ def build(raw, device, corner, plan, command):
         "temp_c":              np.array(temp_c),
         "w_um":                np.array(w_um),
         "command":             np.array(command),
+        "dc_vsb_v":            body,
         "dc_l_um":             lengths,
         "dc_vds_v":            raw["vds_v"],
         "dc_vgs_v":            raw["vgs_v"],
@@ -206,6 +209,7 @@ def build(raw, device, corner, plan, command):
         "ekv_n":               n,
         "ekv_ispec_a":         ispec,
         "ekv_fit_error":       fit_error,
+        "noise_vsb_v":         noise["vsb_v"],
         "noise_l_um":          noise["l_um"],
         "noise_w_um":          np.full(count, w_um),
         "noise_vgs_v":         noise["vgs_v"],
@@ -275,8 +279,9 @@ def _check(arrays, device, corner, source):
             raise TableError(f"table {source}: {key} has shape {arrays[key].shape}, "
                              f"not {shape}")
     for key in LENGTH_KEYS:
-        if arrays[key].shape != shape[:1]:
-            raise TableError(f"table {source}: {key} has shape {arrays[key].shape}")
+        if arrays[key].shape != shape[:2]:
+            raise TableError(f"table {source}: {key} has shape {arrays[key].shape}, "
+                             f"not {shape[:2]}")
     count = len(arrays["noise_l_um"])
     for key in NOISE_KEYS:
         if arrays[key].shape != (count,):
@@ -293,12 +298,19 @@ def _check(arrays, device, corner, source):
             raise TableError(f"table {source}: {key} holds a value that is not finite")
     if (arrays["noise_svg_v2_hz"] <= 0).any() or (arrays["noise_white_v2_hz"] <= 0).any():
         raise TableError(f"table {source}: a noise density is not positive")
+    body = arrays["dc_vsb_v"]
+    if body.size == 0 or body[0] != 0 or np.any(np.diff(body) <= 0):
+        raise TableError(f"table {source}: dc_vsb_v must start at 0 V and rise")
+    if not np.isin(arrays["noise_vsb_v"], body).all():
+        raise TableError(f"table {source}: a noise point lies at a V_SB the DC sweeps "
+                         "do not hold")
 
 
 def read_noise(device, corner, folder=TABLES):
     """The .noise points of one table, for the flicker fit.
 
     Keys, n bias points and m frequencies:
+      noise_vsb_v [n]                     |V_SB| (V)
       noise_l_um [n], noise_w_um [n]      drawn length and width (um)
       noise_vgs_v [n], noise_vds_v [n]    |V_GS| and |V_DS| (V)
       noise_id_a [n]                      |I_D| (A)
@@ -317,12 +329,13 @@ def read_noise(device, corner, folder=TABLES):
 # ----------------------------------------------------------------------------
 
 class DeviceTable:
-    """One device at one corner, interpolated in gm/ID, L and V_DS."""
+    """One device at one corner, interpolated in gm/ID, L, V_DS and V_SB."""
 
     def __init__(self, arrays):
         self.arrays = arrays
         self.device = str(arrays["device"])
         self.corner = str(arrays["corner"])
+        self.vsb = arrays["dc_vsb_v"]
         self.lengths = arrays["dc_l_um"]
         self.vds = arrays["dc_vds_v"]
         self.noise_vds = float(arrays["noise_vds_v"][0]) if len(arrays["noise_vds_v"]) else None
@@ -332,16 +345,16 @@ class DeviceTable:
     def load(cls, device, corner, folder=TABLES):
         return cls(read(device, corner, folder))
 
-    def _grid(self, key):
-        """The key resampled onto GM_ID_GRID for every length and V_DS."""
-        if key in self._grids:
-            return self._grids[key]
+    def _grid(self, key, slab):
+        """The key resampled onto GM_ID_GRID for every length and V_DS of one
+        V_SB, as (interpolator, logarithmic)."""
+        if (key, slab) in self._grids:
+            return self._grids[key, slab]
         if key not in DC_KEYS and key != "dc_vgs_v":
             raise TableError(f"no DC column {key}; known: {', '.join(DC_KEYS)}, dc_vgs_v")
-        gm_id = self.arrays["dc_gm_id"]
+        gm_id = self.arrays["dc_gm_id"][slab]
         values = self.arrays[key]
-        if key == "dc_vgs_v":
-            values = np.broadcast_to(values, gm_id.shape)
+        values = np.broadcast_to(values, gm_id.shape) if key == "dc_vgs_v" else values[slab]
         logarithmic = key not in LINEAR and key != "dc_gm_id"
 
         grid = np.full((len(self.lengths), len(self.vds), len(GM_ID_GRID)), np.nan)
@@ -358,12 +371,12 @@ class DeviceTable:
                 grid[i, j, inside] = np.interp(GM_ID_GRID[inside], x, y)
         if key == "dc_gm_id":
             grid[:] = GM_ID_GRID
-        self._grids[key] = (RegularGridInterpolator(
+        self._grids[key, slab] = (RegularGridInterpolator(
             (np.log(self.lengths), self.vds, GM_ID_GRID), grid,
             bounds_error=False, fill_value=np.nan), logarithmic)
-        return self._grids[key]
+        return self._grids[key, slab]
 
-    def _where(self, l_um, vds_v):
+    def _where(self, l_um, vds_v, vsb_v=0.0):
         if vds_v is None:
             vds_v = self.noise_vds
         if not self.lengths[0] <= l_um <= self.lengths[-1]:
@@ -372,24 +385,47 @@ class DeviceTable:
         if not self.vds[0] <= vds_v <= self.vds[-1]:
             raise TableError(f"{self.device} {self.corner}: V_DS = {vds_v} V outside the "
                              f"table's {self.vds[0]:g} to {self.vds[-1]:g} V")
+        if not self.vsb[0] <= vsb_v <= self.vsb[-1]:
+            raise TableError(f"{self.device} {self.corner}: V_SB = {vsb_v} V outside the "
+                             f"table's {self.vsb[0]:g} to {self.vsb[-1]:g} V")
         return vds_v
 
-    def at(self, key, gm_id, l_um, vds_v=None):
-        """Value of a DC column at gm/ID (1/V), L (um) and |V_DS| (V).
+    def slabs(self, vsb_v):
+        """[(V_SB index, weight)] of the one or two swept V_SB around vsb_v."""
+        upper = int(np.searchsorted(self.vsb, vsb_v, side="left"))
+        if upper < len(self.vsb) and np.isclose(self.vsb[upper], vsb_v, rtol=0, atol=1e-9):
+            return [(upper, 1.0)]
+        lower = upper - 1
+        weight = (vsb_v - self.vsb[lower]) / (self.vsb[upper] - self.vsb[lower])
+        return [(lower, 1.0 - weight), (upper, weight)]
+
+    def slab(self, vsb_v):
+        """Index of a swept V_SB."""
+        match = np.flatnonzero(np.isclose(self.vsb, vsb_v, rtol=0, atol=1e-9))
+        if match.size != 1:
+            raise TableError(f"{self.device} {self.corner}: V_SB = {vsb_v} V is not one of "
+                             f"the swept {', '.join(f'{v:g}' for v in self.vsb)} V")
+        return int(match[0])
+
+    def at(self, key, gm_id, l_um, vds_v=None, vsb_v=0.0):
+        """Value of a DC column at gm/ID (1/V), L (um), |V_DS| and |V_SB| (V).
 
         V_DS defaults to that of the noise runs. Linear interpolation, in
-        log(L) and, for positive columns, in the log of the value.
+        log(L), V_DS and V_SB and, for positive columns, in the log of the
+        value.
         """
-        vds_v = self._where(l_um, vds_v)
-        interpolator, logarithmic = self._grid(key)
-        value = float(interpolator([np.log(l_um), vds_v, gm_id])[0])
+        vds_v = self._where(l_um, vds_v, vsb_v)
+        value, logarithmic = 0.0, False
+        for slab, weight in self.slabs(vsb_v):
+            interpolator, logarithmic = self._grid(key, slab)
+            value += weight * float(interpolator([np.log(l_um), vds_v, gm_id])[0])
         if not np.isfinite(value):
             raise TableError(f"{self.device} {self.corner}: gm/ID = {gm_id} 1/V out of reach "
-                             f"at L = {l_um} um, V_DS = {vds_v} V")
+                             f"at L = {l_um} um, V_DS = {vds_v} V, V_SB = {vsb_v} V")
         return float(np.exp(value)) if logarithmic else value
 
-    def grid(self, key, vds_v=None):
-        """A DC column on GM_ID_GRID at every length, at one swept |V_DS|.
+    def grid(self, key, vds_v=None, vsb_v=0.0):
+        """A DC column on GM_ID_GRID at every length, at one swept |V_DS| and |V_SB|.
 
         Returns (values [L, gm/ID], logarithmic). The values are the log of
         the column where it interpolates in log, and NaN where a length does
@@ -400,47 +436,52 @@ class DeviceTable:
         if match.size != 1:
             raise TableError(f"{self.device} {self.corner}: V_DS = {vds_v} V is not one of "
                              f"the swept {', '.join(f'{v:g}' for v in self.vds)} V")
-        interpolator, logarithmic = self._grid(key)
+        interpolator, logarithmic = self._grid(key, self.slab(vsb_v))
         return interpolator.values[:, int(match[0]), :], logarithmic
 
-    def noise_grid(self, key="noise_gamma"):
-        """(lengths, values [L, gm/ID]) of one noise key on GM_ID_GRID.
+    def noise_grid(self, key="noise_gamma", vsb_v=0.0):
+        """(lengths, values [L, gm/ID]) of one noise key on GM_ID_GRID at one
+        swept |V_SB|.
 
         Linear in gm/ID between the noise points of each length, NaN outside
         them.
         """
         if key not in NOISE_KEYS:
             raise TableError(f"no noise key {key}; known: {', '.join(NOISE_KEYS)}")
-        lengths = np.unique(self.arrays["noise_l_um"])
-        if key not in self._grids:
+        slab = self.slab(vsb_v)
+        here = np.isclose(self.arrays["noise_vsb_v"], self.vsb[slab], rtol=0, atol=1e-9)
+        lengths = np.unique(self.arrays["noise_l_um"][here])
+        if ("noise", key, slab) not in self._grids:
             grid = np.full((len(lengths), len(GM_ID_GRID)), np.nan)
             for i, length in enumerate(lengths):
-                pick = self.arrays["noise_l_um"] == length
+                pick = here & (self.arrays["noise_l_um"] == length)
                 ratio = self.arrays["noise_gm_s"][pick] / self.arrays["noise_id_a"][pick]
                 order = np.argsort(ratio)
                 x, y = ratio[order], self.arrays[key][pick][order]
                 inside = (GM_ID_GRID >= x[0]) & (GM_ID_GRID <= x[-1])
                 grid[i, inside] = np.interp(GM_ID_GRID[inside], x, y)
-            self._grids[key] = RegularGridInterpolator(
+            self._grids["noise", key, slab] = RegularGridInterpolator(
                 (np.log(lengths), GM_ID_GRID), grid, bounds_error=False, fill_value=np.nan)
-        return lengths, self._grids[key].values
+        return lengths, self._grids["noise", key, slab].values
 
-    def gamma_grid(self):
+    def gamma_grid(self, vsb_v=0.0):
         """(lengths, gamma [L, gm/ID]) on GM_ID_GRID, NaN outside the noise points."""
-        return self.noise_grid("noise_gamma")
+        return self.noise_grid("noise_gamma", vsb_v)
 
-    def gamma(self, gm_id, l_um):
+    def gamma(self, gm_id, l_um, vsb_v=0.0):
         """gamma of equation 5.13 from the .noise points, at the noise V_DS."""
-        return self.noise_at("noise_gamma", gm_id, l_um)
+        return self.noise_at("noise_gamma", gm_id, l_um, vsb_v)
 
-    def noise_at(self, key, gm_id, l_um):
-        """A noise key between the .noise points, in gm/ID and log(L)."""
-        self._where(l_um, None)
-        self.noise_grid(key)
-        value = float(self._grids[key]([np.log(l_um), gm_id])[0])
+    def noise_at(self, key, gm_id, l_um, vsb_v=0.0):
+        """A noise key between the .noise points, in gm/ID, log(L) and V_SB."""
+        self._where(l_um, None, vsb_v)
+        value = 0.0
+        for slab, weight in self.slabs(vsb_v):
+            self.noise_grid(key, float(self.vsb[slab]))
+            value += weight * float(self._grids["noise", key, slab]([np.log(l_um), gm_id])[0])
         if not np.isfinite(value):
             raise TableError(f"{self.device} {self.corner}: no .noise point brackets "
-                             f"gm/ID = {gm_id} 1/V at L = {l_um} um")
+                             f"gm/ID = {gm_id} 1/V at L = {l_um} um, V_SB = {vsb_v} V")
         return value
 
 
@@ -453,19 +494,19 @@ class Tables:
         self.tables = {corner: DeviceTable.load(device, corner, folder)
                        for corner in self.corners}
 
-    def at(self, key, corner, gm_id, l_um, vds_v=None):
+    def at(self, key, corner, gm_id, l_um, vds_v=None, vsb_v=0.0):
         if corner not in self.tables:
             raise TableError(f"corner {corner} not loaded; loaded: {', '.join(self.corners)}")
-        return self.tables[corner].at(key, gm_id, l_um, vds_v)
+        return self.tables[corner].at(key, gm_id, l_um, vds_v, vsb_v)
 
-    def extreme(self, key, gm_id, l_um, vds_v=None, highest=True):
+    def extreme(self, key, gm_id, l_um, vds_v=None, highest=True, vsb_v=0.0):
         """(corner, value) of the highest or lowest value over the corners.
 
         On a tie the corner listed first wins.
         """
         best = None
         for corner in self.corners:
-            value = self.at(key, corner, gm_id, l_um, vds_v)
+            value = self.at(key, corner, gm_id, l_um, vds_v, vsb_v)
             if best is None or (value > best[1] if highest else value < best[1]):
                 best = (corner, value)
         return best
