@@ -83,7 +83,8 @@ netlist: $(NETLIST)
 # ----------------------------------------------------------------------------
 
 $(TABLES)/.built: $(TABLE_SOURCES) | $(VENV)/.installed
-	$(PYTHON) -m pownoise characterize --workers $(WORKERS) --out $(TABLES)
+	$(PYTHON) -m pownoise characterize --workers $(WORKERS) --out $(TABLES) \
+	    --work $(BUILD)/characterize
 	$(PYTHON) -m pownoise plot --tables $(TABLES) --out $(PLOTS)
 	touch $@
 
@@ -96,6 +97,7 @@ figures: $(TABLES)/.built
 # Wall time of make tables from nothing; not a timed test
 bench-tables: | $(VENV)/.installed
 	@rm -rf $(TABLES) $(PLOTS)
+	@mkdir -p $(BUILD)
 	@echo "bench-tables: $(WORKERS) workers on $$(nproc) cores, load average before" \
 	      "$$(cut -d' ' -f1-3 /proc/loadavg)"
 	@start=$$(date +%s.%N); \

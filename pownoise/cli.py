@@ -71,12 +71,15 @@ def parser():
     sweep = commands.add_parser(
         "characterize", help="sweep single hv MOS devices and write the device tables",
         description=(
-            "Sweep sg13_hv_nmos and sg13_hv_pmos alone at each MOS corner and length "
+            "Sweep sg13_hv_nmos and sg13_hv_pmos alone at each MOS corner, V_SB and length "
             f"(W = {plan.w_um:g} um, lengths from the kit's minimum to "
-            f"{max(plan.lengths_um):g} um). A DC run per length sweeps |V_GS| from 0 to "
+            f"{max(plan.lengths_um):g} um). V_SB, the reverse bias of the bulk against the "
+            f"source, is {', '.join(f'{v:g}' for v in plan.vsb_v)} V for "
+            f"{', '.join(plan.vsb_devices)} and 0 for the other device. A DC run per V_SB "
+            "and length sweeps |V_GS| from 0 to "
             f"{plan.vgs_stop_v:g} V at |V_DS| = "
             f"{', '.join(f'{v:g}' for v in plan.vds_v)} V and saves I_D, gm, gds, C_GG, "
-            "C_GS and C_GD. A noise run per length then biases the device at gm/ID = "
+            "C_GS and C_GD. A noise run per V_SB and length then biases the device at gm/ID = "
             f"{plan.gm_id_targets[0]:g} to {plan.gm_id_targets[-1]:g} 1/V "
             f"(|V_DS| = {plan.noise_vds_v:g} V) and runs .noise from "
             f"{plan.freq_start_hz:g} Hz to {plan.freq_stop_hz:g} Hz. Each device and "

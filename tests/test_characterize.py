@@ -11,7 +11,10 @@ from pownoise import characterize, kit, spice
 from tests.cases import table_cases as cases
 
 PLAN = characterize.Plan()
-SMALL = characterize.Plan(devices=("sg13_hv_pmos",), corners=("tt",), lengths_um=(2.0,))
+
+# The kit's shortest sg13_hv_pmos alone, at two V_SB
+SMALL = characterize.Plan(devices=("sg13_hv_pmos",), corners=("tt",), lengths_um=(),
+                          vsb_v=(0.0, 0.8), min_vsb_points=2)
 
 
 # ----------------------------------------------------------------------------
@@ -20,19 +23,26 @@ SMALL = characterize.Plan(devices=("sg13_hv_pmos",), corners=("tt",), lengths_um
 
 def test_default_plan_counts():
     assert PLAN.vgs_points() == 331
-    assert PLAN.freq_points() == 61
+    assert PLAN.freq_points() == 71
+    assert PLAN.freq_hz()[[0, -1]] == pytest.approx([1.0, 10e6])
+    assert len(PLAN.gm_id_targets) == 12
+    assert PLAN.gm_id_targets[0] == 3.0 and PLAN.gm_id_targets[-1] == 25.0
+    assert PLAN.vsb("sg13_hv_pmos") == (0.0, 0.4, 0.8, 1.2)
+    assert PLAN.vsb("sg13_hv_nmos") == (0.0,)
     assert PLAN.lengths("sg13_hv_nmos")[0] == 0.45
     assert PLAN.lengths("sg13_hv_pmos")[0] == 0.40
     assert PLAN.lengths("sg13_hv_nmos")[-1] == 8.0
     assert 2.0 in PLAN.lengths("sg13_hv_nmos") and 2.0 in PLAN.lengths("sg13_hv_pmos")
-    assert PLAN.runs() == 200
+    assert PLAN.runs() == 500
     PLAN.check()
 
 
 @pytest.mark.parametrize("change, message", [
     (dict(max_sweep_points=331 * 8 - 1), "DC sweep of 2648 points .* passes the limit of 2647"),
-    (dict(max_noise_points=9 * 61 - 1), "noise run of 549 points .* passes the limit of 548"),
-    (dict(max_runs=199), "200 ngspice runs pass the limit of 199 runs"),
+    (dict(max_noise_points=12 * 71 - 1), "noise run of 852 points .* passes the limit of 851"),
+    (dict(max_runs=499), "500 ngspice runs pass the limit of 499 runs"),
+    (dict(min_vsb_points=5), "4 V_SB values, fewer than 5"),
+    (dict(vsb_v=(0.0, 0.4, 0.8)), "3 V_SB values, fewer than 4"),
 ])
 def test_limit_just_past_fails(change, message):
     with pytest.raises(characterize.CharacterizeError, match=message):
@@ -40,7 +50,8 @@ def test_limit_just_past_fails(change, message):
 
 
 @pytest.mark.parametrize("change", [
-    dict(max_sweep_points=331 * 8), dict(max_noise_points=9 * 61), dict(max_runs=200)])
+    dict(max_sweep_points=331 * 8), dict(max_noise_points=12 * 71), dict(max_runs=500),
+    dict(vsb_v=(0.0, 0.4, 0.8), min_vsb_points=3), dict(vsb_v=(0.0, 1.1, 2.2, 3.3))])
 def test_limit_just_met_passes(change):
     dataclasses.replace(PLAN, **change).check()
 
@@ -55,6 +66,11 @@ def test_finer_step_passes_the_sweep_limit():
     (dict(vds_v=(0.1, 1.0, 3.31)), "V_DS values must lie in"),
     (dict(vgs_stop_v=3.31), "V_GS sweep ends above 3.3 V"),
     (dict(gm_id_targets=(5.0, 10.0, 15.0)), "3 gm/ID targets, fewer than 4"),
+    (dict(vsb_v=(0.1, 0.4, 0.8, 1.2)), "V_SB values must start at 0 V and rise"),
+    (dict(vsb_v=(0.0, 0.8, 0.4, 1.2)), "V_SB values must start at 0 V and rise"),
+    (dict(vsb_v=(0.0, 0.4, 0.4, 1.2)), "V_SB values must start at 0 V and rise"),
+    (dict(vsb_v=()), "V_SB values must start at 0 V and rise"),
+    (dict(vsb_v=(0.0, 1.1, 2.2, 3.31)), r"V_SB values must lie in \[0, 3.3\] V"),
 ])
 def test_plan_out_of_range_fails(change, message):
     with pytest.raises(characterize.CharacterizeError, match=message):
@@ -65,6 +81,7 @@ def test_plan_out_of_range_fails(change, message):
     (dict(kit_name="nokit"), "kit nokit is not supported"),
     (dict(corners=("tt", "mos_ff")), "unknown MOS corner mos_ff"),
     (dict(devices=("sg13_lv_nmos",)), "unknown device sg13_lv_nmos"),
+    (dict(vsb_devices=("sg13_hv_pmos", "sg13_lv_pmos")), "unknown device sg13_lv_pmos"),
     (dict(w_um=10.01), "finger width 10.01 um outside"),
     (dict(lengths_um=(1.0, 10.01)), "length 10.01 um outside"),
 ])
@@ -113,21 +130,30 @@ def test_sweep_without_current_fails():
 # Decks
 # ----------------------------------------------------------------------------
 
-def test_pmos_deck_drives_negative_voltages():
-    deck = characterize.dc_deck("sg13_hv_pmos", "ss", 2.0, PLAN)
+def test_pmos_deck_drives_negative_voltages_and_lifts_its_bulk():
+    deck = characterize.dc_deck("sg13_hv_pmos", "ss", 0.8, 2.0, PLAN)
     assert kit.model_line("ss") in deck
     assert ".temp 85.0" in deck
     assert "alter Vd dc = -0.1" in deck and "alter Vd dc = -3.3" in deck
     assert "dc Vg 0 -3.3 -0.01" in deck
     assert "let id = 1 * i(Vd)" in deck
-    assert "XM1 d g 0 0 sg13_hv_pmos w=10.0u l=2.0u ng=1 m=1" in deck
+    assert "\nVb b 0 dc 0.8\n" in deck
+    assert "XM1 d g 0 b sg13_hv_pmos w=10.0u l=2.0u ng=1 m=1" in deck
+
+
+@pytest.mark.parametrize("vsb, line", [(0.0, "Vb b 0 dc 0"), (0.4, "Vb b 0 dc -0.4")])
+def test_nmos_deck_holds_its_bulk_v_sb_below_the_source(vsb, line):
+    deck = characterize.dc_deck("sg13_hv_nmos", "tt", vsb, 1.0, PLAN)
+    assert f"\n{line}\n" in deck
+    assert "XM1 d g 0 b sg13_hv_nmos" in deck
 
 
 def test_nmos_noise_deck_has_one_op_and_noise_per_point():
-    deck = characterize.noise_deck("sg13_hv_nmos", "ff", 1.0, [1.1, 0.8, 0.6], PLAN)
+    deck = characterize.noise_deck("sg13_hv_nmos", "ff", 0.0, 1.0, [1.1, 0.8, 0.6], PLAN)
     assert ".temp -40.0" in deck
+    assert "\nVb b 0 dc 0\n" in deck
     assert deck.count("\nop\n") == 3
-    assert deck.count("noise v(out) Vg dec 10 10 1e+07") == 3
+    assert deck.count("noise v(out) Vg dec 10 1 1e+07") == 3
     assert "alter Vg dc = 0.800000" in deck
     assert "let id_2 = -1 * i(Vd)" in deck
     for name in ("sid", "sig", "cigid"):
@@ -136,7 +162,7 @@ def test_nmos_noise_deck_has_one_op_and_noise_per_point():
 
 
 def test_dc_deck_writes_gmb_beside_gm():
-    deck = characterize.dc_deck("sg13_hv_nmos", "tt", 1.0, PLAN)
+    deck = characterize.dc_deck("sg13_hv_nmos", "tt", 0.0, 1.0, PLAN)
     assert "let gmb = @n.xm1.nsg13_hv_nmos[gmb]" in deck
     assert deck.count("wrdata dc_") == len(PLAN.vds_v)
     assert "wrdata dc_00.dat id gm gmb gds cgg cgs cgd" in deck
@@ -147,22 +173,33 @@ def test_dc_deck_writes_gmb_beside_gm():
 # ----------------------------------------------------------------------------
 
 def test_small_run_gives_consistent_arrays(tmp_path):
+    assert SMALL.runs() == 4
     results, notes = characterize.characterize(SMALL, tmp_path, workers=2)
     raw = results[("sg13_hv_pmos", "tt")]
-    assert list(raw["l_um"]) == [0.4, 2.0]
-    assert raw["id"].shape == (2, 8, 331)
+    assert list(raw["vsb_v"]) == [0.0, 0.8]
+    assert list(raw["l_um"]) == [0.4]
+    for name in characterize.DC_COLUMNS:
+        assert raw[name].shape == (2, 1, 8, 331), name
+    assert raw["cgb_overlap_f"].shape == (2, 1)
     assert (raw["cgd"] > 0).all()
     assert (raw["cgg"] > raw["cgs"]).all() and (raw["cgg"] > raw["cgd"]).all()
     assert (raw["cgb_overlap_f"] >= 0).all()
+
+    # Noise points, twelve at each V_SB
     noise = raw["noise"]
-    assert len(noise["l_um"]) == 18 and notes == []
-    assert noise["svg_v2_hz"].shape == (18, 61)
+    targets = len(PLAN.gm_id_targets)
+    assert len(noise["l_um"]) == 2 * targets and notes == []
+    assert noise["svg_v2_hz"].shape == (2 * targets, 71)
+    assert list(noise["vsb_v"]) == [0.0] * targets + [0.8] * targets
     ratio = noise["gm_s"] / noise["id_a"]
-    assert ratio[:9] == pytest.approx(PLAN.gm_id_targets, abs=0.1)
-    assert (raw["gmb"][:, 4, -1] > 0).all()
+    assert ratio == pytest.approx(2 * PLAN.gm_id_targets, abs=0.1)
+    assert (raw["gmb"][:, :, 4, -1] > 0).all()
     assert ((noise["cigid"] > 0) & (noise["cigid"] < 1)).all()
     assert (noise["sid_a2_hz"] > 0).all() and (noise["sig_a2_hz"] > 0).all()
     assert (noise["svg_v2_hz"][:, 0] > noise["svg_v2_hz"][:, -1]).all()
+
+    # The reverse-biased bulk raises |V_GS| at every gm/ID
+    assert (noise["vgs_v"][targets:] > noise["vgs_v"][:targets] + 0.1).all()
 
 
 def test_missing_ngspice_fails(tmp_path):
@@ -184,7 +221,7 @@ def test_failed_deck_fails(tmp_path):
 
 
 def test_deck_that_writes_no_sweep_fails_despite_an_old_file(tmp_path):
-    folder = tmp_path / "work" / "sg13_hv_pmos" / "tt" / "dc_l0.4"
+    folder = tmp_path / "work" / "sg13_hv_pmos" / "tt" / "vsb0" / "dc_l0.4"
     folder.mkdir(parents=True)
     (folder / "dc_00.dat").write_text("v-sweep id\n0 1\n")
     fake = _fake_ngspice(tmp_path, "echo 'cgg_op = 1e-15'\necho 'cgg_ac = 1e-15'\n")

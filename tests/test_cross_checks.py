@@ -16,14 +16,16 @@ ROOT   = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
 
 
-def _point(arrays, l_um, vds_v, gm_id):
-    """Indices of the sweep point nearest gm_id on the falling branch."""
+def _point(arrays, l_um, vds_v, gm_id, vsb_v=0.0):
+    """Indices [V_SB, L, V_DS, V_GS] of the sweep point nearest gm_id on the
+    falling branch."""
+    s = int(np.flatnonzero(np.isclose(arrays["dc_vsb_v"], vsb_v))[0])
     i = int(np.flatnonzero(np.isclose(arrays["dc_l_um"], l_um))[0])
     j = int(np.flatnonzero(np.isclose(arrays["dc_vds_v"], vds_v))[0])
-    ratio = np.nan_to_num(arrays["dc_gm_id"][i, j], nan=-np.inf)
+    ratio = np.nan_to_num(arrays["dc_gm_id"][s, i, j], nan=-np.inf)
     start = tables.falling_branch(ratio)
     k = start + int(np.argmin(np.abs(ratio[start:] - gm_id)))
-    return i, j, k
+    return s, i, j, k
 
 
 def _deck(device, corner, l_um, vgs, vds, body):
@@ -39,6 +41,24 @@ def _deck(device, corner, l_um, vgs, vds, body):
         ".control", *body, ".endc", ".end", ""])
 
 
+def _lifted_deck(device, corner, l_um, vgs, vds, vsb, body):
+    """The device with its bulk at 0 and its source moved away from the bulk
+    by vsb, gate and drain moved with it, so that the source junction is
+    reverse-biased as in the table's deck, where the bulk moves instead."""
+    sign = kit.device(device).polarity
+    _, temp_c = kit.corner(corner)
+    source = sign * vsb
+    return "\n".join([
+        f"* cross-check {device} {corner} V_SB = {vsb:g} V, bulk at 0",
+        kit.model_line(corner),
+        f".temp {temp_c}",
+        f"Vs s 0 dc {source:.6f}",
+        f"Vd d 0 dc {source + sign * vds:.6f}",
+        f"Vg g 0 dc {source + sign * vgs:.6f}",
+        f"XM1 d g s 0 {device} w=10u l={l_um}u ng=1 m=1",
+        ".control", *body, ".endc", ".end", ""])
+
+
 def _report(name, table_value, check_value):
     print(f"\n{name}: table {table_value:.6g}, check {check_value:.6g}, "
           f"ratio {table_value / check_value:.5f}")
@@ -51,8 +71,8 @@ def _report(name, table_value, check_value):
 @pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
 def test_gm_meets_the_slope_of_two_op_runs(tmp_path, device):
     arrays = tables.read(device, "tt", TABLES)
-    i, j, k = _point(arrays, 2.0, 1.0, 10.0)
-    vgs, step = float(arrays["dc_vgs_v"][k]), 0.005
+    point = _point(arrays, 2.0, 1.0, 10.0)
+    vgs, step = float(arrays["dc_vgs_v"][point[-1]]), 0.005
     sign = kit.device(device).polarity
     body = []
     for name, value in (("low", vgs - step), ("high", vgs + step)):
@@ -61,8 +81,8 @@ def test_gm_meets_the_slope_of_two_op_runs(tmp_path, device):
     figures = spice.run(_deck(device, "tt", 2.0, vgs, 1.0, body), ["id_low", "id_high"],
                         tmp_path / "run")
     slope = (figures["id_high"] - figures["id_low"]) / (2 * step)
-    _report(f"gm {device} tt L=2 V_GS={vgs:.2f}", arrays["dc_gm_s"][i, j, k], slope)
-    assert arrays["dc_gm_s"][i, j, k] == pytest.approx(slope, rel=0.005)
+    _report(f"gm {device} tt L=2 V_GS={vgs:.2f}", arrays["dc_gm_s"][point], slope)
+    assert arrays["dc_gm_s"][point] == pytest.approx(slope, rel=0.005)
 
 
 # ----------------------------------------------------------------------------
@@ -72,20 +92,20 @@ def test_gm_meets_the_slope_of_two_op_runs(tmp_path, device):
 @pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
 def test_capacitances_meet_the_gate_current_of_an_ac_run(tmp_path, device):
     arrays = tables.read(device, "tt", TABLES)
-    i, j, k = _point(arrays, 2.0, 1.0, 10.0)
-    vgs = float(arrays["dc_vgs_v"][k])
+    point = _point(arrays, 2.0, 1.0, 10.0)
+    vgs = float(arrays["dc_vgs_v"][point[-1]])
     body = ["alter Vg ac = 1", "ac lin 1 100k 100k",
             "let cgg = -imag(i(Vg))/(2*pi*1e5)", 'echo "cgg = $&cgg"',
             "alter Vg ac = 0", "alter Vd ac = 1", "ac lin 1 100k 100k",
             "let cgd = imag(i(Vg))/(2*pi*1e5)", 'echo "cgd = $&cgd"']
     figures = spice.run(_deck(device, "tt", 2.0, vgs, 1.0, body), ["cgg", "cgd"],
                         tmp_path / "run")
-    _report(f"C_GG {device} tt L=2 V_GS={vgs:.2f}", arrays["dc_cgg_f"][i, j, k],
+    _report(f"C_GG {device} tt L=2 V_GS={vgs:.2f}", arrays["dc_cgg_f"][point],
             figures["cgg"])
-    _report(f"C_GD {device} tt L=2 V_GS={vgs:.2f}", arrays["dc_cgd_f"][i, j, k],
+    _report(f"C_GD {device} tt L=2 V_GS={vgs:.2f}", arrays["dc_cgd_f"][point],
             figures["cgd"])
-    assert arrays["dc_cgg_f"][i, j, k] == pytest.approx(figures["cgg"], rel=0.002)
-    assert arrays["dc_cgd_f"][i, j, k] == pytest.approx(figures["cgd"], rel=0.01)
+    assert arrays["dc_cgg_f"][point] == pytest.approx(figures["cgg"], rel=0.002)
+    assert arrays["dc_cgd_f"][point] == pytest.approx(figures["cgd"], rel=0.01)
 
 
 # ----------------------------------------------------------------------------
@@ -95,8 +115,9 @@ def test_capacitances_meet_the_gate_current_of_an_ac_run(tmp_path, device):
 def test_gamma_meets_4kt_gamma_over_gm_and_the_model_s_channel_noise(tmp_path):
     device = "sg13_hv_nmos"
     noise = tables.read_noise(device, "tt", TABLES)
-    pick = np.flatnonzero(np.isclose(noise["noise_l_um"], 2.0))
-    point = pick[np.argmin(noise["noise_gm_s"][pick] / noise["noise_id_a"][pick])]
+    pick = np.flatnonzero(np.isclose(noise["noise_l_um"], 2.0) & (noise["noise_vsb_v"] == 0))
+    ratio = noise["noise_gm_s"][pick] / noise["noise_id_a"][pick]
+    point = pick[np.argmin(np.abs(ratio - 5.0))]
     gm, gamma = noise["noise_gm_s"][point], noise["noise_gamma"][point]
     assert gm / noise["noise_id_a"][point] == pytest.approx(5.0, abs=0.1)
 
@@ -130,11 +151,51 @@ def test_pmos_at_ff_carries_more_current_than_at_tt_in_strong_inversion():
     i = int(np.flatnonzero(np.isclose(tt["dc_l_um"], 1.0))[0])
     j = int(np.flatnonzero(np.isclose(tt["dc_vds_v"], 1.0))[0])
     strong = int(np.flatnonzero(np.isclose(tt["dc_vgs_v"], 1.5))[0])
-    ratio = ff["dc_id_a"][i, j, strong] / tt["dc_id_a"][i, j, strong]
-    _report("I_D PMOS ff over tt, L=1 |V_GS|=1.5", ff["dc_id_a"][i, j, strong],
-            tt["dc_id_a"][i, j, strong])
+    ratio = ff["dc_id_a"][0, i, j, strong] / tt["dc_id_a"][0, i, j, strong]
+    _report("I_D PMOS ff over tt, L=1 |V_GS|=1.5", ff["dc_id_a"][0, i, j, strong],
+            tt["dc_id_a"][0, i, j, strong])
     assert 1.15 < ratio < 1.5
 
     # At -40 C the threshold rises, so in weak inversion the order turns over
     weak = int(np.flatnonzero(np.isclose(tt["dc_vgs_v"], 0.4))[0])
-    assert ff["dc_id_a"][i, j, weak] < 0.5 * tt["dc_id_a"][i, j, weak]
+    assert ff["dc_id_a"][0, i, j, weak] < 0.5 * tt["dc_id_a"][0, i, j, weak]
+
+
+# ----------------------------------------------------------------------------
+# V_SB
+# ----------------------------------------------------------------------------
+
+def test_v_sb_axis_meets_a_device_with_its_source_lifted(tmp_path):
+    device = "sg13_hv_pmos"
+    arrays = tables.read(device, "tt", TABLES)
+    point = _point(arrays, 1.0, 1.0, 10.0, vsb_v=0.8)
+    vgs, step = float(arrays["dc_vgs_v"][point[-1]]), 0.005
+    sign = kit.device(device).polarity
+    source = sign * 0.8
+
+    # I_D at the table's |V_GS|, and gm from two .op runs either side of it
+    body = []
+    for name, value in (("mid", vgs), ("low", vgs - step), ("high", vgs + step)):
+        body += [f"alter Vg dc = {source + sign * value:.6f}", "op",
+                 f"let id_{name} = {-sign} * i(Vd)", f'echo "id_{name} = $&id_{name}"']
+    deck = _lifted_deck(device, "tt", 1.0, vgs, 1.0, 0.8, body)
+    figures = spice.run(deck, ["id_mid", "id_low", "id_high"], tmp_path / "run")
+    slope = (figures["id_high"] - figures["id_low"]) / (2 * step)
+    _report(f"I_D {device} tt L=1 V_SB=0.8 V_GS={vgs:.3f}", arrays["dc_id_a"][point],
+            figures["id_mid"])
+    _report(f"gm {device} tt L=1 V_SB=0.8 V_GS={vgs:.3f}", arrays["dc_gm_s"][point], slope)
+    assert arrays["dc_gm_id"][point] == pytest.approx(10.0, abs=0.2)
+    assert arrays["dc_id_a"][point] == pytest.approx(figures["id_mid"], rel=0.002)
+    assert arrays["dc_gm_s"][point] == pytest.approx(slope, rel=0.005)
+
+    # The same |V_GS| at V_SB = 0 carries several times the current
+    unbiased = arrays["dc_id_a"][(0, *point[1:])]
+    assert unbiased > 2 * figures["id_mid"]
+
+
+def test_body_effect_at_0_8_v_lifts_v_gs_by_0_2_to_0_45_v():
+    table = tables.DeviceTable.load("sg13_hv_pmos", "tt", TABLES)
+    lift = (table.at("dc_vgs_v", 10.0, 1.0, vsb_v=0.8)
+            - table.at("dc_vgs_v", 10.0, 1.0, vsb_v=0.0))
+    print(f"\n|V_GS| lift PMOS tt L=1 gm/ID=10, V_SB 0 to 0.8 V: {lift:.4f} V")
+    assert 0.2 < lift < 0.45

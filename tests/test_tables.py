@@ -8,12 +8,14 @@ from pownoise import kit, tables
 from tests.cases import table_cases as cases
 
 DEVICE = "sg13_hv_nmos"
+BODY_DEVICE = "sg13_hv_pmos"
 
 
 @pytest.fixture(scope="module")
 def folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tables")
     cases.write_table(folder)
+    cases.write_table(folder, device=BODY_DEVICE)
     return folder
 
 
@@ -22,15 +24,22 @@ def table(folder):
     return tables.DeviceTable.load(DEVICE, "tt", folder)
 
 
+@pytest.fixture(scope="module")
+def body_table(folder):
+    return tables.DeviceTable.load(BODY_DEVICE, "tt", folder)
+
+
 # ----------------------------------------------------------------------------
 # Derived columns
 # ----------------------------------------------------------------------------
 
-def test_ekv_fit_finds_n_and_the_specific_current(table):
-    arrays = table.arrays
-    assert arrays["ekv_n"] == pytest.approx(cases.N, rel=1e-6)
-    expected = cases.ISPEC_SQ * arrays["w_um"] / arrays["dc_l_um"] * (1 + 0.02 * 1.0)
-    assert arrays["ekv_ispec_a"] == pytest.approx(expected, rel=1e-6)
+@pytest.mark.parametrize("device", [DEVICE, BODY_DEVICE])
+def test_ekv_fit_finds_n_and_the_specific_current(folder, device):
+    arrays = tables.read(device, "tt", folder)
+    slabs = len(arrays["dc_vsb_v"])
+    assert arrays["ekv_n"] == pytest.approx(np.full((slabs, 4), cases.N), rel=1e-6)
+    per_length = cases.ISPEC_SQ * arrays["w_um"] / arrays["dc_l_um"] * (1 + 0.02 * 1.0)
+    assert arrays["ekv_ispec_a"] == pytest.approx(np.tile(per_length, (slabs, 1)), rel=1e-6)
     assert arrays["ekv_fit_error"].max() < 1e-6
 
 
@@ -77,7 +86,7 @@ def test_gmb_is_kept_beside_gm(table):
 
 def test_per_unit_columns(table):
     arrays = table.arrays
-    w, lengths = arrays["w_um"], arrays["dc_l_um"][:, None, None]
+    w, lengths = arrays["w_um"], arrays["dc_l_um"][None, :, None, None]
     assert arrays["dc_id_w_a_um"] == pytest.approx(arrays["dc_id_a"] / w)
     assert arrays["dc_cgg_area_f_um2"] == pytest.approx(arrays["dc_cgg_f"] / (w * lengths))
     assert arrays["dc_ft_hz"] == pytest.approx(
@@ -139,7 +148,7 @@ def test_gamma_outside_the_noise_points_fails(table):
     with pytest.raises(tables.TableError, match="no .noise point"):
         table.gamma(26.0, 1.0)
     with pytest.raises(tables.TableError, match="no .noise point"):
-        table.gamma(4.9, 1.0)
+        table.gamma(2.9, 1.0)
 
 
 @pytest.mark.parametrize("vds, good", [(1.0, True), (1.0001, False), (0.5, True)])
@@ -174,6 +183,80 @@ def test_unknown_noise_key_fails(table):
         table.noise_at("noise_sfl", 10.0, 1.0)
     with pytest.raises(tables.TableError, match="no .noise point"):
         table.noise_at("noise_cigid", 26.0, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Interpolation in V_SB
+# ----------------------------------------------------------------------------
+
+def test_body_effect_lifts_v_gs_at_fixed_gm_id(body_table):
+    assert list(body_table.vsb) == [0.0, 0.4, 0.8, 1.2]
+    for vsb in (0.4, 0.8, 1.2):
+        lift = (body_table.at("dc_vgs_v", 10.0, 2.0, vsb_v=vsb)
+                - body_table.at("dc_vgs_v", 10.0, 2.0))
+        assert lift == pytest.approx(cases.threshold(vsb) - cases.VT, abs=1e-4)
+
+
+def test_v_sb_between_two_swept_values_is_their_linear_blend(body_table):
+    low, high = (body_table.at("dc_vgs_v", 10.0, 2.0, vsb_v=vsb) for vsb in (0.4, 0.8))
+    between = body_table.at("dc_vgs_v", 10.0, 2.0, vsb_v=0.5)
+    assert between == pytest.approx(0.75 * low + 0.25 * high, rel=1e-12)
+    assert low < between < high
+
+    # Logarithmic columns blend in the log of the value
+    low, high = (body_table.at("dc_gmb_s", 10.0, 2.0, vsb_v=vsb) for vsb in (0.4, 0.8))
+    between = body_table.at("dc_gmb_s", 10.0, 2.0, vsb_v=0.5)
+    assert between == pytest.approx(low ** 0.75 * high ** 0.25, rel=1e-12)
+    assert high < between < low
+
+
+def test_noise_points_blend_in_v_sb_the_same_way(body_table):
+    low, high = (body_table.noise_at("noise_vgs_v", 10.0, 2.0, vsb) for vsb in (0.4, 0.8))
+    between = body_table.noise_at("noise_vgs_v", 10.0, 2.0, 0.5)
+    assert between == pytest.approx(0.75 * low + 0.25 * high, rel=1e-12)
+    assert low < between < high
+    assert body_table.gamma(10.0, 2.0, 0.5) == pytest.approx(cases.GAMMA, rel=1e-6)
+
+
+@pytest.mark.parametrize("vsb, good", [(0.0, True), (-0.001, False), (1.2, True),
+                                       (1.201, False)])
+def test_v_sb_range(body_table, vsb, good):
+    if good:
+        body_table.at("dc_gm_s", 10.0, 1.0, vsb_v=vsb)
+        body_table.noise_at("noise_gamma", 10.0, 1.0, vsb)
+        return
+    message = f"V_SB = {vsb} V outside the table's 0 to 1.2 V"
+    with pytest.raises(tables.TableError, match=message):
+        body_table.at("dc_gm_s", 10.0, 1.0, vsb_v=vsb)
+    with pytest.raises(tables.TableError, match=message):
+        body_table.noise_at("noise_gamma", 10.0, 1.0, vsb)
+
+
+def test_table_without_the_axis_refuses_a_v_sb(table):
+    assert list(table.vsb) == [0.0]
+    with pytest.raises(tables.TableError, match="V_SB = 0.4 V outside the table's 0 to 0 V"):
+        table.at("dc_gm_s", 10.0, 1.0, vsb_v=0.4)
+    with pytest.raises(tables.TableError, match="V_SB = 0.4 V outside"):
+        table.gamma(10.0, 1.0, 0.4)
+
+
+def test_grid_wants_a_swept_v_sb(body_table):
+    values, _ = body_table.grid("dc_vgs_v", vsb_v=0.8)
+    node = int(np.flatnonzero(np.isclose(tables.GM_ID_GRID, 10.0))[0])
+    row = int(np.flatnonzero(np.isclose(body_table.lengths, 2.0))[0])
+    assert values[row, node] == pytest.approx(
+        body_table.at("dc_vgs_v", 10.0, 2.0, vsb_v=0.8), rel=1e-12)
+    with pytest.raises(tables.TableError, match="V_SB = 0.6 V is not one of the swept"):
+        body_table.grid("dc_vgs_v", vsb_v=0.6)
+    with pytest.raises(tables.TableError, match="V_SB = 0.6 V is not one of the swept"):
+        body_table.noise_grid("noise_gamma", vsb_v=0.6)
+
+
+def test_all_corners_pass_v_sb_on(folder, body_table):
+    one = tables.Tables(BODY_DEVICE, ("tt",), folder)
+    expected = body_table.at("dc_vgs_v", 10.0, 2.0, vsb_v=0.8)
+    assert one.at("dc_vgs_v", "tt", 10.0, 2.0, vsb_v=0.8) == expected
+    assert one.extreme("dc_vgs_v", 10.0, 2.0, vsb_v=0.8) == ("tt", expected)
 
 
 # ----------------------------------------------------------------------------
@@ -217,15 +300,16 @@ def test_corner_not_loaded_fails(two_corners):
 
 def test_noise_reader_gives_the_agreed_keys(folder):
     noise = tables.read_noise(DEVICE, "tt", folder)
-    assert set(noise) == {"noise_l_um", "noise_w_um", "noise_vgs_v", "noise_vds_v",
-                          "noise_id_a", "noise_gm_s", "noise_freq_hz", "noise_svg_v2_hz",
-                          "noise_white_v2_hz", "noise_gamma"}
+    assert set(noise) == {"noise_vsb_v", "noise_l_um", "noise_w_um", "noise_vgs_v",
+                          "noise_vds_v", "noise_id_a", "noise_gm_s", "noise_freq_hz",
+                          "noise_svg_v2_hz", "noise_white_v2_hz", "noise_gamma"}
     count, freqs = len(noise["noise_l_um"]), len(noise["noise_freq_hz"])
     assert noise["noise_svg_v2_hz"].shape == (count, freqs)
-    assert freqs == 61
-    assert noise["noise_freq_hz"][[0, -1]] == pytest.approx([10.0, 10e6])
+    assert freqs == 71
+    assert noise["noise_freq_hz"][[0, -1]] == pytest.approx([1.0, 10e6])
     assert set(noise["noise_l_um"]) == {0.45, 1.0, 2.0, 4.0}
     assert (noise["noise_w_um"] == 10.0).all() and (noise["noise_vds_v"] == 1.0).all()
+    assert (noise["noise_vsb_v"] == 0.0).all()
 
 
 # ----------------------------------------------------------------------------
@@ -251,10 +335,10 @@ def test_truncated_table_fails(folder, tmp_path, share):
         tables.read(DEVICE, "tt", tmp_path)
 
 
-def _rewrite(folder, tmp_path, change):
-    arrays = dict(np.load(tables.path(DEVICE, "tt", folder)))
+def _rewrite(folder, tmp_path, change, device=DEVICE):
+    arrays = dict(np.load(tables.path(device, "tt", folder)))
     change(arrays)
-    np.savez(tables.path(DEVICE, "tt", tmp_path), **arrays)
+    np.savez(tables.path(device, "tt", tmp_path), **arrays)
 
 
 def test_table_without_a_key_fails(folder, tmp_path):
@@ -264,8 +348,8 @@ def test_table_without_a_key_fails(folder, tmp_path):
 
 
 def test_table_of_another_format_fails(folder, tmp_path):
-    _rewrite(folder, tmp_path, lambda arrays: arrays.update(format=np.array(0)))
-    with pytest.raises(tables.TableError, match="format 0"):
+    _rewrite(folder, tmp_path, lambda arrays: arrays.update(format=np.array(2)))
+    with pytest.raises(tables.TableError, match="has format 2, not 3"):
         tables.read(DEVICE, "tt", tmp_path)
 
 
@@ -297,6 +381,39 @@ def test_table_of_another_device_fails(folder, tmp_path):
         tables.read(DEVICE, "tt", tmp_path)
 
 
+@pytest.mark.parametrize("axis", [[0.1, 0.4, 0.8, 1.2], [0.0, 0.8, 0.4, 1.2],
+                                  [0.0, 0.4, 0.4, 1.2]])
+def test_v_sb_axis_that_does_not_start_at_0_or_rise_fails(folder, tmp_path, axis):
+    _rewrite(folder, tmp_path, lambda arrays: arrays.update(dc_vsb_v=np.array(axis)),
+             BODY_DEVICE)
+    with pytest.raises(tables.TableError, match="dc_vsb_v must start at 0 V and rise"):
+        tables.read(BODY_DEVICE, "tt", tmp_path)
+
+
+def test_noise_point_off_the_v_sb_axis_fails(folder, tmp_path):
+    def spoil(arrays):
+        arrays["noise_vsb_v"] = arrays["noise_vsb_v"].copy()
+        arrays["noise_vsb_v"][-1] = 1.0
+    _rewrite(folder, tmp_path, spoil, BODY_DEVICE)
+    with pytest.raises(tables.TableError, match="noise point lies at a V_SB"):
+        tables.read(BODY_DEVICE, "tt", tmp_path)
+
+
+@pytest.mark.parametrize("key", tables.LENGTH_KEYS)
+def test_length_key_of_the_old_shape_fails(folder, tmp_path, key):
+    _rewrite(folder, tmp_path, lambda arrays: arrays.update({key: arrays[key][0]}),
+             BODY_DEVICE)
+    with pytest.raises(tables.TableError, match=rf"{key} has shape \(4,\), not \(4, 4\)"):
+        tables.read(BODY_DEVICE, "tt", tmp_path)
+
+
+def test_dc_key_of_the_old_shape_fails(folder, tmp_path):
+    _rewrite(folder, tmp_path, lambda arrays: arrays.update(dc_gm_s=arrays["dc_gm_s"][0]),
+             BODY_DEVICE)
+    with pytest.raises(tables.TableError, match="dc_gm_s has shape"):
+        tables.read(BODY_DEVICE, "tt", tmp_path)
+
+
 def test_unknown_device_or_corner_fails(folder):
     with pytest.raises(kit.KitError, match="unknown device"):
         tables.read("sg13_lv_nmos", "tt", folder)
@@ -310,7 +427,7 @@ def test_unknown_device_or_corner_fails(folder):
 
 def test_white_part_needs_eight_frequencies_below_f_t_over_10():
     freq = cases.PLAN.freq_hz()
-    psd = 1e-15 / freq + 1e-17
+    psd = 1e-17 / freq + 1e-17
     eighth = freq[7] * tables.FT_SHARE
     assert tables.white_part(freq, psd, eighth)[0] == pytest.approx(1e-17, rel=1e-6)
     with pytest.raises(tables.TableError, match="only 7 frequencies"):
@@ -344,7 +461,8 @@ def test_worst_white_fit_is_the_one_named(spoiled):
     freq = raw["freq_hz"]
     psd[index] = psd[index] * (1 + 0.5 * np.exp(-np.log(freq / 1e3) ** 2))
     psd[other] = psd[other] * (1 + 0.2 * np.exp(-np.log(freq / 1e3) ** 2))
-    where = f"L = {raw['noise']['l_um'][index]:g} um, V_GS = {raw['noise']['vgs_v'][index]:.3f} V"
+    where = (f"V_SB = 0 V, L = {raw['noise']['l_um'][index]:g} um, "
+             f"V_GS = {raw['noise']['vgs_v'][index]:.3f} V")
     with pytest.raises(tables.TableError, match=where):
         tables.build(raw, DEVICE, "tt", cases.PLAN, "test")
 
@@ -353,8 +471,10 @@ def test_worst_white_fit_is_the_one_named(spoiled):
 def test_white_fit_limit_just_past_the_worst_residual(monkeypatch, margin, good):
     step = lambda freq, psd: psd * np.where(freq > 1e5, 1.1, 1.0)
     raw = cases.raw(spectrum=step)
-    worst = max(tables.white_part(raw["freq_hz"], psd, 1e12)[1]
-                for psd in raw["noise"]["svg_v2_hz"])
+    noise = raw["noise"]
+    ft = noise["gm_s"] / (2 * np.pi * noise["cgg_f"])
+    worst = max(tables.white_part(raw["freq_hz"], psd, top)[1]
+                for psd, top in zip(noise["svg_v2_hz"], ft))
     monkeypatch.setattr(tables, "WHITE_FIT_LIMIT", worst * margin)
     if good:
         tables.build(raw, DEVICE, "tt", cases.PLAN, "test")
