@@ -17,13 +17,13 @@ HELD_OUT_L_UM      = 2.0
 FLICKER_OVER_WHITE = 10.0   # flicker part at least this many times the white part
 SPOT_HZ            = 100.0  # frequency of the plot over current
 
-# Bias points fitted, by gm/ID in 1/V. Equation 5.16 bows against the kit's
-# models at both ends of the tables' 5 to 25 1/V, by up to 1.9 dB, so the
-# fit keeps to the span the input pair, the mirror and the tail are biased
-# in. The noise runs meet their gm/ID targets within 0.1%, hence the slack.
-GM_ID_LOW          = 7.5
-GM_ID_HIGH         = 20.0
+# Bias points fitted, by gm/ID in 1/V. The noise runs meet their gm/ID
+# targets within 0.1%, hence the slack. Outside the span KF holds its value
+# at the nearer edge.
+GM_ID_LOW          = 3.0
+GM_ID_HIGH         = 25.0
 GM_ID_SLACK        = 0.01
+GM_ID_REFERENCE    = 10.0   # where KF is quoted
 
 FIT     = tables.TABLES / "flicker_fit.json"
 REPORT  = Path("doc/flicker_fit.md")
@@ -33,7 +33,9 @@ COMMAND = "make flicker"
 
 NOISE_KEYS = ("noise_l_um", "noise_w_um", "noise_vgs_v", "noise_vds_v", "noise_id_a",
               "noise_gm_s", "noise_freq_hz", "noise_svg_v2_hz", "noise_white_v2_hz",
-              "noise_gamma")
+              "noise_gamma", "noise_vsb_v")
+ROWS = ("l_um", "w_um", "vgs_v", "vds_v", "id_a", "gm_s", "svg_v2_hz", "white_v2_hz",
+        "gamma", "vsb_v")
 
 DB = 10.0 / math.log(10.0)
 
@@ -61,6 +63,11 @@ class Noise:
     svg_v2_hz:   np.ndarray   # [n, m], gate-referred
     white_v2_hz: np.ndarray   # [n]
     gamma:       np.ndarray   # [n]
+    vsb_v:       np.ndarray = None   # [n], zero where not given
+
+    def __post_init__(self):
+        if self.vsb_v is None:
+            self.vsb_v = np.zeros_like(self.l_um)
 
 
 def noise_from_arrays(arrays, device, corner, source="the table"):
@@ -97,10 +104,13 @@ def noise_from_arrays(arrays, device, corner, source="the table"):
     for key in positive:
         if np.any(values[key] <= 0):
             raise FlickerError(f"{source}: {key} holds a value that is not positive")
+    if np.any(values["noise_vsb_v"] < 0):
+        raise FlickerError(f"{source}: noise_vsb_v holds a negative value")
     if np.any(np.diff(freq) <= 0):
         raise FlickerError(f"{source}: noise_freq_hz does not rise")
 
-    return Noise(device, corner, *(values[key] for key in NOISE_KEYS))
+    return Noise(device, corner, freq_hz=freq,
+                 **{name: values[f"noise_{name}"] for name in ROWS})
 
 
 def read_noise(folder, device, corner):
@@ -119,15 +129,26 @@ def read_noise(folder, device, corner):
 
 @dataclass(frozen=True)
 class Coefficients:
-    kf: float     # SI: V2 F Hz^(EF-1) S2 / A^AF, with C_ox in F/m2 and L in m
-    af: float
-    ef: float
+    """KF at gm/ID = GM_ID_REFERENCE, with the slope and curvature of log KF
+    in u = log(gm/ID / GM_ID_REFERENCE), and AF and EF."""
+    kf:       float   # SI: V2 F Hz^(EF-1) S2 / A^AF, with C_ox in F/m2 and L in m
+    af:       float
+    ef:       float
+    kf_slope: float = 0.0
+    kf_curve: float = 0.0
+
+    def kf_at(self, gm_id):
+        """KF at gm/ID, held at its value on the span's edge beyond it."""
+        held = np.clip(np.asarray(gm_id, dtype=float), GM_ID_LOW, GM_ID_HIGH)
+        u = np.log(held / GM_ID_REFERENCE)
+        return self.kf * np.exp(self.kf_slope * u + self.kf_curve * np.square(u))
 
 
 def psd(coefficients, cox, l_um, id_a, gm_s, freq_hz):
-    """Gate-referred flicker PSD in V2/Hz, KF I^AF / (C_ox L^2 f^EF gm^2)."""
+    """Gate-referred flicker PSD in V2/Hz, KF(gm/ID) I^AF / (C_ox L^2 f^EF gm^2)."""
     length = np.asarray(l_um, dtype=float) * 1e-6
-    return (coefficients.kf * np.power(id_a, coefficients.af)
+    kf = coefficients.kf_at(np.asarray(gm_s, dtype=float) / np.asarray(id_a, dtype=float))
+    return (kf * np.power(id_a, coefficients.af)
             / (cox * length**2 * np.power(freq_hz, coefficients.ef) * np.square(gm_s)))
 
 
@@ -140,13 +161,15 @@ class Points:
     freq_hz:       np.ndarray
     flicker_v2_hz: np.ndarray
     bias:          np.ndarray   # row of the table
+    vsb_v:         np.ndarray
 
     def __len__(self):
         return self.l_um.size
 
     def take(self, mask):
         return Points(*(getattr(self, name)[mask] for name in
-                        ("l_um", "id_a", "gm_s", "freq_hz", "flicker_v2_hz", "bias")))
+                        ("l_um", "id_a", "gm_s", "freq_hz", "flicker_v2_hz", "bias",
+                         "vsb_v")))
 
 
 def in_span(gm_id):
@@ -159,9 +182,7 @@ def in_span(gm_id):
 def within_span(noise):
     """The bias points of `noise` whose gm/ID lies in the fitted span."""
     keep = in_span(noise.gm_s / noise.id_a)
-    rows = {name: getattr(noise, name)[keep] for name in
-            ("l_um", "w_um", "vgs_v", "vds_v", "id_a", "gm_s", "svg_v2_hz",
-             "white_v2_hz", "gamma")}
+    rows = {name: getattr(noise, name)[keep] for name in ROWS}
     return Noise(noise.device, noise.corner, freq_hz=noise.freq_hz, **rows)
 
 
@@ -182,30 +203,35 @@ def points(noise):
     rows, columns = np.nonzero(mask)
     flicker = noise.svg_v2_hz - noise.white_v2_hz[:, None]
     return Points(noise.l_um[rows], noise.id_a[rows], noise.gm_s[rows],
-                  noise.freq_hz[columns], flicker[rows, columns], rows)
+                  noise.freq_hz[columns], flicker[rows, columns], rows, noise.vsb_v[rows])
 
 
-def fit_points(chosen, cox, label="the points"):
-    """KF, AF and EF of `chosen` by least squares in log(PSD)."""
+def fit_points(chosen, cox, label="the points", bowed=True):
+    """KF with its slope and curvature in log gm/ID, AF and EF of `chosen`,
+    by least squares in log(PSD). With bowed=False, KF is held constant as
+    in equation 5.16."""
     if len(chosen) == 0:
         raise FlickerError(f"{label}: no frequency has flicker {FLICKER_OVER_WHITE:g} "
                            "times above the white part")
-    if np.unique(chosen.id_a).size < 2 or np.unique(chosen.freq_hz).size < 2:
-        raise FlickerError(f"{label}: the fit needs at least two currents and two "
+    fewest = 4 if bowed else 2
+    if np.unique(chosen.id_a).size < fewest or np.unique(chosen.freq_hz).size < 2:
+        raise FlickerError(f"{label}: the fit needs at least {fewest} currents and two "
                            "frequencies with flicker above the white part")
     target = np.log(chosen.flicker_v2_hz * cox * (chosen.l_um * 1e-6)**2
                     * np.square(chosen.gm_s))
-    design = np.column_stack([np.ones(len(chosen)), np.log(chosen.id_a),
-                              -np.log(chosen.freq_hz)])
+    u = np.log(chosen.gm_s / chosen.id_a / GM_ID_REFERENCE)
+    columns = [np.ones(len(chosen)), np.log(chosen.id_a), -np.log(chosen.freq_hz)]
+    design = np.column_stack(columns + ([u, np.square(u)] if bowed else []))
 
     # Each bias point weighs one in all, whatever number of frequencies it lends
     _, inverse, counts = np.unique(chosen.bias, return_inverse=True, return_counts=True)
     weight = 1.0 / np.sqrt(counts[inverse])
     solution, _, rank, _ = np.linalg.lstsq(design * weight[:, None], target * weight,
                                            rcond=None)
-    if rank < 3:
-        raise FlickerError(f"{label}: currents and frequencies do not fix KF, AF and EF")
-    return Coefficients(math.exp(solution[0]), float(solution[1]), float(solution[2]))
+    if rank < design.shape[1]:
+        raise FlickerError(f"{label}: currents, gm/ID and frequencies do not fix KF, its "
+                           "slope and curvature, AF and EF")
+    return Coefficients(math.exp(solution[0]), *(float(value) for value in solution[1:]))
 
 
 def residual_db(model_v2_hz, data_v2_hz):
@@ -246,11 +272,11 @@ def coefficients_at(lengths_um, sets, l_um):
     grid = np.log(lengths_um)
     where = np.log(np.asarray(l_um, dtype=float))
     kf = np.exp(np.interp(where, grid, [math.log(each.kf) for each in sets]))
-    af = np.interp(where, grid, [each.af for each in sets])
-    ef = np.interp(where, grid, [each.ef for each in sets])
+    values = [np.interp(where, grid, [getattr(each, name) for each in sets])
+              for name in ("af", "ef", "kf_slope", "kf_curve")]
     if where.ndim == 0:
-        return Coefficients(float(kf), float(af), float(ef))
-    return Coefficients(kf, af, ef)
+        return Coefficients(float(kf), *(float(value) for value in values))
+    return Coefficients(kf, *values)
 
 
 def evaluate(lengths_um, sets, cox, chosen):
@@ -278,17 +304,15 @@ class Fit:
     cox:         float
     w_um:        float    # width of the tables' devices
     lengths_um:  tuple    # fitted lengths, ascending
-    sets:        tuple    # Coefficients per fitted length, or one for all
+    sets:        tuple    # Coefficients per fitted length
     one_set:     Spot     # worst residual of one set over the fitted lengths
+    plain:       Spot     # worst residual per length with KF held constant
     worst:       Spot     # worst residual of the fit kept
     held_out:    Spot     # worst error at the held-out length
     held_out_um: float
     points:      int      # points the fit used
     bias_unused: int      # bias points with no usable frequency
-
-    @property
-    def per_length(self):
-        return len(self.sets) > 1
+    body:        object = None   # Spot, worst error at V_SB above 0, where swept
 
     def coefficients(self, l_um):
         return coefficients_at(self.lengths_um, self.sets, l_um)
@@ -307,11 +331,13 @@ class Fit:
                 * np.power(self.w_um / np.asarray(w_um, dtype=float), coefficients.af - 1))
 
 
-def fit_noise(noise, cox, held_out_um=HELD_OUT_L_UM, limit_db=LIMIT_DB):
-    """Fit one set to every length but the held-out one, or one set per length
-    when one set leaves a point more than `limit_db` off.
+def fit_noise(noise, cox, held_out_um=HELD_OUT_L_UM):
+    """Fit one set per length to every length but the held-out one.
 
-    Only bias points whose gm/ID lies in the fitted span take part.
+    One set over those lengths is fitted too, for its worst residual alone.
+    Only bias points at V_SB = 0 whose gm/ID lies in the fitted span take
+    part. The points at higher V_SB are compared with the fit, as the
+    held-out length is.
     """
     label = f"{noise.device} {noise.corner}"
     widths = np.unique(noise.w_um)
@@ -321,34 +347,58 @@ def fit_noise(noise, cox, held_out_um=HELD_OUT_L_UM, limit_db=LIMIT_DB):
     noise = within_span(noise)
     if not np.any(np.isclose(noise.l_um, held_out_um)):
         raise FlickerError(f"{label}: no bias point at the held-out length {held_out_um:g} um")
-    chosen = points(noise)
+    every = points(noise)
+    chosen = every.take(every.vsb_v == 0)
+    biased = every.take(every.vsb_v > 0)
     held = np.isclose(chosen.l_um, held_out_um)
     if not np.any(held):
         raise FlickerError(f"{label}: no usable flicker point at the held-out length "
                            f"{held_out_um:g} um")
     fitted, left_out = chosen.take(~held), chosen.take(held)
     lengths = tuple(float(each) for each in np.unique(fitted.l_um))
+    if np.unique(noise.vsb_v[noise.vsb_v > 0]).size and len(biased) == 0:
+        raise FlickerError(f"{label}: no usable flicker point above V_SB = 0")
 
-    # One set
+    if len(lengths) < 2:
+        raise FlickerError(f"{label}: the fit needs two lengths besides {held_out_um:g} um")
+
+    # One set, and KF held constant, for comparison
     one = (fit_points(fitted, cox, label),)
     one_spot = spot(lengths, one, cox, fitted)
+    plain = tuple(fit_points(fitted.take(fitted.l_um == length), cox,
+                             f"{label} L = {length:g} um", bowed=False) for length in lengths)
+    plain_spot = spot(lengths, plain, cox, fitted)
 
     # One set per length
-    sets = one
-    if abs(one_spot.db) > limit_db:
-        if len(lengths) < 2:
-            raise FlickerError(f"{label}: one set per length needs two fitted lengths")
-        sets = tuple(fit_points(fitted.take(fitted.l_um == length), cox,
-                                f"{label} L = {length:g} um") for length in lengths)
+    sets = tuple(fit_points(fitted.take(fitted.l_um == length), cox,
+                            f"{label} L = {length:g} um") for length in lengths)
 
+    body = spot(lengths, sets, cox, biased) if len(biased) else None
     return Fit(noise.device, noise.corner, cox, float(widths[0]), lengths, sets, one_spot,
-               spot(lengths, sets, cox, fitted), spot(lengths, sets, cox, left_out),
-               held_out_um, len(fitted), int(noise.l_um.size - np.unique(chosen.bias).size))
+               plain_spot, spot(lengths, sets, cox, fitted), spot(lengths, sets, cox, left_out),
+               held_out_um, len(fitted), int(noise.l_um.size - np.unique(every.bias).size),
+               body)
+
+
+def misses(fit, limit_db=LIMIT_DB):
+    """What lies more than `limit_db` off: the fitted points, the held-out
+    length, the points above V_SB = 0 and bias points that lend no frequency."""
+    found = []
+    if abs(fit.worst.db) > limit_db:
+        found.append(f"worst residual {fit.worst.db:+.2f} dB")
+    if abs(fit.held_out.db) > limit_db:
+        found.append(f"error at {fit.held_out_um:g} um {fit.held_out.db:+.2f} dB")
+    if fit.body is not None and abs(fit.body.db) > limit_db:
+        found.append(f"error above V_SB = 0 {fit.body.db:+.2f} dB")
+    if fit.bias_unused:
+        found.append(f"{fit.bias_unused} bias points without flicker above the white part")
+    return found
 
 
 def passes(fit, limit_db=LIMIT_DB):
-    """True when the held-out length lies within `limit_db` of the fit."""
-    return abs(fit.held_out.db) <= limit_db
+    """True when the fitted points, the held-out length and the points above
+    V_SB = 0 lie within `limit_db` of the fit, and every bias point is used."""
+    return not misses(fit, limit_db)
 
 
 # ----------------------------------------------------------------------------
@@ -361,10 +411,13 @@ def to_json(fits):
         rows.append({
             "device": fit.device, "corner": fit.corner, "cox_f_m2": fit.cox,
             "w_um": fit.w_um, "lengths_um": list(fit.lengths_um),
-            "sets": [{"kf": each.kf, "af": each.af, "ef": each.ef} for each in fit.sets],
-            "one_set": vars(fit.one_set), "worst": vars(fit.worst),
+            "sets": [{"kf": each.kf, "af": each.af, "ef": each.ef,
+                      "kf_slope": each.kf_slope, "kf_curve": each.kf_curve}
+                     for each in fit.sets],
+            "one_set": vars(fit.one_set), "plain": vars(fit.plain), "worst": vars(fit.worst),
             "held_out": vars(fit.held_out), "held_out_um": fit.held_out_um,
             "points": fit.points, "bias_unused": fit.bias_unused,
+            "body": None if fit.body is None else vars(fit.body),
         })
     return {"command": COMMAND, "fits": rows}
 
@@ -387,10 +440,13 @@ def load(path=FIT):
             fit = Fit(row["device"], row["corner"], float(row["cox_f_m2"]), float(row["w_um"]),
                       tuple(float(each) for each in row["lengths_um"]),
                       tuple(Coefficients(float(each["kf"]), float(each["af"]),
-                                         float(each["ef"])) for each in row["sets"]),
-                      Spot(**row["one_set"]), Spot(**row["worst"]), Spot(**row["held_out"]),
-                      float(row["held_out_um"]), int(row["points"]), int(row["bias_unused"]))
-            if len(fit.sets) not in (1, len(fit.lengths_um)):
+                                         float(each["ef"]), float(each["kf_slope"]),
+                                         float(each["kf_curve"])) for each in row["sets"]),
+                      Spot(**row["one_set"]), Spot(**row["plain"]), Spot(**row["worst"]),
+                      Spot(**row["held_out"]),
+                      float(row["held_out_um"]), int(row["points"]), int(row["bias_unused"]),
+                      None if row["body"] is None else Spot(**row["body"]))
+            if len(fit.sets) != len(fit.lengths_um):
                 raise ValueError(f"{len(fit.sets)} sets for {len(fit.lengths_um)} lengths")
             fits[fit.device, fit.corner] = fit
     except (ValueError, KeyError, TypeError) as error:
@@ -418,9 +474,13 @@ def where(spot_, length=True):
     return ", ".join(parts + [microamps(spot_.id_a), hertz(spot_.freq_hz)])
 
 
-def residuals_by_gm_id(fit, noise):
-    """{gm/ID to 0.5 1/V: worst residual in dB} over every usable point."""
+def residuals_by_gm_id(fit, noise, biased=False):
+    """{gm/ID to 0.5 1/V: worst residual in dB} over every usable point at
+    V_SB = 0, or above it with `biased`."""
     chosen = points(noise)
+    chosen = chosen.take(chosen.vsb_v > 0 if biased else chosen.vsb_v == 0)
+    if len(chosen) == 0:
+        return {}
     model = np.array([fit.psd(length, fit.w_um, current, gm, freq) for length, current, gm, freq
                       in zip(chosen.l_um, chosen.id_a, chosen.gm_s, chosen.freq_hz)])
     residuals = residual_db(model, chosen.flicker_v2_hz)
@@ -436,13 +496,19 @@ def report(fits, noises):
     lengths = " and ".join(
         f"{', '.join(f'{each:g}' for each in np.unique(noise.l_um))} um ({device})"
         for device, noise in first.items())
+    body = " and ".join(
+        f"V_SB = {', '.join(f'{each:g}' for each in np.unique(noise.vsb_v))} V ({device})"
+        for device, noise in first.items())
     sample = noises[0]
-    per_length = [fit for fit in fits if fit.per_length]
     worst_fit = fits[worst([fit.worst.db for fit in fits])[0]]
     worst_held = fits[worst([fit.held_out.db for fit in fits])[0]]
+    biased = [fit for fit in fits if fit.body is not None]
+    plain_worst = max(abs(fit.plain.db) for fit in fits)
     failed = [fit for fit in fits if not passes(fit)]
-    bands = [residuals_by_gm_id(fit, noise) for fit, noise in zip(fits, noises)]
-    columns = sorted({value for band in bands for value in band})
+    rows = [(fit, residuals_by_gm_id(fit, noise)) for fit, noise in zip(fits, noises)]
+    rows += [(fit, residuals_by_gm_id(fit, noise, biased=True))
+             for fit, noise in zip(fits, noises) if fit.body is not None]
+    columns = sorted({value for _, band in rows for value in band})
 
     lines = [
         "# Flicker fit of sg13_hv_nmos and sg13_hv_pmos",
@@ -455,36 +521,46 @@ def report(fits, noises):
         "The gate-referred flicker PSD of each device follows equation 5.16 of "
         "\"Ultra-low-noise readout circuits for magnetoresistive sensors\", section 5.2.4,",
         "",
-        "    S_V,flicker = KF * I_ds^AF / (C_ox * L^2 * f^EF * g_m^2)",
+        "    S_V,flicker = KF(gm/ID) * I_ds^AF / (C_ox * L^2 * f^EF * g_m^2)",
         "",
-        "in SI units (A, S, m, Hz, F/m2, V2/Hz). C_ox is the typical value of each device, "
+        "in SI units (A, S, m, Hz, F/m2, V2/Hz), with",
+        "",
+        f"    KF(gm/ID) = KF * exp(s * u + c * u^2),   u = ln(gm/ID / {GM_ID_REFERENCE:g} 1/V)",
+        "",
+        f"so KF is its value at gm/ID = {GM_ID_REFERENCE:g} 1/V, and s and c are the slope "
+        "and the curvature of ln KF in ln gm/ID. Equation 5.16 with a fixed KF is a "
+        "straight line in ln I_ds and ln g_m, while the models' flicker bows against it, "
+        f"so that a fixed KF fitted per length misses by up to {plain_worst:.1f} dB "
+        f"between gm/ID {GM_ID_LOW:g} and {GM_ID_HIGH:g} 1/V (section 4). C_ox is the typical "
+        "value of each device, "
         + " and ".join(f"{kit.OXIDE_CAPACITANCE[name] * 1e3:.3f} fF/um2 ({name})"
                        for name in kit.DEVICES)
         + ", from the oxide thickness of the kit's model cards. The corners scale the "
         "oxide thickness by 0.96 to 1.04, and the fit at each corner takes that into KF.",
         "",
+        f"At one length and width the bias sets I_ds and gm/ID together, so AF and the "
+        "slope s share the fit's dependence on the bias, and AF comes out near 2. AF is "
+        "then no physical exponent of its own. Below "
+        f"{GM_ID_LOW:g} and above {GM_ID_HIGH:g} 1/V, KF(gm/ID) holds its value at the "
+        "nearer edge.",
+        "",
         f"The coefficients hold for devices of the tables' width, W = {sample.w_um[0]:g} um. "
         "A device of another width W is taken at the current and g_m it would have at "
         f"{sample.w_um[0]:g} um, and its PSD is divided by W / {sample.w_um[0]:g} um, so "
-        f"equation 5.16 is multiplied by ({sample.w_um[0]:g} um / W)^(AF - 1). Without "
-        "that factor a fitted AF above 1 would make the flicker of a wide device fall "
-        "more slowly than its gate area grows, where the kit's models scale it with the "
-        "area at a fixed current density.",
+        f"the PSD is multiplied by ({sample.w_um[0]:g} um / W)^(AF - 1). Flicker then "
+        "falls with the gate area at a fixed current density, as in the kit's models, "
+        "whatever AF is.",
         "",
         "## 2 Fit",
         "",
-        "KF, AF and EF are fitted by least squares to the logarithm of the flicker part of "
-        "the .noise tables, which is the gate-referred PSD less its white part. The tables "
-        f"hold {sample.l_um.size} bias points for {sample.device} at {sample.corner}, at "
-        f"lengths of {lengths}, from {hertz(sample.freq_hz[0])} to "
-        f"{hertz(sample.freq_hz[-1])}. The fit takes the bias points whose gm/ID lies "
-        f"from {GM_ID_LOW:g} to {GM_ID_HIGH:g} 1/V, the span in which the input pair, the "
-        "mirror and the tail are biased. Equation 5.16 is a straight line in log I_ds and "
-        "log g_m, while the models' flicker bows against it over the tables' whole span, so "
-        "a fit to every bias point is off by up to 1.9 dB at both ends and by more than "
-        f"{LIMIT_DB:g} dB at {HELD_OUT_L_UM:g} um at six of the ten corners. Section 4 "
-        "gives the residuals of the fit kept over every gm/ID of the tables, outside the "
-        "span too. Each bias point lends the fit its frequencies from "
+        "KF, s, c, AF and EF are fitted by least squares to the logarithm of the flicker "
+        "part of the .noise tables, which is the gate-referred PSD less its white part. "
+        f"The tables hold {sample.l_um.size} bias points for {sample.device} at "
+        f"{sample.corner}, at lengths of {lengths}, at {body}, from "
+        f"{hertz(sample.freq_hz[0])} to {hertz(sample.freq_hz[-1])}. The fit takes the "
+        f"bias points at V_SB = 0 whose gm/ID lies from {GM_ID_LOW:g} to {GM_ID_HIGH:g} "
+        "1/V, which covers the strong-inversion mirror as well as the input pair and the "
+        "tail. Each bias point lends the fit its frequencies from "
         "the lowest up to the first at which the flicker part is less than "
         f"{FLICKER_OVER_WHITE:g} times the white part, so an error of half the white part "
         "moves a fitted point by at most 0.2 dB. Higher frequencies are not used, even "
@@ -497,38 +573,38 @@ def report(fits, noises):
         f"({', '.join(kit.CORNERS)}), at the corner's temperature, so the noise model has "
         "coefficients of its own at every locked corner.",
         "",
-        f"One set is fitted per device and corner to every length except "
-        f"{HELD_OUT_L_UM:g} um. When that set leaves any point more than {LIMIT_DB:g} dB "
-        "off, one set is fitted per length instead. Between fitted lengths, log KF, AF "
-        "and EF are interpolated linearly in log L, and outside them the set of the "
-        f"nearest length holds. The bias points at {HELD_OUT_L_UM:g} um are left out of "
-        f"every fit and compared with the fit at {HELD_OUT_L_UM:g} um, and the fit is "
-        f"accepted when none of them lies more than {LIMIT_DB:g} dB off.",
+        f"One set is fitted per length, at every length except {HELD_OUT_L_UM:g} um. "
+        "Between fitted lengths, ln KF, s, c, AF and EF are interpolated linearly in ln L, "
+        "and outside them the set of the nearest length holds. One set over every length "
+        "is fitted as well, and section 4 gives its worst residual to show what the sets "
+        "per length gain. "
+        f"The bias points at {HELD_OUT_L_UM:g} um take no part in "
+        "any fit and are compared with it, and so are the bias points above V_SB = 0. "
+        f"A fit is accepted when no fitted point, no point at {HELD_OUT_L_UM:g} um and no "
+        f"point above V_SB = 0 lies more than {LIMIT_DB:g} dB off, and when every bias "
+        "point in the span lends the fit at least one frequency.",
         "",
         "## 3 Coefficients",
         "",
-        "The following table gives the coefficients of each device and corner, one row for "
-        "one set and one row per fitted length otherwise.",
+        "The following table gives the coefficients of each device and corner, one row per "
+        "fitted length.",
         "",
-        "| Device | Corner | L (um) | KF | AF | EF |",
-        "|---|---|---|---|---|---|",
+        f"| Device | Corner | L (um) | KF at {GM_ID_REFERENCE:g} 1/V | s | c | AF | EF |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for fit in fits:
-        rows = (zip(fit.lengths_um, fit.sets) if fit.per_length
-                else [(None, fit.sets[0])])
-        for length, each in rows:
-            span = (f"{length:g}" if length is not None
-                    else f"{fit.lengths_um[0]:g} to {fit.lengths_um[-1]:g}")
-            lines.append(f"| {fit.device} | {fit.corner} | {span} | {each.kf:.4g} | "
+        for length, each in zip(fit.lengths_um, fit.sets):
+            lines.append(f"| {fit.device} | {fit.corner} | {length:g} | {each.kf:.4g} | "
+                         f"{each.kf_slope:+.3f} | {each.kf_curve:+.3f} | "
                          f"{each.af:.4f} | {each.ef:.4f} |")
 
     spans = []
     for device in kit.DEVICES:
-        af = [each.af for fit in fits if fit.device == device for each in fit.sets]
-        ef = [each.ef for fit in fits if fit.device == device for each in fit.sets]
-        if af:
-            spans.append(f"{device} has AF from {min(af):.2f} to {max(af):.2f} and EF from "
-                         f"{min(ef):.3f} to {max(ef):.3f}")
+        sets = [each for fit in fits if fit.device == device for each in fit.sets]
+        if sets:
+            spans.append(f"{device} has AF from {min(e.af for e in sets):.2f} to "
+                         f"{max(e.af for e in sets):.2f} and EF from "
+                         f"{min(e.ef for e in sets):.3f} to {max(e.ef for e in sets):.3f}")
     lines += ["", "Over every corner and length, " + ", and ".join(spans) + "."]
 
     lines += [
@@ -536,58 +612,66 @@ def report(fits, noises):
         "## 4 Residuals",
         "",
         "The following table gives, for each device and corner, the points the fit used, "
-        "the bias points that lend it no frequency, the worst residual of one set, the "
-        f"worst residual of the fit kept and the worst error at {HELD_OUT_L_UM:g} um. "
-        "Residuals are the fit over the .noise flicker part in dB, each with the bias "
-        "point and frequency where it lies.",
+        "the bias points that lend it no frequency, the worst residual of one set over "
+        f"every length, that of a fixed KF per length, the worst residual of the sets per length, the worst error at {HELD_OUT_L_UM:g} um and the "
+        "worst error above V_SB = 0. Residuals are the fit over the .noise flicker part "
+        "in dB, each with the bias point and frequency where it lies.",
         "",
-        f"| Device | Corner | Points | Bias points unused | One set (dB) | Fit kept | "
-        f"Worst residual (dB) | At | Error at {HELD_OUT_L_UM:g} um (dB) | At | Result |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        f"| Device | Corner | Points | Bias points unused | One set (dB) | Fixed KF (dB) | "
+        f"Worst residual (dB) | At | Error at {HELD_OUT_L_UM:g} um (dB) | At | "
+        "Error above V_SB = 0 (dB) | At | Result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for fit in fits:
-        kept = "per length" if fit.per_length else "one set"
-        result = "pass" if passes(fit) else f"fail, over {LIMIT_DB:g} dB"
+        result = "pass" if passes(fit) else "fail: " + ", ".join(misses(fit))
+        above = (("", "") if fit.body is None
+                 else (f"{fit.body.db:+.2f}", where(fit.body)))
         lines.append(
             f"| {fit.device} | {fit.corner} | {fit.points} | {fit.bias_unused} | "
-            f"{fit.one_set.db:+.2f} | {kept} | {fit.worst.db:+.2f} | {where(fit.worst)} | "
-            f"{fit.held_out.db:+.2f} | {where(fit.held_out, length=False)} | {result} |")
+            f"{fit.one_set.db:+.2f} | {fit.plain.db:+.2f} | {fit.worst.db:+.2f} | "
+            f"{where(fit.worst)} | "
+            f"{fit.held_out.db:+.2f} | {where(fit.held_out, length=False)} | "
+            f"{above[0]} | {above[1]} | {result} |")
 
+    summary = (f"The worst residual of the fits is {worst_fit.worst.db:+.2f} dB "
+               f"({worst_fit.device} at {worst_fit.corner}, {where(worst_fit.worst)}), and "
+               f"the worst error at {HELD_OUT_L_UM:g} um is {worst_held.held_out.db:+.2f} dB "
+               f"({worst_held.device} at {worst_held.corner}, "
+               f"{where(worst_held.held_out, length=False)}).")
+    if biased:
+        worst_body = biased[worst([fit.body.db for fit in biased])[0]]
+        summary += (f" Above V_SB = 0 the worst error is {worst_body.body.db:+.2f} dB "
+                    f"({worst_body.device} at {worst_body.corner}, "
+                    f"{where(worst_body.body)}).")
     lines += [
         "",
-        f"One set per length was needed for {len(per_length)} of {len(fits)} fits. "
-        f"The worst residual of the fits kept is {worst_fit.worst.db:+.2f} dB "
-        f"({worst_fit.device} at {worst_fit.corner}, {where(worst_fit.worst)}), and the "
-        f"worst error at {HELD_OUT_L_UM:g} um is {worst_held.held_out.db:+.2f} dB "
-        f"({worst_held.device} at {worst_held.corner}, "
-        f"{where(worst_held.held_out, length=False)}).",
+        summary,
         "",
-        (f"Every fit is within {LIMIT_DB:g} dB at {HELD_OUT_L_UM:g} um." if not failed else
-         f"{len(failed)} of {len(fits)} fits are more than {LIMIT_DB:g} dB off at "
-         f"{HELD_OUT_L_UM:g} um: " + ", ".join(f"{fit.device} at {fit.corner}"
-                                               for fit in failed) + "."),
+        (f"Every fit is within {LIMIT_DB:g} dB." if not failed else
+         f"{len(failed)} of {len(fits)} fits fail: " + ", ".join(
+             f"{fit.device} at {fit.corner}" for fit in failed) + "."),
         "",
-        "The following table gives the worst residual of the fit kept at each gm/ID of "
-        "the tables, rounded to 0.5 1/V, over every length including the held-out one. "
-        f"Columns below {GM_ID_LOW:g} and above {GM_ID_HIGH:g} 1/V lie outside the fitted "
-        "span, where the noise model extrapolates the fit.",
+        "The following table gives the worst residual of the fit at each gm/ID of "
+        "the tables, rounded to 0.5 1/V, over every length including the held-out one, "
+        "one row at V_SB = 0 and one over the higher V_SB where the tables have them.",
         "",
-        "| Device | Corner | " + " | ".join(f"{value:g}" for value in columns) + " |",
-        "|---|---|" + "---|" * len(columns),
+        "| Device | Corner | V_SB | " + " | ".join(f"{value:g}" for value in columns) + " |",
+        "|---|---|---|" + "---|" * len(columns),
     ]
-    for fit, band in zip(fits, bands):
+    for index, (fit, band) in enumerate(rows):
         cells = [f"{band[value]:+.2f}" if value in band else "" for value in columns]
-        lines.append(f"| {fit.device} | {fit.corner} | " + " | ".join(cells) + " |")
+        level = "0" if index < len(fits) else "above 0"
+        lines.append(f"| {fit.device} | {fit.corner} | {level} | " + " | ".join(cells) + " |")
 
     lines += [
         "",
         "## 5 Figures",
         "",
-        "Each figure shows one device at tt. The left plot gives the .noise flicker part "
-        "(markers) at the frequencies the fit used and the fit (lines) for the lowest and "
-        "highest current of three lengths, the held-out length dashed. The right plot "
-        f"gives both at {hertz(SPOT_HZ)} over the drain current for every length, with "
-        "markers only where that frequency is used. "
+        "Each figure shows one device at tt and V_SB = 0. The left plot gives the .noise "
+        "flicker part (markers) at the frequencies the fit used and the fit (lines) for "
+        "the lowest and highest current of three lengths, the held-out length dashed. The "
+        f"right plot gives both at {hertz(SPOT_HZ)} over the drain current for every "
+        "length, with markers only where that frequency is used. "
         f"`{COMMAND}` writes them, and the same plots at every corner to build/plots/.",
         "",
     ]
@@ -601,8 +685,11 @@ def report(fits, noises):
 # ----------------------------------------------------------------------------
 
 def plot(fit, noise, path):
-    """Fitted flicker PSD over the .noise points of one device and corner."""
+    """Fitted flicker PSD over the .noise points of one device and corner, at V_SB = 0."""
     pyplot = plots.pyplot()
+    keep = noise.vsb_v == 0
+    noise = Noise(noise.device, noise.corner, freq_hz=noise.freq_hz,
+                  **{name: getattr(noise, name)[keep] for name in ROWS})
     mask = usable(noise)
     flicker = noise.svg_v2_hz - noise.white_v2_hz[:, None]
     lengths = np.unique(noise.l_um)
@@ -681,7 +768,7 @@ def add_arguments(parser):
 def run(args):
     """Fit every device at every corner, write the fit, the report and the plots.
 
-    Returns 1 when a fit is more than LIMIT_DB off at the held-out length.
+    Returns 1 when a fit fails passes().
     """
     noises, fits = [], []
     for device in kit.DEVICES:
@@ -700,14 +787,14 @@ def run(args):
 
     status = 0
     for fit in fits:
-        kept = f"{len(fit.sets)} sets" if fit.per_length else "one set"
-        verdict = "" if passes(fit) else f", over {LIMIT_DB:g} dB"
-        print(f"  {fit.device} {fit.corner}: {kept}, worst residual {fit.worst.db:+.2f} dB, "
-              f"error at {fit.held_out_um:g} um {fit.held_out.db:+.2f} dB{verdict}")
+        above = "" if fit.body is None else f", above V_SB = 0 {fit.body.db:+.2f} dB"
+        verdict = "" if passes(fit) else "; fails: " + ", ".join(misses(fit))
+        print(f"  {fit.device} {fit.corner}: worst residual {fit.worst.db:+.2f} dB, "
+              f"error at {fit.held_out_um:g} um {fit.held_out.db:+.2f} dB{above}{verdict}")
         if not passes(fit):
             status = 1
     print(f"flicker: fit {args.fit}, report {args.report}, plots {args.plots}")
     if status:
-        print(f"flicker: a fit is more than {LIMIT_DB:g} dB off at {HELD_OUT_L_UM:g} um",
+        print(f"flicker: a fit is more than {LIMIT_DB:g} dB off or leaves a bias point unused",
               file=sys.stderr)
     return status
