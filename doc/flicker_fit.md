@@ -6,158 +6,169 @@ Written by `make flicker` (`pownoise flicker`) from the device tables that `make
 
 The gate-referred flicker PSD of each device follows equation 5.16 of "Ultra-low-noise readout circuits for magnetoresistive sensors", section 5.2.4,
 
-    S_V,flicker = KF * I_ds^AF / (C_ox * L^2 * f^EF * g_m^2)
+    S_V,flicker = KF(gm/ID) * I_ds^AF / (C_ox * L^2 * f^EF * g_m^2)
 
-in SI units (A, S, m, Hz, F/m2, V2/Hz). C_ox is the typical value of each device, 4.650 fF/um2 (sg13_hv_nmos) and 4.972 fF/um2 (sg13_hv_pmos), from the oxide thickness of the kit's model cards. The corners scale the oxide thickness by 0.96 to 1.04, and the fit at each corner takes that into KF.
+in SI units (A, S, m, Hz, F/m2, V2/Hz), with
 
-The coefficients hold for devices of the tables' width, W = 10 um. A device of another width W is taken at the current and g_m it would have at 10 um, and its PSD is divided by W / 10 um, so equation 5.16 is multiplied by (10 um / W)^(AF - 1). Without that factor a fitted AF above 1 would make the flicker of a wide device fall more slowly than its gate area grows, where the kit's models scale it with the area at a fixed current density.
+    KF(gm/ID) = KF * exp(s * u + c * u^2),   u = ln(gm/ID / 10 1/V)
+
+so KF is its value at gm/ID = 10 1/V, and s and c are the slope and the curvature of ln KF in ln gm/ID. Equation 5.16 with a fixed KF is a straight line in ln I_ds and ln g_m, while the models' flicker bows against it, so that a fixed KF fitted per length misses by up to 2.8 dB between gm/ID 3 and 25 1/V (section 4). C_ox is the typical value of each device, 4.650 fF/um2 (sg13_hv_nmos) and 4.972 fF/um2 (sg13_hv_pmos), from the oxide thickness of the kit's model cards. The corners scale the oxide thickness by 0.96 to 1.04, and the fit at each corner takes that into KF.
+
+At one length and width the bias sets I_ds and gm/ID together, so AF and the slope s share the fit's dependence on the bias, and AF comes out near 2. AF is then no physical exponent of its own. Below 3 and above 25 1/V, KF(gm/ID) holds its value at the nearer edge.
+
+The coefficients hold for devices of the tables' width, W = 10 um. A device of another width W is taken at the current and g_m it would have at 10 um, and its PSD is divided by W / 10 um, so the PSD is multiplied by (10 um / W)^(AF - 1). Flicker then falls with the gate area at a fixed current density, as in the kit's models, whatever AF is.
 
 ## 2 Fit
 
-KF, AF and EF are fitted by least squares to the logarithm of the flicker part of the .noise tables, which is the gate-referred PSD less its white part. The tables hold 90 bias points for sg13_hv_nmos at tt, at lengths of 0.45, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um (sg13_hv_nmos) and 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um (sg13_hv_pmos), from 10 Hz to 10 MHz. The fit takes the bias points whose gm/ID lies from 7.5 to 20 1/V, the span in which the input pair, the mirror and the tail are biased. Equation 5.16 is a straight line in log I_ds and log g_m, while the models' flicker bows against it over the tables' whole span, so a fit to every bias point is off by up to 1.9 dB at both ends and by more than 1 dB at 2 um at six of the ten corners. Section 4 gives the residuals of the fit kept over every gm/ID of the tables, outside the span too. Each bias point lends the fit its frequencies from the lowest up to the first at which the flicker part is less than 10 times the white part, so an error of half the white part moves a fitted point by at most 0.2 dB. Higher frequencies are not used, even where the PSD rises again. Every bias point weighs the same in the fit, however many frequencies it lends, so the points in weak inversion, whose flicker meets the white part at lower frequencies, are not outweighed by those in strong inversion.
+KF, s, c, AF and EF are fitted by least squares to the logarithm of the flicker part of the .noise tables, which is the gate-referred PSD less its white part. The tables hold 120 bias points for sg13_hv_nmos at tt, at lengths of 0.45, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um (sg13_hv_nmos) and 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um (sg13_hv_pmos), at V_SB = 0 V (sg13_hv_nmos) and V_SB = 0, 0.4, 0.8, 1.2 V (sg13_hv_pmos), from 1 Hz to 10 MHz. The fit takes the bias points at V_SB = 0 whose gm/ID lies from 3 to 25 1/V, which covers the strong-inversion mirror as well as the input pair and the tail. Each bias point lends the fit its frequencies from the lowest up to the first at which the flicker part is less than 10 times the white part, so an error of half the white part moves a fitted point by at most 0.2 dB. Higher frequencies are not used, even where the PSD rises again. Every bias point weighs the same in the fit, however many frequencies it lends, so the points in weak inversion, whose flicker meets the white part at lower frequencies, are not outweighed by those in strong inversion.
 
 The fit is made at each of the five MOS corners (tt, ss, ff, sf, fs), at the corner's temperature, so the noise model has coefficients of its own at every locked corner.
 
-One set is fitted per device and corner to every length except 2 um. When that set leaves any point more than 1 dB off, one set is fitted per length instead. Between fitted lengths, log KF, AF and EF are interpolated linearly in log L, and outside them the set of the nearest length holds. The bias points at 2 um are left out of every fit and compared with the fit at 2 um, and the fit is accepted when none of them lies more than 1 dB off.
+One set is fitted per length, at every length except 2 um. Between fitted lengths, ln KF, s, c, AF and EF are interpolated linearly in ln L, and outside them the set of the nearest length holds. One set over every length is fitted as well, and section 4 gives its worst residual to show what the sets per length gain. The bias points at 2 um take no part in any fit and are compared with it, and so are the bias points above V_SB = 0. A fit is accepted when no fitted point, no point at 2 um and no point above V_SB = 0 lies more than 1 dB off, and when every bias point in the span lends the fit at least one frequency.
 
 ## 3 Coefficients
 
-The following table gives the coefficients of each device and corner, one row for one set and one row per fitted length otherwise.
+The following table gives the coefficients of each device and corner, one row per fitted length.
 
-| Device | Corner | L (um) | KF | AF | EF |
-|---|---|---|---|---|---|
-| sg13_hv_nmos | tt | 0.45 | 1.584e-26 | 1.3744 | 0.9999 |
-| sg13_hv_nmos | tt | 0.6 | 1.491e-26 | 1.3631 | 0.9999 |
-| sg13_hv_nmos | tt | 0.8 | 1.631e-26 | 1.3652 | 1.0000 |
-| sg13_hv_nmos | tt | 1 | 1.881e-26 | 1.3722 | 0.9998 |
-| sg13_hv_nmos | tt | 1.4 | 2.229e-26 | 1.3777 | 0.9998 |
-| sg13_hv_nmos | tt | 2.8 | 3.001e-26 | 1.3821 | 0.9996 |
-| sg13_hv_nmos | tt | 4 | 3.486e-26 | 1.3833 | 0.9999 |
-| sg13_hv_nmos | tt | 5.6 | 3.996e-26 | 1.3841 | 0.9999 |
-| sg13_hv_nmos | tt | 8 | 4.614e-26 | 1.3847 | 0.9999 |
-| sg13_hv_nmos | ss | 0.45 | 4.379e-26 | 1.4686 | 1.0000 |
-| sg13_hv_nmos | ss | 0.6 | 4.048e-26 | 1.4523 | 0.9999 |
-| sg13_hv_nmos | ss | 0.8 | 4.587e-26 | 1.4545 | 0.9996 |
-| sg13_hv_nmos | ss | 1 | 5.498e-26 | 1.4623 | 1.0000 |
-| sg13_hv_nmos | ss | 1.4 | 6.93e-26 | 1.4697 | 1.0000 |
-| sg13_hv_nmos | ss | 2.8 | 1.066e-25 | 1.4791 | 0.9992 |
-| sg13_hv_nmos | ss | 4 | 1.318e-25 | 1.4824 | 0.9990 |
-| sg13_hv_nmos | ss | 5.6 | 1.602e-25 | 1.4848 | 0.9991 |
-| sg13_hv_nmos | ss | 8 | 1.908e-25 | 1.4857 | 0.9964 |
-| sg13_hv_nmos | ff | 0.45 | 6.699e-27 | 1.2980 | 0.9999 |
-| sg13_hv_nmos | ff | 0.6 | 6.491e-27 | 1.2929 | 0.9999 |
-| sg13_hv_nmos | ff | 0.8 | 6.989e-27 | 1.2965 | 1.0000 |
-| sg13_hv_nmos | ff | 1 | 8.013e-27 | 1.3050 | 1.0000 |
-| sg13_hv_nmos | ff | 1.4 | 9.218e-27 | 1.3104 | 1.0001 |
-| sg13_hv_nmos | ff | 2.8 | 1.139e-26 | 1.3123 | 1.0000 |
-| sg13_hv_nmos | ff | 4 | 1.262e-26 | 1.3121 | 0.9999 |
-| sg13_hv_nmos | ff | 5.6 | 1.393e-26 | 1.3119 | 0.9999 |
-| sg13_hv_nmos | ff | 8 | 1.546e-26 | 1.3115 | 0.9999 |
-| sg13_hv_nmos | sf | 0.45 | 1.597e-26 | 1.3731 | 0.9999 |
-| sg13_hv_nmos | sf | 0.6 | 1.515e-26 | 1.3626 | 0.9999 |
-| sg13_hv_nmos | sf | 0.8 | 1.663e-26 | 1.3650 | 1.0000 |
-| sg13_hv_nmos | sf | 1 | 1.924e-26 | 1.3723 | 1.0000 |
-| sg13_hv_nmos | sf | 1.4 | 2.279e-26 | 1.3778 | 0.9998 |
-| sg13_hv_nmos | sf | 2.8 | 3.073e-26 | 1.3824 | 0.9996 |
-| sg13_hv_nmos | sf | 4 | 3.572e-26 | 1.3836 | 0.9999 |
-| sg13_hv_nmos | sf | 5.6 | 4.097e-26 | 1.3844 | 0.9999 |
-| sg13_hv_nmos | sf | 8 | 4.731e-26 | 1.3850 | 0.9999 |
-| sg13_hv_nmos | fs | 0.45 | 1.568e-26 | 1.3757 | 0.9999 |
-| sg13_hv_nmos | fs | 0.6 | 1.467e-26 | 1.3636 | 0.9999 |
-| sg13_hv_nmos | fs | 0.8 | 1.597e-26 | 1.3653 | 0.9998 |
-| sg13_hv_nmos | fs | 1 | 1.843e-26 | 1.3723 | 0.9998 |
-| sg13_hv_nmos | fs | 1.4 | 2.186e-26 | 1.3777 | 1.0000 |
-| sg13_hv_nmos | fs | 2.8 | 2.933e-26 | 1.3819 | 0.9996 |
-| sg13_hv_nmos | fs | 4 | 3.406e-26 | 1.3831 | 0.9999 |
-| sg13_hv_nmos | fs | 5.6 | 3.903e-26 | 1.3838 | 0.9999 |
-| sg13_hv_nmos | fs | 8 | 4.504e-26 | 1.3844 | 0.9998 |
-| sg13_hv_pmos | tt | 0.4 | 1.904e-25 | 1.5802 | 1.1519 |
-| sg13_hv_pmos | tt | 0.6 | 2.204e-25 | 1.5892 | 1.1519 |
-| sg13_hv_pmos | tt | 0.8 | 2.467e-25 | 1.5916 | 1.1521 |
-| sg13_hv_pmos | tt | 1 | 2.694e-25 | 1.5924 | 1.1522 |
-| sg13_hv_pmos | tt | 1.4 | 3.091e-25 | 1.5926 | 1.1519 |
-| sg13_hv_pmos | tt | 2.8 | 4.277e-25 | 1.5924 | 1.1518 |
-| sg13_hv_pmos | tt | 4 | 5.177e-25 | 1.5926 | 1.1526 |
-| sg13_hv_pmos | tt | 5.6 | 6.138e-25 | 1.5920 | 1.1516 |
-| sg13_hv_pmos | tt | 8 | 7.45e-25 | 1.5918 | 1.1512 |
-| sg13_hv_pmos | ss | 0.4 | 7.572e-25 | 1.6935 | 1.1516 |
-| sg13_hv_pmos | ss | 0.6 | 1.266e-24 | 1.7296 | 1.1513 |
-| sg13_hv_pmos | ss | 0.8 | 1.735e-24 | 1.7447 | 1.1523 |
-| sg13_hv_pmos | ss | 1 | 2.121e-24 | 1.7513 | 1.1528 |
-| sg13_hv_pmos | ss | 1.4 | 2.711e-24 | 1.7557 | 1.1518 |
-| sg13_hv_pmos | ss | 2.8 | 4.23e-24 | 1.7562 | 1.1497 |
-| sg13_hv_pmos | ss | 4 | 5.333e-24 | 1.7553 | 1.1492 |
-| sg13_hv_pmos | ss | 5.6 | 1.556e-24 | 1.6564 | 1.1518 |
-| sg13_hv_pmos | ss | 8 | 1.932e-24 | 1.6562 | 1.1515 |
-| sg13_hv_pmos | ff | 0.4 | 6.933e-26 | 1.4999 | 1.1520 |
-| sg13_hv_pmos | ff | 0.6 | 7.317e-26 | 1.5009 | 1.1520 |
-| sg13_hv_pmos | ff | 0.8 | 7.805e-26 | 1.5001 | 1.1520 |
-| sg13_hv_pmos | ff | 1 | 8.256e-26 | 1.4992 | 1.1520 |
-| sg13_hv_pmos | ff | 1.4 | 9.114e-26 | 1.4983 | 1.1519 |
-| sg13_hv_pmos | ff | 2.8 | 1.181e-25 | 1.4978 | 1.1522 |
-| sg13_hv_pmos | ff | 4 | 1.37e-25 | 1.4976 | 1.1520 |
-| sg13_hv_pmos | ff | 5.6 | 1.589e-25 | 1.4976 | 1.1519 |
-| sg13_hv_pmos | ff | 8 | 1.871e-25 | 1.4976 | 1.1519 |
-| sg13_hv_pmos | sf | 0.4 | 1.908e-25 | 1.5820 | 1.1519 |
-| sg13_hv_pmos | sf | 0.6 | 2.192e-25 | 1.5903 | 1.1519 |
-| sg13_hv_pmos | sf | 0.8 | 2.449e-25 | 1.5926 | 1.1521 |
-| sg13_hv_pmos | sf | 1 | 2.67e-25 | 1.5932 | 1.1522 |
-| sg13_hv_pmos | sf | 1.4 | 3.063e-25 | 1.5934 | 1.1519 |
-| sg13_hv_pmos | sf | 2.8 | 4.24e-25 | 1.5932 | 1.1518 |
-| sg13_hv_pmos | sf | 4 | 5.134e-25 | 1.5933 | 1.1526 |
-| sg13_hv_pmos | sf | 5.6 | 6.087e-25 | 1.5928 | 1.1515 |
-| sg13_hv_pmos | sf | 8 | 7.387e-25 | 1.5925 | 1.1512 |
-| sg13_hv_pmos | fs | 0.4 | 1.902e-25 | 1.5785 | 1.1519 |
-| sg13_hv_pmos | fs | 0.6 | 2.217e-25 | 1.5882 | 1.1519 |
-| sg13_hv_pmos | fs | 0.8 | 2.488e-25 | 1.5909 | 1.1521 |
-| sg13_hv_pmos | fs | 1 | 2.717e-25 | 1.5916 | 1.1522 |
-| sg13_hv_pmos | fs | 1.4 | 3.121e-25 | 1.5920 | 1.1519 |
-| sg13_hv_pmos | fs | 2.8 | 4.319e-25 | 1.5918 | 1.1518 |
-| sg13_hv_pmos | fs | 4 | 5.231e-25 | 1.5920 | 1.1526 |
-| sg13_hv_pmos | fs | 5.6 | 6.198e-25 | 1.5915 | 1.1516 |
-| sg13_hv_pmos | fs | 8 | 7.52e-25 | 1.5912 | 1.1513 |
+| Device | Corner | L (um) | KF at 10 1/V | s | c | AF | EF |
+|---|---|---|---|---|---|---|---|
+| sg13_hv_nmos | tt | 0.45 | 5.548e-24 | +1.733 | +0.005 | 1.9596 | 1.0000 |
+| sg13_hv_nmos | tt | 0.6 | 7.019e-24 | +1.736 | -0.022 | 1.9530 | 1.0000 |
+| sg13_hv_nmos | tt | 0.8 | 7.804e-24 | +1.691 | -0.045 | 1.9351 | 1.0000 |
+| sg13_hv_nmos | tt | 1 | 9.016e-24 | +1.655 | -0.042 | 1.9275 | 1.0000 |
+| sg13_hv_nmos | tt | 1.4 | 1.416e-23 | +1.677 | -0.024 | 1.9379 | 1.0000 |
+| sg13_hv_nmos | tt | 2.8 | 4.223e-23 | +1.785 | +0.011 | 1.9715 | 1.0000 |
+| sg13_hv_nmos | tt | 4 | 7.11e-23 | +1.831 | +0.023 | 1.9843 | 1.0000 |
+| sg13_hv_nmos | tt | 5.6 | 1.126e-22 | +1.865 | +0.030 | 1.9935 | 1.0000 |
+| sg13_hv_nmos | tt | 8 | 1.777e-22 | +1.892 | +0.036 | 2.0006 | 1.0000 |
+| sg13_hv_nmos | ss | 0.45 | 7.058e-24 | +1.704 | -0.010 | 1.9575 | 1.0000 |
+| sg13_hv_nmos | ss | 0.6 | 8.071e-24 | +1.671 | -0.036 | 1.9418 | 1.0000 |
+| sg13_hv_nmos | ss | 0.8 | 9.925e-24 | +1.650 | -0.049 | 1.9340 | 1.0000 |
+| sg13_hv_nmos | ss | 1 | 1.266e-23 | +1.642 | -0.039 | 1.9356 | 1.0000 |
+| sg13_hv_nmos | ss | 1.4 | 1.972e-23 | +1.666 | -0.018 | 1.9448 | 1.0000 |
+| sg13_hv_nmos | ss | 2.8 | 5.107e-23 | +1.743 | +0.012 | 1.9659 | 1.0000 |
+| sg13_hv_nmos | ss | 4 | 8.102e-23 | +1.775 | +0.021 | 1.9739 | 1.0000 |
+| sg13_hv_nmos | ss | 5.6 | 1.225e-22 | +1.799 | +0.027 | 1.9797 | 1.0000 |
+| sg13_hv_nmos | ss | 8 | 1.862e-22 | +1.818 | +0.031 | 1.9842 | 1.0000 |
+| sg13_hv_nmos | ff | 0.45 | 1.289e-22 | +2.687 | +0.198 | 2.3257 | 1.0000 |
+| sg13_hv_nmos | ff | 0.6 | 4.537e-24 | +1.761 | -0.020 | 1.9453 | 1.0000 |
+| sg13_hv_nmos | ff | 0.8 | 7.9e-24 | +1.835 | -0.036 | 1.9698 | 1.0000 |
+| sg13_hv_nmos | ff | 1 | 4.58e-23 | +2.195 | -0.002 | 2.1110 | 1.0000 |
+| sg13_hv_nmos | ff | 1.4 | 1.635e-22 | +2.398 | +0.022 | 2.1883 | 1.0000 |
+| sg13_hv_nmos | ff | 2.8 | 8.514e-22 | +2.597 | +0.061 | 2.2532 | 1.0000 |
+| sg13_hv_nmos | ff | 4 | 1.48e-21 | +2.631 | +0.072 | 2.2602 | 1.0000 |
+| sg13_hv_nmos | ff | 5.6 | 2.288e-21 | +2.643 | +0.079 | 2.2601 | 1.0000 |
+| sg13_hv_nmos | ff | 8 | 3.436e-21 | +2.641 | +0.084 | 2.2560 | 1.0000 |
+| sg13_hv_nmos | sf | 0.45 | 5.705e-24 | +1.730 | +0.003 | 1.9585 | 1.0000 |
+| sg13_hv_nmos | sf | 0.6 | 7.187e-24 | +1.732 | -0.024 | 1.9515 | 1.0000 |
+| sg13_hv_nmos | sf | 0.8 | 7.982e-24 | +1.687 | -0.047 | 1.9337 | 1.0000 |
+| sg13_hv_nmos | sf | 1 | 9.252e-24 | +1.652 | -0.044 | 1.9264 | 1.0000 |
+| sg13_hv_nmos | sf | 1.4 | 1.453e-23 | +1.674 | -0.025 | 1.9368 | 1.0000 |
+| sg13_hv_nmos | sf | 2.8 | 4.318e-23 | +1.781 | +0.010 | 1.9702 | 1.0000 |
+| sg13_hv_nmos | sf | 4 | 7.262e-23 | +1.827 | +0.021 | 1.9829 | 1.0000 |
+| sg13_hv_nmos | sf | 5.6 | 1.149e-22 | +1.861 | +0.029 | 1.9920 | 1.0000 |
+| sg13_hv_nmos | sf | 8 | 1.813e-22 | +1.888 | +0.034 | 1.9991 | 1.0000 |
+| sg13_hv_nmos | fs | 0.45 | 5.366e-24 | +1.733 | +0.007 | 1.9602 | 1.0000 |
+| sg13_hv_nmos | fs | 0.6 | 6.835e-24 | +1.738 | -0.020 | 1.9542 | 1.0000 |
+| sg13_hv_nmos | fs | 0.8 | 7.617e-24 | +1.694 | -0.043 | 1.9364 | 1.0000 |
+| sg13_hv_nmos | fs | 1 | 8.775e-24 | +1.657 | -0.041 | 1.9285 | 1.0000 |
+| sg13_hv_nmos | fs | 1.4 | 1.377e-23 | +1.679 | -0.023 | 1.9388 | 1.0000 |
+| sg13_hv_nmos | fs | 2.8 | 4.119e-23 | +1.788 | +0.013 | 1.9727 | 1.0000 |
+| sg13_hv_nmos | fs | 4 | 6.942e-23 | +1.834 | +0.024 | 1.9856 | 1.0000 |
+| sg13_hv_nmos | fs | 5.6 | 1.099e-22 | +1.868 | +0.032 | 1.9948 | 1.0000 |
+| sg13_hv_nmos | fs | 8 | 1.738e-22 | +1.896 | +0.038 | 2.0020 | 1.0000 |
+| sg13_hv_pmos | tt | 0.4 | 2.448e-23 | +1.275 | +0.165 | 2.0076 | 1.1520 |
+| sg13_hv_pmos | tt | 0.6 | 2.922e-23 | +1.239 | +0.155 | 2.0032 | 1.1520 |
+| sg13_hv_pmos | tt | 0.8 | 3.591e-23 | +1.230 | +0.154 | 2.0031 | 1.1520 |
+| sg13_hv_pmos | tt | 1 | 4.288e-23 | +1.227 | +0.153 | 2.0031 | 1.1520 |
+| sg13_hv_pmos | tt | 1.4 | 5.704e-23 | +1.226 | +0.152 | 2.0031 | 1.1520 |
+| sg13_hv_pmos | tt | 2.8 | 1.073e-22 | +1.227 | +0.150 | 2.0031 | 1.1520 |
+| sg13_hv_pmos | tt | 4 | 1.506e-22 | +1.228 | +0.150 | 2.0031 | 1.1520 |
+| sg13_hv_pmos | tt | 5.6 | 2.085e-22 | +1.228 | +0.150 | 2.0032 | 1.1520 |
+| sg13_hv_pmos | tt | 8 | 2.955e-22 | +1.229 | +0.150 | 2.0032 | 1.1520 |
+| sg13_hv_pmos | ss | 0.4 | 2.945e-23 | +1.253 | +0.164 | 2.0073 | 1.1520 |
+| sg13_hv_pmos | ss | 0.6 | 3.509e-23 | +1.218 | +0.152 | 2.0036 | 1.1520 |
+| sg13_hv_pmos | ss | 0.8 | 4.316e-23 | +1.211 | +0.150 | 2.0037 | 1.1520 |
+| sg13_hv_pmos | ss | 1 | 5.159e-23 | +1.209 | +0.149 | 2.0039 | 1.1520 |
+| sg13_hv_pmos | ss | 1.4 | 6.867e-23 | +1.208 | +0.148 | 2.0040 | 1.1520 |
+| sg13_hv_pmos | ss | 2.8 | 1.292e-22 | +1.209 | +0.146 | 2.0041 | 1.1520 |
+| sg13_hv_pmos | ss | 4 | 1.814e-22 | +1.210 | +0.145 | 2.0041 | 1.1520 |
+| sg13_hv_pmos | ss | 5.6 | 2.512e-22 | +1.211 | +0.145 | 2.0041 | 1.1520 |
+| sg13_hv_pmos | ss | 8 | 3.563e-22 | +1.212 | +0.145 | 2.0041 | 1.1520 |
+| sg13_hv_pmos | ff | 0.4 | 5.712e-23 | +1.566 | +0.205 | 2.1083 | 1.1520 |
+| sg13_hv_pmos | ff | 0.6 | 4.816e-23 | +1.436 | +0.186 | 2.0692 | 1.1520 |
+| sg13_hv_pmos | ff | 0.8 | 5.714e-23 | +1.411 | +0.184 | 2.0641 | 1.1520 |
+| sg13_hv_pmos | ff | 1 | 6.889e-23 | +1.405 | +0.183 | 2.0636 | 1.1520 |
+| sg13_hv_pmos | ff | 1.4 | 9.338e-23 | +1.402 | +0.182 | 2.0632 | 1.1520 |
+| sg13_hv_pmos | ff | 2.8 | 1.836e-22 | +1.402 | +0.181 | 2.0632 | 1.1520 |
+| sg13_hv_pmos | ff | 4 | 2.645e-22 | +1.404 | +0.181 | 2.0635 | 1.1520 |
+| sg13_hv_pmos | ff | 5.6 | 3.757e-22 | +1.405 | +0.181 | 2.0639 | 1.1520 |
+| sg13_hv_pmos | ff | 8 | 5.469e-22 | +1.407 | +0.181 | 2.0643 | 1.1520 |
+| sg13_hv_pmos | sf | 0.4 | 2.375e-23 | +1.267 | +0.164 | 2.0077 | 1.1520 |
+| sg13_hv_pmos | sf | 0.6 | 2.843e-23 | +1.232 | +0.155 | 2.0034 | 1.1520 |
+| sg13_hv_pmos | sf | 0.8 | 3.498e-23 | +1.223 | +0.154 | 2.0034 | 1.1520 |
+| sg13_hv_pmos | sf | 1 | 4.181e-23 | +1.220 | +0.153 | 2.0035 | 1.1520 |
+| sg13_hv_pmos | sf | 1.4 | 5.566e-23 | +1.219 | +0.152 | 2.0035 | 1.1520 |
+| sg13_hv_pmos | sf | 2.8 | 1.048e-22 | +1.220 | +0.151 | 2.0036 | 1.1520 |
+| sg13_hv_pmos | sf | 4 | 1.472e-22 | +1.220 | +0.151 | 2.0036 | 1.1520 |
+| sg13_hv_pmos | sf | 5.6 | 2.038e-22 | +1.221 | +0.151 | 2.0037 | 1.1520 |
+| sg13_hv_pmos | sf | 8 | 2.889e-22 | +1.222 | +0.151 | 2.0037 | 1.1520 |
+| sg13_hv_pmos | fs | 0.4 | 2.522e-23 | +1.282 | +0.166 | 2.0075 | 1.1520 |
+| sg13_hv_pmos | fs | 0.6 | 3.002e-23 | +1.246 | +0.156 | 2.0030 | 1.1520 |
+| sg13_hv_pmos | fs | 0.8 | 3.685e-23 | +1.237 | +0.154 | 2.0027 | 1.1520 |
+| sg13_hv_pmos | fs | 1 | 4.394e-23 | +1.234 | +0.153 | 2.0027 | 1.1520 |
+| sg13_hv_pmos | fs | 1.4 | 6.623e-23 | +1.262 | +0.159 | 2.0125 | 1.1520 |
+| sg13_hv_pmos | fs | 2.8 | 1.254e-22 | +1.263 | +0.157 | 2.0125 | 1.1520 |
+| sg13_hv_pmos | fs | 4 | 1.767e-22 | +1.264 | +0.157 | 2.0126 | 1.1520 |
+| sg13_hv_pmos | fs | 5.6 | 2.455e-22 | +1.265 | +0.157 | 2.0126 | 1.1520 |
+| sg13_hv_pmos | fs | 8 | 3.494e-22 | +1.266 | +0.156 | 2.0127 | 1.1520 |
 
-Over every corner and length, sg13_hv_nmos has AF from 1.29 to 1.49 and EF from 0.996 to 1.000, and sg13_hv_pmos has AF from 1.50 to 1.76 and EF from 1.149 to 1.153.
+Over every corner and length, sg13_hv_nmos has AF from 1.93 to 2.33 and EF from 1.000 to 1.000, and sg13_hv_pmos has AF from 2.00 to 2.11 and EF from 1.152 to 1.152.
 
 ## 4 Residuals
 
-The following table gives, for each device and corner, the points the fit used, the bias points that lend it no frequency, the worst residual of one set, the worst residual of the fit kept and the worst error at 2 um. Residuals are the fit over the .noise flicker part in dB, each with the bias point and frequency where it lies.
+The following table gives, for each device and corner, the points the fit used, the bias points that lend it no frequency, the worst residual of one set over every length, that of a fixed KF per length, the worst residual of the sets per length, the worst error at 2 um and the worst error above V_SB = 0. Residuals are the fit over the .noise flicker part in dB, each with the bias point and frequency where it lies.
 
-| Device | Corner | Points | Bias points unused | One set (dB) | Fit kept | Worst residual (dB) | At | Error at 2 um (dB) | At | Result |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sg13_hv_nmos | tt | 1624 | 0 | -2.12 | per length | +0.29 | L = 0.45 um, 5.16 uA, 63.1 kHz | +0.28 | 0.751 uA, 2 kHz | pass |
-| sg13_hv_nmos | ss | 1526 | 0 | +3.37 | per length | +0.55 | L = 8 um, 0.0623 uA, 50.1 Hz | +0.51 | 0.308 uA, 1 kHz | pass |
-| sg13_hv_nmos | ff | 1704 | 0 | -1.63 | per length | +0.20 | L = 0.45 um, 135 uA, 501 kHz | +0.16 | 1.36 uA, 10 Hz | pass |
-| sg13_hv_nmos | sf | 1625 | 0 | -2.12 | per length | +0.29 | L = 0.45 um, 5.04 uA, 63.1 kHz | +0.28 | 0.727 uA, 2 kHz | pass |
-| sg13_hv_nmos | fs | 1621 | 0 | +2.15 | per length | +0.29 | L = 0.45 um, 5.28 uA, 63.1 kHz | +0.27 | 0.776 uA, 2 kHz | pass |
-| sg13_hv_pmos | tt | 1155 | 0 | -3.09 | per length | +0.24 | L = 4 um, 0.0922 uA, 10 Hz | +0.27 | 0.191 uA, 251 Hz | pass |
-| sg13_hv_pmos | ss | 998 | 2 | +4.67 | per length | +0.75 | L = 2.8 um, 2.08 uA, 1 kHz | +0.77 | 2.98 uA, 2 kHz | pass |
-| sg13_hv_pmos | ff | 1268 | 0 | -2.50 | per length | +0.09 | L = 2.8 um, 0.337 uA, 10 Hz | +0.12 | 0.48 uA, 10 Hz | pass |
-| sg13_hv_pmos | sf | 1155 | 0 | -3.09 | per length | +0.24 | L = 4 um, 0.0959 uA, 10 Hz | +0.26 | 0.199 uA, 251 Hz | pass |
-| sg13_hv_pmos | fs | 1155 | 0 | -3.08 | per length | +0.25 | L = 4 um, 0.0883 uA, 10 Hz | +0.28 | 0.183 uA, 251 Hz | pass |
+| Device | Corner | Points | Bias points unused | One set (dB) | Fixed KF (dB) | Worst residual (dB) | At | Error at 2 um (dB) | At | Error above V_SB = 0 (dB) | At | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13_hv_nmos | tt | 4478 | 0 | -1.29 | +1.65 | -0.04 | L = 0.6 um, 419 uA, 1 Hz | +0.05 | 0.751 uA, 1 Hz |  |  | pass |
+| sg13_hv_nmos | ss | 3997 | 0 | +3.30 | +2.77 | +0.03 | L = 0.6 um, 180 uA, 1 Hz | +0.02 | 0.675 uA, 2 kHz |  |  | pass |
+| sg13_hv_nmos | ff | 4663 | 0 | -1.00 | +1.04 | -0.11 | L = 0.6 um, 601 uA, 1 Hz | +0.07 | 1.36 uA, 1 Hz |  |  | pass |
+| sg13_hv_nmos | sf | 4480 | 0 | +1.32 | +1.65 | -0.04 | L = 0.6 um, 404 uA, 1 Hz | +0.05 | 0.727 uA, 1 Hz |  |  | pass |
+| sg13_hv_nmos | fs | 4475 | 0 | -1.27 | +1.64 | -0.04 | L = 0.6 um, 434 uA, 1 Hz | +0.05 | 0.776 uA, 1 Hz |  |  | pass |
+| sg13_hv_pmos | tt | 3524 | 0 | +4.69 | +2.33 | -0.02 | L = 0.4 um, 172 uA, 1 Hz | +0.04 | 10.5 uA, 5.01 kHz | -0.24 | L = 2.8 um, 0.0466 uA, 1 Hz | pass |
+| sg13_hv_pmos | ss | 2962 | 0 | +3.19 | +1.50 | +0.01 | L = 0.4 um, 78.5 uA, 1 Hz | +0.03 | 12.6 uA, 6.31 kHz | -0.31 | L = 4 um, 0.0124 uA, 1 Hz | pass |
+| sg13_hv_pmos | ff | 3820 | 0 | -0.77 | +0.37 | -0.02 | L = 0.4 um, 223 uA, 398 kHz | +0.04 | 0.48 uA, 501 Hz | -0.23 | L = 0.4 um, 15.6 uA, 50.1 kHz | pass |
+| sg13_hv_pmos | sf | 3535 | 0 | +4.11 | +2.09 | -0.02 | L = 0.4 um, 179 uA, 316 kHz | +0.04 | 10.8 uA, 5.01 kHz | -0.24 | L = 2.8 um, 0.049 uA, 1 Hz | pass |
+| sg13_hv_pmos | fs | 3473 | 0 | +7.53 | +2.55 | -0.02 | L = 0.4 um, 165 uA, 1 Hz | +0.03 | 0.183 uA, 251 Hz | -0.24 | L = 2.8 um, 0.0442 uA, 1 Hz | pass |
 
-One set per length was needed for 10 of 10 fits. The worst residual of the fits kept is +0.75 dB (sg13_hv_pmos at ss, L = 2.8 um, 2.08 uA, 1 kHz), and the worst error at 2 um is +0.77 dB (sg13_hv_pmos at ss, 2.98 uA, 2 kHz).
+The worst residual of the fits is -0.11 dB (sg13_hv_nmos at ff, L = 0.6 um, 601 uA, 1 Hz), and the worst error at 2 um is +0.07 dB (sg13_hv_nmos at ff, 1.36 uA, 1 Hz). Above V_SB = 0 the worst error is -0.31 dB (sg13_hv_pmos at ss, L = 4 um, 0.0124 uA, 1 Hz).
 
-Every fit is within 1 dB at 2 um.
+Every fit is within 1 dB.
 
-The following table gives the worst residual of the fit kept at each gm/ID of the tables, rounded to 0.5 1/V, over every length including the held-out one. Columns below 7.5 and above 20 1/V lie outside the fitted span, where the noise model extrapolates the fit.
+The following table gives the worst residual of the fit at each gm/ID of the tables, rounded to 0.5 1/V, over every length including the held-out one, one row at V_SB = 0 and one over the higher V_SB where the tables have them.
 
-| Device | Corner | 5 | 7.5 | 10 | 12.5 | 15 | 17.5 | 20 | 22.5 | 25 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sg13_hv_nmos | tt | +1.16 | +0.29 | -0.10 | -0.24 | -0.21 | -0.04 | +0.29 | +0.85 | +1.89 |
-| sg13_hv_nmos | ss | +1.59 | +0.51 | -0.11 | -0.38 | -0.43 | -0.20 | +0.55 | +3.47 |  |
-| sg13_hv_nmos | ff | +0.93 | +0.20 | -0.09 | -0.17 | -0.13 | -0.01 | +0.20 | +0.47 | +0.83 |
-| sg13_hv_nmos | sf | +1.17 | +0.29 | -0.10 | -0.24 | -0.21 | -0.04 | +0.29 | +0.85 | +1.93 |
-| sg13_hv_nmos | fs | +1.15 | +0.28 | -0.10 | -0.23 | -0.21 | -0.04 | +0.29 | +0.85 | +1.88 |
-| sg13_hv_pmos | tt | +0.52 | +0.23 | -0.03 | -0.16 | -0.18 | -0.07 | +0.27 | +1.01 | +4.60 |
-| sg13_hv_pmos | ss | +1.64 | +0.77 | +0.14 | -0.37 | -0.62 | -0.58 | +0.75 |  |  |
-| sg13_hv_pmos | ff | +0.14 | +0.09 | +0.01 | -0.06 | -0.07 | -0.02 | +0.12 | +0.31 | +0.63 |
-| sg13_hv_pmos | sf | +0.50 | +0.22 | -0.03 | -0.16 | -0.18 | -0.07 | +0.26 | +0.98 | +3.90 |
-| sg13_hv_pmos | fs | +0.54 | +0.23 | -0.03 | -0.17 | -0.19 | -0.08 | +0.28 | +1.05 | +5.24 |
+| Device | Corner | V_SB | 3 | 4 | 5 | 6 | 7.5 | 10 | 12.5 | 15 | 17.5 | 20 | 22.5 | 25 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13_hv_nmos | tt | 0 | -0.04 | +0.04 | +0.04 | +0.03 | -0.01 | -0.04 | -0.03 | +0.01 | +0.04 | +0.05 | +0.04 | -0.02 |
+| sg13_hv_nmos | ss | 0 | -0.02 | +0.03 | +0.02 | +0.01 | -0.02 | -0.02 | +0.01 | +0.02 | +0.02 | -0.01 | +0.02 |  |
+| sg13_hv_nmos | ff | 0 | -0.11 | +0.06 | +0.09 | +0.07 | +0.03 | -0.05 | -0.07 | -0.06 | +0.05 | +0.07 | +0.07 | +0.06 |
+| sg13_hv_nmos | sf | 0 | -0.04 | +0.04 | +0.04 | +0.03 | -0.01 | -0.04 | -0.03 | +0.02 | +0.04 | +0.05 | +0.04 | -0.02 |
+| sg13_hv_nmos | fs | 0 | -0.04 | +0.04 | +0.04 | +0.03 | +0.02 | -0.04 | -0.03 | +0.01 | +0.04 | +0.05 | +0.04 | -0.02 |
+| sg13_hv_pmos | tt | 0 | -0.02 | +0.03 | +0.04 | +0.03 | +0.02 | -0.02 | -0.02 | +0.02 | +0.03 | +0.03 | +0.03 | +0.02 |
+| sg13_hv_pmos | ss | 0 | +0.02 | +0.03 | +0.03 | +0.03 | +0.02 | +0.02 | +0.02 | +0.03 | +0.03 | +0.02 |  |  |
+| sg13_hv_pmos | ff | 0 | -0.02 | +0.03 | +0.03 | +0.03 | +0.02 | -0.02 | -0.02 | +0.02 | +0.03 | +0.04 | +0.03 | +0.01 |
+| sg13_hv_pmos | sf | 0 | -0.02 | +0.03 | +0.04 | +0.03 | +0.02 | -0.02 | -0.02 | +0.02 | +0.03 | +0.03 | +0.03 | +0.02 |
+| sg13_hv_pmos | fs | 0 | -0.02 | +0.03 | +0.03 | +0.03 | +0.02 | -0.02 | -0.02 | +0.03 | +0.03 | +0.03 | +0.02 | -0.01 |
+| sg13_hv_pmos | tt | above 0 | -0.10 | -0.11 | -0.13 | -0.15 | -0.19 | -0.22 | -0.23 | -0.22 | -0.22 | -0.22 | -0.22 | -0.24 |
+| sg13_hv_pmos | ss | above 0 | -0.09 | -0.11 | -0.14 | -0.17 | -0.20 | -0.23 | -0.23 | -0.24 | -0.26 | -0.28 | -0.31 |  |
+| sg13_hv_pmos | ff | above 0 | -0.16 | -0.16 | -0.17 | -0.19 | -0.22 | -0.23 | -0.22 | -0.19 | -0.18 | -0.17 | -0.17 | -0.18 |
+| sg13_hv_pmos | sf | above 0 | -0.10 | -0.11 | -0.13 | -0.15 | -0.19 | -0.22 | -0.23 | -0.22 | -0.22 | -0.22 | -0.22 | -0.24 |
+| sg13_hv_pmos | fs | above 0 | -0.11 | -0.11 | -0.13 | -0.15 | -0.19 | -0.22 | -0.23 | -0.22 | -0.22 | -0.22 | -0.22 | -0.24 |
 
 ## 5 Figures
 
-Each figure shows one device at tt. The left plot gives the .noise flicker part (markers) at the frequencies the fit used and the fit (lines) for the lowest and highest current of three lengths, the held-out length dashed. The right plot gives both at 100 Hz over the drain current for every length, with markers only where that frequency is used. `make flicker` writes them, and the same plots at every corner to build/plots/.
+Each figure shows one device at tt and V_SB = 0. The left plot gives the .noise flicker part (markers) at the frequencies the fit used and the fit (lines) for the lowest and highest current of three lengths, the held-out length dashed. The right plot gives both at 100 Hz over the drain current for every length, with markers only where that frequency is used. `make flicker` writes them, and the same plots at every corner to build/plots/.
 
 ![sg13_hv_nmos at tt](figures/flicker_sg13_hv_nmos.png)
 
