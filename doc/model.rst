@@ -33,12 +33,13 @@ The following table gives the devices of the model and the fields of ``model.Des
      - ``tail_w_um``, ``tail_l_um``
      - 2 ``pair_i_a``
 
-The passive fields and their defaults are ``r_f_ohm`` (100 kOhm), ``c_f_f`` (1.5 pF), ``c_dut_f`` (10 pF) and ``r_dut_ohm`` (infinite, no sensor resistance). ``Design.from_json`` reads the sizes from a design file such as design/tia.json and refuses one whose mirror and tail currents do not follow the pair's.
+The passive fields and their defaults are ``r_f_ohm`` (100 kOhm), ``c_f_f`` (1.5 pF), ``c_dut_f`` (10 pF) and ``r_dut_ohm`` (infinite, no sensor resistance). Three more fields set the pair's V_SB. ``vdd_v`` (3.3 V) and ``vref_v`` (1.65 V) are the supply and the sensor bias, and ``pair_well_at_vdd`` is True where the pair's NWell and guard ring sit on ``vdd``, as in the block, and False where the pair's bulk sits on its common source. The flag is a boolean or an array of booleans, and the block's case is the default. ``Design.from_json`` reads the sizes from a design file such as design/tia.json and refuses one whose mirror and tail currents do not follow the pair's.
 
 The model rests on these assumptions.
 
 - The OTA's gain is infinite. Its output current is then zero, and the output node follows whatever the loop needs.
-- Every device sits at \|V_DS\| = 1.0 V with its bulk tied to its source (V_SB = 0), as in the device tables. The gate-bulk capacitance of M1 and M2 therefore lies between the gate and the pair's common source, together with the gate-source capacitance.
+- Every device sits at \|V_DS\| = 1.0 V. The mirror and the tail have their bulks on their sources (V_SB = 0). The pair's operating point is read at its own V_SB, which is \|V_SB\| = vdd - vref - \|V_SG\| with the well at ``vdd`` and zero with the bulk on the source (section 3.1).
+- In the small-signal circuit the gate-bulk capacitance of M1 and M2 lies between the gate and the pair's common source, together with the gate-source capacitance, and g_mb acts only on the inner bulk's own noise. This is the circuit of the bulk on the source. With the well at ``vdd`` the model keeps it (section 4).
 - Every device is drawn in the fewest fingers of at most 10 um (``kit.fingers``), as the pair bench draws it. The number of fingers sets the gate resistance and the substrate network of section 2.1.
 - The tail is an ideal current source for the pair's own noise, the mirror has no pole, and no device has output conductance.
 - Temperature is that of the corner (27 C at tt, 85 C at ss, -40 C at ff).
@@ -84,7 +85,7 @@ Equations (9) to (12) hold for the flicker part of (7) as written. Section 2.1 s
      - M1's drain is the output, so its C_GD lies across R_F and is added to C_F.
    * - 5, 6
      - 5.10
-     - The tail's current divides between the two channels (2 g_m1) and the two gate capacitances to the common source. Z holds C_GS and C_GB, since the bulk is at the source.
+     - The tail's current divides between the two channels (2 g_m1) and the two gate capacitances to the common source. Z holds C_GS and C_GB, as with the pair's bulk on its source (section 4).
    * - 7
      - 5.7 and 5.13
      - gamma comes from the tables' noise runs.
@@ -104,7 +105,7 @@ Equations (9) to (12) hold for the flicker part of (7) as written. Section 2.1 s
      - 5.10, 5.11, 5.12
      - At low frequency (12) is S_In,MT (omega (C_GG - C_GD))^2 / (4 g_m1^2), equation 5.11. At high frequency a quarter of the tail's noise reaches the input, where 5.12 gives all of it, because 5.10 leaves out the gate capacitance of M2.
 
-``Model.feedback_pole_hz(design)`` gives the closed-loop pole 1/(2 pi R_F C_F') of (3). At the first cut it is 1015.2 kHz, and 1061 kHz without C_GD. The ac bench of the extracted block read a 3 dB bandwidth of 1014.5 kHz at tt in the ``signoff run signoff/tia.toml`` of .ci/run on a fresh clone of this branch.
+``Model.feedback_pole_hz(design)`` gives the closed-loop pole 1/(2 pi R_F C_F') of (3). At the first cut, with the pair's well at ``vdd``, it is 1015.3 kHz, and 1061 kHz without C_GD. The ac bench of the extracted block read a 3 dB bandwidth of 1014.5 kHz at tt in the ``signoff run signoff/tia.toml`` of .ci/run on a fresh clone of this branch.
 
 Equations (9) to (12) are exact for the small-signal circuit of section 1, which ``transfer`` of ``model.Noise`` gives per device as the input-referred PSD per V^2/Hz of gate-referred noise. tests/test_model.py builds that circuit in ngspice, with voltage-controlled current sources for g_m, an ideal unity buffer into R_F and a 1e12 ohm load at the output, and compares each device's transfer from an .ac run. The same deck holds the parts of section 2.1: each pair device has an inner gate behind a zero-volt source and an inner bulk, moved by g_mb and tied to the common source through another, and the correlated drain and gate currents of (17) and (18) drive it together. At the first cut (pair 400/1.0 um at 50 uA) and with a long pair (200/4.0 um at 5 uA), at 50 kHz and 5 MHz, the model and the run agree within 0.0001 dB, for ``transfer``, ``transfer_channel``, ``transfer_bulk`` and ``transfer_gate`` alike, except for the long pair at 5 MHz. There they miss by up to 0.008 dB (M2's bulk), because the run's gain at the output falls to about 100 where M1's C_GD loads it, while the model's gain is infinite. The figures are those that ``build/venv/bin/python -m pytest -s tests/test_model.py -k small_signal`` printed on the sources of this commit.
 
@@ -197,13 +198,13 @@ tests/test_kit.py reads these values back from the cards, and meets ``kit.gate_o
 3 Operating points
 ------------------
 
-Each device's operating point comes from the device tables at \|V_DS\| = 1.0 V and V_SB = 0, at the model's corner ("Device tables of sg13_hv_nmos and sg13_hv_pmos", sections 3 and 5). The look-up starts from the current density I_D/W and the length.
+Each device's operating point comes from the device tables at \|V_DS\| = 1.0 V, at the model's corner ("Device tables of sg13_hv_nmos and sg13_hv_pmos", sections 3 and 5). The mirror and the tail are read at V_SB = 0, and the pair at its own V_SB (section 3.1). ``model.Lookup`` holds one device at one swept V_SB and starts from the current density I_D/W and the length. ``Model.swept`` holds one for each swept V_SB of sg13_hv_pmos (0, 0.4, 0.8 and 1.2 V), which the pair reads, and ``Model.lookups`` the one at V_SB = 0 of each device, which the mirror and the tail read.
 
-1. The tables' I_D/W, g_mb, C_GG, C_GS, C_GD (per um of width) and inversion coefficient are held on the tables' gm/ID grid (2 to 40 1/V in steps of 0.1 1/V) at each length, as logarithms, and interpolated as ``tables.DeviceTable`` interpolates them, linearly in log L and in gm/ID. At a length of the tables the look-up takes that length's whole reach in gm/ID, up to about 25 1/V for sg13_hv_pmos at tt. ``tables.DeviceTable.at`` refuses the last 0.1 1/V of it where the next length reaches less, since its interpolator weighs that length's missing value by zero.
+1. The tables' I_D/W, g_mb, C_GG, C_GS, C_GD (per um of width), inversion coefficient and \|V_GS\| are held on the tables' gm/ID grid (2 to 40 1/V in steps of 0.1 1/V) at each length, as logarithms except for \|V_GS\|, which is held linear, and interpolated as ``tables.DeviceTable`` interpolates them, linearly in log L and in gm/ID. At a length of the tables the look-up takes that length's whole reach in gm/ID, up to about 25 1/V for sg13_hv_pmos at tt and V_SB = 0, and up to about 28.5 1/V at V_SB = 1.2 V. ``tables.DeviceTable.at`` refuses the last 0.1 1/V of it where the next length reaches less, since its interpolator weighs that length's missing value by zero.
 2. gm/ID is found where the interpolated I_D/W equals the device's. I_D/W falls steadily with gm/ID at every length, so a bisection over the grid's nodes, followed by a linear step within the last interval, gives the exact inverse of that interpolation for whole arrays at once.
-3. g_m is gm/ID times I_D, g_mb and the capacitances are the per-width values times W, and the inversion coefficient is read at the same point. C_GB is C_GG less C_GS and C_GD.
-4. gamma, and the induced gate noise's cigid and C_ig per um of width, are interpolated between the noise points, linearly in log L and gm/ID. Beyond the noise points (gm/ID from 5 to 25 1/V, less at ss) each is held at the nearest one.
-5. The flicker PSD of (8) uses the fit's coefficients at L, interpolated in log L between fitted lengths as ``flicker.Fit.psd`` does.
+3. g_m is gm/ID times I_D, g_mb and the capacitances are the per-width values times W, and the inversion coefficient and \|V_GS\| are read at the same point. C_GB is C_GG less C_GS and C_GD.
+4. gamma, and the induced gate noise's cigid and C_ig per um of width, are interpolated between the noise points, linearly in log L and gm/ID. Beyond the noise points (gm/ID from 3 to 25 1/V, to 22.5 1/V at ss) each is held at the nearest one.
+5. The flicker PSD of (8) uses the fit's coefficients at L and gm/ID, as ``flicker.Fit.psd`` gives them.
 6. The number of fingers, R_sub and R_G follow from W and L by (13) to (15).
 
 ``Noise.op`` holds the operating point of each device. The following table gives its fields, each an array over the design points.
@@ -216,6 +217,8 @@ Each device's operating point comes from the device tables at \|V_DS\| = 1.0 V a
      - Content
    * - device, w_um, l_um, id_a
      - kit device, size and drain current
+   * - vsb_v, vgs_v
+     - \|V_SB\| and \|V_GS\| in V
    * - gm_id, gm_s, gmb_s, ic
      - gm/ID in 1/V, g_m and g_mb in S, inversion coefficient of equation 5.18
    * - cgg_f, cgs_f, cgd_f, cgb_f
@@ -227,17 +230,41 @@ Each device's operating point comes from the device tables at \|V_DS\| = 1.0 V a
    * - fingers, r_sub_ohm, r_gate_ohm
      - N, R_sub and R_G of (13) to (15)
    * - in_tables
-     - the tables reach this current density at this length
+     - the tables reach this current density at this length and V_SB
    * - in_span
-     - gm/ID lies within the flicker fit's span, 7.5 to 20 1/V with 1% slack (``flicker.GM_ID_LOW``, ``GM_ID_HIGH``)
+     - gm/ID lies within the flicker fit's span, 3 to 25 1/V with 1% slack (``flicker.GM_ID_LOW``, ``GM_ID_HIGH``)
    * - gamma_held
      - gm/ID lies beyond the noise points, so gamma, cigid and C_ig are those of the nearest
 
-Outside the span the model still evaluates (8), which then extrapolates the fit. At gm/ID = 5 1/V the fit lies up to 1.6 dB above the .noise runs, and at 25 1/V up to 5.2 dB above them, so the model overstates the flicker of a pair in weak inversion ("Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 4). Where a length lies outside the tables (0.40 or 0.45 to 8 um) or no gm/ID of the tables gives the device's current density, in_tables is False and that device's part, the amplifier's noise and the total of that design point are NaN, never zero. When the pair lies outside, every device's part is NaN, since each is referred through the pair's g_m. ``Model.noise(design, freq_hz, strict=True)`` raises ``model.ModelError`` instead, naming the device, its size and current. ``Model.current_a(role, w_um, l_um, gm_id)`` gives the drain current that biases the pair, the mirror or the tail at a chosen gm/ID, so that a grid can be placed inside the span.
+Outside the span the model still evaluates (8), with KF held at its value at the nearer edge of the span ("Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 1). Where a length lies outside the tables (0.40 or 0.45 to 8 um), where no gm/ID of the tables gives the device's current density, or where the pair's V_SB falls outside the swept 0 to 1.2 V, in_tables is False and that device's part, the amplifier's noise and the total of that design point are NaN, never zero. When the pair lies outside, every device's part is NaN, since each is referred through the pair's g_m. ``Model.noise(design, freq_hz, strict=True)`` raises ``model.ModelError`` instead, naming the device, its size and current and the reason. ``Model.current_a(role, w_um, l_um, gm_id, vsb_v=0.0)`` gives the drain current that biases the pair, the mirror or the tail at a chosen gm/ID and swept V_SB, so that a grid can be placed inside the span.
 
-A missing or garbled table fails with ``tables.TableError``, a missing or garbled fit with ``flicker.FlickerError``, and a fit that lacks a device at the corner, a width that differs from the tables', an unknown corner, a non-positive size, current, R_F, R_DUT or frequency, or a negative capacitance with ``model.ModelError``.
+A missing or garbled table fails with ``tables.TableError``, a missing or garbled fit with ``flicker.FlickerError``, and a fit that lacks a device at the corner, a width that differs from the tables', an sg13_hv_pmos table without a V_SB axis, an unknown corner, a non-positive size, current, R_F, R_DUT, supply or frequency, a supply at or below ``vref_v``, a well flag that is not True or False, or a negative capacitance with ``model.ModelError``.
 
-tests/test_model.py meets one operating point with ngspice. An sg13_hv_pmos of 20/1.2 um (two fingers, so that each is 10 um wide as in the tables) at \|V_DS\| = 1.0 V is biased at 10 uA by a DC sweep of its gate, and an .op and an .ac run at 100 kHz give its g_m and C_GG. The model gives 87.870 uS and 77.618 fF, and ngspice 87.859 uS and 77.559 fF, 0.01% and 0.08% apart, against a bound of 3%. 1.2 um lies between two of the tables' lengths.
+tests/test_model.py meets one operating point with ngspice. An sg13_hv_pmos of 20/1.2 um (two fingers, so that each is 10 um wide as in the tables) at \|V_DS\| = 1.0 V and V_SB = 0 is biased at 10 uA by a DC sweep of its gate, and an .op and an .ac run at 100 kHz give its g_m and C_GG. The model gives 87.870 uS and 77.618 fF, and ngspice 87.859 uS and 77.559 fF, 0.01% and 0.08% apart, against a bound of 3%. 1.2 um lies between two of the tables' lengths.
+
+3.1 V_SB of the pair
+~~~~~~~~~~~~~~~~~~~~
+
+In the block the pair's NWell and guard ring sit on ``vdd``, while the loop holds both gates at ``vref``. The common source then lies \|V_SG\| above ``vref``, so the pair's own V_SB is
+
+::
+
+    (20) |V_SB| = vdd - vref - |V_SG|(I_D/W, L, |V_SB|)
+
+and depends on itself through the body effect. The model solves (20) for every design point at once.
+
+1. At each swept V_SB_k the pair's look-up finds gm/ID at the pair's current density and reads \|V_SG\|_k there.
+2. g_k = V_SB_k + \|V_SG\|_k - (vdd - vref) rises with k, since \|V_SG\| rises with V_SB at a fixed current density. The model fails with ``model.ModelError`` where g does not rise. The root lies between the two neighbouring nodes where g changes sign, at the share g_k / (g_k - g_k+1) of the step, so V_SB is linear in g between them.
+3. Every quantity of the operating point (gm/ID, the capacitances, g_mb, the inversion coefficient, \|V_GS\|, gamma, cigid and C_ig) is the blend of those of the two nodes at the same share. \|V_SB\| + \|V_SG\| is then exactly vdd - vref. Each look-up reads only the points whose root lies next to it, so the solve costs four inverse look-ups of \|V_SG\| and two of the whole operating point.
+4. With ``pair_well_at_vdd`` False the pair is read at V_SB = 0 by the first look-up alone.
+
+A root below 0 V or above 1.2 V lies outside the tables, and so does one whose bracketing nodes the tables do not reach at the pair's current density. Such a point is NaN, and ``strict=True`` refuses it with the pair's size and current and, for instance, "the pair's V_SB would be -0.07 V, outside the table's 0 to 1.2 V", where the figure is extrapolated from the two nearest nodes. At vdd = 3.3 V and vref = 1.65 V the tables keep the root inside almost everywhere. At V_SB = 0, \|V_SG\| reaches at most 1.630 V at tt and 1.655 V at fs, at the lowest gm/ID that they reach, and at V_SB = 1.2 V it falls to no less than 0.835 V at tt and 0.799 V at sf. A root below 0 V is then possible only at the edge of the reach at fs, and one above 1.2 V never. Another ``vref_v`` moves the root, and tests/test_model.py refuses a point with ``vref_v`` at 2.6 V and one at 0.3 V, each beside a point with the bulk on its source that stays finite.
+
+``tables.DeviceTable.at`` blends two swept V_SB at the same gm/ID, in the log of the value, while the model blends them at the same current density. At the first cut (400/1.0 um, 50 uA) a root found by brentq on ``DeviceTable.at`` lies at 0.673056 V and the model's at 0.673054 V, and gm/ID there is 15.6196 against the model's 15.6203 1/V. The test requires 1 mV and 0.1%, and the model's root within 1e-9 V of the linear root between the nodes that it computes by hand. The body effect lifts \|V_SG\| of the first cut from 0.690 V at V_SB = 0 to 0.977 V at its own V_SB of 0.673 V, and gm/ID from 15.31 to 15.62 1/V.
+
+The same file meets the pair at its own V_SB with ngspice. The pair bench of the first cut with the well at ``vdd`` (section 7.1) runs an .op, and the model is evaluated at M1's current there, 50.119 uA. The model gives gm/ID = 15.6089 1/V, V_SB = 0.6729 V and \|V_SG\| = 0.9771 V, and ngspice 15.6187 1/V, 0.6728 V and 0.9789 V, against bounds of 1% and 5 mV. M1's \|V_DS\| in the bench is its V_SG, 0.979 V.
+
+The figures of this section are those that ``build/venv/bin/python -m pytest -s tests/test_model.py -k "own_vsb or hand_root or op_of_the_device"`` printed on the sources of this commit.
 
 
 4 What the model leaves out
@@ -252,8 +279,8 @@ The model holds the circuit of "Ultra-low-noise readout circuits for magnetoresi
 - The source and drain junction resistances (rjuns, rjund), the junctions' shot noise and the gate leakage's shot noise, each below 0.01% of the bench's noise in the breakdowns of section 6.
 - The induced gate noise of the mirror and the tail, whose gates sit on driven nodes, and any roll-off of PSP's induced gate noise, which the model takes as rising with omega at every frequency.
 - Fingers narrower than 10 um. The tables hold 10 um fingers, and a single finger of 5 um reads 0.74% more white noise in the model than in ngspice (section 6).
-- V_SB of the block's pair. In the block the pair's NWell sits at ``vdd``, about 0.7 V above the common source. The tables hold V_SB = 0 only, so the threshold shift, the body transconductance, and C_GB moving from the common source to ``vdd`` (which would add C_GB to the shaping of M2, the mirror and the tail) are not modelled.
-- \|V_DS\| other than 1.0 V. In the block the tail and the mirror sit at other drain voltages.
+- The pair's well at ``vdd`` in the small-signal circuit. The operating point is read at the pair's own V_SB (section 3.1), but equations (2) to (19) keep the circuit of the bulk on the source. With the well on ``vdd``, C_GB of M1 lies from the input to AC ground rather than to the common source, where it would add to the shaping of M2, the mirror and the tail, and the common source sees g_m + g_mb of each pair device rather than g_m. The points of check-model with the well at ``vdd`` read up to 1.21 dB below ngspice at the large pairs and 0.82 dB below it at the optima, against 0.25 dB with the bulk on the source (section 7.4).
+- \|V_DS\| other than 1.0 V. In the block the tail and the mirror sit at other drain voltages, and with the pair's well at ``vdd`` the tail's \|V_DS\| is the pair's V_SB.
 - The bias network (reference, R_B and the tail's gate), whose noise the bench filters with a large ideal capacitor.
 - The sensor's own thermal noise. ``rdut_a2_hz`` gives 4kT/R_DUT apart and it is not part of ``total_a2_hz``.
 - Mismatch, and corners between the five MOS corners, which are not interpolated.
@@ -262,7 +289,7 @@ The model holds the circuit of "Ultra-low-noise readout circuits for magnetoresi
 5 The first cut
 ---------------
 
-The following table gives each device's part at the first cut of design/tia.json at tt, in pA/rtHz, as ``build/venv/bin/python -m pownoise.model --design design/tia.json --tables build/tables --fit build/tables/flicker_fit.json`` printed it on the sources of this commit. The thermal part holds the substrate network's and the gate resistance's shares, which are given apart in brackets. The mirror (gm/ID 5.9 1/V) and the tail (4.3 1/V) lie outside the flicker fit's span, and the tail's gamma is held.
+The following table gives each device's part at the first cut of design/tia.json at tt, with the pair's well at ``vdd`` as in the block, in pA/rtHz, as ``build/venv/bin/python -m pownoise.model --design design/tia.json --tables build/tables --fit build/tables/flicker_fit.json`` printed it on the sources of this commit. The thermal part holds the substrate network's and the gate resistance's shares, which are given apart in brackets. The mirror (gm/ID 5.9 1/V) and the tail (4.3 1/V) lie inside the flicker fit's span of 3 to 25 1/V.
 
 .. list-table::
    :header-rows: 1
@@ -273,35 +300,35 @@ The following table gives each device's part at the first cut of design/tia.json
      - 500 kHz
      - 5 MHz
    * - M1, thermal (substrate, gate) and flicker
-     - 0.0488 (0.0119, 0.0055), 0.0256
-     - 0.1845 (0.0474, 0.0192), 0.0259
-     - 1.7889 (0.4613, 0.1855), 0.0666
+     - 0.0463 (0.0093, 0.0055), 0.0260
+     - 0.1747 (0.0371, 0.0192), 0.0262
+     - 1.6930 (0.3615, 0.1855), 0.0674
    * - M2, thermal (substrate, gate) and flicker
-     - 0.0483 (0.0117, 0.0055), 0.0254
-     - 0.1711 (0.0414, 0.0193), 0.0238
-     - 1.6500 (0.3990, 0.1866), 0.0610
+     - 0.0459 (0.0091, 0.0055), 0.0257
+     - 0.1626 (0.0323, 0.0193), 0.0242
+     - 1.5681 (0.3120, 0.1865), 0.0619
    * - ML1 and ML2 each, thermal (substrate, gate) and flicker
-     - 0.0282 (0.0034, 0.0032), 0.0348
-     - 0.1036 (0.0124, 0.0117), 0.0404
-     - 1.0027 (0.1198, 0.1134), 0.1236
+     - 0.0277 (0.0033, 0.0031), 0.0320
+     - 0.1015 (0.0121, 0.0115), 0.0371
+     - 0.9817 (0.1173, 0.1110), 0.1136
    * - MT, thermal (substrate, gate) and flicker
-     - 0.0006 (0.0001, 0.0001), 0.0007
-     - 0.0059 (0.0010, 0.0005), 0.0018
-     - 0.0585 (0.0103, 0.0050), 0.0047
+     - 0.0006 (0.0001, 0.0000), 0.0006
+     - 0.0056 (0.0010, 0.0005), 0.0016
+     - 0.0564 (0.0099, 0.0048), 0.0042
    * - Amplifier
-     - 0.1001
-     - 0.2989
-     - 2.8241
+     - 0.0957
+     - 0.2857
+     - 2.7000
    * - R_F
      - 0.4071
      - 0.4071
      - 0.4071
    * - Total
-     - 0.4193
-     - 0.5051
-     - 2.8533
+     - 0.4182
+     - 0.4974
+     - 2.7306
 
-M1 runs at gm/ID = 15.3 1/V (IC 1.22) with g_m = 765 uS, C_GG = 1122 fF and C_GD = 67.8 fF. It has 40 fingers, g_mb/g_m = 0.492, C_GB = 371 fF, R_sub = 300 ohm, R_G = 15.9 ohm, cigid = 0.503 and C_ig = 483 fF. The amplifier's 0.100 pA/rtHz at 50 kHz is 9.3 nV/rtHz at the input over \|Y\| = 1.08e-5 S. The substrate network carries 3.0%, 4.8% and 5.0% of the amplifier's noise at 50 kHz, 500 kHz and 5 MHz, and the parts of section 2.1 together raise it by 0.16, 0.22 and 0.23 dB over the model before them (0.0983, 0.2914 and 2.7506 pA/rtHz on the sources of commit 40321b6).
+M1 runs at V_SB = 0.673 V and \|V_SG\| = 0.977 V, at gm/ID = 15.6 1/V (IC 1.5) with g_m = 781 uS, C_GG = 1101 fF and C_GD = 67.5 fF. It has 40 fingers, g_mb/g_m = 0.385, C_GB = 309 fF, R_sub = 300 ohm, R_G = 15.9 ohm, cigid = 0.497 and C_ig = 560 fF. The amplifier's 0.0957 pA/rtHz at 50 kHz is 8.9 nV/rtHz at the input over \|Y\| = 1.08e-5 S. The substrate network carries 2.1%, 3.3% and 3.5% of the amplifier's noise at 50 kHz, 500 kHz and 5 MHz. With the pair's bulk on its source the same run gives an amplifier noise of 0.0989, 0.2983 and 2.8235 pA/rtHz, so reading the pair at its own V_SB lowers the amplifier's noise by 0.29, 0.38 and 0.39 dB, about a fifth of that in the substrate network's part.
 
 A device's flicker over its thermal part depends on its length and gm/ID and not on its width, since at a fixed current density both scale with 1/W. For the pair at tt and 50 kHz, flicker is 9.1 dB above thermal at L = 0.5 um and gm/ID = 8 1/V, 1.9 dB at 1 um and -4.8 dB at 2 um, and it falls by 3.4 to 4.3 dB for every 4 1/V of gm/ID from 8 to 16 1/V. These figures hold for single 10 um fingers. In a wider device the substrate network and the gate resistance keep the thermal part from falling as 1/W, so flicker stands lower against it.
 
@@ -312,12 +339,12 @@ A device's flicker over its thermal part depends on its length and gm/ID and not
 6.1 Speed
 ~~~~~~~~~
 
-``make bench-model`` times ``Model.noise`` over 100,000 design points drawn at a fixed seed (pair W from 2 to 1000 um, L from 0.4 to 8 um, current from 1 to 300 uA, mirror and tail sizes spread as well) at 50 kHz, and prints the fastest of five calls. It is not a timed test. On the sources of this commit, on this machine of 8 cores shared with other work (load average 0.31, 0.80, 1.61 before the run), it printed 246.9 ms, or 4.05e5 design points per second, against a goal of 1e5. The sources of commit 40321b6, which lack the parts of section 2.1, printed 260.5 and 215.0 ms just before and just after, so those parts cost less than the spread between runs. 80.3% of the drawn points lie inside the tables, and the rest cost the same time and give NaN. Loading the tables and the fit takes 0.11 s.
+``make bench-model`` times ``Model.noise`` over 100,000 design points drawn at a fixed seed (pair W from 2 to 1000 um, L from 0.4 to 8 um, current from 1 to 300 uA, mirror and tail sizes spread as well) at 50 kHz, and prints the fastest of five calls. It is not a timed test. Every drawn pair has its well at ``vdd``, so every point goes through the V_SB solve of section 3.1. On the sources of this commit, on this machine of 8 cores shared with other work (load average 0.39, 0.59, 0.69 before the run), ``build/venv/bin/python -m pownoise.model --tables build/tables --fit build/tables/flicker_fit.json`` printed 770.9 ms, or 1.30e5 design points per second, against a goal of 1e5. The sources of commit b7b7c8f, which read the pair at V_SB = 0, printed 499.0 ms just before and 507.1 ms just after, so the solve costs about half again the time of the whole model. Two more pairs of runs gave 896.1 and 856.3 ms against 507.1 and 620.0 ms. 80.6% of the drawn points lie inside the tables, and the rest cost the same time and give NaN. Loading the tables and the fit takes 0.51 s, for the four look-ups of sg13_hv_pmos.
 
 6.2 Hand check
 ~~~~~~~~~~~~~~
 
-tests/test_model.py computes three points by hand from ``tables.DeviceTable`` look-ups, with gm/ID found by root search, ``flicker.Fit.psd`` and equations (2) to (19) written out per device, thermal and flicker apart. The substrate network and the gate resistance are written out from the cards' values, not taken from ``kit``. The first point is a pair of 20/1.2 um at 10 uA, a mirror of 40/3.0 um and a tail of 70/1.7 um, and the third a wide pair of 4000/0.5 um at 400 uA, a mirror of 600/2.4 um and a tail of 1500/1.2 um, so that every length lies between two of the tables' lengths. The second is a point of the grid of section 7. Each part, and each substrate share, must meet the model within 0.01 dB. The amplifier's noise, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k hand_calculation`` printed it on the sources of this commit, is given below. Hand and model agree within 0.0001 dB.
+tests/test_model.py computes three points by hand from ``tables.DeviceTable`` look-ups, with gm/ID found by root search, ``flicker.Fit.psd`` and equations (2) to (19) written out per device, thermal and flicker apart. The substrate network and the gate resistance are written out from the cards' values, not taken from ``kit``. The first point is a pair of 20/1.2 um at 10 uA, a mirror of 40/3.0 um and a tail of 70/1.7 um, and the third a wide pair of 4000/0.5 um at 400 uA, a mirror of 600/2.4 um and a tail of 1500/1.2 um, so that every length lies between two of the tables' lengths. The second is a point of the grid of section 7. Each has the pair's bulk on its source, so that the hand reads the tables at V_SB = 0. Each part, and each substrate share, must meet the model within 0.01 dB. The amplifier's noise, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k hand_calculation`` printed it on the sources of this commit, is given below. Hand and model agree within 0.0001 dB.
 
 .. list-table::
    :header-rows: 1
@@ -330,32 +357,32 @@ tests/test_model.py computes three points by hand from ``tables.DeviceTable`` lo
      - Model over the pair bench in ngspice
    * - 20/1.2 um, 10 uA
      - 50 kHz
-     - 0.39098 pA/rtHz
+     - 0.39170 pA/rtHz
      - 0.4%
-     - -0.021 dB
-   * - 20/1.2 um, 10 uA
-     - 500 kHz
-     - 1.08303 pA/rtHz
-     - 0.6%
      - -0.005 dB
    * - 20/1.2 um, 10 uA
+     - 500 kHz
+     - 1.08344 pA/rtHz
+     - 0.6%
+     - -0.002 dB
+   * - 20/1.2 um, 10 uA
      - 5 MHz
-     - 10.16262 pA/rtHz
+     - 10.16308 pA/rtHz
      - 0.6%
      - -0.035 dB
    * - 4000/0.5 um, 400 uA
      - 50 kHz
-     - 0.04138 pA/rtHz
-     - 18.2%
-     - +0.007 dB
+     - 0.04125 pA/rtHz
+     - 18.3%
+     - -0.019 dB
    * - 4000/0.5 um, 400 uA
      - 500 kHz
-     - 0.14528 pA/rtHz
+     - 0.14523 pA/rtHz
      - 34.3%
-     - -0.036 dB
+     - -0.039 dB
    * - 4000/0.5 um, 400 uA
      - 5 MHz
-     - 1.38890 pA/rtHz
+     - 1.38886 pA/rtHz
      - 36.3%
      - -0.039 dB
 
@@ -524,12 +551,12 @@ Every point now lies within 0.25 dB. The worst is the large pair of 3000/4.0 um 
 7 Comparison with the bare pair bench
 -------------------------------------
 
-``make check-model`` (``pownoise check-model``) runs the bare pair bench of "pownoise architecture", section 3.2, in ngspice over a fixed grid at tt and compares its input-referred amplifier noise with the model's ``amplifier_a2_hz`` at 50 kHz, 500 kHz and 5 MHz. R_F is noiseless in the bench and 4kT/R_F is left out of the compared figure, since at 100 kOhm R_F's 0.41 pA/rtHz would hide the transistors ("Design review of the plan", finding 2). Both totals, with 4kT/R_F added, are printed beside it.
+``make check-model`` (``pownoise check-model``) runs the bare pair bench of "pownoise architecture", section 3.2, in ngspice over a fixed grid at tt, with the pair's bulk on its source and, at ten points, with its well at ``vdd``, and compares its input-referred amplifier noise with the model's ``amplifier_a2_hz`` at 50 kHz, 500 kHz and 5 MHz. R_F is noiseless in the bench and 4kT/R_F is left out of the compared figure, since at 100 kOhm R_F's 0.41 pA/rtHz would hide the transistors ("Design review of the plan", finding 2). Both totals, with 4kT/R_F added, are printed beside it.
 
 7.1 Bench
 ~~~~~~~~~
 
-pownoise/pair_bench.py writes the bench's deck for one ``model.Design``. The circuit is that of section 1, with the kit's models from ``kit.model_line``. The following table gives its elements.
+pownoise/pair_bench.py writes the bench's deck for one ``model.Design``. The circuit is that of section 1, with the kit's models from ``kit.model_line``. The design's ``pair_well_at_vdd`` chooses between two forms of the bench, which differ only in the bulks of M1 and M2. The following table gives the elements.
 
 .. list-table::
    :header-rows: 1
@@ -538,7 +565,7 @@ pownoise/pair_bench.py writes the bench's deck for one ``model.Design``. The cir
    * - Element
      - Bench
    * - M1, M2
-     - sg13_hv_pmos of the design's pair size, gates ``in`` and ``vref``, drains ``out`` and ``dm``, source and bulk both on the common source ``tail``, so V_SB = 0 as in the tables
+     - sg13_hv_pmos of the design's pair size, gates ``in`` and ``vref``, drains ``out`` and ``dm``, sources on the common source ``tail``. Bulks on ``tail`` with the bulk on the source, so V_SB = 0, or on ``vdd`` with the well at ``vdd``, as in the block
    * - ML1, ML2
      - sg13_hv_nmos of the mirror's size, ML2 diode-connected on ``dm``, ML1 at ``out``, sources and bulks on ground
    * - MT
@@ -552,16 +579,16 @@ pownoise/pair_bench.py writes the bench's deck for one ``model.Design``. The cir
    * - C_DUT, R_DUT
      - ideal, from ``in`` to ``vref``, 10 pF; R_DUT only when the design gives one, noiseless too
    * - Supplies
-     - ``vdd`` 3.3 V, ``vref`` 1.65 V; the input current source ``Iin`` drives ``in``
+     - ``vdd`` and ``vref`` from the design's ``vdd_v`` and ``vref_v``, 3.3 V and 1.65 V by default; the input current source ``Iin`` drives ``in``
 
-Devices wider than 10 um are split into fingers of at most 10 um. The deck runs an .op and prints ``id_m1``, ``id_m2`` (A), ``gm_m1``, ``gm_m2`` (S), ``vsd_m1`` and ``vsd_mt`` (V), then one single-point .noise run per frequency, each printing ``in_50k``, ``in_500k`` and ``in_5meg``, the input-referred noise in pA/rtHz. ``pair_bench.deck(design, sweep=True)`` adds a .noise sweep from 10 Hz to 10 MHz at 10 points a decade, written to spectrum.dat, for the figure of section 7.5.
+Devices wider than 10 um are split into fingers of at most 10 um. The deck's title line and the comment above the pair name its form, "bulk on source" or "well at vdd". The deck runs an .op and prints ``id_m1``, ``id_m2`` (A), ``gm_m1``, ``gm_m2`` (S), ``vsd_m1``, ``vsd_mt``, ``vsg_m1`` and ``vsb_m1`` (V), where ``vsb_m1`` is v(vdd) - v(tail) with the well at ``vdd`` and zero with the bulk on the source, then one single-point .noise run per frequency, each printing ``in_50k``, ``in_500k`` and ``in_5meg``, the input-referred noise in pA/rtHz. ``pair_bench.deck(design, sweep=True)`` adds a .noise sweep from 10 Hz to 10 MHz at 10 points a decade, written to spectrum.dat, for the figure of section 7.5.
 
-The bench differs from the model's assumptions in two ways. The ideal buffer holds ``out`` at ``vref``, so M1's \|V_DS\| is its own V_SG, 0.59 to 0.88 V over the grid, and MT's is 0.78 to 1.07 V, against the tables' 1.0 V. ML1 sits at 1.65 V and ML2 at its V_GS, so the mirror's output conductance moves 2.2 to 4.0% of the current from M2 to M1, and the bench's pair gm/ID lies within 1.8% of the model's.
+The bench differs from the model's assumptions in two ways. The ideal buffer holds ``out`` at ``vref``, so M1's \|V_DS\| is its own V_SG and MT's is the pair's V_SB plus its V_SG less vdd - vref, against the tables' 1.0 V. Over the points with the bulk on the source M1's lies from 0.49 to 0.88 V and MT's from 0.78 to 1.17 V, and over those with the well at ``vdd`` from 0.81 to 1.03 V and from 0.62 to 0.85 V. ML1 sits at 1.65 V and ML2 at its V_GS, so the mirror's output conductance moves current from M2 to M1, and M1 carries 2.2 to 4.0% more than the design gives with the bulk on the source and 1.8 to 3.4% more with the well at ``vdd``. The bench's pair gm/ID lies within 1.8% of the model's with the bulk on the source and within 0.9% with the well at ``vdd``, where the model's V_SB lies within 9 mV of the bench's.
 
 7.2 Grid
 ~~~~~~~~
 
-The grid has five pair widths, 2, 3, 5, 8 and 12 um, at every length, and four currents per length, 60 points, then four large pairs and six optima, 70 points in all. The currents scale with the length so that the pair's gm/ID lies inside the flicker fit's span, 7.5 to 20 1/V, at every width. The mirror and the tail have fixed sizes at each length, which keep them inside the span over that length's currents. The following table gives the grid.
+The grid has five pair widths, 2, 3, 5, 8 and 12 um, at every length, and four currents per length, 60 points, then four large pairs and six optima, 70 points with the pair's bulk on its source, and ten of them again with the pair's well at ``vdd``, 80 points in all. The model is told where each pair's bulk sits through ``pair_well_at_vdd``. The currents scale with the length so that the pair's gm/ID lies from about 8 to 19 1/V at every width, inside the flicker fit's span of 3 to 25 1/V. The mirror and the tail have fixed sizes at each length, which keep them inside the span over that length's currents. The following table gives the grid.
 
 .. list-table::
    :header-rows: 1
@@ -620,9 +647,9 @@ The four large pairs bring the gate capacitance into the comparison. Their C_GG 
      - 420 / 1
      - 15.00
 
-In the model the pair's gm/ID runs from 7.64 to 19.24 1/V, the mirror's from 10.5 to 19.1 1/V and the tail's from 8.1 to 11.5 1/V, so every device of every point lies in the span. The model's flicker part over its thermal part at 50 kHz runs from +8.46 dB (W = 2 um, L = 0.4 um, 3.5 uA) down to -5.39 dB (W = 12 um, L = 4 um, 0.18 uA). Five points have flicker at least 6 dB above thermal, all at L = 0.4 um with gate areas of 1.2 um2 and less. The L = 1 um points lie between -3.0 and +1.9 dB, and the L = 4 um points are thermal-bound, from -2.0 to -5.4 dB, since the mirror's flicker keeps them from going lower. The large pairs lie between -1.4 and -0.05 dB.
+Over the small and large pairs with the bulk on the source, the model's pair gm/ID runs from 7.64 to 19.24 1/V, the mirror's from 10.0 to 19.1 1/V and the tail's from 8.1 to 11.5 1/V, so every device of these points lies in the span. The model's flicker part over its thermal part at 50 kHz runs from +8.41 dB (W = 2 um, L = 0.4 um, 3.5 uA) down to -5.50 dB (W = 12 um, L = 4 um, 0.18 uA). Six points have flicker at least 6 dB above thermal, all at L = 0.4 um with gate areas of 2 um2 and less. The L = 1 um points lie between -2.9 and +1.9 dB, and the L = 4 um points are thermal-bound, from -1.9 to -5.5 dB, since the mirror's flicker keeps them from going lower. The large pairs lie between -1.4 and +0.02 dB.
 
-The optima are the pairs at which the model is least noisy at 50 kHz for 100, 300 and 700 uA a side, over W from 20 um to 60 mm and the tables' lengths, at tt with R_F = 100 kOhm. They show the model where a search for the least noise goes. Three are the optima of the present model. The other three are those of the model before it held the substrate resistances and the gate's own noise (section 2.1), where it read up to 5 dB below ngspice, and they stay in the grid as cases. Each lies at L = 0.4 um in weak inversion, with the pair's gm/ID of 22.1 to 25.3 1/V beyond the flicker fit's span, and its mirror and tail are sized for a gm/ID near 10 1/V. tests/test_check_model.py checks that each present optimum beats its neighbours in W and L. The following table gives them.
+The optima are the pairs at which the model is least noisy at 50 kHz for 100, 300 and 700 uA a side, over W from 20 um to 60 mm and the tables' lengths, at tt with R_F = 100 kOhm. They show the model where a search for the least noise goes. Three are the optima of the present model. The other three are those of the model before it held the substrate resistances and the gate's own noise (section 2.1), where it read up to 5 dB below ngspice, and they stay in the grid as cases. All six were found with the pair's bulk on its source. Each lies at L = 0.4 um in weak inversion, with the pair's gm/ID of 22.1 to 25.3 1/V at the top of the flicker fit's span, and only the earlier optimum at 100 uA beyond it, and its mirror and tail are sized for a gm/ID near 10 1/V. tests/test_check_model.py checks that each present optimum beats its neighbours in W and L. The following table gives them.
 
 .. list-table::
    :header-rows: 1
@@ -671,10 +698,96 @@ The optima are the pairs at which the model is least noisy at 50 kHz for 100, 30
      - 23.3
      - earlier model
 
+The points with the pair's well at ``vdd`` run on the bench's second form, and the model reads each pair at its own V_SB (section 3.1). They are one small pair per length, 5 um wide at the third of that length's currents, the four large pairs and the three present optima, each with the mirror and tail it has with the bulk on the source. The following table gives the pair's V_SB and gm/ID in the model and in the bench, and the model's gm/ID with the bulk on the source, from the run of section 7.4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 16 16 12 12 14
+
+   * - Pair W / L (um)
+     - Current (uA)
+     - V_SB, model (V)
+     - V_SB, bench (V)
+     - gm/ID, model (1/V)
+     - gm/ID, bench (1/V)
+     - gm/ID, bulk on source (1/V)
+   * - 5 / 0.4
+     - 2.7
+     - 0.708
+     - 0.717
+     - 13.37
+     - 13.38
+     - 13.13
+   * - 5 / 1.0
+     - 1.05
+     - 0.647
+     - 0.648
+     - 13.17
+     - 13.12
+     - 13.03
+   * - 5 / 4.0
+     - 0.3
+     - 0.623
+     - 0.623
+     - 12.14
+     - 12.04
+     - 12.07
+   * - 400 / 1.0
+     - 54
+     - 0.669
+     - 0.670
+     - 15.25
+     - 15.17
+     - 14.97
+   * - 1000 / 2.0
+     - 64
+     - 0.660
+     - 0.660
+     - 15.23
+     - 15.15
+     - 14.98
+   * - 2000 / 4.0
+     - 122
+     - 0.622
+     - 0.622
+     - 12.06
+     - 11.99
+     - 12.00
+   * - 3000 / 4.0
+     - 92
+     - 0.658
+     - 0.658
+     - 15.24
+     - 15.16
+     - 15.00
+   * - 7506 / 0.4
+     - 100
+     - 0.843
+     - 0.849
+     - 27.24
+     - 27.23
+     - 25.20
+   * - 9777 / 0.4
+     - 300
+     - 0.819
+     - 0.825
+     - 25.57
+     - 25.53
+     - 23.90
+   * - 11429 / 0.4
+     - 700
+     - 0.797
+     - 0.804
+     - 23.38
+     - 23.31
+     - 22.09
+
+The body effect raises the optima's gm/ID by up to 2.0 1/V, so the pairs of the 100 and 300 uA optima lie beyond the span with the well at ``vdd``. The model's flicker part over its thermal part at 50 kHz runs from +5.2 to -3.3 dB over these points.
+
 7.3 Rules
 ~~~~~~~~~
 
-check-model prints, for every point and frequency, the pair's gm/ID in the model and in the bench, M1's current in the bench, the model's amplifier noise, the ngspice figure, their difference (model over ngspice, in dB), both totals with 4kT/R_F added, the model's flicker over thermal at 50 kHz and the devices outside the span. Then it prints the worst difference at each frequency and the most flicker-bound point, and writes every figure to build/check-model/results.csv. The 70 ngspice runs, one folder each under build/check-model/, go through ``spice.run_many`` on a thread pool of ``--workers`` runs (``make check-model WORKERS=N``, every core by default).
+check-model prints, for every point and frequency, where the pair's bulk sits (``src`` or ``vdd``), the pair's gm/ID and V_SB in the model and in the bench, M1's current in the bench, the model's amplifier noise, the ngspice figure, their difference (model over ngspice, in dB), both totals with 4kT/R_F added, the model's flicker over thermal at 50 kHz and the devices outside the span. Then it prints the worst difference at each frequency, over the whole grid and over the points with the well at ``vdd``, and the most flicker-bound point, and writes every figure to build/check-model/results.csv. The 80 ngspice runs, one folder each under build/check-model/, go through ``spice.run_many`` on a thread pool of ``--workers`` runs (``make check-model WORKERS=N``, every core by default).
 
 The run fails in these cases.
 
@@ -683,12 +796,12 @@ The run fails in these cases.
 - The listed misses are garbled, listed twice or name a point or frequency off the grid.
 - A table or the flicker fit is missing or garbled, the tables do not reach a point, a run fails or a deck prints no noise figure.
 
-A point that misses is never dropped from the grid or swapped for another. Either the model is mended at the cause, or the point is listed, with its figure, in the reason of the row pownoise:r1:model_vs_pair of signoff/pending, in the form ``[miss W=2um L=0.4um I=1.6uA f=5MHz +2.31dB]`` (f is 50kHz, 500kHz or 5MHz, the figure is model over ngspice with two decimals). check-model reads that row, prints each listed miss that still misses without failing on it, and prints each listed point that has come within 2 dB, so that it can be taken off the list. Any text in the reason that starts a listing with ``[miss`` and does not keep to the form fails the run.
+A point that misses is never dropped from the grid or swapped for another. Either the model is mended at the cause, or the point is listed, with its figure, in the reason of the row pownoise:r1:model_vs_pair of signoff/pending, in the form ``[miss W=2um L=0.4um I=1.6uA f=5MHz +2.31dB]`` with the bulk on the source, or ``[miss W=400um L=1um I=54uA well=vdd f=5MHz +2.31dB]`` with the well at ``vdd`` (f is 50kHz, 500kHz or 5MHz, the figure is model over ngspice with two decimals). A listing covers only the point with its own well, so a miss with the well at ``vdd`` is never covered by the same size listed on its source, nor the other way round. check-model reads that row, prints each listed miss that still misses without failing on it, and prints each listed point that has come within 2 dB, so that it can be taken off the list. Any text in the reason that starts a listing with ``[miss`` and does not keep to the form fails the run.
 
 7.4 Results
 ~~~~~~~~~~~
 
-The following table gives the differences of the model from ngspice at each frequency over the 70 points, as ``make check-model WORKERS=6`` printed them on the sources of this commit (210 comparisons in 1.4 s). No point misses, and the row lists no miss.
+The following table gives the differences of the model from ngspice at each frequency over the 70 points with the pair's bulk on its source, as ``build/venv/bin/python -m pownoise check-model --tables build/tables --fit build/tables/flicker_fit.json --workers 4`` printed them on the sources of this commit, with a work folder of its own (240 comparisons in 3.1 s). No point misses, and the row lists no miss.
 
 .. list-table::
    :header-rows: 1
@@ -700,20 +813,71 @@ The following table gives the differences of the model from ngspice at each freq
      - Optima (dB)
      - Worst
    * - 50 kHz
-     - -0.11 to +0.17
-     - -0.04 to -0.00
-     - +0.08 to +0.19
-     - +0.19 dB at 7506/0.4 um, 100 uA
+     - -0.06 to +0.11
+     - -0.00 to +0.01
+     - +0.00 to +0.01
+     - +0.11 dB at 2/0.4 um, 3.5 uA
    * - 500 kHz
-     - -0.03 to +0.18
-     - -0.00 to +0.03
-     - +0.01 to +0.04
-     - +0.18 dB at 2/0.4 um, 3.5 uA
+     - -0.02 to +0.16
+     - +0.00 to +0.03
+     - +0.00 to +0.03
+     - +0.16 dB at 2/0.4 um, 3.5 uA
    * - 5 MHz
      - -0.02 to +0.18
      - +0.00 to +0.25
      - +0.02 to +0.06
      - +0.25 dB at 3000/4 um, 92 uA
+
+The following table gives the same run's differences at the ten points with the pair's well at ``vdd``. None misses. The model reads low at the large pairs and the optima, and most at the top of the band, where C_GB, which the model keeps at the common source (section 4), shapes M2 and the mirror in the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - Pair W / L (um), current
+     - 50 kHz (dB)
+     - 500 kHz (dB)
+     - 5 MHz (dB)
+   * - 5 / 0.4, 2.7 uA
+     - -0.07
+     - +0.02
+     - +0.04
+   * - 5 / 1.0, 1.05 uA
+     - -0.01
+     - +0.02
+     - +0.02
+   * - 5 / 4.0, 0.3 uA
+     - -0.03
+     - -0.01
+     - +0.06
+   * - 400 / 1.0, 54 uA
+     - -0.03
+     - -0.16
+     - -0.17
+   * - 1000 / 2.0, 64 uA
+     - -0.12
+     - -0.61
+     - -0.63
+   * - 2000 / 4.0, 122 uA
+     - -0.47
+     - -1.00
+     - -1.01
+   * - 3000 / 4.0, 92 uA
+     - -0.68
+     - -1.14
+     - -1.21
+   * - 7506 / 0.4, 100 uA
+     - -0.19
+     - -0.76
+     - -0.77
+   * - 9777 / 0.4, 300 uA
+     - -0.26
+     - -0.82
+     - -0.82
+   * - 11429 / 0.4, 700 uA
+     - -0.29
+     - -0.79
+     - -0.78
 
 Among the small pairs the worst point is the shortest and most strongly inverted pair (W = 2 um, L = 0.4 um, 3.5 uA), where M1's V_SD is furthest below the tables' 1.0 V. The 3000/4 um pair at 5 MHz lies near its f_T of 6.9 MHz, where ngspice's channel noise of M1 falls below the model's. Before the model held the substrate resistances and the gate's own noise, the large pairs read 0.2 to 0.4 dB below ngspice and the earlier optima up to 2.35 dB below at 50 kHz and 4.96 dB below at 5 MHz. An ngspice breakdown of the bench's noise by device and source at the 700 uA earlier optimum puts M1's substrate noise (rbulk and rwell) at 24.8% of the total at 50 kHz and 53.6% at 500 kHz, against 2.5% at the first cut (400/1.0 um, 50 uA) at 500 kHz.
 
@@ -730,47 +894,47 @@ tests/test_model.py repeats the hand calculation of section 6 at the grid point 
      - Model over ngspice (dB)
    * - Grid, 5/1.0 um, 1.05 uA
      - 50 kHz
-     - 0.93585
+     - 0.94465
      - 0.94498
-     - -0.084
+     - -0.003
    * - Grid, 5/1.0 um, 1.05 uA
      - 500 kHz
-     - 2.49071
+     - 2.49448
      - 2.49050
-     - +0.001
+     - +0.014
    * - Grid, 5/1.0 um, 1.05 uA
      - 5 MHz
-     - 23.16687
+     - 23.17036
      - 23.14520
-     - +0.008
+     - +0.009
    * - Section 6, 20/1.2 um, 10 uA
      - 50 kHz
-     - 0.39098
+     - 0.39170
      - 0.39193
-     - -0.021
-   * - Section 6, 20/1.2 um, 10 uA
-     - 500 kHz
-     - 1.08303
-     - 1.08367
      - -0.005
    * - Section 6, 20/1.2 um, 10 uA
+     - 500 kHz
+     - 1.08344
+     - 1.08367
+     - -0.002
+   * - Section 6, 20/1.2 um, 10 uA
      - 5 MHz
-     - 10.16262
+     - 10.16308
      - 10.20360
      - -0.035
-   * - Wide, 17507/0.4 um, 700 uA
+   * - Wide, 4000/0.5 um, 400 uA
      - 50 kHz
-     - 0.04138
+     - 0.04125
      - 0.04134
-     - +0.007
-   * - Wide, 17507/0.4 um, 700 uA
+     - -0.019
+   * - Wide, 4000/0.5 um, 400 uA
      - 500 kHz
-     - 0.14528
+     - 0.14523
      - 0.14588
-     - -0.036
-   * - Wide, 17507/0.4 um, 700 uA
+     - -0.039
+   * - Wide, 4000/0.5 um, 400 uA
      - 5 MHz
-     - 1.38890
+     - 1.38886
      - 1.39511
      - -0.039
 
@@ -784,9 +948,9 @@ The figure below gives the model's amplifier noise (lines) and the bench's .nois
 7.6 Without the flicker term
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The fault flicker_dropped (tests/faults/flicker_dropped.patch) sets every device's flicker PSD in model.py to zero. At the grid's most flicker-bound point the model's amplifier noise at 50 kHz then falls from 1.3808 to 0.4875 pA/rtHz, a shift of -9.04 dB, and the total with R_F from 1.4396 to 0.6352 pA/rtHz (-7.11 dB). ``make check-model`` on the patched copy fails with 46 of the 70 points more than 2 dB off at 50 kHz, the four large pairs and two optima among them, the worst -8.88 dB against ngspice, and with no point flicker-bound. ``signoff run signoff/tia.toml --only faults`` catches the fault by the printed words "more than 2 dB off".
+The fault flicker_dropped (tests/faults/flicker_dropped.patch) sets every device's flicker PSD in model.py to zero. At the grid's most flicker-bound point the model's amplifier noise at 50 kHz then falls from 1.3728 to 0.4875 pA/rtHz, a shift of -8.99 dB, and the total with R_F from 1.4319 to 0.6352 pA/rtHz (-7.06 dB). ``pownoise check-model --workers 4`` on a copy of the sources of this commit with the patch applied fails with 55 of the 80 points more than 2 dB off at 50 kHz, the worst -8.88 dB against ngspice, and with no point flicker-bound. 46 of them have the pair's bulk on its source, the four large pairs and two optima among them, and 9 have its well at ``vdd``. ``signoff run signoff/tia.toml --only faults`` catches the fault by the printed words "more than 2 dB off".
 
 7.7 What the grid does not test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The comparison is made on the amplifier's total, in which M1 and M2 carry the same gate-referred noise. A model that exchanged the shaping of M1 by C_GG and of M2 by C_GD would therefore give the same total and pass, so that exchange is tested per device against the small-signal circuit in tests/test_model.py (section 2). A model that shaped M1 by C_GD as well, and so left C_GG out, moves the large pairs by up to 3.0 dB at 500 kHz and would fail (tests/test_check_model.py). The tail's part stays below 0.5 dB of the amplifier's noise even at the large pairs, so a tail term left out would move no point past 2 dB, and equation (12) is tested against the small-signal circuit alone. The grid is run at tt alone. Before the model held the substrate resistances, the design review found the 64 small and large pairs within 0.48 dB at ss, ff, sf and fs too, in runs that are not part of check-model.
+The comparison is made on the amplifier's total, in which M1 and M2 carry the same gate-referred noise. A model that exchanged the shaping of M1 by C_GG and of M2 by C_GD would therefore give the same total and pass, so that exchange is tested per device against the small-signal circuit in tests/test_model.py (section 2). A model that shaped M1 by C_GD as well, and so left C_GG out, moves the large pairs by up to 3.0 dB at 500 kHz and would fail (tests/test_check_model.py). The tail's part stays below 0.5 dB of the amplifier's noise even at the large pairs, so a tail term left out would move no point past 2 dB, and equation (12) is tested against the small-signal circuit alone. The points with the pair's well at ``vdd`` test the pair's own V_SB in the operating point, while the small-signal circuit of the model stays that of the bulk on the source (section 4), so the 2 dB limit alone stands between that circuit and the bench's there. The grid is run at tt alone. Before the model held the substrate resistances, the design review found the 64 small and large pairs within 0.48 dB at ss, ff, sf and fs too, in runs that are not part of check-model.

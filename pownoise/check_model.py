@@ -2,10 +2,11 @@
 # check_model.py   Noise model against the bare pair bench
 # ----------------------------------------------------------------------------
 """The noise model and ngspice runs of the pair bench are compared on the
-amplifier's own input-referred noise over a fixed grid at tt. A point more
-than LIMIT_DB off fails unless signoff/pending lists it as a miss, and the
-grid fails when no point has a modelled flicker part FLICKER_MARGIN_DB above
-its thermal part at 50 kHz.
+amplifier's own input-referred noise over a fixed grid at tt, with the
+pair's bulk on its source and, at some points, with its well at vdd. A point
+more than LIMIT_DB off fails unless signoff/pending lists it as a miss, and
+the grid fails when no point has a modelled flicker part FLICKER_MARGIN_DB
+above its thermal part at 50 kHz.
 """
 
 import csv
@@ -96,22 +97,42 @@ EARLIER_OPTIMA = (
 )
 
 
+# Points run again with the pair's well at vdd, as in the block, so that the
+# model reads the pair at its own V_SB: one small pair per length, at the
+# third of its four currents, then the large pairs and the present optima
+WELL_AT_VDD = (
+    # W (um)   L (um)  I (uA)   mirror W/L     tail W/L
+    (5.0,      0.4,    2.7,     (6.0,  2.0),   (20.0, 2.0)),
+    (5.0,      1.0,    1.05,    (3.0,  2.0),   (8.0,  2.0)),
+    (5.0,      4.0,    0.3,     (2.0,  2.0),   (2.5,  2.0)),
+    *LARGE_PAIRS,
+    *OPTIMA,
+)
+
+
 @dataclass(frozen=True)
 class Point:
     w_um: float
     l_um: float
     i_ua: float
     design: model.Design
+    well_at_vdd: bool = False
 
     @property
     def label(self):
-        return f"W={self.w_um:g}um L={self.l_um:g}um I={self.i_ua:g}uA"
+        well = " well=vdd" if self.well_at_vdd else ""
+        return f"W={self.w_um:g}um L={self.l_um:g}um I={self.i_ua:g}uA{well}"
+
+    @property
+    def key(self):
+        return (self.w_um, self.l_um, self.i_ua, self.well_at_vdd)
 
 
 def grid(lengths=LENGTHS, widths=WIDTHS_UM, large=LARGE_PAIRS,
-         optima=(*OPTIMA, *EARLIER_OPTIMA)):
+         optima=(*OPTIMA, *EARLIER_OPTIMA), well=WELL_AT_VDD):
     """Every point of the grid, length first, then current, then width, and
-    the large pairs and the optima after them."""
+    the large pairs and the optima after them, each with the pair's bulk on
+    its source. The points with the pair's well at vdd come last."""
     points = []
     for length in lengths:
         for current in length.currents_ua:
@@ -119,23 +140,29 @@ def grid(lengths=LENGTHS, widths=WIDTHS_UM, large=LARGE_PAIRS,
                 points.append(point(width, length.l_um, current, length.mirror, length.tail))
     for width, l_um, current, mirror, tail in (*large, *optima):
         points.append(point(width, l_um, current, mirror, tail))
+    for width, l_um, current, mirror, tail in well:
+        points.append(point(width, l_um, current, mirror, tail, well_at_vdd=True))
     return points
 
 
-def point(width, l_um, current, mirror, tail):
+def point(width, l_um, current, mirror, tail, well_at_vdd=False):
     design = model.Design(pair_w_um=width, pair_l_um=l_um, pair_i_a=current * 1e-6,
                           mirror_w_um=mirror[0], mirror_l_um=mirror[1],
-                          tail_w_um=tail[0], tail_l_um=tail[1])
-    return Point(width, l_um, current, design)
+                          tail_w_um=tail[0], tail_l_um=tail[1],
+                          pair_well_at_vdd=well_at_vdd)
+    return Point(width, l_um, current, design, well_at_vdd)
 
 
 def stacked(points):
     """One Design whose fields are arrays over `points`."""
     names = ("pair_w_um", "pair_l_um", "pair_i_a", "mirror_w_um", "mirror_l_um",
-             "tail_w_um", "tail_l_um", "r_f_ohm", "c_f_f", "c_dut_f", "r_dut_ohm")
-    return model.Design(**{name: np.array([float(getattr(point.design, name))
+             "tail_w_um", "tail_l_um", "r_f_ohm", "c_f_f", "c_dut_f", "r_dut_ohm",
+             "vdd_v", "vref_v")
+    arrays = {name: np.array([float(getattr(point.design, name))
+                              for point in points])[:, None] for name in names}
+    arrays["pair_well_at_vdd"] = np.array([bool(point.design.pair_well_at_vdd)
                                            for point in points])[:, None]
-                           for name in names})
+    return model.Design(**arrays)
 
 
 # ----------------------------------------------------------------------------
@@ -150,6 +177,7 @@ class Predicted:
     rf_a2_hz:      np.ndarray
     flicker_db:    np.ndarray   # [point], flicker over thermal at 50 kHz
     gm_id:         np.ndarray   # [point], pair
+    vsb_v:         np.ndarray   # [point], pair
     outside:       list         # [point], roles outside the fit's span
 
 
@@ -171,8 +199,8 @@ def predict(noise_model, points):
     with np.errstate(divide="ignore"):
         flicker_db = 10 * np.log10(flick / therm)
     return Predicted(model.pa_rthz(noise.amplifier_a2_hz), model.pa_rthz(noise.total_a2_hz),
-                     noise.rf_a2_hz, flicker_db,
-                     np.ravel(noise.op["M1"].gm_id), outside)
+                     noise.rf_a2_hz, flicker_db, np.ravel(noise.op["M1"].gm_id),
+                     np.ravel(noise.op["M1"].vsb_v), outside)
 
 
 def jobs(points, work, corner=CORNER, sweep=False):
@@ -213,6 +241,10 @@ class Compared:
     @property
     def miss(self):
         return misses(self.diff_db)
+
+    @property
+    def key(self):
+        return (*self.point.key, self.freq)
 
 
 def difference_db(model_pa, spice_pa):
@@ -271,33 +303,39 @@ def compare(points, predicted, printed):
 # Listed misses
 # ----------------------------------------------------------------------------
 
-# [miss W=2um L=0.4um I=1.6uA f=5MHz +2.31dB], inside the row's reason
+# [miss W=2um L=0.4um I=1.6uA f=5MHz +2.31dB] with the pair's bulk on its
+# source, [miss W=400um L=1um I=54uA well=vdd f=5MHz +2.31dB] with its well
+# at vdd, inside the row's reason
 LISTED = re.compile(r"\[\s*miss\b([^\]\[]*)\]?", re.IGNORECASE)
 LISTED_BODY = re.compile(
-    r"^ W=(\d+(?:\.\d+)?)um L=(\d+(?:\.\d+)?)um I=(\d+(?:\.\d+)?)uA "
+    r"^ W=(\d+(?:\.\d+)?)um L=(\d+(?:\.\d+)?)um I=(\d+(?:\.\d+)?)uA( well=vdd)? "
     r"f=(50kHz|500kHz|5MHz) ([+-]\d+\.\d\d)dB$")
+LISTED_FORMS = ("[miss W=2um L=0.4um I=1.6uA f=5MHz +2.31dB] or "
+                "[miss W=400um L=1um I=54uA well=vdd f=5MHz +2.31dB]")
 
 
 @dataclass(frozen=True)
 class Listed:
-    w_um:    float
-    l_um:    float
-    i_ua:    float
-    freq:    str
-    diff_db: float
+    w_um:        float
+    l_um:        float
+    i_ua:        float
+    well_at_vdd: bool
+    freq:        str
+    diff_db:     float
 
     def key(self):
-        return (self.w_um, self.l_um, self.i_ua, self.freq)
+        return (self.w_um, self.l_um, self.i_ua, self.well_at_vdd, self.freq)
 
     def text(self):
-        return (f"[miss W={self.w_um:g}um L={self.l_um:g}um I={self.i_ua:g}uA "
+        well = " well=vdd" if self.well_at_vdd else ""
+        return (f"[miss W={self.w_um:g}um L={self.l_um:g}um I={self.i_ua:g}uA{well} "
                 f"f={self.freq} {self.diff_db:+.2f}dB]")
 
 
 def listed_form(entry):
     """The listed form of a compared entry, for the pending row."""
-    return Listed(entry.point.w_um, entry.point.l_um, entry.point.i_ua, entry.freq,
-                  round(entry.diff_db, 2)).text()
+    return Listed(entry.point.w_um, entry.point.l_um, entry.point.i_ua,
+                  entry.point.well_at_vdd, entry.freq, round(entry.diff_db, 2)).text()
 
 
 def parse_listed(reason):
@@ -309,9 +347,9 @@ def parse_listed(reason):
                 if whole.startswith("[miss ") and whole.endswith("]") else None)
         if body is None:
             raise CheckError(f"listed miss {whole!r} is garbled; the form is "
-                             "[miss W=2um L=0.4um I=1.6uA f=5MHz +2.31dB]")
+                             f"{LISTED_FORMS}")
         entry = Listed(float(body.group(1)), float(body.group(2)), float(body.group(3)),
-                       body.group(4), float(body.group(5)))
+                       body.group(4) is not None, body.group(5), float(body.group(6)))
         if entry.key() in found:
             raise CheckError(f"listed miss {whole!r} is listed twice")
         found[entry.key()] = entry
@@ -356,8 +394,7 @@ class Verdict:
 def judge(entries, listed, flicker_db):
     """Failures, listed misses and healed listings of the compared grid."""
     failures, kept, healed = [], [], []
-    by_key = {(entry.point.w_um, entry.point.l_um, entry.point.i_ua, entry.freq): entry
-              for entry in entries}
+    by_key = {entry.key: entry for entry in entries}
     unknown = [item.text() for key, item in listed.items() if key not in by_key]
     if unknown:
         failures.append(f"listed misses not on the grid: {', '.join(unknown)}")
@@ -384,12 +421,12 @@ def judge(entries, listed, flicker_db):
 # Report
 # ----------------------------------------------------------------------------
 
-HEADER = (f"{'W':>5} {'L':>4} {'I':>5} {'gm/ID':>6} {'bench':>6} {'I_M1':>7} "
-          f"{'f':>6} {'model':>8} {'ngspice':>8} {'diff':>6} {'tot.mod':>8} "
-          f"{'tot.ngs':>8} {'fl-th':>6} {'span':<8} result")
-UNITS = (f"{'um':>5} {'um':>4} {'uA':>5} {'1/V':>6} {'1/V':>6} {'uA':>7} "
-         f"{'':>6} {'pA/rtHz':>8} {'pA/rtHz':>8} {'dB':>6} {'pA/rtHz':>8} "
-         f"{'pA/rtHz':>8} {'dB':>6}")
+HEADER = (f"{'W':>5} {'L':>4} {'I':>5} {'well':>4} {'gm/ID':>6} {'bench':>6} {'V_SB':>5} "
+          f"{'bench':>5} {'I_M1':>7} {'f':>6} {'model':>8} {'ngspice':>8} {'diff':>6} "
+          f"{'tot.mod':>8} {'tot.ngs':>8} {'fl-th':>6} {'span':<8} result")
+UNITS = (f"{'um':>5} {'um':>4} {'uA':>5} {'':>4} {'1/V':>6} {'1/V':>6} {'V':>5} "
+         f"{'V':>5} {'uA':>7} {'':>6} {'pA/rtHz':>8} {'pA/rtHz':>8} {'dB':>6} "
+         f"{'pA/rtHz':>8} {'pA/rtHz':>8} {'dB':>6}")
 
 
 def rows(points, predicted, printed, entries, listed):
@@ -399,13 +436,14 @@ def rows(points, predicted, printed, entries, listed):
         figures = printed[index]
         bench_gm_id = figures["gm_m1"] / figures["id_m1"]
         span = ",".join(predicted.outside[index]) or "in"
+        well = "vdd" if point.well_at_vdd else "src"
         for column in range(count):
             entry = entries[index * count + column]
-            key = (point.w_um, point.l_um, point.i_ua, entry.freq)
-            result = ("miss, listed" if entry.miss and key in listed
+            result = ("miss, listed" if entry.miss and entry.key in listed
                       else "MISS" if entry.miss else "ok")
-            head = (f"{point.w_um:5g} {point.l_um:4g} {point.i_ua:5g} "
+            head = (f"{point.w_um:5g} {point.l_um:4g} {point.i_ua:5g} {well:>4} "
                     f"{predicted.gm_id[index]:6.2f} {bench_gm_id:6.2f} "
+                    f"{predicted.vsb_v[index]:5.3f} {figures['vsb_m1']:5.3f} "
                     f"{figures['id_m1'] * 1e6:7.3f}")
             tail = f"{predicted.flicker_db[index]:+6.1f} {span:<8}"
             if column:
@@ -422,19 +460,23 @@ def write_csv(path, entries, predicted, points, printed):
     count = len(FREQUENCIES)
     with path.open("w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["w_um", "l_um", "i_ua", "freq", "model_pa", "spice_pa", "diff_db",
-                         "model_total_pa", "spice_total_pa", "flicker_db_50k", "gm_id",
-                         "bench_gm_id", "bench_id_m1_ua", "bench_id_m2_ua", "bench_vsd_m1_v",
+        writer.writerow(["w_um", "l_um", "i_ua", "well", "freq", "model_pa", "spice_pa",
+                         "diff_db", "model_total_pa", "spice_total_pa", "flicker_db_50k",
+                         "gm_id", "bench_gm_id", "vsb_v", "bench_vsb_v", "bench_vsg_m1_v",
+                         "bench_id_m1_ua", "bench_id_m2_ua", "bench_vsd_m1_v",
                          "bench_vsd_mt_v", "outside"])
         for position, entry in enumerate(entries):
             index = position // count
             figures = printed[index]
-            writer.writerow([entry.point.w_um, entry.point.l_um, entry.point.i_ua, entry.freq,
+            writer.writerow([entry.point.w_um, entry.point.l_um, entry.point.i_ua,
+                             "vdd" if entry.point.well_at_vdd else "source", entry.freq,
                              f"{entry.model_pa:.6g}", f"{entry.spice_pa:.6g}",
                              f"{entry.diff_db:.4f}", f"{entry.model_total:.6g}",
                              f"{entry.spice_total:.6g}", f"{predicted.flicker_db[index]:.3f}",
                              f"{predicted.gm_id[index]:.4f}",
                              f"{figures['gm_m1'] / figures['id_m1']:.4f}",
+                             f"{predicted.vsb_v[index]:.4f}", f"{figures['vsb_m1']:.4f}",
+                             f"{figures['vsg_m1']:.4f}",
                              f"{figures['id_m1'] * 1e6:.5g}", f"{figures['id_m2'] * 1e6:.5g}",
                              f"{figures['vsd_m1']:.4f}", f"{figures['vsd_mt']:.4f}",
                              " ".join(predicted.outside[index])])
@@ -478,8 +520,10 @@ def run(args):
     except (model.ModelError, tables.TableError, flicker.FlickerError) as error:
         raise CheckError(f"model: {error}") from None
 
-    print(f"check-model: {len(points)} grid points at {CORNER}, {len(FREQUENCIES)} "
-          f"frequencies, {args.workers} ngspice runs at once")
+    wells = sum(point.well_at_vdd for point in points)
+    print(f"check-model: {len(points)} grid points at {CORNER}, {len(points) - wells} with "
+          f"the pair's bulk on its source and {wells} with its well at vdd, "
+          f"{len(FREQUENCIES)} frequencies, {args.workers} ngspice runs at once")
     with _executor(args) as executor:
         printed = spice.run_many(jobs(points, args.work), executor=executor,
                                  ngspice=args.ngspice)
@@ -487,9 +531,10 @@ def run(args):
     verdict = judge(entries, listed, predicted.flicker_db)
 
     print("Amplifier noise referred to the input, model against ngspice (R_F noiseless); "
-          "diff is model over ngspice; totals add 4kT/R_F; fl-th is the model's flicker "
-          "part over its thermal part at 50 kHz; span names the devices outside the "
-          "flicker fit's gm/ID span")
+          "well is where the pair's bulk sits, on its source (src) or on vdd; V_SB is the "
+          "pair's, in the model and the bench; diff is model over ngspice; totals add "
+          "4kT/R_F; fl-th is the model's flicker part over its thermal part at 50 kHz; "
+          "span names the devices outside the flicker fit's gm/ID span")
     for line in rows(points, predicted, printed, entries, listed):
         print(line)
     write_csv(args.work / "results.csv", entries, predicted, points, printed)
@@ -498,6 +543,12 @@ def run(args):
     for _, _, label in FREQUENCIES:
         entry = worst([each for each in entries if each.freq == label])
         print(f"check-model: worst at {label:>6}: {entry.diff_db:+.2f} dB at {entry.point.label}")
+    if wells:
+        for _, _, label in FREQUENCIES:
+            entry = worst([each for each in entries
+                           if each.freq == label and each.point.well_at_vdd])
+            print(f"check-model: worst at {label:>6} with the well at vdd: "
+                  f"{entry.diff_db:+.2f} dB at {entry.point.label}")
     best = int(np.argmax(predicted.flicker_db))
     print(f"check-model: most flicker-bound point {points[best].label}, flicker "
           f"{predicted.flicker_db[best]:+.2f} dB over thermal at 50 kHz")

@@ -26,6 +26,9 @@ DEVICES = ("M1", "M2", "ML1", "ML2", "MT")
 ROLES   = {"pair": "sg13_hv_pmos", "mirror": "sg13_hv_nmos", "tail": "sg13_hv_pmos"}
 ROLE_OF = {"M1": "pair", "M2": "pair", "ML1": "mirror", "ML2": "mirror", "MT": "tail"}
 VDS_V   = 1.0    # |V_DS| of every device, that of the tables' noise runs
+VDD_V   = kit.SUPPLY_V
+VREF_V  = 1.65
+FLAGS   = ("pair_well_at_vdd",)
 
 BENCH_POINTS = 100_000
 BENCH_REPEAT = 5
@@ -45,25 +48,32 @@ class Design:
     """One design point, or many, as numpy-broadcastable fields.
 
     pair_i_a is the drain current of each pair device; each mirror device
-    carries pair_i_a and the tail 2 pair_i_a.
+    carries pair_i_a and the tail 2 pair_i_a. pair_well_at_vdd is True where
+    the pair's NWell and guard ring sit on vdd, as in the block, so that its
+    |V_SB| is vdd_v - vref_v - |V_SG|, and False where its bulk sits on the
+    common source, so that V_SB = 0.
     """
-    pair_w_um:   object
-    pair_l_um:   object
-    pair_i_a:    object
-    mirror_w_um: object
-    mirror_l_um: object
-    tail_w_um:   object
-    tail_l_um:   object
-    r_f_ohm:     object = 100e3
-    c_f_f:       object = 1.5e-12
-    c_dut_f:     object = 10e-12
-    r_dut_ohm:   object = np.inf
+    pair_w_um:        object
+    pair_l_um:        object
+    pair_i_a:         object
+    mirror_w_um:      object
+    mirror_l_um:      object
+    tail_w_um:        object
+    tail_l_um:        object
+    r_f_ohm:          object = 100e3
+    c_f_f:            object = 1.5e-12
+    c_dut_f:          object = 10e-12
+    r_dut_ohm:        object = np.inf
+    vdd_v:            object = VDD_V
+    vref_v:           object = VREF_V
+    pair_well_at_vdd: object = True
 
     @classmethod
     def from_json(cls, path, **passives):
         """The sizes of a design file such as design/tia.json.
 
-        R_F, C_F, C_DUT and R_DUT keep their defaults unless given.
+        R_F, C_F, C_DUT, R_DUT, the supplies and the pair's well keep their
+        defaults unless given.
         """
         path = Path(path)
         try:
@@ -93,15 +103,23 @@ class Design:
                    sizes["tail_w_um"], sizes["tail_l_um"], **passives)
 
     def arrays(self):
-        """Every field as a float array, checked for sign."""
+        """Every field as an array: numbers as floats checked for sign, flags as booleans."""
         values = {}
         for field in fields(self):
+            value = getattr(self, field.name)
+            if field.name in FLAGS:
+                flag = np.asarray(value)
+                if flag.dtype != bool:
+                    raise ModelError(f"design field {field.name} holds {flag.dtype} values, "
+                                     "not True or False")
+                values[field.name] = flag
+                continue
             try:
-                values[field.name] = np.asarray(getattr(self, field.name), dtype=float)
+                values[field.name] = np.asarray(value, dtype=float)
             except (TypeError, ValueError):
                 raise ModelError(f"design field {field.name} is not numeric") from None
         positive = ("pair_w_um", "pair_l_um", "pair_i_a", "mirror_w_um", "mirror_l_um",
-                    "tail_w_um", "tail_l_um", "r_f_ohm", "r_dut_ohm")
+                    "tail_w_um", "tail_l_um", "r_f_ohm", "r_dut_ohm", "vdd_v", "vref_v")
         for name in positive:
             value = values[name]
             if np.isnan(value).any() or (value <= 0).any():
@@ -110,7 +128,7 @@ class Design:
             value = values[name]
             if np.isnan(value).any() or (value < 0).any():
                 raise ModelError(f"design field {name} holds a negative value or NaN")
-        for name in positive[:7] + ("r_f_ohm", "c_f_f", "c_dut_f"):
+        for name in positive[:7] + ("r_f_ohm", "c_f_f", "c_dut_f", "vdd_v", "vref_v"):
             if np.isinf(values[name]).any():
                 raise ModelError(f"design field {name} holds an infinite value")
         try:
@@ -118,6 +136,8 @@ class Design:
         except ValueError:
             shapes = ", ".join(f"{name} {value.shape}" for name, value in values.items())
             raise ModelError(f"design fields do not broadcast: {shapes}") from None
+        if (values["vdd_v"] <= values["vref_v"]).any():
+            raise ModelError("design field vdd_v holds a supply at or below vref_v")
         return values
 
 
@@ -132,6 +152,8 @@ class OperatingPoint:
     w_um:       np.ndarray
     l_um:       np.ndarray
     id_a:       np.ndarray
+    vsb_v:      np.ndarray    # |V_SB|
+    vgs_v:      np.ndarray    # |V_GS|
     gm_id:      np.ndarray    # 1/V
     gm_s:       np.ndarray
     gmb_s:      np.ndarray
@@ -147,7 +169,7 @@ class OperatingPoint:
     fingers:    np.ndarray    # of at most the kit's widest finger
     r_sub_ohm:  np.ndarray    # substrate network, bulk and well
     r_gate_ohm: np.ndarray
-    in_tables:  np.ndarray    # current density reached at this L
+    in_tables:  np.ndarray    # current density reached at this L and V_SB
     in_span:    np.ndarray    # gm/ID inside the flicker fit's span
     gamma_held: np.ndarray    # gm/ID beyond the noise points, their nearest holds
 
@@ -166,24 +188,49 @@ def _contiguous_span(finite, label):
     return low, high
 
 
+def _assemble(device, w_um, l_um, id_a, vsb_v, gm_id, reached, values, held):
+    """OperatingPoint from gm/ID and the per-width values of a look-up."""
+    def masked(value):
+        return np.where(reached, value, np.nan)
+
+    gm = masked(gm_id * id_a)
+    cgg = masked(values["dc_cgg_f"] * w_um)
+    cgs = masked(values["dc_cgs_f"] * w_um)
+    cgd = masked(values["dc_cgd_f"] * w_um)
+    count = kit.fingers(device, w_um)
+    return OperatingPoint(
+        device=device, w_um=w_um, l_um=l_um, id_a=id_a, vsb_v=masked(vsb_v),
+        vgs_v=masked(values["dc_vgs_v"]), gm_id=masked(gm_id), gm_s=gm,
+        gmb_s=masked(values["dc_gmb_s"] * w_um), ic=masked(values["dc_ic"]),
+        cgg_f=cgg, cgs_f=cgs, cgd_f=cgd, cgb_f=cgg - cgs - cgd,
+        gamma=masked(values["gamma"]), cigid=masked(values["cigid"]),
+        c_ig_f=masked(values["c_ig_f"] * w_um), ft_hz=gm / (2 * np.pi * cgg),
+        fingers=count, r_sub_ohm=kit.substrate_ohm(device, w_um, count),
+        r_gate_ohm=kit.gate_ohm(device, w_um, l_um, count), in_tables=reached,
+        in_span=reached & flicker.in_span(np.nan_to_num(gm_id)), gamma_held=reached & held)
+
+
 class Lookup:
-    """Operating points of one device from its table at one |V_DS|.
+    """Operating points of one device from its table at one |V_DS| and |V_SB|.
 
     Every column is held on the tables' gm/ID grid at each length, and
     interpolated as tables.DeviceTable does: linear in log L and in gm/ID,
-    in the log of the value. The inverse look-up from current density to
-    gm/ID is exact for that interpolation. The noise columns, gamma and,
-    where given, the induced gate noise's cigid and C_ig per um of width,
-    share the gm/ID grid and are linear in their values.
+    in the log of the value except for V_GS, which is linear. The inverse
+    look-up from current density to gm/ID is exact for that interpolation.
+    The noise columns, gamma and, where given, the induced gate noise's
+    cigid and C_ig per um of width, share the gm/ID grid and are linear in
+    their values.
     """
 
-    COLUMNS = ("dc_gmb_s", "dc_cgg_f", "dc_cgs_f", "dc_cgd_f", "dc_ic")
+    COLUMNS = ("dc_gmb_s", "dc_cgg_f", "dc_cgs_f", "dc_cgd_f", "dc_ic", "dc_vgs_v")
+    LINEAR  = ("dc_vgs_v",)
 
     def __init__(self, device, corner, lengths_um, gm_id_grid, log_density, columns,
-                 gamma_lengths_um, gamma, cigid=None, c_ig_f=None):
+                 gamma_lengths_um, gamma, cigid=None, c_ig_f=None, vsb_v=0.0):
         self.device = device
         self.corner = corner
-        self.label = f"{device} {corner}"
+        self.vsb_v = float(vsb_v)
+        self.label = f"{device} {corner} at V_SB = {self.vsb_v:g} V"
         self.lengths_um = np.asarray(lengths_um, dtype=float)
         self.gm_id_grid = np.asarray(gm_id_grid, dtype=float)
         if self.lengths_um.size < 2 or np.any(np.diff(self.lengths_um) <= 0):
@@ -205,6 +252,9 @@ class Lookup:
         self.log_density = np.where(finite, log_density, 0.0)
 
         # Columns, finite wherever the density is
+        if sorted(columns) != sorted(self.COLUMNS):
+            raise ModelError(f"{self.label}: columns {', '.join(sorted(columns))}, "
+                             f"not {', '.join(sorted(self.COLUMNS))}")
         self.columns = {}
         for key, values in columns.items():
             values = np.asarray(values, dtype=float)
@@ -227,25 +277,30 @@ class Lookup:
                 raise ModelError(f"{self.label}: {key} is not finite at every noise point")
             self.noise[key] = np.where(noisy, values, 0.0)
         self.steps = int(np.ceil(np.log2(self.gm_id_grid.size))) + 1
+        self._pairs = {}
 
     @classmethod
-    def from_table(cls, table, vds_v=VDS_V):
-        """Look-up of a tables.DeviceTable, per um of width."""
+    def from_table(cls, table, vds_v=VDS_V, vsb_v=0.0):
+        """Look-up of a tables.DeviceTable at one swept |V_SB|, per um of width."""
         width = float(table.arrays["w_um"])
-        log_density, logarithmic = table.grid("dc_id_w_a_um", vds_v)
+        log_density, logarithmic = table.grid("dc_id_w_a_um", vds_v, vsb_v)
         if not logarithmic:
             raise ModelError(f"{table.device}: I_D/W is not held in log")
         columns = {}
         for key in cls.COLUMNS:
-            values, logarithmic = table.grid(key, vds_v)
-            if not logarithmic:
-                raise ModelError(f"{table.device}: {key} is not held in log")
-            columns[key] = values - math.log(width) if key != "dc_ic" else values
-        gamma_lengths, gamma = table.gamma_grid()
-        _, cigid = table.noise_grid("noise_cigid")
-        _, c_ig = table.noise_grid("noise_c_ig_f")
+            values, logarithmic = table.grid(key, vds_v, vsb_v)
+            if bool(logarithmic) == (key in cls.LINEAR):
+                raise ModelError(f"{table.device}: {key} is held "
+                                 f"{'in log' if logarithmic else 'linear'}, not as the "
+                                 "look-up reads it")
+            per_width = key not in cls.LINEAR and key != "dc_ic"
+            columns[key] = values - math.log(width) if per_width else values
+        gamma_lengths, gamma = table.gamma_grid(vsb_v)
+        _, cigid = table.noise_grid("noise_cigid", vsb_v)
+        _, c_ig = table.noise_grid("noise_c_ig_f", vsb_v)
         return cls(table.device, table.corner, table.lengths, tables.GM_ID_GRID,
-                   log_density, columns, gamma_lengths, gamma, cigid, c_ig / width)
+                   log_density, columns, gamma_lengths, gamma, cigid, c_ig / width,
+                   vsb_v=vsb_v)
 
     # Where a length lies among the table's lengths
     def _bracket(self, l_um):
@@ -269,9 +324,24 @@ class Lookup:
             weight == 1, high[row + 1], np.minimum(high[row], high[row + 1])))
         return below, above
 
-    @staticmethod
-    def _blend(values, row, weight, node):
-        return (1.0 - weight) * values[row, node] + weight * values[row + 1, node]
+    def _paired(self, values):
+        """values with the step to the next length as the imaginary part.
+
+        A blend between two lengths then reads one element of this copy
+        rather than one of each row, which halves the gathers of every
+        look-up. The copy is made once per array.
+        """
+        entry = self._pairs.get(id(values))
+        if entry is None or entry[0] is not values:
+            step = np.zeros_like(values)
+            step[:-1] = np.diff(values, axis=0)
+            entry = (values, values + 1j * step)
+            self._pairs[id(values)] = entry
+        return entry[1]
+
+    def _blend(self, values, row, weight, node):
+        paired = self._paired(values)[row, node]
+        return paired.real + weight * paired.imag
 
     def _cell(self, values, row, weight, node, share):
         return ((1.0 - share) * self._blend(values, row, weight, node)
@@ -328,13 +398,17 @@ class Lookup:
         value = np.exp(self._cell(self.log_density, row, weight, node, share))
         return np.where(reached, value, np.nan)
 
-    def point(self, w_um, l_um, id_a):
-        """OperatingPoint at width, length and drain current."""
-        w_um, l_um, id_a = np.broadcast_arrays(*(np.asarray(value, float)
-                                                 for value in (w_um, l_um, id_a)))
-        gm_id, reached, row, weight, node, share = self.gm_id(l_um, id_a / w_um)
-        columns = {key: self._cell(values, row, weight, node, share)
-                   for key, values in self.columns.items()}
+    def values(self, l_um, located):
+        """Per-width columns, V_GS and noise columns at points located by gm_id.
+
+        Returns (values, held). held marks gm/ID beyond the noise points,
+        where the noise columns are those of the nearest one.
+        """
+        gm_id, reached, row, weight, node, share = located
+        values = {}
+        for key, column in self.columns.items():
+            value = self._cell(column, row, weight, node, share)
+            values[key] = value if key in self.LINEAR else np.exp(value)
 
         # Noise columns, held at the nearest noise point beyond them
         below, above = self._span(self.gamma_low, self.gamma_high, row, weight)
@@ -346,27 +420,39 @@ class Lookup:
                              below, np.maximum(above - 1, below))
         gamma_share = np.clip((kept - grid[gamma_node])
                               / (grid[gamma_node + 1] - grid[gamma_node]), 0.0, 1.0)
-        noise = {key: self._cell(values, row, weight, gamma_node, gamma_share)
-                 for key, values in self.noise.items()}
+        for key, column in self.noise.items():
+            values[key] = self._cell(column, row, weight, gamma_node, gamma_share)
+        return values, held
 
-        def masked(values):
-            return np.where(reached, values, np.nan)
+    def point(self, w_um, l_um, id_a):
+        """OperatingPoint at width, length and drain current, at this look-up's V_SB."""
+        w_um, l_um, id_a = np.broadcast_arrays(*(np.asarray(value, float)
+                                                 for value in (w_um, l_um, id_a)))
+        located = self.gm_id(l_um, id_a / w_um)
+        values, held = self.values(l_um, located)
+        return _assemble(self.device, w_um, l_um, id_a, np.full(w_um.shape, self.vsb_v),
+                         located[0], located[1], values, held)
 
-        gm = masked(gm_id * id_a)
-        cgg = masked(np.exp(columns["dc_cgg_f"]) * w_um)
-        cgs = masked(np.exp(columns["dc_cgs_f"]) * w_um)
-        cgd = masked(np.exp(columns["dc_cgd_f"]) * w_um)
-        count = kit.fingers(self.device, w_um)
-        return OperatingPoint(
-            device=self.device, w_um=w_um, l_um=l_um, id_a=id_a, gm_id=gm_id, gm_s=gm,
-            gmb_s=masked(np.exp(columns["dc_gmb_s"]) * w_um),
-            ic=masked(np.exp(columns["dc_ic"])), cgg_f=cgg, cgs_f=cgs, cgd_f=cgd,
-            cgb_f=cgg - cgs - cgd, gamma=masked(noise["gamma"]),
-            cigid=masked(noise["cigid"]), c_ig_f=masked(noise["c_ig_f"] * w_um),
-            ft_hz=gm / (2 * np.pi * cgg),
-            fingers=count, r_sub_ohm=kit.substrate_ohm(self.device, w_um, count),
-            r_gate_ohm=kit.gate_ohm(self.device, w_um, l_um, count), in_tables=reached,
-            in_span=reached & flicker.in_span(np.nan_to_num(gm_id)), gamma_held=held)
+
+def root_bracket(excess):
+    """Root of `excess`, which rises along its first axis over swept nodes.
+
+    Returns (lower, share, found): the root lies at node lower plus share of
+    the step to the next node, linear between the two. found is False where
+    no two neighbouring nodes, both finite, bracket a root.
+    """
+    steps = np.diff(excess, axis=0)
+    if np.any(steps[np.isfinite(steps)] <= 0):
+        raise ModelError("the excess of the V_SB solve does not rise from node to node")
+    with np.errstate(invalid="ignore"):
+        crossing = (excess[:-1] <= 0) & (excess[1:] >= 0)
+    found = crossing.any(axis=0)
+    lower = np.argmax(crossing, axis=0)
+    first = np.take_along_axis(excess, lower[None], axis=0)[0]
+    second = np.take_along_axis(excess, lower[None] + 1, axis=0)[0]
+    with np.errstate(invalid="ignore", divide="ignore"):
+        share = np.where(found, first / (first - second), 0.0)
+    return lower, np.clip(share, 0.0, 1.0), found
 
 
 # ----------------------------------------------------------------------------
@@ -435,11 +521,13 @@ class Model:
         self.kt = tables.BOLTZMANN * (self.temp_c + 273.15)
         fits = flicker.load(fit_path)
 
-        self.lookups, self.fits, self.table_w_um = {}, {}, {}
+        self.lookups, self.swept, self.fits, self.table_w_um = {}, {}, {}, {}
         for role, device in ROLES.items():
             if device not in self.lookups:
                 table = tables.DeviceTable.load(device, corner, tables_folder)
-                self.lookups[device] = Lookup.from_table(table)
+                self.swept[device] = tuple(Lookup.from_table(table, vsb_v=float(vsb))
+                                           for vsb in table.vsb)
+                self.lookups[device] = self.swept[device][0]
                 self.table_w_um[device] = float(table.arrays["w_um"])
                 if (device, corner) not in fits:
                     raise ModelError(f"fit {fit_path} holds no {device} at {corner}")
@@ -448,24 +536,86 @@ class Model:
                     raise ModelError(f"fit {fit_path}: {device} fitted at W = {fit.w_um:g} um, "
                                      f"the table holds {float(table.arrays['w_um']):g} um")
                 self.fits[device] = fit
+        if len(self.swept[ROLES["pair"]]) < 2:
+            raise ModelError(f"table of {ROLES['pair']} at {corner} holds V_SB = 0 alone; "
+                             "the pair's well at vdd needs a V_SB axis")
 
-    def current_a(self, role, w_um, l_um, gm_id):
-        """Drain current that biases a device of a role at gm/ID; NaN beyond the tables."""
-        device = self._device(role)
-        return self.lookups[device].density(l_um, gm_id) * np.asarray(w_um, float)
+    def current_a(self, role, w_um, l_um, gm_id, vsb_v=0.0):
+        """Drain current that biases a device of a role at gm/ID and a swept |V_SB|;
+        NaN beyond the tables."""
+        return self._swept_at(role, vsb_v).density(l_um, gm_id) * np.asarray(w_um, float)
 
     def operating_points(self, design):
-        """OperatingPoint of the pair, the mirror and the tail."""
+        """OperatingPoint of the pair at its own V_SB, the mirror and the tail."""
         values = design.arrays() if isinstance(design, Design) else design
         current = values["pair_i_a"]
         return {
-            "pair":   self.lookups[ROLES["pair"]].point(
-                values["pair_w_um"], values["pair_l_um"], current),
+            "pair":   self.pair_point(values),
             "mirror": self.lookups[ROLES["mirror"]].point(
                 values["mirror_w_um"], values["mirror_l_um"], current),
             "tail":   self.lookups[ROLES["tail"]].point(
                 values["tail_w_um"], values["tail_l_um"], 2 * current),
         }
+
+    def pair_point(self, values):
+        """OperatingPoint of the pair, whose |V_SB| is vdd - vref - |V_SG| where
+        its well sits on vdd, and zero where its bulk sits on its source.
+
+        |V_SG| is found at every swept V_SB at the pair's current density. The
+        root of V_SB + V_SG = vdd - vref lies by linear interpolation between
+        the two swept V_SB around it, and the operating point blends theirs
+        at the same weight. A root outside the swept V_SB is outside the
+        tables.
+        """
+        swept = self.swept[ROLES["pair"]]
+        w_um, l_um, id_a, well, vdd, vref = np.broadcast_arrays(
+            values["pair_w_um"], values["pair_l_um"], values["pair_i_a"],
+            values["pair_well_at_vdd"], values["vdd_v"], values["vref_v"])
+        if not well.any():
+            return swept[0].point(w_um, l_um, id_a)
+
+        # V_SG at every swept V_SB, on flat arrays
+        shape = w_um.shape
+        w_um, l_um, id_a, well, vdd, vref = (np.ravel(value) for value in (
+            w_um, l_um, id_a, well, vdd, vref))
+        located = [lookup.gm_id(l_um, id_a / w_um) for lookup in swept]
+        nodes = np.array([lookup.vsb_v for lookup in swept])
+        source_gate = np.stack([
+            np.where(each[1], lookup._cell(lookup.columns["dc_vgs_v"], *each[2:]), np.nan)
+            for lookup, each in zip(swept, located)])
+        excess = nodes[:, None] + source_gate - (vdd - vref)
+
+        # Root between two swept V_SB, or V_SB = 0 on the source
+        lower, share, solved = root_bracket(excess)
+        lower = np.where(well, lower, 0)
+        share = np.where(well, share, 0.0)
+        reached = np.where(well, solved, located[0][1])
+        vsb = nodes[lower] + share * (nodes[lower + 1] - nodes[lower])
+
+        # Blend of the two V_SB around each root. A look-up reads only the
+        # points that use it, and the upper one none whose root lies on a node.
+        gm_id = np.full(w_um.shape, np.nan)
+        blended, held = {}, np.zeros(w_um.shape, bool)
+        for index, lookup in enumerate(swept):
+            first = lower == index
+            second = (lower + 1 == index) & (share > 0)
+            use = np.flatnonzero(first | second)
+            if use.size == 0:
+                continue
+            part = tuple(value[use] for value in located[index])
+            values, beyond = lookup.values(l_um[use], part)
+            weight = np.where(first[use], 1.0 - share[use], share[use])
+            for key, value in values.items():
+                blended.setdefault(key, np.zeros(w_um.shape))[use] += weight * value
+            gm_id[use] = np.where(first[use], 0.0, gm_id[use]) + weight * part[0]
+            held[use] |= beyond
+        point = _assemble(swept[0].device, w_um, l_um, id_a, vsb, gm_id, reached,
+                          blended, held)
+        for field in fields(point):
+            value = getattr(point, field.name)
+            if isinstance(value, np.ndarray):
+                setattr(point, field.name, value.reshape(shape))
+        return point
 
     def feedback_pole_hz(self, design):
         """Closed-loop pole 1/(2 pi R_F (C_F + C_GD of M1)) of an infinite-gain OTA."""
@@ -487,7 +637,7 @@ class Model:
             raise ModelError("every frequency must be positive and finite")
         points = self.operating_points(values)
         if strict:
-            self._require(points)
+            self._require(points, values)
         with np.errstate(invalid="ignore", divide="ignore"):
             return self._noise(values, freq, points)
 
@@ -587,7 +737,16 @@ class Model:
             raise ModelError(f"unknown role {role}; known: {', '.join(ROLES)}")
         return ROLES[role]
 
-    def _require(self, points):
+    def _swept_at(self, role, vsb_v):
+        swept = self.swept[self._device(role)]
+        for lookup in swept:
+            if math.isclose(lookup.vsb_v, vsb_v, rel_tol=0, abs_tol=1e-9):
+                return lookup
+        raise ModelError(f"V_SB = {vsb_v:g} V is not one of the swept "
+                         f"{', '.join(f'{lookup.vsb_v:g}' for lookup in swept)} V "
+                         f"of {swept[0].device}")
+
+    def _require(self, points, values):
         for role, point in points.items():
             missing = ~point.in_tables
             if missing.any():
@@ -598,11 +757,46 @@ class Model:
                 if not lookup.lengths_um[0] <= l <= lookup.lengths_um[-1]:
                     reason = (f"L outside the table's {lookup.lengths_um[0]:g} to "
                               f"{lookup.lengths_um[-1]:g} um")
+                elif role == "pair" and np.broadcast_to(values["pair_well_at_vdd"],
+                                                        missing.shape)[index]:
+                    reason = self._vsb_reason(values, missing.shape, index)
                 else:
                     reason = "no gm/ID of the table gives that current density at that L"
                 raise ModelError(f"{role} ({point.device} {self.corner}) at W = {w:g} um, "
                                  f"L = {l:g} um, I_D = {i:.4g} A, I_D/W = {i / w:.4g} A/um: "
                                  f"{reason}")
+
+    def _vsb_reason(self, values, shape, index):
+        """Why the pair with its well on vdd lies outside the tables at one point."""
+        def one(name):
+            return float(np.broadcast_to(values[name], shape)[index])
+
+        swept = self.swept[ROLES["pair"]]
+        nodes = np.array([lookup.vsb_v for lookup in swept])
+        supply = one("vdd_v") - one("vref_v")
+        excess = np.full(nodes.size, np.nan)
+        for position, lookup in enumerate(swept):
+            located = lookup.gm_id(one("pair_l_um"), one("pair_i_a") / one("pair_w_um"))
+            if located[1]:
+                excess[position] = (lookup.vsb_v + float(lookup.values(
+                    one("pair_l_um"), located)[0]["dc_vgs_v"]) - supply)
+        finite = np.flatnonzero(np.isfinite(excess))
+        edges = f"{nodes[0]:g} to {nodes[-1]:g} V"
+        if finite.size and finite[0] == 0 and excess[0] > 0:
+            pick = finite[:2]
+        elif finite.size and finite[-1] == nodes.size - 1 and excess[-1] < 0:
+            pick = finite[-2:]
+        else:
+            return ("no gm/ID of the table gives that current density at that L at the "
+                    "swept V_SB around the pair's own")
+        if pick.size < 2:
+            side = "below" if excess[pick[0]] > 0 else "above"
+            return (f"the pair's V_SB would lie {side} {nodes[pick[0]]:g} V, outside the "
+                    f"table's {edges}")
+        first, second = pick
+        wanted = nodes[first] - excess[first] * (nodes[second] - nodes[first]) / (
+            excess[second] - excess[first])
+        return f"the pair's V_SB would be {wanted:.2f} V, outside the table's {edges}"
 
 
 # ----------------------------------------------------------------------------
@@ -657,7 +851,8 @@ def breakdown(model, design, freqs_hz):
                      f"gm {float(op.gm_s) * 1e6:.2f} uS  IC {float(op.ic):.3g}  "
                      f"C_GG {float(op.cgg_f) * 1e15:.1f} fF  C_GD {float(op.cgd_f) * 1e15:.2f} fF  "
                      f"gamma {float(op.gamma):.3f}  in span {bool(op.in_span)}")
-        lines.append(f"{'':<4} {int(op.fingers)} fingers  gmb/gm {float(op.gmb_s / op.gm_s):.3f}  "
+        lines.append(f"{'':<4} V_SB {float(op.vsb_v):.3f} V  V_GS {float(op.vgs_v):.3f} V  "
+                     f"{int(op.fingers)} fingers  gmb/gm {float(op.gmb_s / op.gm_s):.3f}  "
                      f"C_GB {float(op.cgb_f) * 1e15:.1f} fF  R_sub {float(op.r_sub_ohm):.1f} ohm  "
                      f"R_G {float(op.r_gate_ohm):.2f} ohm  cigid {float(op.cigid):.3f}  "
                      f"C_ig {float(op.c_ig_f) * 1e15:.1f} fF")

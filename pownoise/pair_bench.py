@@ -5,16 +5,19 @@
 
 M1 (gate `in`, drain `out`) and M2 (gate `vref`, drain `dm`) are the PMOS
 pair, ML1 and ML2 the NMOS mirror with its diode on M2's side, and MT the
-PMOS tail. Each pair device has its bulk on its own source `tail`, so V_SB
-is zero as in the device tables. The tail's gate `pbias` is held by MREF, a
-diode-connected copy of MT fed by an ideal current of twice the pair current
-and filtered by a large ideal capacitor. An ideal unity buffer drives R_F and
-C_F from `out`, and R_F is noiseless, so the input-referred noise is that of
-the amplifier alone.
+PMOS tail. The design's pair_well_at_vdd places the pair's bulks: on `vdd`
+with their NWell, as in the block, or on their common source `tail`, so that
+V_SB is zero. The tail's gate `pbias` is held by MREF, a diode-connected copy
+of MT fed by an ideal current of twice the pair current and filtered by a
+large ideal capacitor. An ideal unity buffer drives R_F and C_F from `out`,
+and R_F is noiseless, so the input-referred noise is that of the amplifier
+alone.
 """
 
 import math
 from dataclasses import dataclass
+
+import numpy as np
 
 from . import kit
 
@@ -22,8 +25,6 @@ PAIR    = "sg13_hv_pmos"
 MIRROR  = "sg13_hv_nmos"
 TAIL    = "sg13_hv_pmos"
 
-SUPPLY_V     = kit.SUPPLY_V
-VREF_V       = 1.65
 FILTER_F     = 1e-3      # on the tail's gate
 FINGER_UM    = 10.0      # widest finger of the kit's hv devices
 
@@ -31,7 +32,13 @@ FINGER_UM    = 10.0      # widest finger of the kit's hv devices
 FREQUENCIES = {"in_50k": 50e3, "in_500k": 500e3, "in_5meg": 5e6}
 
 # Operating point of the bench, as printed
-OPERATING = ("id_m1", "id_m2", "gm_m1", "gm_m2", "vsd_m1", "vsd_mt")
+OPERATING = ("id_m1", "id_m2", "gm_m1", "gm_m2", "vsd_m1", "vsd_mt", "vsg_m1", "vsb_m1")
+
+# Where the pair's bulks sit, by the design's pair_well_at_vdd
+BULKS = {True:  ("vdd",  "well at vdd",
+                 "the pair's bulks sit on vdd with their NWell, as in the block"),
+         False: ("tail", "bulk on source",
+                 "the pair's bulks sit on their sources, so V_SB = 0")}
 
 # Spectrum of the sweep variant
 SWEEP_START_HZ  = 10.0
@@ -61,18 +68,26 @@ def fingers(w_um):
 def sizes(design):
     """Sizes of M1 and M2, of ML1 and ML2, and of MT and MREF.
 
-    Every field of `design` must be one number. Each finger must lie within
-    the kit's range.
+    Every field of `design` must be one number, and pair_well_at_vdd one
+    True or False. Each finger must lie within the kit's range.
     """
     values = {}
     for name in ("pair_w_um", "pair_l_um", "pair_i_a", "mirror_w_um", "mirror_l_um",
-                 "tail_w_um", "tail_l_um", "r_f_ohm", "c_f_f", "c_dut_f", "r_dut_ohm"):
+                 "tail_w_um", "tail_l_um", "r_f_ohm", "c_f_f", "c_dut_f", "r_dut_ohm",
+                 "vdd_v", "vref_v"):
         try:
             values[name] = float(getattr(design, name))
         except (TypeError, ValueError, AttributeError):
             raise BenchError(f"design field {name} is not one number") from None
+    well = getattr(design, "pair_well_at_vdd", None)
+    if not isinstance(well, (bool, np.bool_)):
+        raise BenchError(f"design field pair_well_at_vdd is {well!r}, not True or False")
+    values["pair_well_at_vdd"] = bool(well)
     if not values["pair_i_a"] > 0:
         raise BenchError(f"pair current {values['pair_i_a']:g} A is not positive")
+    if not values["vdd_v"] > values["vref_v"] > 0:
+        raise BenchError(f"supplies vdd {values['vdd_v']:g} V and vref "
+                         f"{values['vref_v']:g} V do not keep vdd > vref > 0")
 
     parts = {}
     for role, device in (("pair", PAIR), ("mirror", MIRROR), ("tail", TAIL)):
@@ -107,28 +122,29 @@ def deck(design, corner="tt", sweep=False, title="pair bench"):
     _, temp_c = kit.corner(corner)
     pair, mirror, tail = parts["pair"], parts["mirror"], parts["tail"]
     current = values["pair_i_a"]
+    bulk, variant, placement = BULKS[values["pair_well_at_vdd"]]
     sensor = (f"Rdut in vref {values['r_dut_ohm']:.6g} noisy=0"
               if math.isfinite(values["r_dut_ohm"]) else "* no sensor resistance")
 
     lines = [
-        f"* {title}: pair W = {pair.w_um:g} um, L = {pair.l_um:g} um, "
+        f"* {title}, {variant}: pair W = {pair.w_um:g} um, L = {pair.l_um:g} um, "
         f"{current * 1e6:.4g} uA each, {corner}",
         kit.model_line(corner),
         f".temp {temp_c:g}",
         "",
         "* Supplies and reference",
-        f"Vdd  vdd  0 {SUPPLY_V:g}",
-        f"Vref vref 0 {VREF_V:g}",
+        f"Vdd  vdd  0 {values['vdd_v']:g}",
+        f"Vref vref 0 {values['vref_v']:g}",
         "",
         "* Tail bias, filtered",
         f"Iref pbias 0 {2 * current:.6g}",
         _mos("MREF", "pbias", "pbias", "vdd", "vdd", TAIL, tail),
         f"Cbias pbias vdd {FILTER_F:g}",
         "",
-        "* Amplifier; the pair's bulks sit on their sources, so V_SB = 0",
+        f"* Amplifier; {placement}",
         _mos("MT", "tail", "pbias", "vdd", "vdd", TAIL, tail),
-        _mos("M1", "d1", "in", "tail", "tail", PAIR, pair),
-        _mos("M2", "d2", "vref", "tail", "tail", PAIR, pair),
+        _mos("M1", "d1", "in", "tail", bulk, PAIR, pair),
+        _mos("M2", "d2", "vref", "tail", bulk, PAIR, pair),
         "Vm1 d1 out 0",
         "Vm2 d2 dm 0",
         _mos("ML1", "out", "dm", "0", "0", MIRROR, mirror),
@@ -150,6 +166,8 @@ def deck(design, corner="tt", sweep=False, title="pair bench"):
         f"let gm_m2 = @n.xm2.n{PAIR}[gm]",
         "let vsd_m1 = v(tail) - v(out)",
         "let vsd_mt = v(vdd) - v(tail)",
+        "let vsg_m1 = v(tail) - v(in)",
+        f"let vsb_m1 = v({bulk}) - v(tail)",
     ]
     lines += [f'echo "{name} = $&{name}"' for name in OPERATING]
 

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_check_model.py   Limits, listed misses and failures of check-model
 # ----------------------------------------------------------------------------
+import csv
 import dataclasses
 import re
 from pathlib import Path
@@ -15,6 +16,7 @@ TABLES = ROOT / "build" / "tables"
 FIT    = TABLES / "flicker_fit.json"
 POINT  = check_model.Point(2.0, 0.4, 1.6, None)
 OTHER  = check_model.Point(3.0, 0.4, 1.6, None)
+WELL   = check_model.Point(2.0, 0.4, 1.6, None, well_at_vdd=True)
 
 
 def entry(diff_db, point=POINT, freq="50kHz"):
@@ -133,12 +135,48 @@ def test_a_listed_point_off_the_grid_fails():
     assert "listed misses not on the grid" in verdict.failures[0]
 
 
+WELL_LISTING = "[miss W=2um L=0.4um I=1.6uA well=vdd f=50kHz +2.31dB]"
+
+
+def test_a_listing_with_the_well_at_vdd_covers_that_point_alone():
+    verdict = judged([entry(2.31, WELL), entry(0.2)], f"known: {WELL_LISTING}.")
+    assert verdict.passed
+    assert [each.point for each in verdict.listed] == [WELL]
+
+    # The same point with the bulk on its source is another point
+    verdict = judged([entry(0.2, WELL), entry(2.31)], WELL_LISTING)
+    assert not verdict.passed
+    assert "1 of 2 comparisons" in verdict.failures[0]
+    assert "W=2um L=0.4um I=1.6uA at 50kHz +2.31 dB" in verdict.failures[0]
+    assert [(item.text(), each.point) for item, each in verdict.healed] == \
+        [(WELL_LISTING, WELL)]
+
+
+def test_a_listing_on_the_source_does_not_cover_the_well_point():
+    verdict = judged([entry(2.31, WELL), entry(0.2)], LISTING)
+    assert not verdict.passed
+    assert "W=2um L=0.4um I=1.6uA well=vdd at 50kHz +2.31 dB" in verdict.failures[0]
+
+
+def test_a_listed_well_point_off_the_grid_fails():
+    verdict = judged([entry(0.1)], WELL_LISTING)
+    assert f"listed misses not on the grid: {WELL_LISTING}" in verdict.failures[0]
+
+
 def test_listed_form_reads_back():
     text = check_model.listed_form(entry(-2.345))
     assert text == "[miss W=2um L=0.4um I=1.6uA f=50kHz -2.35dB]" or \
         text == "[miss W=2um L=0.4um I=1.6uA f=50kHz -2.34dB]"
     found = check_model.parse_listed(f"before {text} after")
-    assert list(found) == [(2.0, 0.4, 1.6, "50kHz")]
+    assert list(found) == [(2.0, 0.4, 1.6, False, "50kHz")]
+
+
+def test_listed_form_with_the_well_at_vdd_reads_back():
+    text = check_model.listed_form(entry(2.5, WELL, "5MHz"))
+    assert text == "[miss W=2um L=0.4um I=1.6uA well=vdd f=5MHz +2.50dB]"
+    found = check_model.parse_listed(f"before {text} and {LISTING} after")
+    assert list(found) == [(2.0, 0.4, 1.6, True, "5MHz"), (2.0, 0.4, 1.6, False, "50kHz")]
+    assert found[2.0, 0.4, 1.6, True, "5MHz"].text() == text
 
 
 @pytest.mark.parametrize("garbled", [
@@ -150,6 +188,13 @@ def test_listed_form_reads_back():
     "[ miss W=2um L=0.4um I=1.6uA f=50kHz +2.31dB]",
     "[Miss W=2um L=0.4um I=1.6uA f=50kHz +2.31dB]",
     "[miss  W=2um L=0.4um I=1.6uA f=50kHz +2.31dB]",
+    "[miss W=2um L=0.4um I=1.6uA well=source f=50kHz +2.31dB]",
+    "[miss W=2um L=0.4um I=1.6uA well=VDD f=50kHz +2.31dB]",
+    "[miss W=2um L=0.4um I=1.6uA well= f=50kHz +2.31dB]",
+    "[miss W=2um L=0.4um I=1.6uA  well=vdd f=50kHz +2.31dB]",
+    "[miss W=2um L=0.4um I=1.6uA f=50kHz well=vdd +2.31dB]",
+    "[miss well=vdd W=2um L=0.4um I=1.6uA f=50kHz +2.31dB]",
+    "[miss W=2um L=0.4um I=1.6uA well=vdd well=vdd f=50kHz +2.31dB]",
 ])
 def test_a_garbled_listing_fails(garbled):
     with pytest.raises(check_model.CheckError, match="is garbled"):
@@ -159,6 +204,8 @@ def test_a_garbled_listing_fails(garbled):
 def test_a_listing_given_twice_fails():
     with pytest.raises(check_model.CheckError, match="listed twice"):
         check_model.parse_listed(f"{LISTING} {LISTING}")
+    with pytest.raises(check_model.CheckError, match="listed twice"):
+        check_model.parse_listed(f"{WELL_LISTING} {WELL_LISTING.replace('+2.31', '+2.40')}")
 
 
 def test_a_reason_without_listings_lists_nothing():
@@ -199,7 +246,7 @@ def test_committed_pending_row_parses():
 # ----------------------------------------------------------------------------
 
 def test_grid_has_five_widths_four_currents_and_three_lengths():
-    points = check_model.grid(large=(), optima=())
+    points = check_model.grid(large=(), optima=(), well=())
     widths = sorted({point.w_um for point in points})
     assert len(widths) >= 5 and widths[0] == 2.0
     lengths = sorted({point.l_um for point in points})
@@ -212,11 +259,35 @@ def test_grid_has_five_widths_four_currents_and_three_lengths():
     assert check_model.CORNER == "tt"
 
 
-def test_large_pairs_and_optima_follow_the_product_grid():
+def test_large_pairs_optima_and_well_points_follow_the_product_grid():
     points = check_model.grid()
-    extra = (*check_model.LARGE_PAIRS, *check_model.OPTIMA, *check_model.EARLIER_OPTIMA)
-    assert len(points) == len(check_model.grid(large=(), optima=())) + len(extra)
+    extra = (*check_model.LARGE_PAIRS, *check_model.OPTIMA, *check_model.EARLIER_OPTIMA,
+             *check_model.WELL_AT_VDD)
+    assert len(points) == len(check_model.grid(large=(), optima=(), well=())) + len(extra)
     assert [point.w_um for point in points[-len(extra):]] == [row[0] for row in extra]
+
+
+def test_the_model_is_told_where_the_pairs_bulk_sits():
+    points = check_model.grid()
+    wells = [point for point in points if point.well_at_vdd]
+    assert len(wells) == len(check_model.WELL_AT_VDD)
+    for point in points:
+        assert point.design.pair_well_at_vdd is point.well_at_vdd
+        assert point.label.endswith(" well=vdd") is point.well_at_vdd
+    sources = {point.key[:3] for point in points if not point.well_at_vdd}
+    assert {point.key[:3] for point in wells} <= sources
+    assert len({point.key for point in points}) == len(points)
+
+    # Every large pair, every present optimum and one small pair per length
+    rows = {row[:3] for row in check_model.WELL_AT_VDD}
+    assert {row[:3] for row in (*check_model.LARGE_PAIRS, *check_model.OPTIMA)} <= rows
+    for length in check_model.LENGTHS:
+        assert any(l_um == length.l_um and w_um in check_model.WIDTHS_UM
+                   and i_ua in length.currents_ua for w_um, l_um, i_ua in rows)
+
+    # The stacked design keeps each point's well
+    design = check_model.stacked(points)
+    assert list(np.ravel(design.pair_well_at_vdd)) == [point.well_at_vdd for point in points]
 
 
 def test_optima_lie_where_the_model_is_least_noisy():
@@ -235,7 +306,7 @@ def test_large_pairs_see_the_gate_capacitance():
     # A model that shaped M1 by C_GD, as M2 is, would move the largest pair
     # by more than the 2 dB limit plus the model's own error there.
     noise_model = model.Model("tt", TABLES, FIT)
-    points = check_model.grid(lengths=(), large=check_model.LARGE_PAIRS)
+    points = check_model.grid(lengths=(), large=check_model.LARGE_PAIRS, well=())
     noise = noise_model.noise(check_model.stacked(points), np.array([[500e3]]))
     amplifier = noise.amplifier_a2_hz[:, 0]
     without = amplifier - noise.parts["M1"][:, 0] + noise.parts["M2"][:, 0]
@@ -251,11 +322,25 @@ def predicted():
 
 
 def test_every_device_but_the_optima_lies_in_the_fits_span(predicted):
-    count = len(check_model.OPTIMA) + len(check_model.EARLIER_OPTIMA)
-    assert all(not roles for roles in predicted.outside[:-count])
-    assert np.all(predicted.gm_id[:-count] >= flicker.GM_ID_LOW)
-    assert np.all(predicted.gm_id[:-count] <= flicker.GM_ID_HIGH)
-    assert all(roles == ["pair"] for roles in predicted.outside[-count:])
+    # An optimum's pair may lie in weak inversion beyond the span, its loads never
+    optima = {row[:3] for row in (*check_model.OPTIMA, *check_model.EARLIER_OPTIMA)}
+    for index, point in enumerate(check_model.grid()):
+        gm_id = predicted.gm_id[index]
+        if point.key[:3] in optima:
+            expected = [] if flicker.in_span(gm_id) else ["pair"]
+            assert predicted.outside[index] == expected, point.label
+            assert gm_id > flicker.GM_ID_LOW, point.label
+        else:
+            assert not predicted.outside[index], point.label
+            assert flicker.GM_ID_LOW <= gm_id <= flicker.GM_ID_HIGH, point.label
+
+
+def test_model_puts_the_pair_at_its_own_vsb(predicted):
+    for index, point in enumerate(check_model.grid()):
+        if point.well_at_vdd:
+            assert 0.4 < predicted.vsb_v[index] < 1.2, point.label
+        else:
+            assert predicted.vsb_v[index] == 0.0, point.label
 
 
 def test_grid_holds_flicker_bound_small_pairs_and_thermal_bound_points(predicted):
@@ -287,25 +372,41 @@ def two_points(monkeypatch):
     return points
 
 
-@pytest.fixture
-def spoiled(monkeypatch, two_points):
-    """The model's figure of the first point at 50 kHz raised by 2.5 dB."""
+def spoil(monkeypatch, index, column):
+    """The model's figure of one point at one frequency raised by 2.5 dB."""
     real = check_model.predict
 
     def predict(noise_model, points):
         result = real(noise_model, points)
-        result.amplifier_pa[0, 0] *= 10 ** (2.5 / 20)
+        result.amplifier_pa[index, column] *= 10 ** (2.5 / 20)
         return result
 
     monkeypatch.setattr(check_model, "predict", predict)
+
+
+def compared_db(tmp_path, w_um, well, freq):
+    """Model over ngspice of one point as the run wrote it to results.csv."""
+    with (tmp_path / "work" / "results.csv").open() as stream:
+        rows = [row for row in csv.DictReader(stream)
+                if (float(row["w_um"]), row["well"], row["freq"]) == (w_um, well, freq)]
+    assert len(rows) == 1
+    return float(rows[0]["diff_db"])
+
+
+@pytest.fixture
+def spoiled(monkeypatch, two_points):
+    """The first point at 50 kHz raised by 2.5 dB."""
+    spoil(monkeypatch, 0, 0)
     return two_points
 
 
 def test_a_spoiled_point_fails_the_run(tmp_path, capsys, spoiled):
     assert check(tmp_path) == 1
     out = capsys.readouterr().out
+    figure = compared_db(tmp_path, 2.0, "source", "50kHz")
+    assert figure > check_model.LIMIT_DB
     assert "check-model: FAIL, 1 of 6 comparisons more than 2 dB off and not listed" in out
-    assert "W=2um L=0.4um I=3.5uA at 50kHz +2.6" in out
+    assert f"W=2um L=0.4um I=3.5uA at 50kHz {figure:+.2f} dB" in out
 
 
 def test_the_spoiled_point_passes_once_listed(tmp_path, capsys, spoiled):
@@ -313,8 +414,57 @@ def test_the_spoiled_point_passes_once_listed(tmp_path, capsys, spoiled):
     path = pending(tmp_path, f"{check_model.PENDING_KEY}    model off by {listing}")
     assert check(tmp_path, path) == 0
     out = capsys.readouterr().out
-    assert "check-model: listed miss [miss W=2um L=0.4um I=3.5uA f=50kHz +2.6" in out
+    figure = compared_db(tmp_path, 2.0, "source", "50kHz")
+    assert f"check-model: listed miss [miss W=2um L=0.4um I=3.5uA f=50kHz {figure:+.2f}dB]" in out
     assert "check-model: PASS" in out
+
+
+@pytest.fixture
+def well_points(monkeypatch):
+    """The most flicker-bound point with the bulk on its source, and the
+    400/1.0 um pair with its well at vdd, raised by 2.5 dB at 5 MHz."""
+    points = [point for point in check_model.grid()
+              if point.key in ((2.0, 0.4, 3.5, False), (400.0, 1.0, 54.0, True))]
+    assert len(points) == 2
+    monkeypatch.setattr(check_model, "grid", lambda: points)
+    spoil(monkeypatch, 1, 2)
+    return points
+
+
+def test_a_spoiled_point_with_the_well_at_vdd_fails_the_run(tmp_path, capsys, well_points):
+    assert check(tmp_path) == 1
+    out = capsys.readouterr().out
+    figure = compared_db(tmp_path, 400.0, "vdd", "5MHz")
+    assert figure > check_model.LIMIT_DB
+    assert "1 with the pair's bulk on its source and 1 with its well at vdd" in out
+    assert f"W=400um L=1um I=54uA well=vdd at 5MHz {figure:+.2f} dB" in out
+    assert "check-model: worst at   5MHz with the well at vdd: " in out
+
+    # Listed on the source, the point still fails
+    listing = "[miss W=400um L=1um I=54uA f=5MHz +2.50dB]"
+    path = pending(tmp_path, f"{check_model.PENDING_KEY}    model off by {listing}")
+    assert check(tmp_path, path) == 1
+    out = capsys.readouterr().out
+    assert f"listed misses not on the grid: {listing}" in out
+
+
+def test_the_spoiled_well_point_passes_once_listed(tmp_path, capsys, well_points):
+    listing = "[miss W=400um L=1um I=54uA well=vdd f=5MHz +2.50dB]"
+    path = pending(tmp_path, f"{check_model.PENDING_KEY}    model off by {listing}")
+    assert check(tmp_path, path) == 0
+    out = capsys.readouterr().out
+    figure = compared_db(tmp_path, 400.0, "vdd", "5MHz")
+    assert (f"check-model: listed miss [miss W=400um L=1um I=54uA well=vdd f=5MHz "
+            f"{figure:+.2f}dB]") in out
+    assert "check-model: PASS" in out
+
+    # The bench ran with the pair's well at vdd, at the model's V_SB
+    with (tmp_path / "work" / "results.csv").open() as stream:
+        rows = {row["well"]: row for row in csv.DictReader(stream)}
+    assert float(rows["source"]["bench_vsb_v"]) == 0.0
+    assert float(rows["vdd"]["bench_vsb_v"]) == pytest.approx(float(rows["vdd"]["vsb_v"]),
+                                                              abs=0.01)
+    assert "well at vdd" in (tmp_path / "work" / "point_001" / "run.sp").read_text()
 
 
 def test_a_garbled_listing_fails_the_run(tmp_path, capsys, two_points):

@@ -23,21 +23,27 @@ FIT    = TABLES / "flicker_fit.json"
 KT         = 1.380649e-23 * 300.15    # tt, 27 C
 FREQUENCIES = (50e3, 500e3, 5e6)
 
-# Every length lies between two of the tables' lengths
+# The points met by hand and with the bench's first form have the pair's
+# bulk on its source, V_SB = 0. Every length lies between two of the
+# tables' lengths.
 HAND = model.Design(pair_w_um=20.0, pair_l_um=1.2, pair_i_a=10e-6,
-                    mirror_w_um=40.0, mirror_l_um=3.0, tail_w_um=70.0, tail_l_um=1.7)
+                    mirror_w_um=40.0, mirror_l_um=3.0, tail_w_um=70.0, tail_l_um=1.7,
+                    pair_well_at_vdd=False)
 # W = 5 um, L = 1 um, 1.05 uA of the grid of check-model, with its loads
 GRID_POINT = next(point.design for point in check_model.grid()
-                  if (point.w_um, point.l_um, point.i_ua) == (5.0, 1.0, 1.05))
+                  if point.key == (5.0, 1.0, 1.05, False))
+# The block's first cut, with the pair's well at vdd
 FIRST_CUT = model.Design(pair_w_um=400.0, pair_l_um=1.0, pair_i_a=50e-6,
                          mirror_w_um=40.0, mirror_l_um=4.0, tail_w_um=70.0, tail_l_um=2.0)
 # A wide pair of 400 fingers, where the substrate network carries a third of
 # the noise at 500 kHz; every length lies between two of the tables' lengths
 WIDE = model.Design(pair_w_um=4000.0, pair_l_um=0.5, pair_i_a=400e-6,
-                    mirror_w_um=600.0, mirror_l_um=2.4, tail_w_um=1500.0, tail_l_um=1.2)
+                    mirror_w_um=600.0, mirror_l_um=2.4, tail_w_um=1500.0, tail_l_um=1.2,
+                    pair_well_at_vdd=False)
 # The largest optimum of the sizing, pair W/L/I 17507/0.4/700 uA
 OPTIMUM = model.Design(pair_w_um=17507.0, pair_l_um=0.4, pair_i_a=700e-6,
-                       mirror_w_um=1038.0, mirror_l_um=2.0, tail_w_um=3194.0, tail_l_um=1.0)
+                       mirror_w_um=1038.0, mirror_l_um=2.0, tail_w_um=3194.0, tail_l_um=1.0,
+                       pair_well_at_vdd=False)
 TABLE_W_UM = 10.0
 
 
@@ -501,7 +507,8 @@ CHANNEL_SOURCES = ("idid", "igig", "ididedge")
 
 # The largest pair of check-model's grid, where C_GG is three times C_DUT
 LONG_PAIR = model.Design(pair_w_um=3000.0, pair_l_um=4.0, pair_i_a=92e-6,
-                         mirror_w_um=136.0, mirror_l_um=2.0, tail_w_um=420.0, tail_l_um=1.0)
+                         mirror_w_um=136.0, mirror_l_um=2.0, tail_w_um=420.0, tail_l_um=1.0,
+                         pair_well_at_vdd=False)
 
 
 # At 5 MHz the long pair is near its f_T of 6.9 MHz, where the bench's
@@ -638,13 +645,154 @@ def test_pair_operating_point_meets_an_op_of_the_device(tt, tmp_path):
     assert figures["id_op"] == pytest.approx(current, rel=0.01)
 
     point = tt.operating_points(model.Design(w_um, l_um, figures["id_op"], 40.0, 4.0,
-                                             70.0, 2.0))["pair"]
+                                             70.0, 2.0, pair_well_at_vdd=False))["pair"]
     gm, cgg = float(point.gm_s), float(point.cgg_f)
     print(f"\npair op sg13_hv_pmos {w_um:g}/{l_um:g} um at {figures['id_op'] * 1e6:.4f} uA: "
           f"gm model {gm * 1e6:.4f} uS, ngspice {figures['gm_op'] * 1e6:.4f} uS; "
           f"C_GG model {cgg * 1e15:.4f} fF, ngspice {figures['cgg'] * 1e15:.4f} fF")
     assert gm == pytest.approx(figures["gm_op"], rel=0.03)
     assert cgg == pytest.approx(figures["cgg"], rel=0.03)
+
+
+def test_pair_at_its_own_vsb_meets_an_op_of_the_bench_with_the_well_at_vdd(tt, tmp_path):
+    design = model.Design.from_json(ROOT / "design" / "tia.json")
+    assert design.pair_well_at_vdd is True
+    figures = spice.run(pair_bench.deck(design, title="first cut"), pair_bench.figures(),
+                        tmp_path / "run", name="pair bench of the first cut, well at vdd")
+
+    # The model at M1's own current in the bench, whose V_SD is V_SG, near 1.0 V
+    point = tt.operating_points(dataclasses.replace(design, pair_i_a=figures["id_m1"]))["pair"]
+    bench_gm_id = figures["gm_m1"] / figures["id_m1"]
+    print(f"\nfirst cut, well at vdd, M1 at {figures['id_m1'] * 1e6:.4f} uA: gm/ID model "
+          f"{float(point.gm_id):.4f}, ngspice {bench_gm_id:.4f} 1/V; V_SB model "
+          f"{float(point.vsb_v):.4f}, ngspice {figures['vsb_m1']:.4f} V; V_SG model "
+          f"{float(point.vgs_v):.4f}, ngspice {figures['vsg_m1']:.4f} V")
+    assert float(point.gm_id) == pytest.approx(bench_gm_id, rel=0.01)
+    assert float(point.vsb_v) == pytest.approx(figures["vsb_m1"], abs=0.005)
+    assert float(point.vgs_v) == pytest.approx(figures["vsg_m1"], abs=0.005)
+
+
+# ----------------------------------------------------------------------------
+# The pair at its own V_SB
+# ----------------------------------------------------------------------------
+
+def hand_gm_id(table, l_um, density, vsb_v):
+    """gm/ID at a current density and |V_SB|, by brentq on DeviceTable.at."""
+    target = math.log(density)
+    reach = [gm_id for gm_id in tables.GM_ID_GRID if _reaches(table, gm_id, l_um, vsb_v)]
+    return brentq(lambda g: math.log(table.at("dc_id_w_a_um", g, l_um, vsb_v=vsb_v)) - target,
+                  reach[0], reach[-1], xtol=1e-12)
+
+
+def _reaches(table, gm_id, l_um, vsb_v):
+    try:
+        table.at("dc_id_w_a_um", gm_id, l_um, vsb_v=vsb_v)
+        return True
+    except tables.TableError:
+        return False
+
+
+def test_vsb_solve_meets_a_hand_root(tt):
+    table = tables.DeviceTable.load("sg13_hv_pmos", "tt", TABLES)
+    design = FIRST_CUT
+    density = design.pair_i_a / design.pair_w_um
+    supply = design.vdd_v - design.vref_v
+
+    def source_gate(vsb_v):
+        gm_id = hand_gm_id(table, design.pair_l_um, density, vsb_v)
+        return table.at("dc_vgs_v", gm_id, design.pair_l_um, vsb_v=vsb_v)
+
+    # The tables' own root, V_SB and V_SG read between swept V_SB at one gm/ID
+    root = brentq(lambda v: v + source_gate(v) - supply, table.vsb[0], table.vsb[-1],
+                  xtol=1e-12)
+
+    # The model's root, linear between the swept V_SB around it
+    excess = [v + source_gate(v) - supply for v in table.vsb]
+    lower = next(k for k in range(len(excess) - 1) if excess[k] <= 0 <= excess[k + 1])
+    share = excess[lower] / (excess[lower] - excess[lower + 1])
+    nodes = table.vsb[lower], table.vsb[lower + 1]
+    linear = nodes[0] + share * (nodes[1] - nodes[0])
+    gm_id = ((1 - share) * hand_gm_id(table, design.pair_l_um, density, nodes[0])
+             + share * hand_gm_id(table, design.pair_l_um, density, nodes[1]))
+
+    point = tt.operating_points(design)["pair"]
+    print(f"\nfirst cut, well at vdd: V_SB by brentq {root:.6f} V, linear between "
+          f"{nodes[0]:g} and {nodes[1]:g} V {linear:.6f} V, model {float(point.vsb_v):.6f} V; "
+          f"gm/ID at the brentq root {hand_gm_id(table, design.pair_l_um, density, root):.4f}, "
+          f"model {float(point.gm_id):.4f} 1/V")
+    assert float(point.vsb_v) == pytest.approx(linear, abs=1e-9)
+    assert float(point.gm_id) == pytest.approx(gm_id, rel=1e-9)
+    assert float(point.vsb_v) == pytest.approx(root, abs=1e-3)
+    assert float(point.gm_id) == pytest.approx(
+        hand_gm_id(table, design.pair_l_um, density, root), rel=1e-3)
+    assert float(point.vsb_v + point.vgs_v) == pytest.approx(supply, abs=1e-12)
+    assert 0.4 < float(point.vsb_v) < 0.8
+
+
+def test_vsb_is_zero_with_the_bulk_on_the_source(tt):
+    table = tables.DeviceTable.load("sg13_hv_pmos", "tt", TABLES)
+    flags = np.array([False, True])
+    point = tt.operating_points(dataclasses.replace(FIRST_CUT, pair_well_at_vdd=flags))["pair"]
+    alone = tt.lookups["sg13_hv_pmos"].point(FIRST_CUT.pair_w_um, FIRST_CUT.pair_l_um,
+                                             FIRST_CUT.pair_i_a)
+    assert point.vsb_v[0] == 0.0 and point.vsb_v[1] > 0.4
+    for field in ("gm_id", "vgs_v", "cgg_f", "gmb_s", "gamma", "cigid", "c_ig_f"):
+        assert getattr(point, field)[0] == pytest.approx(float(getattr(alone, field)),
+                                                         rel=1e-12), field
+    gm_id = float(point.gm_id[0])
+    assert float(point.vgs_v[0]) == pytest.approx(
+        table.at("dc_vgs_v", gm_id, FIRST_CUT.pair_l_um, vsb_v=0.0), rel=1e-9)
+
+    # The body effect raises V_SG and, at this current, gm/ID
+    assert point.vgs_v[1] > point.vgs_v[0] + 0.2
+    assert point.gm_id[1] > point.gm_id[0]
+
+
+def test_vsb_solve_broadcasts(tt):
+    widths = np.array([[100.0], [400.0]])
+    currents = np.array([10e-6, 50e-6, 200e-6])
+    design = dataclasses.replace(FIRST_CUT, pair_w_um=widths, pair_i_a=currents)
+    point = tt.operating_points(design)["pair"]
+    assert point.vsb_v.shape == (2, 3)
+    for row, width in enumerate(widths[:, 0]):
+        for column, current in enumerate(currents):
+            one = tt.operating_points(dataclasses.replace(
+                FIRST_CUT, pair_w_um=width, pair_i_a=current))["pair"]
+            for field in ("vsb_v", "vgs_v", "gm_id", "cgg_f", "gamma"):
+                assert getattr(point, field)[row, column] == pytest.approx(
+                    float(getattr(one, field)), rel=1e-12), field
+
+
+@pytest.mark.parametrize("vref_v, wanted", [(2.6, r"-0\.\d\d"), (0.3, r"1\.\d\d")],
+                         ids=["below_zero", "above_the_table"])
+def test_vsb_outside_the_table_is_nan_and_strict_refuses(tt, vref_v, wanted):
+    design = dataclasses.replace(HAND, pair_well_at_vdd=np.array([True, False]),
+                                 vref_v=vref_v)
+    noise = tt.noise(design, 50e3)
+    assert list(noise.op["M1"].in_tables) == [False, True]
+    assert list(noise.in_tables) == [False, True]
+    assert np.isnan(noise.op["M1"].vsb_v[0]) and noise.op["M1"].vsb_v[1] == 0.0
+    for device in model.DEVICES:
+        assert np.isnan(noise.parts[device][0]) and np.isfinite(noise.parts[device][1])
+    assert np.isnan(noise.amplifier_a2_hz[0]) and np.isnan(noise.total_a2_hz[0])
+    with pytest.raises(model.ModelError, match=rf"pair \(sg13_hv_pmos tt\) at W = 20 um, "
+                       rf"L = 1\.2 um, .*: the pair's V_SB would be {wanted} V, outside the "
+                       r"table's 0 to 1\.2 V"):
+        tt.noise(design, 50e3, strict=True)
+
+
+def test_pair_table_without_a_vsb_axis_fails(tmp_path):
+    shutil.copy(TABLES / "sg13_hv_nmos_tt.npz", tmp_path)
+    arrays = tables.read("sg13_hv_pmos", "tt", TABLES)
+    for key in (*tables.DC_KEYS, *tables.LENGTH_KEYS, "dc_vsb_v"):
+        arrays[key] = arrays[key][:1]
+    kept = arrays["noise_vsb_v"] == 0
+    for key in (*tables.NOISE_KEYS, "noise_svg_v2_hz"):
+        arrays[key] = arrays[key][kept]
+    tables.write(arrays, tables.path("sg13_hv_pmos", "tt", tmp_path))
+    tables.read("sg13_hv_pmos", "tt", tmp_path)
+    with pytest.raises(model.ModelError, match="holds V_SB = 0 alone"):
+        model.Model("tt", tmp_path, FIT)
 
 
 # ----------------------------------------------------------------------------
@@ -663,6 +811,34 @@ def test_look_up_meets_the_tables_forward_and_back(tt):
     assert found == pytest.approx(gm_ids, rel=1e-9)
     for l_um, gm_id, value in zip(lengths, gm_ids, density):
         assert value == pytest.approx(table.at("dc_id_w_a_um", gm_id, l_um), rel=1e-9)
+
+
+@pytest.mark.parametrize("vsb_v", [0.0, 0.8, 1.2])
+def test_pair_look_up_meets_the_tables_at_a_swept_vsb(tt, vsb_v):
+    table = tables.DeviceTable.load("sg13_hv_pmos", "tt", TABLES)
+    lookup = tt.swept["sg13_hv_pmos"][list(table.vsb).index(vsb_v)]
+    assert lookup.vsb_v == vsb_v
+    draw = np.random.default_rng(11)
+    lengths = np.exp(draw.uniform(np.log(0.4), np.log(8.0), 40))
+    gm_ids = draw.uniform(4.0, 22.0, 40)
+    density = lookup.density(lengths, gm_ids)
+    located = lookup.gm_id(lengths, density)
+    assert located[1].all()
+    assert located[0] == pytest.approx(gm_ids, rel=1e-9)
+    values, _ = lookup.values(lengths, located)
+    for index, (l_um, gm_id) in enumerate(zip(lengths, gm_ids)):
+        assert density[index] == pytest.approx(
+            table.at("dc_id_w_a_um", gm_id, l_um, vsb_v=vsb_v), rel=1e-9)
+        assert values["dc_vgs_v"][index] == pytest.approx(
+            table.at("dc_vgs_v", gm_id, l_um, vsb_v=vsb_v), rel=1e-9)
+        assert values["dc_cgg_f"][index] * 10.0 == pytest.approx(
+            table.at("dc_cgg_f", gm_id, l_um, vsb_v=vsb_v), rel=1e-9)
+
+
+def test_current_at_a_vsb_that_is_not_swept_fails(tt):
+    assert float(tt.current_a("pair", 10.0, 1.0, 12.0, vsb_v=0.8)) > 0
+    with pytest.raises(model.ModelError, match="V_SB = 0.5 V is not one of the swept"):
+        tt.current_a("pair", 10.0, 1.0, 12.0, vsb_v=0.5)
 
 
 def test_flicker_of_arrays_meets_the_fit_length_by_length(tt):
@@ -767,14 +943,18 @@ def test_strict_names_the_point_beyond_the_tables_in_either_order(tt, order):
     assert list(noise.in_tables) == [order[0] == 0, order[1] == 0]
 
 
+# The pair at V_SB = 0 reaches past gm/ID = 25 1/V at 0.4 um alone. The
+# mirror and the tail scale with the current, so that they stay in their tables.
 @pytest.mark.parametrize("edge", [flicker.GM_ID_LOW, flicker.GM_ID_HIGH])
 def test_flicker_span_ends_just_past_its_limit(tt, edge):
     outward = -1 if edge == flicker.GM_ID_LOW else 1
     limit = edge * (1 + outward * flicker.GM_ID_SLACK)
     for gm_id, expected in ((limit * (1 - outward * 1e-6), True),
                             (limit * (1 + outward * 1e-6), False)):
-        current = float(tt.current_a("pair", 20.0, 1.2, gm_id))
-        noise = tt.noise(dataclasses.replace(HAND, pair_i_a=current), 50e3)
+        current = float(tt.current_a("pair", 20.0, 0.4, gm_id))
+        noise = tt.noise(dataclasses.replace(HAND, pair_l_um=0.4, pair_i_a=current,
+                                             mirror_w_um=current / 1e-7,
+                                             tail_w_um=current / 1e-7), 50e3)
         assert float(noise.op["M1"].gm_id) == pytest.approx(gm_id, rel=1e-9)
         assert bool(noise.in_span["M1"]) is expected
         assert np.isfinite(noise.amplifier_a2_hz)
@@ -783,7 +963,9 @@ def test_flicker_span_ends_just_past_its_limit(tt, edge):
 def test_gamma_is_held_beyond_the_noise_points(tt):
     lookup = tt.lookups["sg13_hv_pmos"]
     table = tables.DeviceTable.load("sg13_hv_pmos", "tt", TABLES)
-    edge = 5.0
+    row = int(np.flatnonzero(lookup.lengths_um == 2.0)[0])
+    edge = float(lookup.gm_id_grid[lookup.gamma_low[row]])
+    assert edge < 5.0
     inside = lookup.point(10.0, 2.0, lookup.density(2.0, edge + 0.05) * 10.0)
     beyond = lookup.point(10.0, 2.0, lookup.density(2.0, edge - 0.5) * 10.0)
     assert not inside.gamma_held and beyond.gamma_held
@@ -798,10 +980,25 @@ def test_gamma_is_held_beyond_the_noise_points(tt):
 @pytest.mark.parametrize("field, value", [
     ("pair_w_um", 0.0), ("pair_l_um", -1.0), ("pair_i_a", 0.0), ("mirror_w_um", np.nan),
     ("tail_l_um", np.inf), ("r_f_ohm", 0.0), ("c_f_f", -1e-15), ("c_dut_f", -1e-15),
-    ("r_dut_ohm", 0.0), ("pair_w_um", "wide")])
+    ("r_dut_ohm", 0.0), ("pair_w_um", "wide"), ("vdd_v", 0.0), ("vdd_v", np.inf),
+    ("vref_v", np.nan), ("vref_v", -1.65), ("vdd_v", "high")])
 def test_a_bad_design_value_fails(tt, field, value):
     with pytest.raises(model.ModelError, match=field):
         tt.noise(dataclasses.replace(HAND, **{field: value}), 50e3)
+
+
+@pytest.mark.parametrize("value", [1, 0, 1.0, "vdd", None, np.array([1, 0]),
+                                   np.array(["True"])])
+def test_a_well_flag_that_is_not_boolean_fails(tt, value):
+    with pytest.raises(model.ModelError, match="pair_well_at_vdd .* not True or False"):
+        tt.noise(dataclasses.replace(HAND, pair_well_at_vdd=value), 50e3)
+
+
+@pytest.mark.parametrize("vdd_v, vref_v", [(1.0, 1.65), (1.65, 1.65),
+                                           (np.array([3.3, 1.5]), 1.65)])
+def test_a_supply_at_or_below_vref_fails(tt, vdd_v, vref_v):
+    with pytest.raises(model.ModelError, match="vdd_v holds a supply at or below vref_v"):
+        tt.noise(dataclasses.replace(FIRST_CUT, vdd_v=vdd_v, vref_v=vref_v), 50e3)
 
 
 def test_design_fields_that_do_not_broadcast_fail(tt):

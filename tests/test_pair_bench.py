@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_pair_bench.py   Deck of the bare pair bench, and one run of it
 # ----------------------------------------------------------------------------
+import dataclasses
 import re
 
 import numpy as np
@@ -8,8 +9,10 @@ import pytest
 
 from pownoise import model, pair_bench, spice
 
+# The bench's first form, the pair's bulks on their common source
 DESIGN = model.Design(pair_w_um=5.0, pair_l_um=1.0, pair_i_a=1.05e-6, mirror_w_um=3.0,
-                      mirror_l_um=2.0, tail_w_um=8.0, tail_l_um=2.0)
+                      mirror_l_um=2.0, tail_w_um=8.0, tail_l_um=2.0, pair_well_at_vdd=False)
+WELL   = dataclasses.replace(DESIGN, pair_well_at_vdd=True)
 
 
 def instance(deck, name):
@@ -31,6 +34,31 @@ def test_pair_bulks_sit_on_their_sources():
         assert source == bulk == "tail"
     assert instance(deck, "M1")[0][:2] == ["d1", "in"]
     assert instance(deck, "M2")[0][:2] == ["d2", "vref"]
+    assert deck.splitlines()[0].startswith("* pair bench, bulk on source: ")
+    assert "* Amplifier; the pair's bulks sit on their sources, so V_SB = 0" in deck
+    assert "let vsb_m1 = v(tail) - v(tail)" in deck
+
+
+def test_pair_bulks_sit_on_vdd_in_the_well_variant():
+    deck = pair_bench.deck(WELL)
+    for name in ("M1", "M2"):
+        (drain, gate, source, bulk), device, _ = instance(deck, name)
+        assert device == "sg13_hv_pmos"
+        assert (source, bulk) == ("tail", "vdd")
+    assert instance(deck, "MT")[0] == ["tail", "pbias", "vdd", "vdd"]
+    assert deck.splitlines()[0].startswith("* pair bench, well at vdd: ")
+    assert "* Amplifier; the pair's bulks sit on vdd with their NWell, as in the block" in deck
+    assert "let vsb_m1 = v(vdd) - v(tail)" in deck
+    assert "let vsg_m1 = v(tail) - v(in)" in deck
+
+
+def test_supplies_follow_the_design():
+    deck = pair_bench.deck(dataclasses.replace(DESIGN, vdd_v=3.0, vref_v=1.5))
+    assert re.search(r"^Vdd  vdd  0 3$", deck, re.MULTILINE)
+    assert re.search(r"^Vref vref 0 1\.5$", deck, re.MULTILINE)
+    default = pair_bench.deck(DESIGN)
+    assert re.search(r"^Vdd  vdd  0 3\.3$", default, re.MULTILINE)
+    assert re.search(r"^Vref vref 0 1\.65$", default, re.MULTILINE)
 
 
 def test_mirror_diode_is_on_m2s_side_and_tail_copies_its_reference():
@@ -67,6 +95,11 @@ def test_fingers_keep_within_the_kits_widest(width, fingers):
     ("mirror_w_um", 0.2, "mirror: sg13_hv_nmos: finger width 0.2 um outside"),
     ("pair_i_a", 0.0, "pair current 0 A is not positive"),
     ("tail_w_um", [8.0, 9.0], "design field tail_w_um is not one number"),
+    ("pair_well_at_vdd", 1, "design field pair_well_at_vdd is 1, not True or False"),
+    ("pair_well_at_vdd", "vdd", "design field pair_well_at_vdd is 'vdd', not True or False"),
+    ("pair_well_at_vdd", [True], "design field pair_well_at_vdd is [True], not True or False"),
+    ("vref_v", 3.5, "supplies vdd 3.3 V and vref 3.5 V do not keep vdd > vref > 0"),
+    ("vref_v", 0.0, "supplies vdd 3.3 V and vref 0 V do not keep vdd > vref > 0"),
 ])
 def test_a_design_outside_the_kit_is_refused(field, value, message):
     design = model.Design(**{**vars(DESIGN), field: value})
@@ -103,6 +136,20 @@ def test_run_prints_the_pairs_operating_point(bench_run):
     assert 8 < figures["gm_m1"] / figures["id_m1"] < 20
     assert 0.3 < figures["vsd_m1"] < 1.2
     assert figures["vsd_mt"] > 0.3
+    assert figures["vsb_m1"] == 0.0
+
+
+def test_run_with_the_well_at_vdd_prints_the_pairs_own_vsb(tmp_path, bench_run):
+    _, source = bench_run
+    figures = spice.run(pair_bench.deck(WELL), pair_bench.figures(), tmp_path,
+                        name="pair bench, well at vdd")
+    # The loop holds in at vref, so V_SB and V_SG of M1 share vdd - vref
+    assert figures["vsb_m1"] + figures["vsg_m1"] == pytest.approx(3.3 - 1.65, abs=0.01)
+    assert 0.3 < figures["vsb_m1"] < 1.2
+
+    # The body effect raises V_SG at the same current
+    assert figures["id_m1"] == pytest.approx(source["id_m1"], rel=0.01)
+    assert figures["vsg_m1"] > source["vsg_m1"] + 0.1
 
 
 def test_run_prints_the_amplifier_noise_in_pa(bench_run):

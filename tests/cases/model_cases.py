@@ -15,7 +15,8 @@ def lookup(reach, lengths_um=(1.0, 2.0)):
     """Look-up of two lengths; reach[row] = (first, last) node with a value.
 
     I_D/W is exp(-gm/ID) times the length's index plus one, C_GG per width
-    is 1 fF at every node, and gamma is 0.8 everywhere.
+    is 1 fF at every node, V_GS falls from 1.5 V by 50 mV per 1/V, and
+    gamma is 0.8 everywhere.
     """
     shape = (len(lengths_um), GRID.size)
     density = np.full(shape, np.nan)
@@ -23,6 +24,7 @@ def lookup(reach, lengths_um=(1.0, 2.0)):
         density[row, first:last + 1] = -GRID[first:last + 1] + np.log(row + 1.0)
     finite = np.isfinite(density)
     columns = {key: np.where(finite, np.log(1e-15), np.nan) for key in model.Lookup.COLUMNS}
+    columns["dc_vgs_v"] = np.where(finite, 1.5 - 0.05 * GRID, np.nan)
     return model.Lookup("sg13_hv_pmos", "tt", lengths_um, GRID, density, columns,
                         lengths_um, np.full(shape, 0.8))
 

@@ -97,7 +97,7 @@ The following table lists the Makefile targets that exist now.
 | `make tables` | runs `pownoise characterize` into build/tables/ and `pownoise plot` into build/plots/, on `WORKERS` ngspice runs at once (default: every core) |
 | `make figures` | writes doc/figures/{device}_tt.png from the tables |
 | `make bench-tables` | removes the tables, times `make tables` and prints the number of ngspice runs, the wall time and the load average; not a timed test |
-| `make fit` | fits KF, AF and EF to the device tables into build/tables/flicker_fit.json, with its report under build/flicker/; part of `make all`, and fails when a fit misses the held-out length of 2 um by more than 1 dB |
+| `make fit` | fits KF, its slope and curvature in gm/ID, AF and EF to the device tables into build/tables/flicker_fit.json, with its report under build/flicker/; part of `make all`, and fails when a fitted point, the held-out length of 2 um or a point above V_SB = 0 lies more than 1 dB off, or when a bias point lends the fit no frequency |
 | `make flicker` | makes the same fit and writes the committed report doc/flicker_fit.md and doc/figures/flicker_{device}.png |
 | `make bench-model` | times the noise model over 100,000 random design points at 50 kHz and prints design points per second; not a timed test |
 | `make check-model` | runs `pownoise check-model`, the model against the bare pair bench in ngspice over the fixed grid at tt, on `WORKERS` runs at once; fails when a point not listed in signoff/pending is more than 2 dB off, or when no point is flicker-bound (section 7) |
@@ -123,7 +123,7 @@ The margin bench finds the phase margin twice. It prints `ugf` (MHz) and `pm` (d
 
 ## 5 Device tables
 
-`pownoise characterize` sweeps one sg13_hv_nmos and one sg13_hv_pmos of W = 10 um alone at the five MOS corners and at ten lengths from the kit's minimum to 8 um. A DC run per length sweeps V_GS from 0 to 3.3 V at eight V_DS and saves I_D, gm, gmb, gds, C_GG, C_GS and C_GD. A noise run per length biases the device at gm/ID from 5 to 25 1/V, saves PSP's channel and induced gate noise of each bias point, and runs .noise from 10 Hz to 10 MHz. Each device and corner becomes build/tables/{device}_{corner}.npz, with I_D/W, gm/ID, the inversion coefficient of equation 5.18, f_T, C_GG per unit gate area and the gamma of equation 5.13 as derived columns. pownoise/tables.py reads the files, checks them and interpolates in gm/ID, L and V_DS at a named corner. `pownoise characterize --help` gives every option and limit.
+`pownoise characterize` sweeps one sg13_hv_nmos and one sg13_hv_pmos of W = 10 um alone at the five MOS corners and at ten lengths from the kit's minimum to 8 um. sg13_hv_pmos is swept at V_SB = 0, 0.4, 0.8 and 1.2 V as well, since the block's pair has its NWell at `vdd`, and sg13_hv_nmos at V_SB = 0. A DC run per V_SB and length sweeps V_GS from 0 to 3.3 V at eight V_DS and saves I_D, gm, gmb, gds, C_GG, C_GS and C_GD. A noise run per V_SB and length biases the device at gm/ID from 3 to 25 1/V, saves PSP's channel and induced gate noise of each bias point, and runs .noise from 1 Hz to 10 MHz. The plan is 500 ngspice runs. Each device and corner becomes build/tables/{device}_{corner}.npz, with I_D/W, gm/ID, the inversion coefficient of equation 5.18, f_T, C_GG per unit gate area and the gamma of equation 5.13 as derived columns. pownoise/tables.py reads the files, checks them and interpolates in gm/ID, L, V_DS and V_SB at a named corner. `pownoise characterize --help` gives every option and limit.
 
 doc/tables.md describes the sweeps, the keys of the files, the fits, the cross-checks against separate ngspice runs, the build time and the model's quirks, with a figure of each device at tt.
 
@@ -145,15 +145,15 @@ The following table lists the modules of the package.
 
 ## 6 Flicker fit
 
-`make fit` fits KF, AF and EF of equation 5.16 of "Ultra-low-noise readout circuits for magnetoresistive sensors", section 5.2.4, to the gate-referred flicker part of the device tables, for both devices at each of the five MOS corners. pownoise/flicker.py holds the fit and reads the tables through tables.py. The command writes the coefficients to build/tables/flicker_fit.json and the plots of every corner to build/plots/. `make flicker` writes the committed report, doc/flicker_fit.md, with one figure per device in doc/figures/.
+`make fit` fits the flicker noise of equation 5.16 of "Ultra-low-noise readout circuits for magnetoresistive sensors", section 5.2.4, to the gate-referred flicker part of the device tables, for both devices at each of the five MOS corners. pownoise/flicker.py holds the fit and reads the tables through tables.py. The command writes the coefficients to build/tables/flicker_fit.json and the plots of every corner to build/plots/. `make flicker` writes the committed report, doc/flicker_fit.md, with one figure per device in doc/figures/.
 
-The fit takes the bias points whose gm/ID lies from 7.5 to 20 1/V, where the input pair, the mirror and the tail are biased. A fit to the tables' whole span of 5 to 25 1/V misses the models by up to 1.9 dB at both ends. The fit kept lies up to 1.6 dB above the models at 5 1/V and up to 5.2 dB above them at 25 1/V, where the noise model extrapolates it, and the report gives those residuals. One set per device leaves points more than 1 dB off, so every device and corner has one set per length, interpolated in log L between lengths. The 2 um length is held out of the fit and meets it within 0.77 dB at every device and corner, against a limit of 1 dB. The coefficients hold for the tables' width of 10 um. At another width W the fitted PSD is multiplied by (10 um / W)^(AF - 1), so that flicker falls with gate area at a fixed current density, as in the kit's models.
+The models' flicker bows against equation 5.16, so ln KF is a quadratic in ln(gm/ID) at each length, with AF and EF per length, and the fit takes every bias point at V_SB = 0 from gm/ID 3 to 25 1/V, which covers a mirror in strong inversion as well as the pair and the tail. A fixed KF per length misses the tables by up to 2.8 dB, and one set over every length by up to 7.5 dB. The sets are interpolated in log L between lengths, and KF holds its value at 3 or 25 1/V beyond them. The 2 um length takes no part in the fit, nor do the sg13_hv_pmos points above V_SB = 0, and both are compared with it. In the `make flicker` run of this commit the fitted points lie within 0.11 dB, the 2 um length within 0.07 dB and the points above V_SB = 0 within 0.31 dB, against a limit of 1 dB for each. The coefficients hold for the tables' width of 10 um. At another width W the fitted PSD is multiplied by (10 um / W)^(AF - 1), so that flicker falls with gate area at a fixed current density, as in the kit's models, whatever AF is.
 
 ## 7 Noise model
 
-pownoise/model.py gives the input-referred current noise of the TIA at a design point: the amplifier's part, that of R_F and the part of each of M1, M2, ML1, ML2 and MT, thermal and flicker apart, following equations 5.3 to 5.19 of "Ultra-low-noise readout circuits for magnetoresistive sensors". The thermal part holds each device's substrate network and gate resistance for its own number of fingers, from the kit's model cards, and the pair's induced gate noise. `model.Model(corner)` loads the tables and the flicker fit of one corner, and `Model.noise(design, freq_hz)` takes a `model.Design` whose fields are numpy arrays, so whole grids are evaluated in one call (about 4e5 design points per second, `make bench-model`). Operating points come from the tables at |V_DS| = 1.0 V by an inverse look-up of the current density, and each result says whether each device lies in the tables and in the flicker fit's span of gm/ID. `build/venv/bin/python -m pownoise.model --design design/tia.json` prints the parts of a design file. doc/model.rst gives the equations, the look-up, what the model leaves out and its checks.
+pownoise/model.py gives the input-referred current noise of the TIA at a design point: the amplifier's part, that of R_F and the part of each of M1, M2, ML1, ML2 and MT, thermal and flicker apart, following equations 5.3 to 5.19 of "Ultra-low-noise readout circuits for magnetoresistive sensors". The thermal part holds each device's substrate network and gate resistance for its own number of fingers, from the kit's model cards, and the pair's induced gate noise. `model.Model(corner)` loads the tables and the flicker fit of one corner, and `Model.noise(design, freq_hz)` takes a `model.Design` whose fields are numpy arrays, so whole grids are evaluated in one call (about 1.3e5 design points per second, `make bench-model`). Operating points come from the tables at |V_DS| = 1.0 V by an inverse look-up of the current density. The mirror and the tail are read at V_SB = 0. The pair is read at its own V_SB, which `Design.pair_well_at_vdd` sets: with the pair's NWell at `vdd`, as in the block and by default, |V_SB| = vdd - vref - |V_SG| is solved between the swept V_SB of the tables, and with the bulk on the source V_SB = 0. Each result says whether each device lies in the tables and in the flicker fit's span of gm/ID, and a pair whose V_SB would fall outside the tables' 0 to 1.2 V is NaN, or refused with `strict=True`. `build/venv/bin/python -m pownoise.model --design design/tia.json` prints the parts of a design file. doc/model.rst gives the equations, the look-up, what the model leaves out and its checks.
 
-`make check-model` compares the model with ngspice runs of the bare pair bench (pownoise/pair_bench.py): the pair, the NMOS mirror and a PMOS tail as kit transistors, the pair's bulks on their common source, the tail's gate held by a filtered diode-connected copy, an ideal unity buffer before R_F, and R_F noiseless, so that the amplifier's own noise is compared. The grid holds pair widths of 2, 3, 5, 8 and 12 um, four currents at each of the lengths 0.4, 1.0 and 4.0 um, and the mirror and tail sized per length, all inside the flicker fit's gm/ID span, four large pairs from 400/1 to 3000/4 um whose gate capacitance reaches over twice C_DUT, and six optima, the pairs at which the present model and the model before it held the substrate resistances are least noisy at 100, 300 and 700 uA a side. Each point is compared at 50 kHz, 500 kHz and 5 MHz, and must lie within 2 dB unless the row pownoise:r1:model_vs_pair of signoff/pending lists it as `[miss W=2um L=0.4um I=1.6uA f=5MHz +2.31dB]`. The run also fails when no point has a modelled flicker part 6 dB above its thermal part at 50 kHz. Every point lies within 0.25 dB, and the fault flicker_dropped, which removes the flicker term from model.py, makes it fail. doc/model.rst, section 7, gives the bench, the grid and the results.
+`make check-model` compares the model with ngspice runs of the bare pair bench (pownoise/pair_bench.py): the pair, the NMOS mirror and a PMOS tail as kit transistors, the pair's bulks on their common source or, in the bench's second form, on `vdd`, the tail's gate held by a filtered diode-connected copy, an ideal unity buffer before R_F, and R_F noiseless, so that the amplifier's own noise is compared. The grid holds pair widths of 2, 3, 5, 8 and 12 um, four currents at each of the lengths 0.4, 1.0 and 4.0 um, and the mirror and tail sized per length, all inside the flicker fit's gm/ID span, four large pairs from 400/1 to 3000/4 um whose gate capacitance reaches over twice C_DUT, and six optima, the pairs at which the present model and the model before it held the substrate resistances are least noisy at 100, 300 and 700 uA a side, 70 points with the pair's bulk on its source. Ten points, one small pair per length, the large pairs and the present optima, are run again with the pair's well at `vdd`. Each point is compared at 50 kHz, 500 kHz and 5 MHz, and must lie within 2 dB unless the row pownoise:r1:model_vs_pair of signoff/pending lists it as `[miss W=2um L=0.4um I=1.6uA f=5MHz +2.31dB]`, or `[miss W=400um L=1um I=54uA well=vdd f=5MHz +2.31dB]` with the well at `vdd`. The run also fails when no point has a modelled flicker part 6 dB above its thermal part at 50 kHz. Every point with the bulk on the source lies within 0.25 dB, and every point with the well at `vdd` within 1.21 dB, the model reading low at the large pairs and the optima. The fault flicker_dropped, which removes the flicker term from model.py, makes it fail. doc/model.rst, section 7, gives the bench, the grid and the results.
 
 ## 8 Open items
 
