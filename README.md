@@ -147,7 +147,7 @@ The following table lists the modules of the package.
 
 `make fit` fits the flicker noise of equation 5.16 of "Ultra-low-noise readout circuits for magnetoresistive sensors", section 5.2.4, to the gate-referred flicker part of the device tables, for both devices at each of the five MOS corners. pownoise/flicker.py holds the fit and reads the tables through tables.py. The command writes the coefficients to build/tables/flicker_fit.json and the plots of every corner to build/plots/. `make flicker` writes the committed report, doc/flicker_fit.md, with one figure per device in doc/figures/.
 
-The models' flicker bows against equation 5.16, so ln KF is a quadratic in ln(gm/ID) at each length, with AF and EF per length, and the fit takes every bias point at V_SB = 0 from gm/ID 3 to 25 1/V, which covers a mirror in strong inversion as well as the pair and the tail. A fixed KF per length misses the tables by up to 2.8 dB, and one set over every length by up to 7.5 dB. The sets are interpolated in log L between lengths, and KF holds its value at 3 or 25 1/V beyond them. The 2 um length takes no part in the fit, nor do the sg13_hv_pmos points above V_SB = 0, and both are compared with it. In the `make flicker` run of this commit the fitted points lie within 0.11 dB, the 2 um length within 0.07 dB and the points above V_SB = 0 within 0.31 dB, against a limit of 1 dB for each. The coefficients hold for the tables' width of 10 um. At another width W the fitted PSD is multiplied by (10 um / W)^(AF - 1), so that flicker falls with gate area at a fixed current density, as in the kit's models, whatever AF is.
+The models' flicker bows against equation 5.16, so ln KF is a quadratic in ln(gm/ID) at each length, with AF and EF per length, and the fit takes every bias point at V_SB = 0 from gm/ID 3 to 25 1/V, which covers a mirror in strong inversion as well as the pair and the tail. A fixed KF per length misses the tables by up to 2.8 dB, and one set over every length by up to 7.5 dB. The sets are interpolated in log L between lengths, and KF holds its value at 3 or 25 1/V beyond them. The 2 um length takes no part in the fit, nor do the sg13_hv_pmos points above V_SB = 0, and both are compared with it. In the `make flicker` run of this commit the fitted points lie within 0.11 dB, the 2 um length within 0.07 dB and the points above V_SB = 0 within 0.31 dB, against a limit of 1 dB for each. At ss (85 C) no bias reaches 25 1/V, and sg13_hv_nmos ends at 22.5 1/V and sg13_hv_pmos at V_SB = 0 at 20 1/V, so the fit there ends where the tables do. The coefficients hold for the tables' width of 10 um. At another width W the fitted PSD is multiplied by (10 um / W)^(AF - 1), so that flicker falls with gate area at a fixed current density, as in the kit's models, whatever AF is.
 
 ## 7 Noise model
 
