@@ -33,13 +33,13 @@ The following table gives the devices of the model and the fields of ``model.Des
      - ``tail_w_um``, ``tail_l_um``
      - 2 ``pair_i_a``
 
-The passive fields and their defaults are ``r_f_ohm`` (100 kOhm), ``c_f_f`` (1.5 pF), ``c_dut_f`` (10 pF) and ``r_dut_ohm`` (infinite, no sensor resistance). Three more fields set the pair's V_SB. ``vdd_v`` (3.3 V) and ``vref_v`` (1.65 V) are the supply and the sensor bias, and ``pair_well_at_vdd`` is True where the pair's NWell and guard ring sit on ``vdd``, as in the block, and False where the pair's bulk sits on its common source. The flag is a boolean or an array of booleans, and the block's case is the default. ``Design.from_json`` reads the sizes from a design file such as design/tia.json and refuses one whose mirror and tail currents do not follow the pair's.
+The passive fields and their defaults are ``r_f_ohm`` (100 kOhm), ``c_f_f`` (1.5 pF), ``c_dut_f`` (10 pF) and ``r_dut_ohm`` (infinite, no sensor resistance). Three more fields set the pair's V_SB. ``vdd_v`` (3.3 V) and ``vref_v`` (1.65 V) are the supply and the sensor bias, and ``pair_well_at_vdd`` is True where the pair's NWell and guard ring sit on ``vdd``, as in the block, and False where the pair's bulk sits on its common source. The flag is a boolean or an array of booleans, and the block's case is the default. It sets the pair's V_SB (section 3.1) and its small-signal circuit (section 2.2). ``Design.from_json`` reads the sizes from a design file such as design/tia.json and refuses one whose mirror and tail currents do not follow the pair's.
 
 The model rests on these assumptions.
 
 - The OTA's gain is infinite. Its output current is then zero, and the output node follows whatever the loop needs.
 - Every device sits at \|V_DS\| = 1.0 V. The mirror and the tail have their bulks on their sources (V_SB = 0). The pair's operating point is read at its own V_SB, which is \|V_SB\| = vdd - vref - \|V_SG\| with the well at ``vdd`` and zero with the bulk on the source (section 3.1).
-- In the small-signal circuit the gate-bulk capacitance of M1 and M2 lies between the gate and the pair's common source, together with the gate-source capacitance, and g_mb acts only on the inner bulk's own noise. This is the circuit of the bulk on the source. With the well at ``vdd`` the model keeps it (section 4).
+- The pair's small-signal circuit follows ``pair_well_at_vdd`` at every design point. With the bulk on the source, the gate-bulk capacitance of M1 and M2 lies between the gate and the common source, together with the gate-source capacitance, and g_mb acts only on the inner bulk's own noise (section 2). With the well at ``vdd``, an AC ground, C_GB lies from each gate to ground, and each pair device drives the common source with g_m + g_mb (section 2.2).
 - Every device is drawn in the fewest fingers of at most 10 um (``kit.fingers``), as the pair bench draws it. The number of fingers sets the gate resistance and the substrate network of section 2.1.
 - The tail is an ideal current source for the pair's own noise, the mirror has no pole, and no device has output conductance.
 - Temperature is that of the corner (27 C at tt, 85 C at ss, -40 C at ff).
@@ -48,7 +48,7 @@ The model rests on these assumptions.
 2 Equations
 -----------
 
-The equations below are those of pownoise/model.py. f is the frequency, omega = 2 pi f, and k is Boltzmann's constant. Capacitances are those of M1 unless named otherwise, and M1 and M2 have the same operating point.
+The equations below are those of pownoise/model.py with the pair's bulk on its source. Section 2.2 gives those with its well at ``vdd``. f is the frequency, omega = 2 pi f, and k is Boltzmann's constant. Capacitances are those of M1 unless named otherwise, and M1 and M2 have the same operating point.
 
 ::
 
@@ -85,7 +85,7 @@ Equations (9) to (12) hold for the flicker part of (7) as written. Section 2.1 s
      - M1's drain is the output, so its C_GD lies across R_F and is added to C_F.
    * - 5, 6
      - 5.10
-     - The tail's current divides between the two channels (2 g_m1) and the two gate capacitances to the common source. Z holds C_GS and C_GB, as with the pair's bulk on its source (section 4).
+     - The tail's current divides between the two channels (2 g_m1) and the two gate capacitances to the common source. Z holds C_GS and C_GB, since the bulk sits on the common source.
    * - 7
      - 5.7 and 5.13
      - gamma comes from the tables' noise runs.
@@ -107,7 +107,34 @@ Equations (9) to (12) hold for the flicker part of (7) as written. Section 2.1 s
 
 ``Model.feedback_pole_hz(design)`` gives the closed-loop pole 1/(2 pi R_F C_F') of (3). At the first cut, with the pair's well at ``vdd``, it is 1015.3 kHz, and 1061 kHz without C_GD. The ac bench of the extracted block read a 3 dB bandwidth of 1014.5 kHz at tt in the ``signoff run signoff/tia.toml`` of .ci/run on a fresh clone of this branch.
 
-Equations (9) to (12) are exact for the small-signal circuit of section 1, which ``transfer`` of ``model.Noise`` gives per device as the input-referred PSD per V^2/Hz of gate-referred noise. tests/test_model.py builds that circuit in ngspice, with voltage-controlled current sources for g_m, an ideal unity buffer into R_F and a 1e12 ohm load at the output, and compares each device's transfer from an .ac run. The same deck holds the parts of section 2.1: each pair device has an inner gate behind a zero-volt source and an inner bulk, moved by g_mb and tied to the common source through another, and the correlated drain and gate currents of (17) and (18) drive it together. At the first cut (pair 400/1.0 um at 50 uA) and with a long pair (200/4.0 um at 5 uA), at 50 kHz and 5 MHz, the model and the run agree within 0.0001 dB, for ``transfer``, ``transfer_channel``, ``transfer_bulk`` and ``transfer_gate`` alike, except for the long pair at 5 MHz. There they miss by up to 0.008 dB (M2's bulk), because the run's gain at the output falls to about 100 where M1's C_GD loads it, while the model's gain is infinite. The figures are those that ``build/venv/bin/python -m pytest -s tests/test_model.py -k small_signal`` printed on the sources of this commit.
+Equations (9) to (12), and (24) and (25) of section 2.2, are exact for the small-signal circuit of section 1, which ``transfer`` of ``model.Noise`` gives per device as the input-referred PSD per V^2/Hz of gate-referred noise. tests/test_model.py builds that circuit in ngspice, with voltage-controlled current sources for g_m, an ideal unity buffer into R_F and a 1e12 ohm load at the output, and compares each device's transfer from an .ac run. The same deck holds the parts of section 2.1: each pair device has an inner gate behind a zero-volt source and an inner bulk, moved by g_mb and tied through another to the common source or, with the well at ``vdd``, to ground, and the correlated drain and gate currents of (17) and (18) drive it together. ``transfer``, ``transfer_channel``, ``transfer_bulk`` and ``transfer_gate`` of every device must meet the run within 0.02 dB at 50 kHz and 5 MHz. The following table gives the largest miss of any of them, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k "small_signal or other_form"`` printed it on the sources of this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 20 20
+
+   * - Pair's bulks
+     - Pair W / L (um), current
+     - 50 kHz (dB)
+     - 5 MHz (dB)
+   * - On the source
+     - 400 / 1.0, 50 uA (first cut)
+     - 0.00003
+     - 0.00007
+   * - On the source
+     - 200 / 4.0, 5 uA
+     - 0.00008
+     - 0.00774
+   * - Well at ``vdd``
+     - 20 / 1.2, 10 uA
+     - 0.00003
+     - 0.00004
+   * - Well at ``vdd``
+     - 11429 / 0.4, 700 uA (optimum)
+     - 0.00007
+     - 0.00012
+
+The long pair misses most at 5 MHz (M2's bulk), because the run's gain at the output falls to about 100 where M1's C_GD loads it, while the model's gain is infinite. Against the run of the other form, at the 700 uA optimum at 5 MHz, the tail's weight misses by 9.06 dB with the model's bulk on the source and by 7.36 dB with its well at ``vdd``, and M2's by 3.41 and 2.93 dB. That test requires a miss of more than 1 dB, so that the comparison tells the two forms apart.
 
 2.1 Substrate network, gate resistance and induced gate noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -128,7 +155,7 @@ The kit's PSP cards give every hv device a substrate network (rbulk from the cha
                    + 4kT R_G,M2 |Y_0|^2
     (19) S_i,w     = (S_ch,i + 4kT R_sub,i beta_i^2 + 4kT R_G,i) H_i      for ML1, ML2 and MT
 
-A_1 = Y_0 + Z/2 + K and A_2 = Y_0 + Z/2 - K are the brackets of (9) and (10), and H_i is the weight of (11) or (12). beta, C_GB = C_GG - C_GS - C_GD, c and C_ig are those of the pair, and L_f = L + L_VARO (1 + L_VARL 1 um / L). S_M1,w and S_M2,w replace the white part of (9) and (10), and S_i,w that of (11) and (12). The following table gives the source of each equation.
+A_1 = Y_0 + Z/2 + K and A_2 = Y_0 + Z/2 - K are the brackets of (9) and (10), and H_i is the weight of (11) or (12). With the pair's well at ``vdd`` they are those of section 2.2, which also gives the substrate and gate terms of (17) and (18) that change. beta, C_GB = C_GG - C_GS - C_GD, c and C_ig are those of the pair, and L_f = L + L_VARO (1 + L_VARL 1 um / L). S_M1,w and S_M2,w replace the white part of (9) and (10), and S_i,w that of (11) and (12). The following table gives the source of each equation.
 
 .. list-table::
    :header-rows: 1
@@ -195,6 +222,51 @@ tests/test_kit.py reads these values back from the cards, and meets ``kit.gate_o
 ``model.Noise`` gives ``parts_substrate`` and ``parts_gate``, the shares of ``parts_thermal`` that the substrate network and the gate resistance bring, and ``transfer_channel``, ``transfer_bulk`` and ``transfer_gate``, the weights of the channel's white noise, of the inner bulk's noise voltage and of the gate resistance's. ``transfer`` stays the weight of a drain noise current over g_m, which flicker noise has. ``gate_v2_hz`` gives each device's gate-referred white PSD with gate and bulk held, S_ch + 4kT R_sub beta^2 + 4kT R_G, which a .noise run of the device alone gives.
 
 
+2.2 The pair's well at vdd
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``pair_well_at_vdd`` True the bulks of M1 and M2 sit on ``vdd``, an AC ground. Each pair device's drain current is then g_m v_gs + g_mb v_bs with v_b = 0, so each drives the common source with g_m + g_mb, and C_GB lies from its gate to ground rather than to the common source. M1's C_GB loads the input beside Y_0, and M2's lies from ``vref`` to ground, where it carries no signal. The substrate network's noise drives the inner bulk against ``vdd``. Solving the small-signal circuit of section 1 with these changes, and with the same infinite gain, gives the following equations, where Y_0 is that of (4) and beta that of (13).
+
+::
+
+    (20) g_s       = g_m1 + g_mb1 = g_m1 (1 + beta),   lambda = g_mb1 / g_s = beta / (1 + beta)
+    (21) Y_G       = Y_0 + j omega C_GB
+    (22) Z         = j omega C_GS
+    (23) K         = Z / (2 (1 + Z/g_s))
+    (24) A_1       = Y_G + Z/2 + K
+         A_2       = Y_G + Z/2 - (1 - 2 lambda) K
+    (25) S_M1      = S_V,M1 |A_1|^2
+         S_M2      = S_V,M2 |A_2|^2
+         S_MLx     = S_V,ML (g_m,ML / g_m1)^2 |Y_G + Z/2 + lambda K|^2
+         S_MT      = S_V,MT (g_m,MT / g_m1)^2 |(1 - lambda) K|^2
+    (26) in (17)     4kT R_sub,M1 |beta A_1 + j omega C_GB|^2
+    (27) in (18)     4kT R_sub,M2 |beta A_2|^2   and   4kT R_G,M2 |Y_G + 2 lambda K|^2
+
+Equation (25) takes the place of (9) to (12), (26) that of M1's substrate term in (17), and (27) those of M2's substrate and gate terms in (18). The rest of (17) and (18) holds with the A_1 and A_2 of (24): M1's gate resistance keeps the weight \|Y_0 - j omega C_GD\|^2, and the induced gate noise the brackets of (17) and (18), with g_m1 as written. In both forms the mirror's bracket is (A_1 + A_2)/2 and the tail's (A_1 - A_2)/2. With g_mb = 0 and C_GB = 0 the equations of this section are those of the bulk on the source exactly. The following table gives the source of each equation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - No.
+     - Source
+     - Form in the model
+   * - 20
+     - The drain current with the bulk on AC ground, i_d = g_m v_gs + g_mb v_bs
+     - A move of the common source changes each pair device's current by g_s times it. beta comes from the tables' dc_gmb_s at the pair's own V_SB (section 3.1).
+   * - 21, 22, 23
+     - The node equations of the input and of the common source
+     - Only C_GS reaches the common source, and the tail's current divides between 2 g_s and the two C_GS. C_GB of M1 joins the input's admittance to ground.
+   * - 24, 25
+     - The output current set to zero, as for (9) to (12)
+     - M1's noise hardly moves the common source below f_T, so A_1 tends to G + j omega (C_DUT + C_F + C_GG), as in (9). M2's noise moves the common source by g_m1/g_s of the input's move, so below f_T M2 sees C_DUT + C_F + C_GD + C_GB + lambda C_GS, where (10) has C_DUT + C_F + C_GD, and the mirror C_DUT + C_F + C_GD + C_GB + (1 + lambda) C_GS/2. The tail's part at low frequency is S_In,MT (omega C_GS)^2 / (4 g_s^2), equation 5.11 with C_GS and g_s.
+   * - 26, 27
+     - The inner bulk's noise voltage against ``vdd``
+     - For M1 the drain current moves by g_mb v_b and the gate charge by C_GB v_b, and the charge now reaches the input whole, since the common source no longer moves with the bulk. For M2 it flows from ``vref`` to ground. The noise of M2's gate resistance moves M2's inner gate, which M1's gate follows, and the common source follows by (g_m1 + Z)/(g_s + Z) of it, so C_GB and g_mb add j omega C_GB + 2 lambda K to Y_0.
+
+``model.transfers`` evaluates the weights of both forms in one pass of whole arrays and takes, at each design point, the form that its ``pair_well_at_vdd`` names, so one call may mix the two. With the bulk on the source it computes the weights as the model did before it held the second form, and check-model's 70 points with the bulk on the source print the same figures (section 7.4). tests/test_model.py checks that the two forms give the same weights, within 1e-12, over a pair's operating point with g_mb and C_GB set to zero, and that either of them alone parts the forms by more than 0.1 dB. At the wide pair of section 6.2, g_mb alone moves M2's weight by up to 1.013 dB and the tail's by 3.294 dB, and C_GB alone by 1.346 and 4.849 dB, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k parts_the_forms`` printed them on the sources of this commit. It checks too that a design whose points mix both forms gives each point's parts as a design of that point alone does.
+
+
 3 Operating points
 ------------------
 
@@ -249,9 +321,9 @@ In the block the pair's NWell and guard ring sit on ``vdd``, while the loop hold
 
 ::
 
-    (20) |V_SB| = vdd - vref - |V_SG|(I_D/W, L, |V_SB|)
+    (28) |V_SB| = vdd - vref - |V_SG|(I_D/W, L, |V_SB|)
 
-and depends on itself through the body effect. The model solves (20) for every design point at once.
+and depends on itself through the body effect. The model solves (28) for every design point at once.
 
 1. At each swept V_SB_k the pair's look-up finds gm/ID at the pair's current density and reads \|V_SG\|_k there.
 2. g_k = V_SB_k + \|V_SG\|_k - (vdd - vref) rises with k, since \|V_SG\| rises with V_SB at a fixed current density. The model fails with ``model.ModelError`` where g does not rise. The root lies between the two neighbouring nodes where g changes sign, at the share g_k / (g_k - g_k+1) of the step, so V_SB is linear in g between them.
@@ -274,12 +346,11 @@ The model holds the circuit of "Ultra-low-noise readout circuits for magnetoresi
 
 - The cascodes MC1 and MC2 of the block's mirror and their noise.
 - The output stage. The bench has an ideal unity buffer, and the model's gain is infinite, so output conductance, the load at the output and the finite loop gain near crossover (about 10 MHz at the first cut) are not in it.
-- The mirror pole, near 50 MHz at the first cut, and the junction capacitances at the common source and at the drains.
+- The mirror pole, near 50 MHz at the first cut, and the junction capacitances at the common source and at the drains, among them, with the pair's well at ``vdd``, the junctions of the pair's sources to the well.
 - The substrate network's own capacitances. Section 2.1 takes it as a resistance that holds the inner bulk, so the bulk's capacitance to the gate, which begins to shunt it at the top of the band in long wide pairs, is left out. At 5 MHz the model's substrate part of M1 lies 1.7% above the bench's at the 700 uA optimum and 8% above it at the large pair of 3000/4.0 um.
 - The source and drain junction resistances (rjuns, rjund), the junctions' shot noise and the gate leakage's shot noise, each below 0.01% of the bench's noise in the breakdowns of section 6.
 - The induced gate noise of the mirror and the tail, whose gates sit on driven nodes, and any roll-off of PSP's induced gate noise, which the model takes as rising with omega at every frequency.
 - Fingers narrower than 10 um. The tables hold 10 um fingers, and a single finger of 5 um reads 0.74% more white noise in the model than in ngspice (section 6).
-- The pair's well at ``vdd`` in the small-signal circuit. The operating point is read at the pair's own V_SB (section 3.1), but equations (2) to (19) keep the circuit of the bulk on the source. With the well on ``vdd``, C_GB of M1 lies from the input to AC ground rather than to the common source, where it would add to the shaping of M2, the mirror and the tail, and the common source sees g_m + g_mb of each pair device rather than g_m. The points of check-model with the well at ``vdd`` read up to 1.21 dB below ngspice at the large pairs and 0.82 dB below it at the optima, against 0.25 dB with the bulk on the source (section 7.4).
 - \|V_DS\| other than 1.0 V. In the block the tail and the mirror sit at other drain voltages, and with the pair's well at ``vdd`` the tail's \|V_DS\| is the pair's V_SB.
 - The bias network (reference, R_B and the tail's gate), whose noise the bench filters with a large ideal capacitor.
 - The sensor's own thermal noise. ``rdut_a2_hz`` gives 4kT/R_DUT apart and it is not part of ``total_a2_hz``.
@@ -302,33 +373,33 @@ The following table gives each device's part at the first cut of design/tia.json
    * - M1, thermal (substrate, gate) and flicker
      - 0.0463 (0.0093, 0.0055), 0.0260
      - 0.1747 (0.0371, 0.0192), 0.0262
-     - 1.6930 (0.3615, 0.1855), 0.0674
+     - 1.6931 (0.3615, 0.1855), 0.0674
    * - M2, thermal (substrate, gate) and flicker
-     - 0.0459 (0.0091, 0.0055), 0.0257
-     - 0.1626 (0.0323, 0.0193), 0.0242
-     - 1.5681 (0.3120, 0.1865), 0.0619
+     - 0.0461 (0.0092, 0.0055), 0.0258
+     - 0.1692 (0.0337, 0.0201), 0.0252
+     - 1.6372 (0.3258, 0.1948), 0.0646
    * - ML1 and ML2 each, thermal (substrate, gate) and flicker
-     - 0.0277 (0.0033, 0.0031), 0.0320
-     - 0.1015 (0.0121, 0.0115), 0.0371
-     - 0.9817 (0.1173, 0.1110), 0.1136
+     - 0.0277 (0.0033, 0.0031), 0.0321
+     - 0.1035 (0.0124, 0.0117), 0.0379
+     - 1.0024 (0.1198, 0.1133), 0.1160
    * - MT, thermal (substrate, gate) and flicker
-     - 0.0006 (0.0001, 0.0000), 0.0006
-     - 0.0056 (0.0010, 0.0005), 0.0016
-     - 0.0564 (0.0099, 0.0048), 0.0042
+     - 0.0003 (0.0000, 0.0000), 0.0003
+     - 0.0029 (0.0005, 0.0002), 0.0008
+     - 0.0286 (0.0050, 0.0024), 0.0021
    * - Amplifier
-     - 0.0957
-     - 0.2857
-     - 2.7000
+     - 0.0960
+     - 0.2911
+     - 2.7556
    * - R_F
      - 0.4071
      - 0.4071
      - 0.4071
    * - Total
-     - 0.4182
-     - 0.4974
-     - 2.7306
+     - 0.4183
+     - 0.5005
+     - 2.7855
 
-M1 runs at V_SB = 0.673 V and \|V_SG\| = 0.977 V, at gm/ID = 15.6 1/V (IC 1.5) with g_m = 781 uS, C_GG = 1101 fF and C_GD = 67.5 fF. It has 40 fingers, g_mb/g_m = 0.385, C_GB = 309 fF, R_sub = 300 ohm, R_G = 15.9 ohm, cigid = 0.497 and C_ig = 560 fF. The amplifier's 0.0957 pA/rtHz at 50 kHz is 8.9 nV/rtHz at the input over \|Y\| = 1.08e-5 S. The substrate network carries 2.1%, 3.3% and 3.5% of the amplifier's noise at 50 kHz, 500 kHz and 5 MHz. With the pair's bulk on its source the same run gives an amplifier noise of 0.0989, 0.2983 and 2.8235 pA/rtHz, so reading the pair at its own V_SB lowers the amplifier's noise by 0.29, 0.38 and 0.39 dB, about a fifth of that in the substrate network's part.
+M1 runs at V_SB = 0.673 V and \|V_SG\| = 0.977 V, at gm/ID = 15.6 1/V (IC 1.5) with g_m = 781 uS, C_GG = 1101 fF and C_GD = 67.5 fF. It has 40 fingers, g_mb/g_m = 0.385, C_GB = 309 fF, R_sub = 300 ohm, R_G = 15.9 ohm, cigid = 0.497 and C_ig = 560 fF. The amplifier's 0.0960 pA/rtHz at 50 kHz is 8.9 nV/rtHz at the input over \|Y\| = 1.08e-5 S. The substrate network carries 2.1%, 3.3% and 3.5% of the amplifier's noise at 50 kHz, 500 kHz and 5 MHz. ``Model.noise`` of the same design with ``pair_well_at_vdd`` False, V_SB = 0 and the bulk on the source, gives an amplifier noise of 0.0989, 0.2983 and 2.8235 pA/rtHz, so the well at ``vdd`` lowers it by 0.26, 0.21 and 0.21 dB. The pair's own V_SB alone would lower it by 0.29, 0.38 and 0.39 dB. The small-signal circuit of section 2.2 gives back 0.02, 0.17 and 0.18 dB of that, most of it in M2 and the mirror, which C_GB now shapes, while the tail's part falls to half in pA/rtHz.
 
 A device's flicker over its thermal part depends on its length and gm/ID and not on its width, since at a fixed current density both scale with 1/W. For the pair at tt and 50 kHz, flicker is 9.1 dB above thermal at L = 0.5 um and gm/ID = 8 1/V, 1.9 dB at 1 um and -4.8 dB at 2 um, and it falls by 3.4 to 4.3 dB for every 4 1/V of gm/ID from 8 to 16 1/V. These figures hold for single 10 um fingers. In a wider device the substrate network and the gate resistance keep the thermal part from falling as 1/W, so flicker stands lower against it.
 
@@ -339,7 +410,7 @@ A device's flicker over its thermal part depends on its length and gm/ID and not
 6.1 Speed
 ~~~~~~~~~
 
-``make bench-model`` times ``Model.noise`` over 100,000 design points drawn at a fixed seed (pair W from 2 to 1000 um, L from 0.4 to 8 um, current from 1 to 300 uA, mirror and tail sizes spread as well) at 50 kHz, and prints the fastest of five calls. It is not a timed test. Every drawn pair has its well at ``vdd``, so every point goes through the V_SB solve of section 3.1. On the sources of this commit, on this machine of 8 cores shared with other work (load average 0.39, 0.59, 0.69 before the run), ``build/venv/bin/python -m pownoise.model --tables build/tables --fit build/tables/flicker_fit.json`` printed 770.9 ms, or 1.30e5 design points per second, against a goal of 1e5. The sources of commit b7b7c8f, which read the pair at V_SB = 0, printed 499.0 ms just before and 507.1 ms just after, so the solve costs about half again the time of the whole model. Two more pairs of runs gave 896.1 and 856.3 ms against 507.1 and 620.0 ms. 80.6% of the drawn points lie inside the tables, and the rest cost the same time and give NaN. Loading the tables and the fit takes 0.51 s, for the four look-ups of sg13_hv_pmos.
+``make bench-model`` times ``Model.noise`` over 100,000 design points drawn at a fixed seed (pair W from 2 to 1000 um, L from 0.4 to 8 um, current from 1 to 300 uA, mirror and tail sizes spread as well) at 50 kHz, and prints the fastest of five calls. It is not a timed test. Every drawn pair has its well at ``vdd``, so every point goes through the V_SB solve of section 3.1. On the sources of this commit, on this machine of 8 cores shared with other work (load average 0.73 to 0.81 before the runs), ``build/venv/bin/python -m pownoise.model --tables build/tables --fit build/tables/flicker_fit.json`` printed 788.8, 819.8 and 812.8 ms in three runs, or 1.27e5, 1.22e5 and 1.23e5 design points per second, against a goal of 1e5. The sources of commit b4ef44b, whose small-signal circuit held the bulk on the source alone, printed 822.3, 778.3 and 690.6 ms in runs taken between them, so the circuit of section 2.2 costs less than the spread of the runs. The sources of commit b7b7c8f, which read the pair at V_SB = 0, printed 499.0 and 507.1 ms beside 770.9 ms of those of commit b4ef44b, so the V_SB solve costs about half again the time of the whole model. 80.6% of the drawn points lie inside the tables, and the rest cost the same time and give NaN. Loading the tables and the fit takes 0.51 s, for the four look-ups of sg13_hv_pmos.
 
 6.2 Hand check
 ~~~~~~~~~~~~~~
@@ -389,9 +460,9 @@ tests/test_model.py computes three points by hand from ``tables.DeviceTable`` lo
 6.3 Laws
 ~~~~~~~~
 
-The same file holds the laws of section 2. R_F's part is exactly 4kT/R_F at 100 kOhm and 10 MOhm. Doubling C_DUT raises the parts of M1, M2 and the mirror at 5 MHz as \|Y\|^2 of (9) to (11) says, within 0.01 dB, and leaves the tail's part alone. At the first cut M1's transfer meets \|G + j omega (C_DUT + C_F + C_GG)\|^2 and M2's meets \|G + j omega (C_DUT + C_F + C_GD)\|^2 at 5 MHz within 0.02 dB, and with C_GG and C_GD exchanged both miss by more than 0.5 dB. The tail's part at 50 kHz meets equation 5.11 within 0.01 dB. With every KF set to zero only the thermal parts are left.
+The same file holds the laws of section 2. R_F's part is exactly 4kT/R_F at 100 kOhm and 10 MOhm. Doubling C_DUT raises the parts of M1, M2 and the mirror at 5 MHz as \|Y\|^2 of (9) to (11) says, within 0.01 dB, and leaves the tail's part alone. At the first cut with the pair's bulk on its source, M1's transfer meets \|G + j omega (C_DUT + C_F + C_GG)\|^2 and M2's meets \|G + j omega (C_DUT + C_F + C_GD)\|^2 at 5 MHz within 0.02 dB, and with C_GG and C_GD exchanged both miss by more than 0.5 dB. With its well at ``vdd`` M1's transfer meets the same \|Y\|^2, while M2's meets it with C_GD + C_GB + lambda C_GS and the mirror's with C_GD + C_GB + (1 + lambda) C_GS/2 in place of C_GG, within 0.02 dB, as section 2.2 gives them. M2's then lies more than 0.2 dB above the \|Y\|^2 with C_GD alone. The tail's part at 50 kHz meets equation 5.11 within 0.01 dB in both forms, with C_GG - C_GD and g_m1 on the source and C_GS and g_s at ``vdd``. With every KF set to zero only the thermal parts are left.
 
-The laws of section 2.1 are these. At the tables' own size, one finger of 10 um, each device's white noise is the tables' 4kT gamma/g_m exactly. At a fixed current density and L = 0.4 um the substrate network's gate-referred noise is the same from 10 um in one finger to 10,000 um in 1000, while its share of the white noise rises from under 1% to over 30%. The substrate network carries 3.0% to 5.0% of the amplifier's noise at the first cut and 36.4%, 62.6% and 64.5% at 50 kHz, 500 kHz and 5 MHz at the 700 uA optimum (pair 17507/0.4 um, mirror 1038/2 um, tail 3194/1 um), as ``pytest -s tests/test_model.py -k share_is_small`` printed them. There, at 5 MHz, C_GB raises M1's bulk weight to over twice that of g_mb alone, while M2's stays within 5% of it. The mirror's and the tail's bulk weights are beta^2 times their channel's. The induced gate noise lowers M1's channel weight at the wide pair of section 6.2 at every frequency, by over 3% at 500 kHz and 5 MHz and by less than the share cigid^2, and with cigid set to zero the channel weight is that of the drain current alone.
+The laws of section 2.1 are these. At the tables' own size, one finger of 10 um, each device's white noise is the tables' 4kT gamma/g_m exactly. At a fixed current density and L = 0.4 um the substrate network's gate-referred noise is the same from 10 um in one finger to 10,000 um in 1000, while its share of the white noise rises from under 1% to over 30%. The substrate network carries 2.1%, 3.3% and 3.5% of the amplifier's noise at 50 kHz, 500 kHz and 5 MHz at the first cut, with its well at ``vdd``, and 37.2%, 62.7% and 64.5% at the earlier 700 uA optimum (pair 17507/0.4 um, mirror 1038/2 um, tail 3194/1 um) with the bulk on the source, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k share_is_small`` printed them on the sources of this commit. There, at 5 MHz, C_GB raises M1's bulk weight to over twice that of g_mb alone, while M2's stays within 5% of it. The mirror's and the tail's bulk weights are beta^2 times their channel's. The induced gate noise lowers M1's channel weight at the wide pair of section 6.2 at every frequency, by over 3% at 500 kHz and 5 MHz and by less than the share cigid^2, and with cigid set to zero the channel weight is that of the drain current alone.
 
 6.4 Single devices in ngspice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -698,7 +769,7 @@ The optima are the pairs at which the model is least noisy at 50 kHz for 100, 30
      - 23.3
      - earlier model
 
-The points with the pair's well at ``vdd`` run on the bench's second form, and the model reads each pair at its own V_SB (section 3.1). They are one small pair per length, 5 um wide at the third of that length's currents, the four large pairs and the three present optima, each with the mirror and tail it has with the bulk on the source. The following table gives the pair's V_SB and gm/ID in the model and in the bench, and the model's gm/ID with the bulk on the source, from the run of section 7.4.
+The points with the pair's well at ``vdd`` run on the bench's second form, and the model reads each pair at its own V_SB (section 3.1) and in the small-signal circuit of section 2.2. They are one small pair per length, 5 um wide at the third of that length's currents, the four large pairs and the three present optima, each with the mirror and tail it has with the bulk on the source. The following table gives the pair's V_SB and gm/ID in the model and in the bench, and the model's gm/ID with the bulk on the source, from the run of section 7.4.
 
 .. list-table::
    :header-rows: 1
@@ -801,7 +872,7 @@ A point that misses is never dropped from the grid or swapped for another. Eithe
 7.4 Results
 ~~~~~~~~~~~
 
-The following table gives the differences of the model from ngspice at each frequency over the 70 points with the pair's bulk on its source, as ``build/venv/bin/python -m pownoise check-model --tables build/tables --fit build/tables/flicker_fit.json --workers 4`` printed them on the sources of this commit, with a work folder of its own (240 comparisons in 3.1 s). No point misses, and the row lists no miss.
+The following table gives the differences of the model from ngspice at each frequency over the 70 points with the pair's bulk on its source, as ``build/venv/bin/python -m pownoise check-model --tables build/tables --fit build/tables/flicker_fit.json --workers 4`` printed them on the sources of this commit, with a work folder of its own (240 comparisons in 3.7 s). No point misses, and the row lists no miss.
 
 .. list-table::
    :header-rows: 1
@@ -828,56 +899,56 @@ The following table gives the differences of the model from ngspice at each freq
      - +0.02 to +0.06
      - +0.25 dB at 3000/4 um, 92 uA
 
-The following table gives the same run's differences at the ten points with the pair's well at ``vdd``. None misses. The model reads low at the large pairs and the optima, and most at the top of the band, where C_GB, which the model keeps at the common source (section 4), shapes M2 and the mirror in the bench.
+The following table gives the same run's differences at the ten points with the pair's well at ``vdd``, each after those of the same command on the sources of commit b4ef44b, whose model kept the small-signal circuit of the bulk on the source at every point. None misses in either run. Before, the model read low at the large pairs and the optima, by up to 1.21 dB, and most at the top of the band, where C_GB shapes M2 and the mirror. With the circuit of section 2.2 the worst is +0.20 dB, at the 3000/4 um pair at 5 MHz, which reads +0.25 dB with its bulk on the source, near its f_T.
 
 .. list-table::
    :header-rows: 1
    :widths: 28 18 18 18
 
    * - Pair W / L (um), current
-     - 50 kHz (dB)
-     - 500 kHz (dB)
-     - 5 MHz (dB)
+     - 50 kHz, before and after (dB)
+     - 500 kHz, before and after (dB)
+     - 5 MHz, before and after (dB)
    * - 5 / 0.4, 2.7 uA
-     - -0.07
-     - +0.02
-     - +0.04
+     - -0.07, -0.07
+     - +0.02, +0.02
+     - +0.04, +0.04
    * - 5 / 1.0, 1.05 uA
-     - -0.01
-     - +0.02
-     - +0.02
+     - -0.01, -0.01
+     - +0.02, +0.02
+     - +0.02, +0.02
    * - 5 / 4.0, 0.3 uA
-     - -0.03
-     - -0.01
-     - +0.06
+     - -0.03, -0.02
+     - -0.01, +0.00
+     - +0.06, +0.07
    * - 400 / 1.0, 54 uA
-     - -0.03
-     - -0.16
-     - -0.17
+     - -0.03, -0.01
+     - -0.16, +0.00
+     - -0.17, +0.00
    * - 1000 / 2.0, 64 uA
-     - -0.12
-     - -0.61
-     - -0.63
+     - -0.12, +0.00
+     - -0.61, +0.01
+     - -0.63, +0.02
    * - 2000 / 4.0, 122 uA
-     - -0.47
-     - -1.00
-     - -1.01
+     - -0.47, +0.01
+     - -1.00, +0.02
+     - -1.01, +0.10
    * - 3000 / 4.0, 92 uA
-     - -0.68
-     - -1.14
-     - -1.21
+     - -0.68, +0.01
+     - -1.14, +0.02
+     - -1.21, +0.20
    * - 7506 / 0.4, 100 uA
-     - -0.19
-     - -0.76
-     - -0.77
+     - -0.19, -0.02
+     - -0.76, +0.03
+     - -0.77, +0.03
    * - 9777 / 0.4, 300 uA
-     - -0.26
-     - -0.82
-     - -0.82
+     - -0.26, -0.03
+     - -0.82, +0.01
+     - -0.82, +0.02
    * - 11429 / 0.4, 700 uA
-     - -0.29
-     - -0.79
-     - -0.78
+     - -0.29, -0.03
+     - -0.79, +0.00
+     - -0.78, +0.02
 
 Among the small pairs the worst point is the shortest and most strongly inverted pair (W = 2 um, L = 0.4 um, 3.5 uA), where M1's V_SD is furthest below the tables' 1.0 V. The 3000/4 um pair at 5 MHz lies near its f_T of 6.9 MHz, where ngspice's channel noise of M1 falls below the model's. Before the model held the substrate resistances and the gate's own noise, the large pairs read 0.2 to 0.4 dB below ngspice and the earlier optima up to 2.35 dB below at 50 kHz and 4.96 dB below at 5 MHz. An ngspice breakdown of the bench's noise by device and source at the 700 uA earlier optimum puts M1's substrate noise (rbulk and rwell) at 24.8% of the total at 50 kHz and 53.6% at 500 kHz, against 2.5% at the first cut (400/1.0 um, 50 uA) at 500 kHz.
 
@@ -953,4 +1024,4 @@ The fault flicker_dropped (tests/faults/flicker_dropped.patch) sets every device
 7.7 What the grid does not test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The comparison is made on the amplifier's total, in which M1 and M2 carry the same gate-referred noise. A model that exchanged the shaping of M1 by C_GG and of M2 by C_GD would therefore give the same total and pass, so that exchange is tested per device against the small-signal circuit in tests/test_model.py (section 2). A model that shaped M1 by C_GD as well, and so left C_GG out, moves the large pairs by up to 3.0 dB at 500 kHz and would fail (tests/test_check_model.py). The tail's part stays below 0.5 dB of the amplifier's noise even at the large pairs, so a tail term left out would move no point past 2 dB, and equation (12) is tested against the small-signal circuit alone. The points with the pair's well at ``vdd`` test the pair's own V_SB in the operating point, while the small-signal circuit of the model stays that of the bulk on the source (section 4), so the 2 dB limit alone stands between that circuit and the bench's there. The grid is run at tt alone. Before the model held the substrate resistances, the design review found the 64 small and large pairs within 0.48 dB at ss, ff, sf and fs too, in runs that are not part of check-model.
+The comparison is made on the amplifier's total, in which M1 and M2 carry the same gate-referred noise. A model that exchanged the shaping of M1 by C_GG and of M2 by C_GD would therefore give the same total and pass, so that exchange is tested per device against the small-signal circuit in tests/test_model.py (section 2). A model that shaped M1 by C_GD as well, and so left C_GG out, moves the large pairs by up to 3.0 dB at 500 kHz and would fail (tests/test_check_model.py). The tail's part stays below 0.5 dB of the amplifier's noise even at the large pairs, so a tail term left out would move no point past 2 dB, and equation (12) is tested against the small-signal circuit alone. The points with the pair's well at ``vdd`` test the pair's own V_SB in the operating point and the small-signal circuit of section 2.2 on the amplifier's total. That circuit is tested per device against its own run in ngspice (section 2), which the other form misses by up to 9 dB. check-model alone would pass the wrong form, since the circuit of the bulk on the source read the well points at most 1.21 dB low, inside the 2 dB limit. The grid is run at tt alone. Before the model held the substrate resistances, the design review found the 64 small and large pairs within 0.48 dB at ss, ff, sf and fs too, in runs that are not part of check-model.

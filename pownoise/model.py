@@ -51,7 +51,8 @@ class Design:
     carries pair_i_a and the tail 2 pair_i_a. pair_well_at_vdd is True where
     the pair's NWell and guard ring sit on vdd, as in the block, so that its
     |V_SB| is vdd_v - vref_v - |V_SG|, and False where its bulk sits on the
-    common source, so that V_SB = 0.
+    common source, so that V_SB = 0. It sets the small-signal circuit of the
+    pair's bulks as well.
     """
     pair_w_um:        object
     pair_l_um:        object
@@ -504,6 +505,76 @@ class Noise:
         return {device: self.op[device].in_span for device in DEVICES}
 
 
+def transfers(values, freq, pair, mirror, tail):
+    """Weights of each device's noise at the input, per DEVICES.
+
+    Returns (transfer, transfer_channel, transfer_bulk, transfer_gate) as
+    Noise holds them. values are Design.arrays(), whose pair_well_at_vdd
+    chooses the pair's small-signal circuit point by point, with the bulks
+    of M1 and M2 on their common source or on vdd.
+    """
+    well = values["pair_well_at_vdd"]
+    omega = 2 * np.pi * freq
+
+    # Admittances at the inverting input. With the well at vdd, M1's C_GB
+    # lies from the input to ground.
+    conductance = 1 / values["r_f_ohm"] + 1 / values["r_dut_ohm"]
+    shunt = values["c_dut_f"] + values["c_f_f"] + pair.cgd_f
+    outer = conductance + 1j * omega * shunt
+    coupling = 1j * omega * pair.cgb_f
+    grounded = outer + np.where(well, coupling, 0)
+
+    # Common source. With the well at vdd only C_GS reaches it, and each
+    # device drives it with gm + gmb, so body is gmb's part of the division.
+    beta = pair.gmb_s / pair.gm_s
+    gate_node = 1j * omega * np.where(well, pair.cgs_f, pair.cgg_f - pair.cgd_f)
+    drive = np.where(well, pair.gm_s + pair.gmb_s, pair.gm_s)
+    division = gate_node / (2 * (1 + gate_node / drive))
+    body = np.where(well, pair.gmb_s / drive, 0.0) * division
+
+    first = grounded + gate_node / 2 + division
+    second = grounded + gate_node / 2 - division + 2 * body
+    mirror_gain = np.square(mirror.gm_s / pair.gm_s)
+    transfer = {
+        "M1":  np.abs(first) ** 2,
+        "M2":  np.abs(second) ** 2,
+        "ML1": np.abs(grounded + gate_node / 2 + body) ** 2 * mirror_gain,
+        "MT":  np.abs(division - body) ** 2 * np.square(tail.gm_s / pair.gm_s),
+    }
+    transfer["ML2"] = transfer["ML1"]
+    transfer = {device: transfer[device] for device in DEVICES}
+
+    # The share cigid^2 of the pair's channel noise comes with a gate
+    # current j omega C_ig i_dc / gm, which M1 draws from the input
+    correlated = np.square(pair.cigid)
+    induced = 1j * omega * pair.c_ig_f
+    transfer_channel = dict(transfer)
+    transfer_channel["M1"] = ((1 - correlated) * transfer["M1"] + correlated * np.abs(
+        first - induced * (1 + second / (2 * pair.gm_s))) ** 2)
+    transfer_channel["M2"] = ((1 - correlated) * transfer["M2"] + correlated * np.abs(
+        second - induced * first / (2 * pair.gm_s)) ** 2)
+
+    # The pair's inner bulk moves the drain through gmb and the gate through
+    # C_GB. With the well at vdd the bulk noise drives C_GB against ground,
+    # so M1's reaches the input whole and M2's flows from vref to ground.
+    # M1's gate resistance lies outside its capacitances, and the mirror's
+    # and tail's gates sit on driven nodes.
+    share = np.where(well, 0.0, division / pair.gm_s)
+    transfer_bulk = {
+        "M1":  np.abs(beta * first + coupling * (1 - share)) ** 2,
+        "M2":  np.abs(beta * second + coupling * share) ** 2,
+        "ML1": transfer["ML1"] * np.square(mirror.gmb_s / mirror.gm_s),
+        "ML2": transfer["ML2"] * np.square(mirror.gmb_s / mirror.gm_s),
+        "MT":  transfer["MT"] * np.square(tail.gmb_s / tail.gm_s),
+    }
+    transfer_gate = {
+        "M1":  np.abs(outer - 1j * omega * pair.cgd_f) ** 2,
+        "M2":  np.abs(grounded + 2 * body) ** 2,
+        "ML1": transfer["ML1"], "ML2": transfer["ML2"], "MT": transfer["MT"],
+    }
+    return transfer, transfer_channel, transfer_bulk, transfer_gate
+
+
 def pa_rthz(a2_hz):
     """A^2/Hz as pA/rtHz."""
     return np.sqrt(a2_hz) * 1e12
@@ -663,54 +734,8 @@ class Model:
             flick[role] = self.fits[point.device].psd(point.l_um, point.w_um, point.id_a,
                                                       point.gm_s, freq)
 
-        # Admittances at the inverting input
-        omega = 2 * np.pi * freq
-        conductance = 1 / values["r_f_ohm"] + 1 / values["r_dut_ohm"]
-        shunt = values["c_dut_f"] + values["c_f_f"] + pair.cgd_f
-        outer = conductance + 1j * omega * shunt
-        gate_node = 1j * omega * (pair.cgg_f - pair.cgd_f)
-        division = gate_node / (2 * (1 + gate_node / pair.gm_s))
-
-        first = outer + gate_node / 2 + division
-        second = outer + gate_node / 2 - division
-        mirror_gain = np.square(mirror.gm_s / pair.gm_s)
-        transfer = {
-            "M1":  np.abs(first) ** 2,
-            "M2":  np.abs(second) ** 2,
-            "ML1": np.abs(outer + gate_node / 2) ** 2 * mirror_gain,
-            "MT":  np.abs(division) ** 2 * np.square(tail.gm_s / pair.gm_s),
-        }
-        transfer["ML2"] = transfer["ML1"]
-        transfer = {device: transfer[device] for device in DEVICES}
-
-        # The share cigid^2 of the pair's channel noise comes with a gate
-        # current j omega C_ig i_dc / gm, which M1 draws from the input
-        correlated = np.square(pair.cigid)
-        induced = 1j * omega * pair.c_ig_f
-        transfer_channel = dict(transfer)
-        transfer_channel["M1"] = ((1 - correlated) * transfer["M1"] + correlated * np.abs(
-            first - induced * (1 + second / (2 * pair.gm_s))) ** 2)
-        transfer_channel["M2"] = ((1 - correlated) * transfer["M2"] + correlated * np.abs(
-            second - induced * first / (2 * pair.gm_s)) ** 2)
-
-        # The pair's inner bulk moves the input through C_GB as well as the
-        # drain through gmb. M1's gate resistance lies outside its
-        # capacitances, and the mirror's and tail's gates sit on driven nodes.
-        beta = pair.gmb_s / pair.gm_s
-        coupling = 1j * omega * pair.cgb_f
-        share = division / pair.gm_s
-        transfer_bulk = {
-            "M1":  np.abs(beta * first + coupling * (1 - share)) ** 2,
-            "M2":  np.abs(beta * second + coupling * share) ** 2,
-            "ML1": transfer["ML1"] * np.square(mirror.gmb_s / mirror.gm_s),
-            "ML2": transfer["ML2"] * np.square(mirror.gmb_s / mirror.gm_s),
-            "MT":  transfer["MT"] * np.square(tail.gmb_s / tail.gm_s),
-        }
-        transfer_gate = {
-            "M1":  np.abs(outer - 1j * omega * pair.cgd_f) ** 2,
-            "M2":  np.abs(outer) ** 2,
-            "ML1": transfer["ML1"], "ML2": transfer["ML2"], "MT": transfer["MT"],
-        }
+        transfer, transfer_channel, transfer_bulk, transfer_gate = transfers(
+            values, freq, pair, mirror, tail)
 
         parts_substrate = {device: bulk[ROLE_OF[device]] * transfer_bulk[device]
                            for device in DEVICES}

@@ -257,34 +257,61 @@ def test_doubling_c_dut_raises_each_part_as_y_squared_says(tt):
     assert float(doubled.parts["MT"]) == pytest.approx(float(base.parts["MT"]), rel=1e-12)
 
 
+def y2_at_the_first_cut(f, c_device):
+    base = FIRST_CUT.c_dut_f + FIRST_CUT.c_f_f
+    return (1 / FIRST_CUT.r_f_ohm) ** 2 + (2 * math.pi * f * (base + c_device)) ** 2
+
+
 def test_m1_is_shaped_by_c_gg_and_m2_by_c_gd(tt):
     f = 5e6
-    w = 2 * math.pi * f
-    noise = tt.noise(FIRST_CUT, f)
+    noise = tt.noise(dataclasses.replace(FIRST_CUT, pair_well_at_vdd=False), f)
     pair = noise.op["M1"]
     cgg, cgd = float(pair.cgg_f), float(pair.cgd_f)
     assert cgg > 10 * cgd
-
-    def y2(c_device):
-        base = FIRST_CUT.c_dut_f + FIRST_CUT.c_f_f
-        return (1 / FIRST_CUT.r_f_ohm) ** 2 + (w * (base + c_device)) ** 2
-
-    assert db(float(noise.transfer["M1"])) == pytest.approx(db(y2(cgg)), abs=0.02)
-    assert db(float(noise.transfer["M2"])) == pytest.approx(db(y2(cgd)), abs=0.02)
+    assert db(float(noise.transfer["M1"])) == pytest.approx(
+        db(y2_at_the_first_cut(f, cgg)), abs=0.02)
+    assert db(float(noise.transfer["M2"])) == pytest.approx(
+        db(y2_at_the_first_cut(f, cgd)), abs=0.02)
 
     # Swapped, each misses by far more than the tolerance
-    assert abs(db(float(noise.transfer["M1"])) - db(y2(cgd))) > 0.5
-    assert abs(db(float(noise.transfer["M2"])) - db(y2(cgg))) > 0.5
+    assert abs(db(float(noise.transfer["M1"])) - db(y2_at_the_first_cut(f, cgd))) > 0.5
+    assert abs(db(float(noise.transfer["M2"])) - db(y2_at_the_first_cut(f, cgg))) > 0.5
 
 
-def test_tail_at_low_frequency_follows_5_11(tt):
-    f = 50e3
+def test_with_the_well_at_vdd_m2_is_shaped_by_c_gb_as_well(tt):
+    f = 5e6
     noise = tt.noise(FIRST_CUT, f)
+    pair = noise.op["M1"]
+    cgg, cgd, cgs, cgb = (float(value) for value in (pair.cgg_f, pair.cgd_f, pair.cgs_f,
+                                                     pair.cgb_f))
+    beta = float(pair.gmb_s / pair.gm_s)
+    second = cgd + cgb + cgs * beta / (1 + beta)
+    assert db(float(noise.transfer["M1"])) == pytest.approx(
+        db(y2_at_the_first_cut(f, cgg)), abs=0.02)
+    assert db(float(noise.transfer["M2"])) == pytest.approx(
+        db(y2_at_the_first_cut(f, second)), abs=0.02)
+    mirror = cgd + cgb + cgs * (1 + 2 * beta) / (2 * (1 + beta))
+    assert db(float(noise.transfer["ML1"] * (pair.gm_s / noise.op["ML1"].gm_s) ** 2)) == \
+        pytest.approx(db(y2_at_the_first_cut(f, mirror)), abs=0.02)
+
+    # M2 shaped by C_GD alone, as with the bulk on the source, misses
+    assert db(float(noise.transfer["M2"])) - db(y2_at_the_first_cut(f, cgd)) > 0.2
+
+
+@pytest.mark.parametrize("well_at_vdd", [False, True])
+def test_tail_at_low_frequency_follows_5_11(tt, well_at_vdd):
+    # With the well at vdd C_GS alone reaches the common source, which each
+    # pair device drives with gm + gmb
+    f = 50e3
+    noise = tt.noise(dataclasses.replace(FIRST_CUT, pair_well_at_vdd=well_at_vdd), f)
     pair, tail = noise.op["M1"], noise.op["MT"]
-    gate = float(pair.cgg_f - pair.cgd_f)
+    if well_at_vdd:
+        gate, source = float(pair.cgs_f), float(pair.gm_s + pair.gmb_s)
+    else:
+        gate, source = float(pair.cgg_f - pair.cgd_f), float(pair.gm_s)
     drain = float((noise.gate_v2_hz["MT"]
                    + noise.parts_flicker["MT"] / noise.transfer["MT"]) * tail.gm_s**2)
-    expected = drain * (2 * math.pi * f * gate) ** 2 / (4 * float(pair.gm_s) ** 2)
+    expected = drain * (2 * math.pi * f * gate) ** 2 / (4 * source**2)
     assert db(float(noise.parts["MT"])) == pytest.approx(db(expected), abs=0.01)
 
 
@@ -573,18 +600,27 @@ def tt_model(corner):
 # The model's algebra against ngspice on its own small-signal circuit
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("design", [FIRST_CUT, model.Design(200.0, 4.0, 5e-6, 40.0, 4.0,
-                                                             70.0, 2.0)],
-                         ids=["first_cut", "long_pair"])
-@pytest.mark.parametrize("freq_hz", [50e3, 5e6])
-def test_transfers_meet_an_ac_run_of_the_small_signal_circuit(tt, tmp_path, design, freq_hz):
+# The pair's bulks on the common source at the first cut and a long pair,
+# and on vdd at a narrow pair and at check-model's 700 uA optimum, whose
+# C_GG exceeds C_DUT
+SMALL_SIGNAL = {
+    "first_cut":   dataclasses.replace(FIRST_CUT, pair_well_at_vdd=False),
+    "long_pair":   model.Design(200.0, 4.0, 5e-6, 40.0, 4.0, 70.0, 2.0,
+                                pair_well_at_vdd=False),
+    "narrow_well": dataclasses.replace(HAND, pair_well_at_vdd=True),
+    "wide_well":   check_model.point(*check_model.OPTIMA[2], well_at_vdd=True).design,
+}
+
+
+def small_signal_misses(tt, folder, design, freq_hz, well_at_vdd):
+    """Model less an .ac run of the small-signal circuit, in dB, per weight."""
     noise = tt.noise(design, freq_hz)
     pair, load, tail = noise.op["M1"], noise.op["ML1"], noise.op["MT"]
     deck = model_cases.small_signal_deck(
         float(pair.gm_s), float(pair.cgg_f), float(pair.cgd_f), float(load.gm_s), design,
         freq_hz, pair_cgb=float(pair.cgb_f), pair_gmb=float(pair.gmb_s),
-        pair_c_ig=float(pair.c_ig_f))
-    figures = spice.run(deck, model_cases.names(), tmp_path / "run")
+        pair_c_ig=float(pair.c_ig_f), well_at_vdd=well_at_vdd)
+    figures = spice.run(deck, model_cases.names(), folder)
     gm = {"M1": pair.gm_s, "M2": pair.gm_s, "ML1": load.gm_s, "ML2": load.gm_s,
           "MT": tail.gm_s}
 
@@ -607,10 +643,31 @@ def test_transfers_meet_an_ac_run_of_the_small_signal_circuit(tt, tmp_path, desi
                       - (1 - c2) * float(noise.transfer[device])) / c2
         misses[f"{device} induced"] = db(correlated / float(pair.gm_s) ** 2) - db(
             simulated(f"c{run}"))
-    print(f"\nsmall-signal circuit at {freq_hz / 1e3:g} kHz, model less ngspice (dB): "
+    return misses
+
+
+@pytest.mark.parametrize("name", list(SMALL_SIGNAL))
+@pytest.mark.parametrize("freq_hz", [50e3, 5e6])
+def test_transfers_meet_an_ac_run_of_the_small_signal_circuit(tt, tmp_path, name, freq_hz):
+    design = SMALL_SIGNAL[name]
+    well = design.pair_well_at_vdd
+    misses = small_signal_misses(tt, tmp_path / "run", design, freq_hz, well)
+    print(f"\nsmall-signal circuit, {name}, {'well at vdd' if well else 'bulk on source'}, "
+          f"at {freq_hz / 1e3:g} kHz, model less ngspice (dB): "
           + ", ".join(f"{device} {miss:+.5f}" for device, miss in misses.items()))
     for device, miss in misses.items():
         assert abs(miss) < 0.02, device
+
+
+@pytest.mark.parametrize("well_at_vdd", [False, True])
+def test_the_other_form_of_the_small_signal_circuit_misses(tt, tmp_path, well_at_vdd):
+    design = dataclasses.replace(SMALL_SIGNAL["wide_well"], pair_well_at_vdd=well_at_vdd)
+    misses = small_signal_misses(tt, tmp_path / "run", design, 5e6, not well_at_vdd)
+    print(f"\nsmall-signal circuit of the other form, model "
+          f"{'well at vdd' if well_at_vdd else 'bulk on source'} at 5 MHz, model less "
+          f"ngspice (dB): " + ", ".join(f"{device} {miss:+.3f}"
+                                        for device, miss in misses.items()))
+    assert max(abs(miss) for miss in misses.values()) > 1.0
 
 
 # ----------------------------------------------------------------------------
@@ -861,6 +918,52 @@ def test_results_broadcast_over_design_and_frequency(tt):
             one = tt.noise(dataclasses.replace(HAND, pair_w_um=width), f)
             assert noise.amplifier_a2_hz[row, column] == pytest.approx(
                 float(one.amplifier_a2_hz), rel=1e-12)
+
+
+def test_each_point_takes_the_form_of_its_own_well(tt):
+    wells = np.array([True, False, True])
+    widths = np.array([400.0, 400.0, 3000.0])
+    freq = np.array([[50e3], [5e6]])
+    noise = tt.noise(dataclasses.replace(FIRST_CUT, pair_w_um=widths,
+                                         pair_well_at_vdd=wells), freq)
+    for row, f in enumerate(freq[:, 0]):
+        for column, (width, well) in enumerate(zip(widths, wells)):
+            one = tt.noise(dataclasses.replace(FIRST_CUT, pair_w_um=width,
+                                               pair_well_at_vdd=bool(well)), f)
+            for device in model.DEVICES:
+                assert noise.parts[device][row, column] == pytest.approx(
+                    float(one.parts[device]), rel=1e-12), device
+
+
+def bare_forms(tt, design, kept=()):
+    """Each form's weights over the pair's operating point with gmb and C_GB
+    set to zero, but for the fields named in kept."""
+    values = design.arrays()
+    points = tt.operating_points(values)
+    pair = points["pair"]
+    zero = np.zeros_like(pair.gmb_s)
+    bare = dataclasses.replace(pair, gmb_s=zero, cgs_f=pair.cgg_f - pair.cgd_f, cgb_f=zero)
+    bare = dataclasses.replace(bare, **{name: getattr(pair, name) for name in kept})
+    freq = np.array(FREQUENCIES)
+    return [model.transfers({**values, "pair_well_at_vdd": np.array(well)}, freq, bare,
+                            points["mirror"], points["tail"]) for well in (False, True)]
+
+
+def test_both_forms_coincide_without_gmb_and_c_gb(tt):
+    source, well = bare_forms(tt, WIDE)
+    for on_source, on_vdd in zip(source, well):
+        for device in model.DEVICES:
+            assert on_vdd[device] == pytest.approx(on_source[device], rel=1e-12), device
+
+
+@pytest.mark.parametrize("kept", [("gmb_s",), ("cgs_f", "cgb_f")], ids=["gmb", "c_gb"])
+def test_either_of_gmb_and_c_gb_parts_the_forms(tt, kept):
+    source, well = bare_forms(tt, WIDE, kept)
+    apart = {device: float(np.max(np.abs(10 * np.log10(well[0][device] / source[0][device]))))
+             for device in model.DEVICES}
+    print(f"\nforms with {' and '.join(kept)} kept, largest shift of each weight (dB): "
+          + ", ".join(f"{device} {shift:.3f}" for device, shift in apart.items()))
+    assert max(apart.values()) > 0.1
 
 
 @pytest.mark.parametrize("reach", [((0, 7), (2, 9)), ((2, 9), (0, 7))],

@@ -40,7 +40,8 @@ SOURCES = ("M1", "M2", "ML1", "ML2", "MT")
 # node, so a long pair's gain falls to about 100 at 5 MHz, where the model's
 # is infinite. Each pair device has its capacitances on an inner gate behind
 # a source for the gate resistance's noise, and an inner bulk behind one for
-# the substrate network's, held to the common source.
+# the substrate network's, held to the common source or, with the well at
+# vdd, to ground.
 DECK = """\
 * small-signal circuit of the noise model
 Iin    0   inn  dc 0 ac 0
@@ -52,11 +53,11 @@ VG1    inn g1   dc 0 ac 0
 Cgd1   g1  out  {cgd}
 Cgs1   g1  s    {cgs}
 Cgb1   g1  b1   {cgb}
-VB1    b1  s    dc 0 ac 0
+VB1    b1  {bulk}    dc 0 ac 0
 VG2    0   g2   dc 0 ac 0
 Cgs2   g2  s    {cgs}
 Cgb2   g2  b2   {cgb}
-VB2    b2  s    dc 0 ac 0
+VB2    b2  {bulk}    dc 0 ac 0
 G1     s   out  s g1 {gm}
 G1b    s   out  s b1 {gmb}
 G2     s   dm   s g2 {gm}
@@ -90,7 +91,7 @@ RUNS = (("z", ("Iin",)), *((each.lower(), (f"I{each}",)) for each in SOURCES),
 
 
 def small_signal_deck(pair_gm, pair_cgg, pair_cgd, mirror_gm, design, freq_hz,
-                      pair_cgb=0.0, pair_gmb=0.0, pair_c_ig=0.0):
+                      pair_cgb=0.0, pair_gmb=0.0, pair_c_ig=0.0, well_at_vdd=False):
     """Deck printing z (the transimpedance) and one output per noise source."""
     half = math.pi * freq_hz * pair_c_ig / pair_gm
     magnitude = {"IGS1": half, "IGD1": half, "IGS2": half, "IGD2": half}
@@ -102,7 +103,8 @@ def small_signal_deck(pair_gm, pair_cgg, pair_cgd, mirror_gm, design, freq_hz,
         runs += [f"alter {source} ac = 0" for source in sources]
     return DECK.format(c_dut=design.c_dut_f, r_f=design.r_f_ohm, c_f=design.c_f_f,
                        cgd=pair_cgd, cgs=pair_cgg - pair_cgd - pair_cgb, cgb=pair_cgb,
-                       gm=pair_gm, gmb=pair_gmb, gml=mirror_gm, runs="\n".join(runs))
+                       gm=pair_gm, gmb=pair_gmb, gml=mirror_gm,
+                       bulk="0" if well_at_vdd else "s", runs="\n".join(runs))
 
 
 def names():
