@@ -27,7 +27,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - major
      - R_F is noiseless in the pair bench and the amplifier's own noise is compared. The grid starts at W = 2 um and holds three lengths. check-model fails when no grid point has a modelled flicker part at least 6 dB above its thermal part (pownoise architecture, section 3.2).
      - ``make check-model`` on a clean copy and with the flicker_dropped patch, printing the dB difference of each point, and one point compared with a hand calculation.
-     - covered: ``make check-model`` compares the amplifier's own noise, R_F noiseless, at 70 grid points (pair W from 2 um, L of 0.4, 1.0 and 4.0 um, four large pairs up to 3000/4 um and six optima up to 17507/0.4 um) and meets ngspice within 0.19, 0.18 and 0.25 dB at 50 kHz, 500 kHz and 5 MHz at every one of its 70 points, the model's optima among them, with no listed miss. At the grid's most flicker-bound point (W = 2 um, L = 0.4 um, 3.5 uA, gate area 0.8 um2, flicker 8.5 dB over thermal) dropping the flicker term moves the amplifier noise at 50 kHz from 1.3808 to 0.4875 pA/rtHz, by -9.04 dB, and the total with R_F by -7.11 dB (make check-model on the sources and on a copy with tests/faults/flicker_dropped.patch). The fault flicker_dropped fails check-model with 46 of 70 points more than 2 dB off at 50 kHz, and is caught (signoff run). The hand calculation meets the model within 0.0001 dB at the grid point W = 5 um, L = 1 um, 1.05 uA, where ngspice gives 0.945 pA/rtHz at 50 kHz, 0.08 dB above the model's 0.936 pA/rtHz (tests/test_model.py).
+     - covered: ``make check-model`` compares the amplifier's own noise, R_F noiseless, at 80 grid points (pair W from 2 um, L of 0.4, 1.0 and 4.0 um, four large pairs up to 3000/4 um and six optima up to 17507/0.4 um with the bulk on the source, and ten of them again with the well at ``vdd``) and meets ngspice within 0.11, 0.16 and 0.25 dB at 50 kHz, 500 kHz and 5 MHz at every point, the model's optima among them, with no listed miss. At the grid's most flicker-bound point (W = 2 um, L = 0.4 um, 3.5 uA, gate area 0.8 um2, flicker 8.4 dB over thermal) dropping the flicker term moves the amplifier noise at 50 kHz from 1.3728 to 0.4875 pA/rtHz, by -8.99 dB, and the total with R_F by -7.06 dB (check-model on the sources of the tables over V_SB and on a copy with tests/faults/flicker_dropped.patch). That copy fails check-model with 55 of 240 comparisons more than 2 dB off, 9 of them with the well at ``vdd``. The fault flicker_dropped is caught (signoff run). The hand calculation meets the model within 0.0001 dB at the grid point W = 5 um, L = 1 um, 1.05 uA (tests/test_model.py).
    * - 3
      - The optimiser's 1 dB proof was made on total noise. A design whose amplifier adds less than 19 nV/rtHz at 50 kHz lies within 1 dB of the best total, so the hand first cut (8 to 14 nV/rtHz) passes without any optimisation.
      - major
@@ -163,12 +163,12 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
    * - 25
      - The tables hold V_SB = 0, while the block's pair has its NWell at ``vdd``, about 0.7 V above its source. V_SG is then 0.24 to 0.35 V higher than the tables say, and a headroom limit read from them would overstate the tail's room by about 0.3 V. The noise moves by up to 0.75 dB.
      - major for the optimiser, minor for the noise
-     - The pmos tables are to gain a V_SB axis, and the pair bench a variant with the NWell at ``vdd``, before the optimiser takes its headroom from them.
-     - not yet written
-     - open: with the bulk at ``vdd`` the bench's gm/ID rises by up to 2.1 1/V and the worst difference at 100 uA a side becomes 1.25 dB (review run)
+     - The sg13_hv_pmos tables hold V_SB = 0, 0.4, 0.8 and 1.2 V. The model solves the pair's own V_SB, vdd - vref - V_SG, between them and reads the pair there, and its small-signal circuit puts M1's C_GB to ground and gm + gmb at the common source when the well is at ``vdd``. The pair bench has a form with the well at ``vdd``, and check-model runs ten points in it. design.py is to take the headroom from the same V_SB and V_SG.
+     - tests/test_cross_checks.py (the V_SB axis against a deck with the source lifted); tests/test_model.py (the solve against a root found by brentq, the first cut against an .op of the bench with the well at ``vdd``, the small-signal circuit with the well at ``vdd`` in ngspice); check-model
+     - covered for the noise and the operating point: the table's V_GS rises by 0.336 V from V_SB = 0 to 0.8 V at gm/ID 10 1/V, L = 1 um (make test). At the first cut the model puts V_SB at 0.6729 V and gm/ID at 15.619 1/V against 0.6728 V and 15.609 1/V from the bench's .op (make test). The ten points with the well at ``vdd`` lie within -0.07, +0.03 and +0.20 dB at 50 kHz, 500 kHz and 5 MHz (check-model on the sources of the tables over V_SB). Open for the headroom, as design.py is not built (signoff/pending, pownoise:r2:design).
    * - 26
-     - The model departs from the thesis in form: the admittance is abs(G + j omega C)^2 rather than (omega C + 1/R)^2, the mirror sees (C_GG + C_GD)/2 of the pair, and a quarter of the tail's noise reaches the input at high frequency.
+     - The model departs from the thesis in form: the admittance is abs(G + j omega C)^2 rather than (omega C + 1/R)^2, the mirror sees (C_GG + C_GD)/2 of the pair with its bulk on the source and C_GD + C_GB + (1 + gmb/(gm + gmb)) C_GS/2 with its well at ``vdd``, and a share of the tail's noise reaches the input at high frequency, a quarter with the bulk on the source.
      - none
      - None. The thesis form would read about 2.3 dB high at 50 kHz. The other two follow the small-signal circuit.
-     - tests/test_model.py against the small-signal circuit in ngspice; check-model
-     - covered: within 0.00005 dB of the small-signal circuit except 0.005 dB for a long pair at 5 MHz (make test), and the small and large pairs within 0.42 dB (make check-model)
+     - tests/test_model.py against the small-signal circuit in ngspice, in both forms; check-model
+     - covered: within 0.00012 dB of the small-signal circuit except 0.0077 dB for a long pair at 5 MHz (make test), and every grid point within 0.25 dB (check-model on the sources of the tables over V_SB)
