@@ -178,7 +178,7 @@ A_1 = Y_0 + Z/2 + K and A_2 = Y_0 + Z/2 - K are the brackets of (9) and (10), an
      - The tables' noise runs print PSP's sid, sig (its induced gate noise at 1 kHz) and cigid at every bias point, and keep C_ig = g_m sqrt(sig / (cigid^2 sid)) / (2 pi 1 kHz), so that the gate current is j omega C_ig i_dc / g_m for the correlated drain noise i_dc. M1 draws it from the input, where it takes away part of the correlated share, since both rise with omega. M2 draws it from ``vref``, so it acts only through the halves that enter M2's source and drain, which (18) weighs by A_1 / (2 g_m1).
    * - 17, 18
      - The circuit of section 1 with each pair device's inner bulk moved by v_b against the common source
-     - The drain current moves by g_mb v_b and the gate charge by C_GB v_b. For M1 both reach the input, and C_GB raises the weight 2.6 times over that of g_mb alone at the 700 uA optimum at 500 kHz. For M2 the charge flows into ``vref``. The gate resistance's noise lies outside the gate's capacitances, so M1's reaches the input through Y_0 less M1's own C_GD, and M2's through Y_0.
+     - The drain current moves by g_mb v_b and the gate charge by C_GB v_b. For M1 both reach the input, and C_GB raises the weight 2.6 times over that of g_mb alone at the earlier 700 uA optimum at 500 kHz. For M2 the charge flows into ``vref``. The gate resistance's noise lies outside the gate's capacitances, so M1's reaches the input through Y_0 less M1's own C_GD, and M2's through Y_0.
    * - 19
      - The mirror's gates sit on ML2's diode and the tail's on the filtered ``pbias``
      - Their gate and bulk noise reaches the drain as the channel's does.
@@ -347,7 +347,7 @@ The model holds the circuit of "Ultra-low-noise readout circuits for magnetoresi
 - The cascodes MC1 and MC2 of the block's mirror and their noise.
 - The output stage. The bench has an ideal unity buffer, and the model's gain is infinite, so output conductance, the load at the output and the finite loop gain near crossover (about 10 MHz at the first cut) are not in it.
 - The mirror pole, near 50 MHz at the first cut, and the junction capacitances at the common source and at the drains, among them, with the pair's well at ``vdd``, the junctions of the pair's sources to the well.
-- The substrate network's own capacitances. Section 2.1 takes it as a resistance that holds the inner bulk, so the bulk's capacitance to the gate, which begins to shunt it at the top of the band in long wide pairs, is left out. At 5 MHz the model's substrate part of M1 lies 1.7% above the bench's at the 700 uA optimum and 8% above it at the large pair of 3000/4.0 um.
+- The substrate network's own capacitances. Section 2.1 takes it as a resistance that holds the inner bulk, so the bulk's capacitance to the gate, which begins to shunt it at the top of the band in long wide pairs, is left out. At 5 MHz the model's substrate part of M1 lies 1.7% above the bench's at the earlier 700 uA optimum and 8% above it at the large pair of 3000/4.0 um.
 - The source and drain junction resistances (rjuns, rjund), the junctions' shot noise and the gate leakage's shot noise, each below 0.01% of the bench's noise in the breakdowns of section 6.
 - The induced gate noise of the mirror and the tail, whose gates sit on driven nodes, and any roll-off of PSP's induced gate noise, which the model takes as rising with omega at every frequency.
 - Fingers narrower than 10 um. The tables hold 10 um fingers, and a single finger of 5 um reads 0.74% more white noise in the model than in ngspice (section 6).
@@ -401,7 +401,7 @@ The following table gives each device's part at the first cut of design/tia.json
 
 M1 runs at V_SB = 0.673 V and \|V_SG\| = 0.977 V, at gm/ID = 15.6 1/V (IC 1.5) with g_m = 781 uS, C_GG = 1101 fF and C_GD = 67.5 fF. It has 40 fingers, g_mb/g_m = 0.385, C_GB = 309 fF, R_sub = 300 ohm, R_G = 15.9 ohm, cigid = 0.497 and C_ig = 560 fF. The amplifier's 0.0960 pA/rtHz at 50 kHz is 8.9 nV/rtHz at the input over \|Y\| = 1.08e-5 S. The substrate network carries 2.1%, 3.3% and 3.5% of the amplifier's noise at 50 kHz, 500 kHz and 5 MHz. ``Model.noise`` of the same design with ``pair_well_at_vdd`` False, V_SB = 0 and the bulk on the source, gives an amplifier noise of 0.0989, 0.2983 and 2.8235 pA/rtHz, so the well at ``vdd`` lowers it by 0.26, 0.21 and 0.21 dB. The pair's own V_SB alone would lower it by 0.29, 0.38 and 0.39 dB. The small-signal circuit of section 2.2 gives back 0.02, 0.17 and 0.18 dB of that, most of it in M2 and the mirror, which C_GB now shapes, while the tail's part falls to half in pA/rtHz.
 
-A device's flicker over its thermal part depends on its length and gm/ID and not on its width, since at a fixed current density both scale with 1/W. For the pair at tt and 50 kHz, flicker is 9.1 dB above thermal at L = 0.5 um and gm/ID = 8 1/V, 1.9 dB at 1 um and -4.8 dB at 2 um, and it falls by 3.4 to 4.3 dB for every 4 1/V of gm/ID from 8 to 16 1/V. These figures hold for single 10 um fingers. In a wider device the substrate network and the gate resistance keep the thermal part from falling as 1/W, so flicker stands lower against it.
+A device's flicker over its thermal part depends on its length and gm/ID and not on its width, since at a fixed current density both scale with 1/W. For the pair at tt and 50 kHz, with its bulk on the source, flicker is 9.0 dB above thermal at L = 0.5 um and gm/ID = 8 1/V, 1.7 dB at 1 um and -4.9 dB at 2 um, and it falls by 3.4 to 4.1 dB for every 4 1/V of gm/ID from 8 to 16 1/V, as ``Fit.psd`` over ``Noise.gate_v2_hz`` of M1 gives them on the sources of this commit. These figures hold for single 10 um fingers. In a wider device the substrate network and the gate resistance keep the thermal part from falling as 1/W, so flicker stands lower against it.
 
 
 6 Speed and checks
@@ -539,7 +539,7 @@ The model's column and the substrate network's are the model over ngspice. Only 
 6.5 The pair bench, source by source
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-tests/test_model.py also runs the pair bench of section 7 at the 700 uA optimum and at the large pair of 3000/4.0 um at 92 uA (mirror 136/2 um, tail 420/1 um), prints every device's noise sources and sums them into the channel (idid, igig), the substrate network (rbulk, rwell, rjuns, rjund) and the gate resistance (rgate), each referred to the input. Each must meet the model's part within 10%, or 12% for the large pair at 5 MHz, near its f_T of 6.9 MHz, or within 1% of the bench's noise. The following table gives M1's parts, in percent of the bench's noise, ngspice before the model, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k bench_breakdown`` printed them on the sources of this commit.
+tests/test_model.py also runs the pair bench of section 7 at the earlier 700 uA optimum and at the large pair of 3000/4.0 um at 92 uA (mirror 136/2 um, tail 420/1 um), prints every device's noise sources and sums them into the channel (idid, igig), the substrate network (rbulk, rwell, rjuns, rjund) and the gate resistance (rgate), each referred to the input. Each must meet the model's part within 10%, or 12% for the large pair at 5 MHz, near its f_T of 6.9 MHz, or within 1% of the bench's noise. The following table gives M1's parts, in percent of the bench's noise, ngspice before the model, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k bench_breakdown`` printed them on the sources of this commit.
 
 .. list-table::
    :header-rows: 1
@@ -551,13 +551,13 @@ tests/test_model.py also runs the pair bench of section 7 at the 700 uA optimum 
      - M1 gate
      - M1 channel
      - Model over ngspice
-   * - 700 uA optimum
+   * - Earlier 700 uA optimum
      - 500 kHz
      - 53.61, 53.41
      - 0.88, 0.88
      - 15.70, 15.91
-     - +0.01 dB
-   * - 700 uA optimum
+     - +0.00 dB
+   * - Earlier 700 uA optimum
      - 5 MHz
      - 55.06, 55.99
      - 0.86, 0.86
@@ -581,7 +581,7 @@ Without its induced gate noise, M1's channel part would read 16.74% at the optim
 6.6 Check-model with the optima
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The following table gives the model over the bench in dB over check-model's grid of section 7 with the three optima of ``check_model.OPTIMA`` (8496/0.4 um at 100 uA, 12696/0.4 um at 300 uA and 17507/0.4 um at 700 uA) added to it, 67 points, from ``make check-model WORKERS=3`` with those rows in the grid, on the sources of this commit (after) and on those of commit 40321b6 (before).
+The following table gives the model over the bench in dB over check-model's grid of section 7 with the three optima of ``check_model.EARLIER_OPTIMA`` (8496/0.4 um at 100 uA, 12696/0.4 um at 300 uA and 17507/0.4 um at 700 uA) added to it, 67 points, from ``make check-model WORKERS=3`` with those rows in the grid, on the sources of commit 3b36397 (after) and on those of commit 40321b6 (before).
 
 .. list-table::
    :header-rows: 1
@@ -616,7 +616,7 @@ The following table gives the model over the bench in dB over check-model's grid
      - -4.96 to -1.08
      - +0.04 to +0.06
 
-Every point now lies within 0.25 dB. The worst is the large pair of 3000/4.0 um at 5 MHz, whose f_T is 6.9 MHz, where the bench's channel noise of M1 falls 9% below the model's.
+After, every point lies within 0.25 dB. The worst is the large pair of 3000/4.0 um at 5 MHz, whose f_T is 6.9 MHz, where the bench's channel noise of M1 falls 9% below the model's.
 
 
 7 Comparison with the bare pair bench
@@ -950,7 +950,7 @@ The following table gives the same run's differences at the ten points with the 
      - -0.79, +0.00
      - -0.78, +0.02
 
-Among the small pairs the worst point is the shortest and most strongly inverted pair (W = 2 um, L = 0.4 um, 3.5 uA), where M1's V_SD is furthest below the tables' 1.0 V. The 3000/4 um pair at 5 MHz lies near its f_T of 6.9 MHz, where ngspice's channel noise of M1 falls below the model's. Before the model held the substrate resistances and the gate's own noise, the large pairs read 0.2 to 0.4 dB below ngspice and the earlier optima up to 2.35 dB below at 50 kHz and 4.96 dB below at 5 MHz. An ngspice breakdown of the bench's noise by device and source at the 700 uA earlier optimum puts M1's substrate noise (rbulk and rwell) at 24.8% of the total at 50 kHz and 53.6% at 500 kHz, against 2.5% at the first cut (400/1.0 um, 50 uA) at 500 kHz.
+Among the small pairs the worst point is the shortest and most strongly inverted pair (W = 2 um, L = 0.4 um, 3.5 uA), where M1's V_SD is furthest below the tables' 1.0 V. The 3000/4 um pair at 5 MHz lies near its f_T of 6.9 MHz, where ngspice's channel noise of M1 falls below the model's. Before the model held the substrate resistances and the gate's own noise, the large pairs read 0.2 to 0.4 dB below ngspice and the earlier optima up to 2.35 dB below at 50 kHz and 4.96 dB below at 5 MHz. An ngspice breakdown of the bench's noise by device and source at the 700 uA earlier optimum puts M1's substrate noise (rbulk and rwell) at 53.6% of the total at 500 kHz (section 6.5), where the model gives the substrate network 3.3% of the amplifier's noise at the first cut (section 5).
 
 tests/test_model.py repeats the hand calculation of section 6 at the grid point W = 5 um, L = 1 um, 1.05 uA (mirror 3/2 um, tail 8/2 um) and at a wide pair, and runs the pair bench at each point. The following table gives the amplifier's noise, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k hand_calculation`` printed it on the sources of this commit. Hand and model agree within 0.0001 dB at every point.
 
@@ -1012,7 +1012,7 @@ tests/test_model.py repeats the hand calculation of section 6 at the grid point 
 7.5 Spectra
 ~~~~~~~~~~~
 
-The figure below gives the model's amplifier noise (lines) and the bench's .noise sweep (markers) from 10 Hz to 10 MHz at three grid points: the most flicker-bound (W = 2 um, L = 0.4 um, 3.5 uA, flicker 8.5 dB over thermal at 50 kHz), the one nearest an even split (W = 400 um, L = 1 um, 54 uA, -0.05 dB) and the most thermal-bound (W = 12 um, L = 4 um, 0.18 uA, -5.4 dB). It is written by ``make model-figure``, which runs ``pownoise model-figure`` and picks the three points from the model.
+The figure below gives the model's amplifier noise (lines) and the bench's .noise sweep (markers) from 10 Hz to 10 MHz at three grid points: the most flicker-bound (W = 2 um, L = 0.4 um, 3.5 uA, flicker 8.4 dB over thermal at 50 kHz), the one nearest an even split (W = 400 um, L = 1 um, 54 uA, +0.02 dB) and the most thermal-bound (W = 12 um, L = 4 um, 0.18 uA, -5.5 dB). ``pownoise model-figure`` picks the three points from the model. The figure was written on the sources of this commit by ``build/venv/bin/python -m pownoise model-figure --tables build/tables --fit build/tables/flicker_fit.json --workers 4``, the command of ``make model-figure``, with a work folder of its own.
 
 .. image:: figures/model_vs_spice.png
 
