@@ -47,8 +47,8 @@ class Plan:
     noise_vds_v:       float = 1.0
     vsb_v:             tuple = (0.0, 0.4, 0.8, 1.2)
     vsb_devices:       tuple = ("sg13_hv_pmos",)
-    gm_id_targets:     tuple = (3.0, 4.0, 5.0, 6.0, 7.5, 10.0, 12.5, 15.0, 17.5, 20.0,
-                                22.5, 25.0)
+    gm_id_targets:     tuple = (2.5, 3.0, 4.0, 5.0, 6.0, 7.5, 10.0, 12.5, 15.0, 17.5, 20.0,
+                                22.5, 25.0, 27.5, 30.0, 32.5, 35.0)
     min_bias_points:   int   = 4
     min_vsb_points:    int   = 4
     freq_start_hz:     float = 1.0

@@ -78,8 +78,8 @@ LARGE_PAIRS = (
 
 
 # Pairs where the model puts its least noise at 50 kHz for 100, 300 and 700 uA
-# a side (R_F = 100 kOhm, tt, L from 0.4 um up), in weak inversion beyond the
-# flicker fit's span. They show how far the model holds where a search goes.
+# a side (R_F = 100 kOhm, tt, L from 0.4 um up), deep in weak inversion. They
+# show how far the model holds where a search goes.
 OPTIMA = (
     # W (um)   L (um)  I (uA)   mirror W/L      tail W/L
     (7506.0,   0.4,    100.0,   (148.0,  2.0),  (456.0,  1.0)),

@@ -18,10 +18,9 @@ FLICKER_OVER_WHITE = 10.0   # flicker part at least this many times the white pa
 SPOT_HZ            = 100.0  # frequency of the plot over current
 
 # Bias points fitted, by gm/ID in 1/V. The noise runs meet their gm/ID
-# targets within 0.1%, hence the slack. Outside the span KF holds its value
-# at the nearer edge.
-GM_ID_LOW          = 3.0
-GM_ID_HIGH         = 25.0
+# targets within 0.1%, hence the slack.
+GM_ID_LOW          = 2.5
+GM_ID_HIGH         = 35.0
 GM_ID_SLACK        = 0.01
 GM_ID_REFERENCE    = 10.0   # where KF is quoted
 
@@ -138,9 +137,8 @@ class Coefficients:
     kf_curve: float = 0.0
 
     def kf_at(self, gm_id):
-        """KF at gm/ID, held at its value on the span's edge beyond it."""
-        held = np.clip(np.asarray(gm_id, dtype=float), GM_ID_LOW, GM_ID_HIGH)
-        u = np.log(held / GM_ID_REFERENCE)
+        """KF at gm/ID, the quadratic carried on beyond the fitted span."""
+        u = np.log(np.asarray(gm_id, dtype=float) / GM_ID_REFERENCE)
         return self.kf * np.exp(self.kf_slope * u + self.kf_curve * np.square(u))
 
 
@@ -541,8 +539,8 @@ def report(fits, noises):
         f"At one length and width the bias sets I_ds and gm/ID together, so AF and the "
         "slope s share the fit's dependence on the bias, and AF comes out near 2. AF is "
         "then no physical exponent of its own. Below "
-        f"{GM_ID_LOW:g} and above {GM_ID_HIGH:g} 1/V, KF(gm/ID) holds its value at the "
-        "nearer edge.",
+        f"{GM_ID_LOW:g} and above {GM_ID_HIGH:g} 1/V the quadratic is carried on, where "
+        "the noise model flags a device as outside the fit's span.",
         "",
         f"The coefficients hold for devices of the tables' width, W = {sample.w_um[0]:g} um. "
         "A device of another width W is taken at the current and g_m it would have at "
@@ -559,8 +557,8 @@ def report(fits, noises):
         f"{sample.corner}, at lengths of {lengths}, at {body}, from "
         f"{hertz(sample.freq_hz[0])} to {hertz(sample.freq_hz[-1])}. The fit takes the "
         f"bias points at V_SB = 0 whose gm/ID lies from {GM_ID_LOW:g} to {GM_ID_HIGH:g} "
-        "1/V, which covers the strong-inversion mirror as well as the input pair and the "
-        "tail. Each bias point lends the fit its frequencies from "
+        "1/V, from a mirror in strong inversion to a pair in weak inversion, as far as "
+        "the noise points of each corner reach. Each bias point lends the fit its frequencies from "
         "the lowest up to the first at which the flicker part is less than "
         f"{FLICKER_OVER_WHITE:g} times the white part, so an error of half the white part "
         "moves a fitted point by at most 0.2 dB. Higher frequencies are not used, even "

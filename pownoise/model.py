@@ -399,6 +399,32 @@ class Lookup:
         value = np.exp(self._cell(self.log_density, row, weight, node, share))
         return np.where(reached, value, np.nan)
 
+    def edge(self, l_um, density_a_um):
+        """|V_GS| at the end of the reach that a current density lies beyond.
+
+        Returns (vgs_v, side). side is +1 where the density lies above the
+        strong-inversion end, whose |V_GS| is then below the device's, -1
+        where it lies below the weak-inversion end, whose |V_GS| is then
+        above it, and 0 where the density is reached or the length has no
+        reach; vgs_v is NaN there.
+        """
+        l_um, density = np.broadcast_arrays(np.asarray(l_um, float),
+                                            np.asarray(density_a_um, float))
+        row, weight, inside = self._bracket(l_um)
+        below, above = self._span(self.low, self.high, row, weight)
+        usable = inside & (below >= 0) & (above > below) & (density > 0) & np.isfinite(density)
+        below = np.where(usable, below, 0)
+        above = np.where(usable, above, 1)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            target = np.log(density)
+        top = self._blend(self.log_density, row, weight, below)
+        bottom = self._blend(self.log_density, row, weight, above)
+        side = np.where(usable & (target > top), 1, np.where(usable & (target < bottom), -1, 0))
+        vgs = self.columns["dc_vgs_v"]
+        value = np.where(side > 0, self._blend(vgs, row, weight, below),
+                         self._blend(vgs, row, weight, above))
+        return np.where(side != 0, value, np.nan), side
+
     def values(self, l_um, located):
         """Per-width columns, V_GS and noise columns at points located by gm_id.
 
@@ -792,31 +818,52 @@ class Model:
                                  f"{reason}")
 
     def _vsb_reason(self, values, shape, index):
-        """Why the pair with its well on vdd lies outside the tables at one point."""
+        """Why the pair with its well on vdd lies outside the tables at one point.
+
+        Where a swept V_SB does not reach the pair's current density, |V_SG|
+        at the end of that reach still bounds the pair's own: from below past
+        the strong-inversion end, from above past the weak-inversion end. Such
+        a bound alone can place the root outside the swept V_SB.
+        """
         def one(name):
             return float(np.broadcast_to(values[name], shape)[index])
 
         swept = self.swept[ROLES["pair"]]
         nodes = np.array([lookup.vsb_v for lookup in swept])
         supply = one("vdd_v") - one("vref_v")
+        l_um, density = one("pair_l_um"), one("pair_i_a") / one("pair_w_um")
+
+        # Excess V_SB + V_SG - (vdd - vref) at each swept V_SB, with its bounds
         excess = np.full(nodes.size, np.nan)
+        lowest = np.full(nodes.size, -np.inf)
+        highest = np.full(nodes.size, np.inf)
         for position, lookup in enumerate(swept):
-            located = lookup.gm_id(one("pair_l_um"), one("pair_i_a") / one("pair_w_um"))
+            located = lookup.gm_id(l_um, density)
             if located[1]:
                 excess[position] = (lookup.vsb_v + float(lookup.values(
-                    one("pair_l_um"), located)[0]["dc_vgs_v"]) - supply)
+                    l_um, located)[0]["dc_vgs_v"]) - supply)
+                lowest[position] = highest[position] = excess[position]
+                continue
+            vgs, side = lookup.edge(l_um, density)
+            if side > 0:
+                lowest[position] = lookup.vsb_v + float(vgs) - supply
+            elif side < 0:
+                highest[position] = lookup.vsb_v + float(vgs) - supply
+
+        # The root lies below the first swept V_SB or above the last
         finite = np.flatnonzero(np.isfinite(excess))
         edges = f"{nodes[0]:g} to {nodes[-1]:g} V"
-        if finite.size and finite[0] == 0 and excess[0] > 0:
-            pick = finite[:2]
-        elif finite.size and finite[-1] == nodes.size - 1 and excess[-1] < 0:
-            pick = finite[-2:]
+        if lowest[0] > 0:
+            side, node = "below", nodes[0]
+            pick = finite[:2] if finite.size and finite[0] == 0 else finite[:0]
+        elif highest[-1] < 0:
+            side, node = "above", nodes[-1]
+            pick = finite[-2:] if finite.size and finite[-1] == nodes.size - 1 else finite[:0]
         else:
             return ("no gm/ID of the table gives that current density at that L at the "
                     "swept V_SB around the pair's own")
         if pick.size < 2:
-            side = "below" if excess[pick[0]] > 0 else "above"
-            return (f"the pair's V_SB would lie {side} {nodes[pick[0]]:g} V, outside the "
+            return (f"the pair's V_SB would lie {side} {node:g} V, outside the "
                     f"table's {edges}")
         first, second = pick
         wanted = nodes[first] - excess[first] * (nodes[second] - nodes[first]) / (

@@ -25,8 +25,9 @@ def test_default_plan_counts():
     assert PLAN.vgs_points() == 331
     assert PLAN.freq_points() == 71
     assert PLAN.freq_hz()[[0, -1]] == pytest.approx([1.0, 10e6])
-    assert len(PLAN.gm_id_targets) == 12
-    assert PLAN.gm_id_targets[0] == 3.0 and PLAN.gm_id_targets[-1] == 25.0
+    assert len(PLAN.gm_id_targets) == 17
+    assert PLAN.gm_id_targets[0] == 2.5 and PLAN.gm_id_targets[-1] == 35.0
+    assert list(PLAN.gm_id_targets) == sorted(PLAN.gm_id_targets)
     assert PLAN.vsb("sg13_hv_pmos") == (0.0, 0.4, 0.8, 1.2)
     assert PLAN.vsb("sg13_hv_nmos") == (0.0,)
     assert PLAN.lengths("sg13_hv_nmos")[0] == 0.45
@@ -39,7 +40,7 @@ def test_default_plan_counts():
 
 @pytest.mark.parametrize("change, message", [
     (dict(max_sweep_points=331 * 8 - 1), "DC sweep of 2648 points .* passes the limit of 2647"),
-    (dict(max_noise_points=12 * 71 - 1), "noise run of 852 points .* passes the limit of 851"),
+    (dict(max_noise_points=17 * 71 - 1), "noise run of 1207 points .* passes the limit of 1206"),
     (dict(max_runs=499), "500 ngspice runs pass the limit of 499 runs"),
     (dict(min_vsb_points=5), "4 V_SB values, fewer than 5"),
     (dict(vsb_v=(0.0, 0.4, 0.8)), "3 V_SB values, fewer than 4"),
@@ -50,7 +51,7 @@ def test_limit_just_past_fails(change, message):
 
 
 @pytest.mark.parametrize("change", [
-    dict(max_sweep_points=331 * 8), dict(max_noise_points=12 * 71), dict(max_runs=500),
+    dict(max_sweep_points=331 * 8), dict(max_noise_points=17 * 71), dict(max_runs=500),
     dict(vsb_v=(0.0, 0.4, 0.8), min_vsb_points=3), dict(vsb_v=(0.0, 1.1, 2.2, 3.3))])
 def test_limit_just_met_passes(change):
     dataclasses.replace(PLAN, **change).check()
@@ -185,21 +186,29 @@ def test_small_run_gives_consistent_arrays(tmp_path):
     assert (raw["cgg"] > raw["cgs"]).all() and (raw["cgg"] > raw["cgd"]).all()
     assert (raw["cgb_overlap_f"] >= 0).all()
 
-    # Noise points, twelve at each V_SB
+    # Noise points at every target up to the weak-inversion plateau, which
+    # lies between 25 and 27.5 1/V at V_SB = 0 and between 27.5 and 30 1/V
+    # at 0.8 V; the targets beyond are noted
     noise = raw["noise"]
-    targets = len(PLAN.gm_id_targets)
-    assert len(noise["l_um"]) == 2 * targets and notes == []
-    assert noise["svg_v2_hz"].shape == (2 * targets, 71)
-    assert list(noise["vsb_v"]) == [0.0] * targets + [0.8] * targets
+    targets = np.array(PLAN.gm_id_targets)
+    low, high = targets[targets <= 25.0], targets[targets <= 27.5]
+    assert (len(low), len(high)) == (13, 14)
+    assert notes == [
+        "sg13_hv_pmos tt: gm/ID 27.5, 30, 32.5, 35 1/V out of reach at L = 0.4 um",
+        "sg13_hv_pmos tt V_SB = 0.8 V: gm/ID 30, 32.5, 35 1/V out of reach at L = 0.4 um"]
+    assert len(noise["l_um"]) == len(low) + len(high)
+    assert noise["svg_v2_hz"].shape == (len(low) + len(high), 71)
+    assert list(noise["vsb_v"]) == [0.0] * len(low) + [0.8] * len(high)
     ratio = noise["gm_s"] / noise["id_a"]
-    assert ratio == pytest.approx(2 * PLAN.gm_id_targets, abs=0.1)
+    assert ratio == pytest.approx([*low, *high], abs=0.1)
     assert (raw["gmb"][:, :, 4, -1] > 0).all()
     assert ((noise["cigid"] > 0) & (noise["cigid"] < 1)).all()
     assert (noise["sid_a2_hz"] > 0).all() and (noise["sig_a2_hz"] > 0).all()
     assert (noise["svg_v2_hz"][:, 0] > noise["svg_v2_hz"][:, -1]).all()
 
-    # The reverse-biased bulk raises |V_GS| at every gm/ID
-    assert (noise["vgs_v"][targets:] > noise["vgs_v"][:targets] + 0.1).all()
+    # The reverse-biased bulk raises |V_GS| at every gm/ID both V_SB reach
+    lifted = noise["vgs_v"][len(low):2 * len(low)]
+    assert (lifted > noise["vgs_v"][:len(low)] + 0.1).all()
 
 
 def test_missing_ngspice_fails(tmp_path):

@@ -28,7 +28,7 @@ def test_characterize_help_names_the_sweeps(capsys):
     with pytest.raises(SystemExit):
         cli.main(["characterize", "--help"])
     text = " ".join(capsys.readouterr().out.split())
-    for words in ("from 0 to 3.3 V", "gm/ID = 3 to 25 1/V", "from 1 Hz to 1e+07 Hz",
+    for words in ("from 0 to 3.3 V", "gm/ID = 2.5 to 35 1/V", "from 1 Hz to 1e+07 Hz",
                   "is 0, 0.4, 0.8, 1.2 V for sg13_hv_pmos and 0 for the other device",
                   "Every limit is a count"):
         assert words in text
@@ -68,8 +68,11 @@ def test_characterize_and_plot_one_corner(capsys, tmp_path):
     assert cli.main(["characterize", "--device", "sg13_hv_nmos", "--corner", "ss",
                      "--out", str(tables), "--work", str(tmp_path / "work"),
                      "--workers", "2"]) == 0
+    # At ss the weak-inversion plateau of sg13_hv_nmos lies below 25 1/V at every length
     out = capsys.readouterr().out
-    assert "gm/ID 25 1/V out of reach at L = 0.45" in out
+    assert ("note: sg13_hv_nmos ss: gm/ID 25, 27.5, 30, 32.5, 35 1/V out of reach at "
+            "L = 0.45, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um\n") in out
+    assert "gm/ID 22.5" not in out
     assert (tables / "sg13_hv_nmos_ss.npz").is_file()
     assert cli.main(["plot", "--device", "sg13_hv_nmos", "--corner", "ss",
                      "--tables", str(tables), "--out", str(plots)]) == 0

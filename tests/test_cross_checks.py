@@ -104,8 +104,8 @@ def test_capacitances_meet_the_gate_current_of_an_ac_run(tmp_path, device):
             figures["cgg"])
     _report(f"C_GD {device} tt L=2 V_GS={vgs:.2f}", arrays["dc_cgd_f"][point],
             figures["cgd"])
-    assert arrays["dc_cgg_f"][point] == pytest.approx(figures["cgg"], rel=0.002)
-    assert arrays["dc_cgd_f"][point] == pytest.approx(figures["cgd"], rel=0.01)
+    assert arrays["dc_cgg_f"][point] == pytest.approx(figures["cgg"], rel=0.002, abs=0)
+    assert arrays["dc_cgd_f"][point] == pytest.approx(figures["cgd"], rel=0.01, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -125,7 +125,7 @@ def test_gamma_meets_4kt_gamma_over_gm_and_the_model_s_channel_noise(tmp_path):
     by_hand = 4 * 1.380649e-23 * 300.15 * gamma / gm
     _report("white PSD NMOS tt L=2 gm/ID=5 (V^2/Hz)", noise["noise_white_v2_hz"][point],
             by_hand)
-    assert noise["noise_white_v2_hz"][point] == pytest.approx(by_hand, rel=1e-9)
+    assert noise["noise_white_v2_hz"][point] == pytest.approx(by_hand, rel=1e-9, abs=0)
     top = noise["noise_svg_v2_hz"][point, -1]
     assert 1.0 < top / by_hand < 1.1
 

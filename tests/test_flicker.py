@@ -22,7 +22,7 @@ def fit(noise):
 
 
 def assert_recovered(found, truth):
-    assert found.kf == pytest.approx(truth.kf, rel=1e-6)
+    assert found.kf == pytest.approx(truth.kf, rel=1e-6, abs=0)
     for name in ("af", "ef", "kf_slope", "kf_curve"):
         assert getattr(found, name) == pytest.approx(getattr(truth, name), abs=1e-7), name
 
@@ -107,8 +107,8 @@ def test_one_frequency_fails():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("gm_id, inside", [
-    (3.0 * 0.99 - 0.01, False), (3.0 * 0.99 + 0.01, True), (3.0, True),
-    (25.0, True), (25.0 * 1.01 - 0.01, True), (25.0 * 1.01 + 0.01, False),
+    (2.5 * 0.99 - 0.01, False), (2.5 * 0.99 + 0.01, True), (2.5, True),
+    (35.0, True), (35.0 * 1.01 - 0.01, True), (35.0 * 1.01 + 0.01, False),
 ])
 def test_span_edges(gm_id, inside):
     assert bool(flicker.in_span(gm_id)) is inside
@@ -137,26 +137,35 @@ def test_a_point_inside_the_span_moves_the_fit():
     assert abs(fit(noise).worst.db) > 1.0
 
 
-def test_kf_holds_its_edge_values_beyond_the_span():
+def bowed_kf(gm_id):
+    """KF of BOWED at gm/ID from its slope 1.7 and curvature -0.3 in u = ln(gm/ID / 10)."""
+    u = math.log(gm_id / 10.0)
+    return 3.0e-23 * math.exp(1.7 * u - 0.3 * u * u)
+
+
+def test_kf_follows_its_quadratic_beyond_the_span():
     assert BOWED.kf_at(10.0) == BOWED.kf
-    assert BOWED.kf_at(2.0) == BOWED.kf_at(3.0)
-    assert BOWED.kf_at(2.99) == BOWED.kf_at(3.0)
-    assert BOWED.kf_at(30.0) == BOWED.kf_at(25.0)
-    assert BOWED.kf_at(25.01) == BOWED.kf_at(25.0)
-    assert BOWED.kf_at(3.01) != BOWED.kf_at(3.0)
-    assert BOWED.kf_at(24.99) != BOWED.kf_at(25.0)
-    held = BOWED.kf_at(np.array([2.0, 5.0, 30.0]))
-    u = math.log(0.5)
-    assert held[0] == BOWED.kf_at(3.0) and held[2] == BOWED.kf_at(25.0)
-    assert held[1] == pytest.approx(BOWED.kf * math.exp(1.7 * u - 0.3 * u * u), rel=1e-12)
+    for gm_id in (2.0, 2.49, 2.5, 5.0, 35.0, 35.01, 40.0):
+        assert BOWED.kf_at(gm_id) == pytest.approx(bowed_kf(gm_id), rel=1e-12, abs=0), gm_id
+
+    # Nothing is held at either edge
+    assert BOWED.kf_at(2.0) != pytest.approx(BOWED.kf_at(2.5), rel=0.01, abs=0)
+    assert BOWED.kf_at(40.0) != pytest.approx(BOWED.kf_at(35.0), rel=0.01, abs=0)
+    assert BOWED.kf_at(2.0) == pytest.approx(8.9410e-25, rel=1e-4, abs=0)
+    assert BOWED.kf_at(40.0) == pytest.approx(1.7792e-22, rel=1e-4, abs=0)
+
+    # Arrays take the same values
+    spread = BOWED.kf_at(np.array([2.0, 5.0, 40.0]))
+    assert spread == pytest.approx([bowed_kf(2.0), bowed_kf(5.0), bowed_kf(40.0)],
+                                   rel=1e-12, abs=0)
 
 
-def test_the_psd_beyond_the_span_takes_the_edge_kf():
-    current, gm = 10e-6, 400e-6
-    expected = (BOWED.kf_at(25.0) * current**BOWED.af
-                / (cases.COX * 1e-12 * 1e3**BOWED.ef * gm**2))
-    assert flicker.psd(BOWED, cases.COX, 1.0, current, gm, 1e3) == pytest.approx(expected,
-                                                                                rel=1e-12)
+@pytest.mark.parametrize("gm_id", [2.0, 40.0])
+def test_the_psd_beyond_the_span_takes_the_quadratic_kf(gm_id):
+    current, gm = 10e-6, gm_id * 10e-6
+    expected = bowed_kf(gm_id) * current**BOWED.af / (cases.COX * 1e-12 * 1e3**BOWED.ef * gm**2)
+    assert flicker.psd(BOWED, cases.COX, 1.0, current, gm, 1e3) == pytest.approx(
+        expected, rel=1e-12, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -185,7 +194,7 @@ def test_fitted_psd_follows_equation_5_16():
     u = math.log(1.5)
     kf = BOWED.kf * math.exp(BOWED.kf_slope * u + BOWED.kf_curve * u * u)
     expected = kf * current**BOWED.af / (cases.COX * 1e-12 * 1e3**BOWED.ef * gm**2)
-    assert result.psd(1.0, cases.W_UM, current, gm, 1e3) == pytest.approx(expected, rel=1e-6)
+    assert result.psd(1.0, cases.W_UM, current, gm, 1e3) == pytest.approx(expected, rel=1e-6, abs=0)
     # Twice the current at the same gm/ID and width raises it by 2^(AF - 2)
     ratio = (result.psd(1.0, cases.W_UM, 2 * current, 2 * gm, 1e3)
              / result.psd(1.0, cases.W_UM, current, gm, 1e3))
@@ -198,7 +207,7 @@ def test_flicker_falls_with_gate_area_at_a_fixed_current_density(factor):
     current, gm = 10e-6, 150e-6
     narrow = result.psd(1.0, cases.W_UM, current, gm, 1e3)
     wide = result.psd(1.0, factor * cases.W_UM, factor * current, factor * gm, 1e3)
-    assert wide == pytest.approx(narrow / factor, rel=1e-9)
+    assert wide == pytest.approx(narrow / factor, rel=1e-9, abs=0)
 
 
 def test_a_table_of_two_widths_is_refused():
@@ -227,7 +236,7 @@ def test_every_bias_point_weighs_the_same():
                 rows.append((1.0, current, 20 * current, freq, part, bias, 0.0))
     columns = [np.array(column) for column in zip(*rows)]
     found = flicker.fit_points(flicker.Points(*columns), cases.COX, bowed=False)
-    assert found.kf == pytest.approx(PMOS.kf * 10 ** 0.1, rel=1e-6)
+    assert found.kf == pytest.approx(PMOS.kf * 10 ** 0.1, rel=1e-6, abs=0)
     assert found.af == pytest.approx(PMOS.af, abs=1e-7)
     assert found.ef == pytest.approx(PMOS.ef, abs=1e-7)
 
@@ -502,7 +511,7 @@ def test_a_stored_fit_reads_back(tmp_path, above):
     assert (again.body is None) is not above
     assert again.w_um == cases.W_UM
     assert again.psd(2.0, 40.0, 4e-6, 8e-5, 1e3) == pytest.approx(
-        result.psd(2.0, 40.0, 4e-6, 8e-5, 1e3))
+        result.psd(2.0, 40.0, 4e-6, 8e-5, 1e3), rel=1e-6, abs=0)
 
 
 def test_a_missing_or_garbled_fit_fails(tmp_path):

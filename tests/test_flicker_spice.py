@@ -232,3 +232,32 @@ def test_the_pmos_run_sits_at_the_tables_bias_above_vsb_0(body):
     assert abs(ratio / GM_ID - 1) <= flicker.GM_ID_SLACK, f"gm/ID {ratio:.3f} 1/V"
     assert body.run["id"] == pytest.approx(body.bias.id_a, rel=1e-3)
     assert body.run["gm"] == pytest.approx(body.bias.gm_s, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Ends of the fitted span
+# ----------------------------------------------------------------------------
+
+# (device, corner, L in um, V_SB in V, gm/ID in 1/V): a pair in weak inversion
+# at the cold corner above V_SB = 0, where the V_SB = 0 points end at 32.5 1/V,
+# an nmos near its plateau at the cold corner, and a mirror at the span's
+# strong end at the hot corner, at the held-out length
+ENDS = {
+    "pmos_ff_weak":   ("sg13_hv_pmos", "ff", 0.4, 0.8, 35.0),
+    "nmos_ff_weak":   ("sg13_hv_nmos", "ff", 1.0, 0.0, 34.0),
+    "nmos_ss_strong": ("sg13_hv_nmos", "ss", 2.0, 0.0, 2.5),
+}
+
+
+@pytest.fixture(scope="module", params=sorted(ENDS))
+def end(request, tmp_path_factory):
+    device, corner, l_um, vsb_v, gm_id = ENDS[request.param]
+    return own_run(tmp_path_factory.mktemp(f"flicker_{request.param}"), device, corner, l_um,
+                   vsb_v, gm_id, 1.0, 1)
+
+
+@pytest.mark.parametrize("freq_hz, figure", [(100.0, "svg_100"), (1e3, "svg_1k")])
+def test_fit_meets_the_ends_of_its_span(end, freq_hz, figure):
+    error = error_db(end, freq_hz, figure)
+    assert abs(error) <= TOLERANCE, f"{error:+.2f} dB at {freq_hz:g} Hz"
+    assert doubled_db(end, freq_hz) > 2 * TOLERANCE

@@ -89,7 +89,7 @@ def test_parasitics_follow_the_model_cards():
         assert values["rwello"] == f"'{card.well_ohm_um * 1e-6:g} * ng/w'", name
         assert float(values["rshg"].strip("'")) == card.rshg_ohm
         assert float(values["rgo"].strip("'")) == card.rgo_ohm
-        assert float(values["rint"]) == pytest.approx(card.rint_ohm_um2 * 1e-12)
+        assert float(values["rint"]) == pytest.approx(card.rint_ohm_um2 * 1e-12, rel=1e-6, abs=0)
         assert float(values["lvaro"]) == pytest.approx(card.lvaro_um * 1e-6)
         assert float(values["lvarl"]) == card.lvarl
         assert "xgw" not in values and "ngcon" not in values

@@ -222,17 +222,17 @@ def test_one_point_meets_the_hand_calculation(tt, bench_figures, name):
 @pytest.mark.parametrize("r_f", [100e3, 10e6])
 def test_rf_part_is_exactly_4kt_over_rf(tt, r_f):
     noise = tt.noise(dataclasses.replace(HAND, r_f_ohm=r_f), np.array(FREQUENCIES))
-    assert noise.rf_a2_hz == pytest.approx(np.full(3, 4 * KT / r_f), rel=1e-12)
+    assert noise.rf_a2_hz == pytest.approx(np.full(3, 4 * KT / r_f), rel=1e-12, abs=0)
     assert noise.total_a2_hz == pytest.approx(noise.amplifier_a2_hz + 4 * KT / r_f,
-                                              rel=1e-12)
+                                              rel=1e-12, abs=0)
 
 
 def test_parts_add_up_and_split_into_thermal_and_flicker(tt):
     noise = tt.noise(HAND, np.array(FREQUENCIES))
     for device in model.DEVICES:
         assert noise.parts[device] == pytest.approx(
-            noise.parts_thermal[device] + noise.parts_flicker[device], rel=1e-12)
-    assert noise.amplifier_a2_hz == pytest.approx(sum(noise.parts.values()), rel=1e-12)
+            noise.parts_thermal[device] + noise.parts_flicker[device], rel=1e-12, abs=0)
+    assert noise.amplifier_a2_hz == pytest.approx(sum(noise.parts.values()), rel=1e-12, abs=0)
 
 
 def test_doubling_c_dut_raises_each_part_as_y_squared_says(tt):
@@ -254,7 +254,7 @@ def test_doubling_c_dut_raises_each_part_as_y_squared_says(tt):
         ratio = float(doubled.parts[device] / base.parts[device])
         assert db(ratio) == pytest.approx(db(expected), abs=0.01)
         assert db(ratio) > 5.0
-    assert float(doubled.parts["MT"]) == pytest.approx(float(base.parts["MT"]), rel=1e-12)
+    assert float(doubled.parts["MT"]) == pytest.approx(float(base.parts["MT"]), rel=1e-12, abs=0)
 
 
 def y2_at_the_first_cut(f, c_device):
@@ -323,7 +323,8 @@ def test_without_flicker_only_the_thermal_part_is_left(tt):
             sets=(flicker.Coefficients(0.0, fit.sets[0].af, fit.sets[0].ef),))
     freq = np.array(FREQUENCIES)
     full, quiet = tt.noise(HAND, freq), silent.noise(HAND, freq)
-    assert quiet.amplifier_a2_hz == pytest.approx(sum(full.parts_thermal.values()), rel=1e-12)
+    assert quiet.amplifier_a2_hz == pytest.approx(
+        sum(full.parts_thermal.values()), rel=1e-12, abs=0)
     for device in model.DEVICES:
         assert np.all(quiet.parts_flicker[device] == 0)
 
@@ -341,9 +342,9 @@ def test_r_dut_adds_its_conductance_and_keeps_its_noise_apart(tt):
     g = 1 / FIRST_CUT.r_f_ohm + 1 / 1e3
     c = FIRST_CUT.c_dut_f + FIRST_CUT.c_f_f + float(pair.cgd_f)
     assert db(float(noise.transfer["M2"])) == pytest.approx(db(g**2 + (w * c) ** 2), abs=0.01)
-    assert float(noise.rdut_a2_hz) == pytest.approx(4 * KT / 1e3, rel=1e-12)
+    assert float(noise.rdut_a2_hz) == pytest.approx(4 * KT / 1e3, rel=1e-12, abs=0)
     assert float(noise.total_a2_hz) == pytest.approx(
-        float(noise.amplifier_a2_hz + noise.rf_a2_hz), rel=1e-12)
+        float(noise.amplifier_a2_hz + noise.rf_a2_hz), rel=1e-12, abs=0)
 
 
 def test_m1_c_gd_is_counted_once(tt):
@@ -377,7 +378,7 @@ def test_at_the_tables_own_size_the_white_noise_is_the_tables(tt):
         op = noise.op[device]
         assert float(op.fingers) == 1
         assert float(noise.gate_v2_hz[device]) == pytest.approx(
-            float(4 * KT * op.gamma / op.gm_s), rel=1e-12), device
+            float(4 * KT * op.gamma / op.gm_s), rel=1e-12, abs=0), device
 
 
 def test_substrate_noise_at_the_gate_stays_as_fingers_are_added(tt):
@@ -389,7 +390,7 @@ def test_substrate_noise_at_the_gate_stays_as_fingers_are_added(tt):
     substrate = 4 * KT * op.r_sub_ohm * (op.gmb_s / op.gm_s) ** 2
     assert op.fingers == pytest.approx(widths / 10)
     assert op.r_sub_ohm == pytest.approx(np.full(4, 300.0))
-    assert substrate == pytest.approx(np.full(4, substrate[0]), rel=1e-9)
+    assert substrate == pytest.approx(np.full(4, substrate[0]), rel=1e-9, abs=0)
 
     # The channel falls as 1/W, so the network's share of the white noise rises
     share = substrate / noise.gate_v2_hz["M1"]
@@ -415,10 +416,11 @@ def test_mirror_and_tail_bulks_follow_their_channel(tt):
     for device in ("ML1", "ML2", "MT"):
         op = noise.op[device]
         assert noise.transfer_bulk[device] == pytest.approx(
-            noise.transfer[device] * (op.gmb_s / op.gm_s) ** 2, rel=1e-12)
-        assert noise.transfer_gate[device] == pytest.approx(noise.transfer[device], rel=1e-12)
+            noise.transfer[device] * (op.gmb_s / op.gm_s) ** 2, rel=1e-12, abs=0)
+        assert noise.transfer_gate[device] == pytest.approx(
+            noise.transfer[device], rel=1e-12, abs=0)
         assert noise.transfer_channel[device] == pytest.approx(noise.transfer[device],
-                                                               rel=1e-12)
+                                                               rel=1e-12, abs=0)
 
 
 def test_m1_bulk_reaches_the_input_through_c_gb_as_well(tt):
@@ -440,7 +442,7 @@ def test_induced_gate_noise_lowers_m1_of_a_wide_pair(tt):
     lookup = quiet.lookups["sg13_hv_pmos"]
     lookup.noise["cigid"] = np.zeros_like(lookup.noise["cigid"])
     plain = quiet.noise(WIDE, np.array(FREQUENCIES))
-    assert plain.transfer_channel["M1"] == pytest.approx(plain.transfer["M1"], rel=1e-12)
+    assert plain.transfer_channel["M1"] == pytest.approx(plain.transfer["M1"], rel=1e-12, abs=0)
 
 
 def test_model_fingers_are_those_of_the_bench():
@@ -521,8 +523,8 @@ def test_a_device_meets_its_own_noise_run(tmp_path, device, w_um, l_um, gm_id, c
           f"({100 * (modelled_substrate / substrate - 1):+.2f}%), "
           f"{100 * substrate / white:.1f}% of the white noise")
     assert gm == pytest.approx(float(op.gm_s), rel=0.01)
-    assert modelled == pytest.approx(white, rel=0.01)
-    assert modelled_substrate == pytest.approx(substrate, rel=0.01)
+    assert modelled == pytest.approx(white, rel=0.01, abs=0)
+    assert modelled_substrate == pytest.approx(substrate, rel=0.01, abs=0)
     if w_um >= 1000:
         assert scaled < 0.95 * white
 
@@ -708,7 +710,7 @@ def test_pair_operating_point_meets_an_op_of_the_device(tt, tmp_path):
           f"gm model {gm * 1e6:.4f} uS, ngspice {figures['gm_op'] * 1e6:.4f} uS; "
           f"C_GG model {cgg * 1e15:.4f} fF, ngspice {figures['cgg'] * 1e15:.4f} fF")
     assert gm == pytest.approx(figures["gm_op"], rel=0.03)
-    assert cgg == pytest.approx(figures["cgg"], rel=0.03)
+    assert cgg == pytest.approx(figures["cgg"], rel=0.03, abs=0)
 
 
 def test_pair_at_its_own_vsb_meets_an_op_of_the_bench_with_the_well_at_vdd(tt, tmp_path):
@@ -727,6 +729,59 @@ def test_pair_at_its_own_vsb_meets_an_op_of_the_bench_with_the_well_at_vdd(tt, t
     assert float(point.gm_id) == pytest.approx(bench_gm_id, rel=0.01)
     assert float(point.vsb_v) == pytest.approx(figures["vsb_m1"], abs=0.005)
     assert float(point.vgs_v) == pytest.approx(figures["vsg_m1"], abs=0.005)
+
+
+# The first cut and check-model's 100 uA optimum, each with the pair's well at vdd
+OWN_VSB = {
+    "first_cut":  model.Design.from_json(ROOT / "design" / "tia.json"),
+    "optimum_100": check_model.point(*check_model.OPTIMA[0], well_at_vdd=True).design,
+}
+SMALL_SIGNAL_TOLERANCE = 0.02
+
+
+def within_tolerance(modelled, simulated):
+    return abs(modelled / simulated - 1) <= SMALL_SIGNAL_TOLERANCE
+
+
+@pytest.mark.parametrize("name", list(OWN_VSB))
+def test_pair_small_signal_at_its_own_vsb_meets_ngspice(tt, tmp_path, name):
+    design = OWN_VSB[name]
+    assert design.pair_well_at_vdd is True
+    bench = spice.run(pair_bench.deck(design, title=name), pair_bench.figures(),
+                      tmp_path / "bench", name=f"pair bench at {name}, well at vdd")
+    alone = spice.run(model_cases.pair_op_deck(design, bench), model_cases.pair_op_names(),
+                      tmp_path / "m1", name=f"M1 alone at the bias of {name}")
+
+    # M1 alone carries the bench's current at the bench's V_SB
+    assert alone["id"] == pytest.approx(bench["id_m1"], rel=1e-3)
+    assert alone["gm"] == pytest.approx(bench["gm_m1"], rel=1e-3)
+    assert bench["vsb_m1"] > 0.4
+
+    # The model at that current, solving its own V_SB
+    point = tt.operating_points(dataclasses.replace(design, pair_i_a=alone["id"]))["pair"]
+    assert bool(point.in_tables)
+    overlap = alone["cgg_ac"] - alone["cgg_op"]
+    simulated = {"gm": alone["gm"], "gmb": alone["gmb"], "C_GS": alone["cgs"],
+                 "C_GB": alone["cgg"] + overlap - alone["cgs"] - alone["cgd"],
+                 "C_GD": alone["cgd"]}
+    modelled = {"gm": float(point.gm_s), "gmb": float(point.gmb_s),
+                "C_GS": float(point.cgs_f), "C_GB": float(point.cgb_f),
+                "C_GD": float(point.cgd_f)}
+    scale = {"gm": (1e6, "uS"), "gmb": (1e6, "uS"), "C_GS": (1e15, "fF"),
+             "C_GB": (1e15, "fF"), "C_GD": (1e15, "fF")}
+    print(f"\n{name}, well at vdd, M1 at {alone['id'] * 1e6:.4f} uA, V_SB model "
+          f"{float(point.vsb_v):.4f}, bench {bench['vsb_m1']:.4f} V; gate-bulk overlap "
+          f"{overlap * 1e15:.3f} fF; model/ngspice: " + ", ".join(
+              f"{key} {modelled[key] * scale[key][0]:.2f}/{simulated[key] * scale[key][0]:.2f} "
+              f"{scale[key][1]} ({100 * (modelled[key] / simulated[key] - 1):+.2f}%)"
+              for key in modelled))
+    for key in modelled:
+        assert within_tolerance(modelled[key], simulated[key]), key
+
+    # A factor of 2 on either body term, up or down, is caught
+    for key in ("gmb", "C_GB"):
+        for factor in (2.0, 0.5):
+            assert not within_tolerance(factor * modelled[key], simulated[key]), (key, factor)
 
 
 # ----------------------------------------------------------------------------
@@ -795,7 +850,7 @@ def test_vsb_is_zero_with_the_bulk_on_the_source(tt):
     assert point.vsb_v[0] == 0.0 and point.vsb_v[1] > 0.4
     for field in ("gm_id", "vgs_v", "cgg_f", "gmb_s", "gamma", "cigid", "c_ig_f"):
         assert getattr(point, field)[0] == pytest.approx(float(getattr(alone, field)),
-                                                         rel=1e-12), field
+                                                         rel=1e-12, abs=0), field
     gm_id = float(point.gm_id[0])
     assert float(point.vgs_v[0]) == pytest.approx(
         table.at("dc_vgs_v", gm_id, FIRST_CUT.pair_l_um, vsb_v=0.0), rel=1e-9)
@@ -817,7 +872,7 @@ def test_vsb_solve_broadcasts(tt):
                 FIRST_CUT, pair_w_um=width, pair_i_a=current))["pair"]
             for field in ("vsb_v", "vgs_v", "gm_id", "cgg_f", "gamma"):
                 assert getattr(point, field)[row, column] == pytest.approx(
-                    float(getattr(one, field)), rel=1e-12), field
+                    float(getattr(one, field)), rel=1e-12, abs=0), field
 
 
 @pytest.mark.parametrize("vref_v, wanted", [(2.6, r"-0\.\d\d"), (0.3, r"1\.\d\d")],
@@ -836,6 +891,80 @@ def test_vsb_outside_the_table_is_nan_and_strict_refuses(tt, vref_v, wanted):
                        rf"L = 1\.2 um, .*: the pair's V_SB would be {wanted} V, outside the "
                        r"table's 0 to 1\.2 V"):
         tt.noise(design, 50e3, strict=True)
+
+
+@pytest.fixture(scope="module")
+def fs():
+    return model.Model("fs", TABLES, FIT)
+
+
+def long_pair(current, vref_v=model.VREF_V):
+    """A pair 10/8 um with its well at vdd; the mirror and the tail scale with
+    the current, so that they stay in their tables."""
+    return dataclasses.replace(HAND, pair_w_um=10.0, pair_l_um=8.0, pair_i_a=current,
+                               mirror_w_um=current / 1e-7, tail_w_um=current / 1e-7,
+                               vref_v=vref_v, pair_well_at_vdd=True)
+
+
+def test_a_strongly_inverted_pair_beyond_the_table_is_refused_for_its_vsb(fs):
+    # 2 uA/um at 8 um lies past the strong-inversion end at every swept V_SB,
+    # and V_SG there at V_SB = 0 already passes vdd - vref
+    lookups = fs.swept["sg13_hv_pmos"]
+    assert not any(bool(lookup.gm_id(8.0, 2e-6)[1]) for lookup in lookups)
+    vgs, side = lookups[0].edge(8.0, 2e-6)
+    assert int(side) == 1 and float(vgs) > model.VDD_V - model.VREF_V
+
+    design = long_pair(20e-6)
+    noise = fs.noise(design, 50e3)
+    assert not noise.op["M1"].in_tables and np.isnan(noise.total_a2_hz)
+    with pytest.raises(model.ModelError, match=(
+            r"pair \(sg13_hv_pmos fs\) at W = 10 um, L = 8 um, I_D = 2e-05 A, "
+            r"I_D/W = 2e-06 A/um: the pair's V_SB would lie below 0 V, outside the "
+            r"table's 0 to 1\.2 V$")):
+        fs.noise(design, 50e3, strict=True)
+
+
+# Past the strong-inversion end V_SG at the end is a floor of the pair's, at
+# V_SB = 0; past the weak-inversion end a ceiling, at V_SB = 1.2 V. vdd - vref
+# just past that bound settles the root outside the table, just within it not.
+@pytest.mark.parametrize("current, side, wording", [
+    (20e-6, 1, "below 0 V"), (1e-10, -1, r"above 1\.2 V")], ids=["strong", "weak"])
+@pytest.mark.parametrize("settled", [True, False], ids=["past", "within"])
+def test_the_end_of_the_reach_bounds_the_vsb(fs, current, side, wording, settled):
+    lookups = fs.swept["sg13_hv_pmos"]
+    node = lookups[0] if side > 0 else lookups[-1]
+    vgs, found = node.edge(8.0, current / 10.0)
+    assert int(found) == side
+    bound = node.vsb_v + float(vgs)
+    supply = bound - side * 1e-6 if settled else bound + side * 1e-6
+    design = long_pair(current, vref_v=model.VDD_V - supply)
+    assert not fs.noise(design, 50e3).op["M1"].in_tables
+    reason = (rf"the pair's V_SB would lie {wording}, outside the table's 0 to 1\.2 V$"
+              if settled else "no gm/ID of the table gives that current density")
+    with pytest.raises(model.ModelError, match=reason):
+        fs.noise(design, 50e3, strict=True)
+
+
+# 1.4 uA/um at 8 um, reached at every swept V_SB, with vref putting the
+# pair's V_SB a hair above or below 0
+@pytest.mark.parametrize("step, inside", [(-1e-6, True), (1e-6, False)],
+                         ids=["just_inside", "just_below_zero"])
+def test_vsb_just_below_the_table_at_fs_is_refused(fs, step, inside):
+    lookups = fs.swept["sg13_hv_pmos"]
+    assert all(bool(lookup.gm_id(8.0, 1.4e-6)[1]) for lookup in lookups)
+    at_zero = float(lookups[0].point(10.0, 8.0, 14e-6).vgs_v)
+    design = long_pair(14e-6, vref_v=model.VDD_V - at_zero + step)
+
+    noise = fs.noise(design, 50e3)
+    assert bool(noise.op["M1"].in_tables) is inside
+    if inside:
+        assert 0 < float(noise.op["M1"].vsb_v) < 1e-5
+        assert np.isfinite(noise.total_a2_hz)
+        fs.noise(design, 50e3, strict=True)
+        return
+    with pytest.raises(model.ModelError, match=r"L = 8 um, .*: the pair's V_SB would be "
+                                               r"-0\.00 V, outside the table's 0 to 1\.2 V$"):
+        fs.noise(design, 50e3, strict=True)
 
 
 def test_pair_table_without_a_vsb_axis_fails(tmp_path):
@@ -889,7 +1018,7 @@ def test_pair_look_up_meets_the_tables_at_a_swept_vsb(tt, vsb_v):
         assert values["dc_vgs_v"][index] == pytest.approx(
             table.at("dc_vgs_v", gm_id, l_um, vsb_v=vsb_v), rel=1e-9)
         assert values["dc_cgg_f"][index] * 10.0 == pytest.approx(
-            table.at("dc_cgg_f", gm_id, l_um, vsb_v=vsb_v), rel=1e-9)
+            table.at("dc_cgg_f", gm_id, l_um, vsb_v=vsb_v), rel=1e-9, abs=0)
 
 
 def test_current_at_a_vsb_that_is_not_swept_fails(tt):
@@ -904,7 +1033,8 @@ def test_flicker_of_arrays_meets_the_fit_length_by_length(tt):
     together = fit.psd(lengths, 30.0, 5e-6, 7e-5, 50e3)
     assert together.shape == lengths.shape
     for l_um, value in zip(lengths, together):
-        assert value == pytest.approx(fit.psd(float(l_um), 30.0, 5e-6, 7e-5, 50e3), rel=1e-12)
+        assert value == pytest.approx(
+            fit.psd(float(l_um), 30.0, 5e-6, 7e-5, 50e3), rel=1e-12, abs=0)
 
 
 def test_results_broadcast_over_design_and_frequency(tt):
@@ -917,7 +1047,7 @@ def test_results_broadcast_over_design_and_frequency(tt):
         for column, width in enumerate(widths):
             one = tt.noise(dataclasses.replace(HAND, pair_w_um=width), f)
             assert noise.amplifier_a2_hz[row, column] == pytest.approx(
-                float(one.amplifier_a2_hz), rel=1e-12)
+                float(one.amplifier_a2_hz), rel=1e-12, abs=0)
 
 
 def test_each_point_takes_the_form_of_its_own_well(tt):
@@ -932,7 +1062,7 @@ def test_each_point_takes_the_form_of_its_own_well(tt):
                                                pair_well_at_vdd=bool(well)), f)
             for device in model.DEVICES:
                 assert noise.parts[device][row, column] == pytest.approx(
-                    float(one.parts[device]), rel=1e-12), device
+                    float(one.parts[device]), rel=1e-12, abs=0), device
 
 
 def bare_forms(tt, design, kept=()):
@@ -953,7 +1083,7 @@ def test_both_forms_coincide_without_gmb_and_c_gb(tt):
     source, well = bare_forms(tt, WIDE)
     for on_source, on_vdd in zip(source, well):
         for device in model.DEVICES:
-            assert on_vdd[device] == pytest.approx(on_source[device], rel=1e-12), device
+            assert on_vdd[device] == pytest.approx(on_source[device], rel=1e-12, abs=0), device
 
 
 @pytest.mark.parametrize("kept", [("gmb_s",), ("cgs_f", "cgb_f")], ids=["gmb", "c_gb"])
@@ -984,6 +1114,22 @@ def test_between_two_lengths_the_narrower_reach_holds(reach):
         edge = model_cases.GRID[[first, last]]
         assert np.isfinite(lookup.density(length, edge)).all()
         assert np.isnan(lookup.density(length, edge + [-0.01, 0.01])).all()
+
+
+def test_edge_of_the_reach_gives_v_gs_at_the_end_passed():
+    # At 1 um the reach runs from gm/ID 1 to 8 1/V: I_D/W from e^-1 down to
+    # e^-8 A/um, V_GS from 1.45 down to 1.10 V
+    lookup = model_cases.lookup(((0, 7), (2, 9)))
+    top, bottom = math.exp(-1.0), math.exp(-8.0)
+    densities = np.array([top * (1 + 1e-9), top, bottom, bottom * (1 - 1e-9), 0.01])
+    vgs, side = lookup.edge(1.0, densities)
+    assert side.tolist() == [1, 0, 0, -1, 0]
+    assert vgs[0] == pytest.approx(1.45, rel=1e-12) and vgs[3] == pytest.approx(1.10, rel=1e-12)
+    assert np.isnan(vgs[[1, 2, 4]]).all()
+
+    # A length outside the look-up has no end to pass
+    vgs, side = lookup.edge(np.array([0.99, 2.01]), 1.0)
+    assert side.tolist() == [0, 0] and np.isnan(vgs).all()
 
 
 def test_length_just_past_the_tables_is_flagged(tt):
@@ -1046,20 +1192,40 @@ def test_strict_names_the_point_beyond_the_tables_in_either_order(tt, order):
     assert list(noise.in_tables) == [order[0] == 0, order[1] == 0]
 
 
-# The pair at V_SB = 0 reaches past gm/ID = 25 1/V at 0.4 um alone. The
-# mirror and the tail scale with the current, so that they stay in their tables.
-@pytest.mark.parametrize("edge", [flicker.GM_ID_LOW, flicker.GM_ID_HIGH])
-def test_flicker_span_ends_just_past_its_limit(tt, edge):
+@pytest.fixture(scope="module")
+def ff():
+    return model.Model("ff", TABLES, FIT)
+
+
+def pair_at(chip, gm_id):
+    """HAND with its pair at 0.4 um and gm/ID, V_SB = 0; the mirror and the tail
+    scale with the current, so that they stay in their tables."""
+    current = float(chip.current_a("pair", 20.0, 0.4, gm_id))
+    return dataclasses.replace(HAND, pair_l_um=0.4, pair_i_a=current,
+                               mirror_w_um=current / 1e-7, tail_w_um=current / 1e-7)
+
+
+def mirror_at(chip, gm_id):
+    """HAND with its mirror 200/0.8 um at gm/ID, the pair's current set to match."""
+    current = float(chip.current_a("mirror", 200.0, 0.8, gm_id))
+    return dataclasses.replace(HAND, mirror_w_um=200.0, mirror_l_um=0.8, pair_i_a=current)
+
+
+# The pair at V_SB = 0 reaches below gm/ID = 2.5 1/V at tt. Nothing at tt
+# reaches past 35 1/V at V_SB = 0, and at ff only sg13_hv_nmos does, so the
+# mirror takes the top edge there.
+@pytest.mark.parametrize("edge, corner, device, design_at", [
+    (flicker.GM_ID_LOW, "tt", "M1", pair_at), (flicker.GM_ID_HIGH, "ff", "ML1", mirror_at)],
+    ids=["low", "high"])
+def test_flicker_span_ends_just_past_its_limit(request, edge, corner, device, design_at):
+    chip = request.getfixturevalue(corner)
     outward = -1 if edge == flicker.GM_ID_LOW else 1
     limit = edge * (1 + outward * flicker.GM_ID_SLACK)
     for gm_id, expected in ((limit * (1 - outward * 1e-6), True),
                             (limit * (1 + outward * 1e-6), False)):
-        current = float(tt.current_a("pair", 20.0, 0.4, gm_id))
-        noise = tt.noise(dataclasses.replace(HAND, pair_l_um=0.4, pair_i_a=current,
-                                             mirror_w_um=current / 1e-7,
-                                             tail_w_um=current / 1e-7), 50e3)
-        assert float(noise.op["M1"].gm_id) == pytest.approx(gm_id, rel=1e-9)
-        assert bool(noise.in_span["M1"]) is expected
+        noise = chip.noise(design_at(chip, gm_id), 50e3)
+        assert float(noise.op[device].gm_id) == pytest.approx(gm_id, rel=1e-9)
+        assert bool(noise.in_span[device]) is expected
         assert np.isfinite(noise.amplifier_a2_hz)
 
 

@@ -55,7 +55,7 @@ def test_gamma_comes_back_from_the_white_part(table):
     assert arrays["noise_gamma"] == pytest.approx(cases.GAMMA, rel=1e-6)
     kt4 = 4 * tables.BOLTZMANN * 300.15
     assert arrays["noise_white_v2_hz"] == pytest.approx(
-        kt4 * cases.GAMMA / arrays["noise_gm_s"], rel=1e-6)
+        kt4 * cases.GAMMA / arrays["noise_gm_s"], rel=1e-6, abs=0)
     assert table.gamma(11.0, 1.3) == pytest.approx(cases.GAMMA, rel=1e-6)
 
 
@@ -64,9 +64,9 @@ def test_induced_gate_noise_comes_back_as_c_ig(table):
     assert arrays["noise_cigid"] == pytest.approx(np.full(len(arrays["noise_l_um"]),
                                                           cases.CIGID))
     expected = cases.C_IG_F_UM2 * arrays["w_um"] * arrays["noise_l_um"]
-    assert arrays["noise_c_ig_f"] == pytest.approx(expected, rel=1e-9)
+    assert arrays["noise_c_ig_f"] == pytest.approx(expected, rel=1e-9, abs=0)
     assert table.noise_at("noise_c_ig_f", 11.0, 2.0) == pytest.approx(
-        cases.C_IG_F_UM2 * 10.0 * 2.0, rel=1e-9)
+        cases.C_IG_F_UM2 * 10.0 * 2.0, rel=1e-9, abs=0)
 
 
 def test_uncorrelated_gate_noise_gives_no_c_ig():
@@ -79,7 +79,7 @@ def test_uncorrelated_gate_noise_gives_no_c_ig():
 
 def test_gmb_is_kept_beside_gm(table):
     arrays = table.arrays
-    assert arrays["dc_gmb_s"] == pytest.approx((cases.N - 1) * arrays["dc_gm_s"])
+    assert arrays["dc_gmb_s"] == pytest.approx((cases.N - 1) * arrays["dc_gm_s"], rel=1e-6, abs=0)
     assert table.at("dc_gmb_s", 12.0, 2.0) == pytest.approx(
         (cases.N - 1) * table.at("dc_gm_s", 12.0, 2.0), rel=1e-9)
 
@@ -87,8 +87,9 @@ def test_gmb_is_kept_beside_gm(table):
 def test_per_unit_columns(table):
     arrays = table.arrays
     w, lengths = arrays["w_um"], arrays["dc_l_um"][None, :, None, None]
-    assert arrays["dc_id_w_a_um"] == pytest.approx(arrays["dc_id_a"] / w)
-    assert arrays["dc_cgg_area_f_um2"] == pytest.approx(arrays["dc_cgg_f"] / (w * lengths))
+    assert arrays["dc_id_w_a_um"] == pytest.approx(arrays["dc_id_a"] / w, rel=1e-6, abs=0)
+    assert arrays["dc_cgg_area_f_um2"] == pytest.approx(
+        arrays["dc_cgg_f"] / (w * lengths), rel=1e-6, abs=0)
     assert arrays["dc_ft_hz"] == pytest.approx(
         arrays["dc_gm_s"] / (2 * np.pi * arrays["dc_cgg_f"]))
 
@@ -97,7 +98,7 @@ def test_gate_bulk_overlap_is_added_to_c_gg(table):
     arrays = table.arrays
     raw = cases.raw()
     assert arrays["dc_cgg_f"] - raw["cgg"] == pytest.approx(
-        np.full(raw["cgg"].shape, cases.OVERLAP_F * arrays["w_um"]))
+        np.full(raw["cgg"].shape, cases.OVERLAP_F * arrays["w_um"]), rel=1e-6, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -144,11 +145,16 @@ def test_gm_id_past_the_weak_inversion_top_is_out_of_reach(table):
         table.at("dc_id_w_a_um", top + 0.5, 1.0)
 
 
-def test_gamma_outside_the_noise_points_fails(table):
+# The synthetic device's noise points run from the lowest target, 2.5 1/V,
+# to 27.5 1/V, the last target below its weak-inversion top of 27.6 1/V
+@pytest.mark.parametrize("gm_id, good", [(2.4, False), (2.6, True), (27.3, True),
+                                         (28.0, False)])
+def test_gamma_outside_the_noise_points_fails(table, gm_id, good):
+    if good:
+        assert table.gamma(gm_id, 1.0) == pytest.approx(cases.GAMMA, rel=1e-6)
+        return
     with pytest.raises(tables.TableError, match="no .noise point"):
-        table.gamma(26.0, 1.0)
-    with pytest.raises(tables.TableError, match="no .noise point"):
-        table.gamma(2.9, 1.0)
+        table.gamma(gm_id, 1.0)
 
 
 @pytest.mark.parametrize("vds, good", [(1.0, True), (1.0001, False), (0.5, True)])
@@ -182,7 +188,7 @@ def test_unknown_noise_key_fails(table):
     with pytest.raises(tables.TableError, match="no noise key noise_sfl"):
         table.noise_at("noise_sfl", 10.0, 1.0)
     with pytest.raises(tables.TableError, match="no .noise point"):
-        table.noise_at("noise_cigid", 26.0, 1.0)
+        table.noise_at("noise_cigid", 28.0, 1.0)
 
 
 # ----------------------------------------------------------------------------
@@ -429,7 +435,7 @@ def test_white_part_needs_eight_frequencies_below_f_t_over_10():
     freq = cases.PLAN.freq_hz()
     psd = 1e-17 / freq + 1e-17
     eighth = freq[7] * tables.FT_SHARE
-    assert tables.white_part(freq, psd, eighth)[0] == pytest.approx(1e-17, rel=1e-6)
+    assert tables.white_part(freq, psd, eighth)[0] == pytest.approx(1e-17, rel=1e-6, abs=0)
     with pytest.raises(tables.TableError, match="only 7 frequencies"):
         tables.white_part(freq, psd, eighth * 0.999)
 
@@ -440,7 +446,8 @@ def test_white_part_must_show_at_the_top_frequency(share, good):
     white = 1e-17
     flicker = white * (1 / share - 1) * freq[-1] / freq
     if good:
-        assert tables.white_part(freq, flicker + white, 1e12)[0] == pytest.approx(white)
+        assert tables.white_part(freq, flicker + white, 1e12)[0] == pytest.approx(
+            white, rel=1e-6, abs=0)
     else:
         with pytest.raises(tables.TableError, match="flicker hides it"):
             tables.white_part(freq, flicker + white, 1e12)

@@ -10,15 +10,16 @@ from pownoise import flicker
 
 BOLTZMANN  = 1.380649e-23
 KELVIN     = 300.15
-SLOPE      = 1.4                # weak-inversion slope factor
+SLOPE      = 1.05               # weak-inversion slope factor
 THERMAL_V  = 0.025865
 COX        = 5e-3               # F/m2
 FREQ_HZ    = np.logspace(1, 7, 31)
 W_UM       = 10.0
 
-# Inversion coefficients of the bias points, gm/ID 26.8, 26.1, then seven
-# from 23.6 down to 3.3 inside the fitted span, then 2.6 1/V
-INVERSION  = np.array([0.03, 0.06, 0.2, 0.5, 1.0, 3.0, 10.0, 30.0, 60.0, 100.0])
+# Inversion coefficients of the bias points, gm/ID 36.5, 36.1, then seven
+# from 31.4 down to 3.5 inside the fitted span, then 2.1 1/V. A slope factor
+# this low lets weak inversion pass the span's top at 35 1/V.
+INVERSION  = np.array([0.01, 0.02, 0.2, 0.5, 1.0, 2.5, 10.0, 30.0, 100.0, 300.0])
 
 
 def bias(l_um):

@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
-# model_cases.py   Synthetic look-ups and the model's small-signal deck
+# model_cases.py   Synthetic look-ups and decks of the model's checks
 # ----------------------------------------------------------------------------
 
 import math
 
 import numpy as np
 
-from pownoise import model
+from pownoise import kit, model, pair_bench
 
 GRID = np.arange(1.0, 11.0)    # gm/ID nodes, 1/V
 
@@ -109,3 +109,59 @@ def small_signal_deck(pair_gm, pair_cgg, pair_cgd, mirror_gm, design, freq_hz,
 
 def names():
     return [name for name, _ in RUNS]
+
+
+# ----------------------------------------------------------------------------
+# M1 alone at the pair bench's bias
+# ----------------------------------------------------------------------------
+
+PAIR_PIN = f"@n.xm1.n{pair_bench.PAIR}"
+
+# PSP's operating-point values with their overlaps, as the tables hold them
+PAIR_OP = {"id":  "i(Vd)",
+           "gm":  f"{PAIR_PIN}[gm]",
+           "gmb": f"{PAIR_PIN}[gmb]",
+           "cgs": f"{PAIR_PIN}[cgs] + {PAIR_PIN}[cgsol]",
+           "cgd": f"{PAIR_PIN}[cgd] + {PAIR_PIN}[cgdol]",
+           "cgg": f"{PAIR_PIN}[cgg] + {PAIR_PIN}[cgsol] + {PAIR_PIN}[cgdol]"}
+
+
+def pair_op_deck(design, bench, corner="tt"):
+    """M1 of the bench alone, its source on ground and its gate, drain and
+    bulk where the bench's op puts them; `bench` holds the figures of a run
+    of pair_bench.deck.
+
+    The deck prints PAIR_OP at that bias, then C_GG at V_GS = 0 from PSP and
+    from a 100 kHz .ac run, whose difference is the gate-bulk overlap as
+    characterize's DC runs take it.
+    """
+    parts, _ = pair_bench.sizes(design)
+    pair = parts["pair"]
+    _, temp_c = kit.corner(corner)
+    lines = [f"* M1 alone at the pair bench's bias, {corner}",
+             kit.model_line(corner),
+             f".temp {temp_c:g}",
+             f"Vd d 0 dc {-bench['vsd_m1']:.9g}",
+             f"Vg g 0 dc {-bench['vsg_m1']:.9g} ac 1",
+             f"Vb b 0 dc {bench['vsb_m1']:.9g}",
+             f"XM1 d g 0 b {pair_bench.PAIR} w={pair.w_um:.6g}u l={pair.l_um:.6g}u "
+             f"ng={pair.fingers} m=1",
+             ".control",
+             "op"]
+    for name, value in PAIR_OP.items():
+        lines += [f"let {name} = {value}", f'echo "{name} = $&{name}"']
+    lines += ["alter Vg dc = 0",
+              "op",
+              f"let cgg_op = {PAIR_OP['cgg']}",
+              'echo "cgg_op = $&cgg_op"',
+              "ac lin 1 100k 100k",
+              "let cgg_ac = -imag(i(Vg))/(2*pi*1e5)",
+              'echo "cgg_ac = $&cgg_ac"',
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def pair_op_names():
+    return [*PAIR_OP, "cgg_op", "cgg_ac"]

@@ -123,7 +123,7 @@ The margin bench finds the phase margin twice. It prints `ugf` (MHz) and `pm` (d
 
 ## 5 Device tables
 
-`pownoise characterize` sweeps one sg13_hv_nmos and one sg13_hv_pmos of W = 10 um alone at the five MOS corners and at ten lengths from the kit's minimum to 8 um. sg13_hv_pmos is swept at V_SB = 0, 0.4, 0.8 and 1.2 V as well, since the block's pair has its NWell at `vdd`, and sg13_hv_nmos at V_SB = 0. A DC run per V_SB and length sweeps V_GS from 0 to 3.3 V at eight V_DS and saves I_D, gm, gmb, gds, C_GG, C_GS and C_GD. A noise run per V_SB and length biases the device at gm/ID from 3 to 25 1/V, saves PSP's channel and induced gate noise of each bias point, and runs .noise from 1 Hz to 10 MHz. The plan is 500 ngspice runs. Each device and corner becomes build/tables/{device}_{corner}.npz, with I_D/W, gm/ID, the inversion coefficient of equation 5.18, f_T, C_GG per unit gate area and the gamma of equation 5.13 as derived columns. pownoise/tables.py reads the files, checks them and interpolates in gm/ID, L, V_DS and V_SB at a named corner. `pownoise characterize --help` gives every option and limit.
+`pownoise characterize` sweeps one sg13_hv_nmos and one sg13_hv_pmos of W = 10 um alone at the five MOS corners and at ten lengths from the kit's minimum to 8 um. sg13_hv_pmos is swept at V_SB = 0, 0.4, 0.8 and 1.2 V as well, since the block's pair has its NWell at `vdd`, and sg13_hv_nmos at V_SB = 0. A DC run per V_SB and length sweeps V_GS from 0 to 3.3 V at eight V_DS and saves I_D, gm, gmb, gds, C_GG, C_GS and C_GD. A noise run per V_SB and length biases the device at gm/ID from 2.5 to 35 1/V where it reaches them, saves PSP's channel and induced gate noise of each bias point, and runs .noise from 1 Hz to 10 MHz. The plan is 500 ngspice runs. Each device and corner becomes build/tables/{device}_{corner}.npz, with I_D/W, gm/ID, the inversion coefficient of equation 5.18, f_T, C_GG per unit gate area and the gamma of equation 5.13 as derived columns. pownoise/tables.py reads the files, checks them and interpolates in gm/ID, L, V_DS and V_SB at a named corner. `pownoise characterize --help` gives every option and limit.
 
 doc/tables.md describes the sweeps, the keys of the files, the fits, the cross-checks against separate ngspice runs, the build time and the model's quirks, with a figure of each device at tt.
 
@@ -147,7 +147,7 @@ The following table lists the modules of the package.
 
 `make fit` fits the flicker noise of equation 5.16 of "Ultra-low-noise readout circuits for magnetoresistive sensors", section 5.2.4, to the gate-referred flicker part of the device tables, for both devices at each of the five MOS corners. pownoise/flicker.py holds the fit and reads the tables through tables.py. The command writes the coefficients to build/tables/flicker_fit.json and the plots of every corner to build/plots/. `make flicker` writes the committed report, doc/flicker_fit.md, with one figure per device in doc/figures/.
 
-The models' flicker bows against equation 5.16, so ln KF is a quadratic in ln(gm/ID) at each length, with AF and EF per length, and the fit takes every bias point at V_SB = 0 from gm/ID 3 to 25 1/V, which covers a mirror in strong inversion as well as the pair and the tail. A fixed KF per length misses the tables by up to 2.8 dB, and one set over every length by up to 7.5 dB. The sets are interpolated in log L between lengths, and KF holds its value at 3 or 25 1/V beyond them. The 2 um length takes no part in the fit, nor do the sg13_hv_pmos points above V_SB = 0, and both are compared with it. In the `make flicker` run of this commit the fitted points lie within 0.11 dB, the 2 um length within 0.07 dB and the points above V_SB = 0 within 0.31 dB, against a limit of 1 dB for each. At ss (85 C) no bias reaches 25 1/V, and sg13_hv_nmos ends at 22.5 1/V and sg13_hv_pmos at V_SB = 0 at 20 1/V, so the fit there ends where the tables do. The coefficients hold for the tables' width of 10 um. At another width W the fitted PSD is multiplied by (10 um / W)^(AF - 1), so that flicker falls with gate area at a fixed current density, as in the kit's models, whatever AF is.
+The models' flicker bows against equation 5.16, so ln KF is a quadratic in ln(gm/ID) at each length, with AF and EF per length, and the fit takes every bias point at V_SB = 0 from gm/ID 2.5 to 35 1/V, as far as the noise points of each corner reach. That covers a mirror in strong inversion and a pair in weak inversion at the cold corner, where gm/ID reaches 35 1/V. A fixed KF per length misses the tables by up to 3.4 dB, and one set over every length by up to 7.8 dB. The sets are interpolated in log L between lengths, and beyond the span the quadratic is carried on while the model flags the device as outside it. The 2 um length takes no part in the fit, nor do the sg13_hv_pmos points above V_SB = 0, and both are compared with it. In the `make flicker` run of this commit the fitted points lie within 0.17 dB, the 2 um length within 0.08 dB and the points above V_SB = 0 within 0.32 dB, against a limit of 1 dB for each. The noise points end where the devices stop reaching gm/ID: at 27.5 1/V for sg13_hv_nmos and 25 1/V for sg13_hv_pmos at V_SB = 0 at tt, at 22.5 and 20 1/V at ss (85 C), and at 35 and 32.5 1/V at ff (-40 C). The coefficients hold for the tables' width of 10 um. At another width W the fitted PSD is multiplied by (10 um / W)^(AF - 1), so that flicker falls with gate area at a fixed current density, as in the kit's models, whatever AF is.
 
 ## 7 Noise model
 

@@ -12,15 +12,15 @@ in SI units (A, S, m, Hz, F/m2, V2/Hz), with
 
     KF(gm/ID) = KF * exp(s * u + c * u^2),   u = ln(gm/ID / 10 1/V)
 
-so KF is its value at gm/ID = 10 1/V, and s and c are the slope and the curvature of ln KF in ln gm/ID. Equation 5.16 with a fixed KF is a straight line in ln I_ds and ln g_m, while the models' flicker bows against it, so that a fixed KF fitted per length misses by up to 2.8 dB between gm/ID 3 and 25 1/V (section 4). C_ox is the typical value of each device, 4.650 fF/um2 (sg13_hv_nmos) and 4.972 fF/um2 (sg13_hv_pmos), from the oxide thickness of the kit's model cards. The corners scale the oxide thickness by 0.96 to 1.04, and the fit at each corner takes that into KF.
+so KF is its value at gm/ID = 10 1/V, and s and c are the slope and the curvature of ln KF in ln gm/ID. Equation 5.16 with a fixed KF is a straight line in ln I_ds and ln g_m, while the models' flicker bows against it, so that a fixed KF fitted per length misses by up to 3.4 dB between gm/ID 2.5 and 35 1/V (section 4). C_ox is the typical value of each device, 4.650 fF/um2 (sg13_hv_nmos) and 4.972 fF/um2 (sg13_hv_pmos), from the oxide thickness of the kit's model cards. The corners scale the oxide thickness by 0.96 to 1.04, and the fit at each corner takes that into KF.
 
-At one length and width the bias sets I_ds and gm/ID together, so AF and the slope s share the fit's dependence on the bias, and AF comes out near 2. AF is then no physical exponent of its own. Below 3 and above 25 1/V, KF(gm/ID) holds its value at the nearer edge.
+At one length and width the bias sets I_ds and gm/ID together, so AF and the slope s share the fit's dependence on the bias, and AF comes out near 2. AF is then no physical exponent of its own. Below 2.5 and above 35 1/V the quadratic is carried on, where the noise model flags a device as outside the fit's span.
 
 The coefficients hold for devices of the tables' width, W = 10 um. A device of another width W is taken at the current and g_m it would have at 10 um, and its PSD is divided by W / 10 um, so the PSD is multiplied by (10 um / W)^(AF - 1). Flicker then falls with the gate area at a fixed current density, as in the kit's models, whatever AF is.
 
 ## 2 Fit
 
-KF, s, c, AF and EF are fitted by least squares to the logarithm of the flicker part of the .noise tables, which is the gate-referred PSD less its white part. The tables hold 120 bias points for sg13_hv_nmos at tt, at lengths of 0.45, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um (sg13_hv_nmos) and 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um (sg13_hv_pmos), at V_SB = 0 V (sg13_hv_nmos) and V_SB = 0, 0.4, 0.8, 1.2 V (sg13_hv_pmos), from 1 Hz to 10 MHz. The fit takes the bias points at V_SB = 0 whose gm/ID lies from 3 to 25 1/V, which covers the strong-inversion mirror as well as the input pair and the tail. Each bias point lends the fit its frequencies from the lowest up to the first at which the flicker part is less than 10 times the white part, so an error of half the white part moves a fitted point by at most 0.2 dB. Higher frequencies are not used, even where the PSD rises again. Every bias point weighs the same in the fit, however many frequencies it lends, so the points in weak inversion, whose flicker meets the white part at lower frequencies, are not outweighed by those in strong inversion.
+KF, s, c, AF and EF are fitted by least squares to the logarithm of the flicker part of the .noise tables, which is the gate-referred PSD less its white part. The tables hold 140 bias points for sg13_hv_nmos at tt, at lengths of 0.45, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um (sg13_hv_nmos) and 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um (sg13_hv_pmos), at V_SB = 0 V (sg13_hv_nmos) and V_SB = 0, 0.4, 0.8, 1.2 V (sg13_hv_pmos), from 1 Hz to 10 MHz. The fit takes the bias points at V_SB = 0 whose gm/ID lies from 2.5 to 35 1/V, from a mirror in strong inversion to a pair in weak inversion, as far as the noise points of each corner reach. Each bias point lends the fit its frequencies from the lowest up to the first at which the flicker part is less than 10 times the white part, so an error of half the white part moves a fitted point by at most 0.2 dB. Higher frequencies are not used, even where the PSD rises again. Every bias point weighs the same in the fit, however many frequencies it lends, so the points in weak inversion, whose flicker meets the white part at lower frequencies, are not outweighed by those in strong inversion.
 
 The fit is made at each of the five MOS corners (tt, ss, ff, sf, fs), at the corner's temperature, so the noise model has coefficients of its own at every locked corner.
 
@@ -32,98 +32,98 @@ The following table gives the coefficients of each device and corner, one row pe
 
 | Device | Corner | L (um) | KF at 10 1/V | s | c | AF | EF |
 |---|---|---|---|---|---|---|---|
-| sg13_hv_nmos | tt | 0.45 | 5.548e-24 | +1.733 | +0.005 | 1.9596 | 1.0000 |
-| sg13_hv_nmos | tt | 0.6 | 7.019e-24 | +1.736 | -0.022 | 1.9530 | 1.0000 |
-| sg13_hv_nmos | tt | 0.8 | 7.804e-24 | +1.691 | -0.045 | 1.9351 | 1.0000 |
-| sg13_hv_nmos | tt | 1 | 9.016e-24 | +1.655 | -0.042 | 1.9275 | 1.0000 |
-| sg13_hv_nmos | tt | 1.4 | 1.416e-23 | +1.677 | -0.024 | 1.9379 | 1.0000 |
-| sg13_hv_nmos | tt | 2.8 | 4.223e-23 | +1.785 | +0.011 | 1.9715 | 1.0000 |
-| sg13_hv_nmos | tt | 4 | 7.11e-23 | +1.831 | +0.023 | 1.9843 | 1.0000 |
-| sg13_hv_nmos | tt | 5.6 | 1.126e-22 | +1.865 | +0.030 | 1.9935 | 1.0000 |
-| sg13_hv_nmos | tt | 8 | 1.777e-22 | +1.892 | +0.036 | 2.0006 | 1.0000 |
-| sg13_hv_nmos | ss | 0.45 | 7.058e-24 | +1.704 | -0.010 | 1.9575 | 1.0000 |
-| sg13_hv_nmos | ss | 0.6 | 8.071e-24 | +1.671 | -0.036 | 1.9418 | 1.0000 |
-| sg13_hv_nmos | ss | 0.8 | 9.925e-24 | +1.650 | -0.049 | 1.9340 | 1.0000 |
-| sg13_hv_nmos | ss | 1 | 1.266e-23 | +1.642 | -0.039 | 1.9356 | 1.0000 |
-| sg13_hv_nmos | ss | 1.4 | 1.972e-23 | +1.666 | -0.018 | 1.9448 | 1.0000 |
-| sg13_hv_nmos | ss | 2.8 | 5.107e-23 | +1.743 | +0.012 | 1.9659 | 1.0000 |
-| sg13_hv_nmos | ss | 4 | 8.102e-23 | +1.775 | +0.021 | 1.9739 | 1.0000 |
-| sg13_hv_nmos | ss | 5.6 | 1.225e-22 | +1.799 | +0.027 | 1.9797 | 1.0000 |
-| sg13_hv_nmos | ss | 8 | 1.862e-22 | +1.818 | +0.031 | 1.9842 | 1.0000 |
-| sg13_hv_nmos | ff | 0.45 | 1.289e-22 | +2.687 | +0.198 | 2.3257 | 1.0000 |
-| sg13_hv_nmos | ff | 0.6 | 4.537e-24 | +1.761 | -0.020 | 1.9453 | 1.0000 |
-| sg13_hv_nmos | ff | 0.8 | 7.9e-24 | +1.835 | -0.036 | 1.9698 | 1.0000 |
-| sg13_hv_nmos | ff | 1 | 4.58e-23 | +2.195 | -0.002 | 2.1110 | 1.0000 |
-| sg13_hv_nmos | ff | 1.4 | 1.635e-22 | +2.398 | +0.022 | 2.1883 | 1.0000 |
-| sg13_hv_nmos | ff | 2.8 | 8.514e-22 | +2.597 | +0.061 | 2.2532 | 1.0000 |
-| sg13_hv_nmos | ff | 4 | 1.48e-21 | +2.631 | +0.072 | 2.2602 | 1.0000 |
-| sg13_hv_nmos | ff | 5.6 | 2.288e-21 | +2.643 | +0.079 | 2.2601 | 1.0000 |
-| sg13_hv_nmos | ff | 8 | 3.436e-21 | +2.641 | +0.084 | 2.2560 | 1.0000 |
-| sg13_hv_nmos | sf | 0.45 | 5.705e-24 | +1.730 | +0.003 | 1.9585 | 1.0000 |
-| sg13_hv_nmos | sf | 0.6 | 7.187e-24 | +1.732 | -0.024 | 1.9515 | 1.0000 |
-| sg13_hv_nmos | sf | 0.8 | 7.982e-24 | +1.687 | -0.047 | 1.9337 | 1.0000 |
-| sg13_hv_nmos | sf | 1 | 9.252e-24 | +1.652 | -0.044 | 1.9264 | 1.0000 |
-| sg13_hv_nmos | sf | 1.4 | 1.453e-23 | +1.674 | -0.025 | 1.9368 | 1.0000 |
-| sg13_hv_nmos | sf | 2.8 | 4.318e-23 | +1.781 | +0.010 | 1.9702 | 1.0000 |
-| sg13_hv_nmos | sf | 4 | 7.262e-23 | +1.827 | +0.021 | 1.9829 | 1.0000 |
-| sg13_hv_nmos | sf | 5.6 | 1.149e-22 | +1.861 | +0.029 | 1.9920 | 1.0000 |
-| sg13_hv_nmos | sf | 8 | 1.813e-22 | +1.888 | +0.034 | 1.9991 | 1.0000 |
-| sg13_hv_nmos | fs | 0.45 | 5.366e-24 | +1.733 | +0.007 | 1.9602 | 1.0000 |
-| sg13_hv_nmos | fs | 0.6 | 6.835e-24 | +1.738 | -0.020 | 1.9542 | 1.0000 |
-| sg13_hv_nmos | fs | 0.8 | 7.617e-24 | +1.694 | -0.043 | 1.9364 | 1.0000 |
-| sg13_hv_nmos | fs | 1 | 8.775e-24 | +1.657 | -0.041 | 1.9285 | 1.0000 |
-| sg13_hv_nmos | fs | 1.4 | 1.377e-23 | +1.679 | -0.023 | 1.9388 | 1.0000 |
-| sg13_hv_nmos | fs | 2.8 | 4.119e-23 | +1.788 | +0.013 | 1.9727 | 1.0000 |
-| sg13_hv_nmos | fs | 4 | 6.942e-23 | +1.834 | +0.024 | 1.9856 | 1.0000 |
-| sg13_hv_nmos | fs | 5.6 | 1.099e-22 | +1.868 | +0.032 | 1.9948 | 1.0000 |
-| sg13_hv_nmos | fs | 8 | 1.738e-22 | +1.896 | +0.038 | 2.0020 | 1.0000 |
-| sg13_hv_pmos | tt | 0.4 | 2.448e-23 | +1.275 | +0.165 | 2.0076 | 1.1520 |
-| sg13_hv_pmos | tt | 0.6 | 2.922e-23 | +1.239 | +0.155 | 2.0032 | 1.1520 |
-| sg13_hv_pmos | tt | 0.8 | 3.591e-23 | +1.230 | +0.154 | 2.0031 | 1.1520 |
-| sg13_hv_pmos | tt | 1 | 4.288e-23 | +1.227 | +0.153 | 2.0031 | 1.1520 |
-| sg13_hv_pmos | tt | 1.4 | 5.704e-23 | +1.226 | +0.152 | 2.0031 | 1.1520 |
-| sg13_hv_pmos | tt | 2.8 | 1.073e-22 | +1.227 | +0.150 | 2.0031 | 1.1520 |
-| sg13_hv_pmos | tt | 4 | 1.506e-22 | +1.228 | +0.150 | 2.0031 | 1.1520 |
-| sg13_hv_pmos | tt | 5.6 | 2.085e-22 | +1.228 | +0.150 | 2.0032 | 1.1520 |
-| sg13_hv_pmos | tt | 8 | 2.955e-22 | +1.229 | +0.150 | 2.0032 | 1.1520 |
-| sg13_hv_pmos | ss | 0.4 | 2.945e-23 | +1.253 | +0.164 | 2.0073 | 1.1520 |
-| sg13_hv_pmos | ss | 0.6 | 3.509e-23 | +1.218 | +0.152 | 2.0036 | 1.1520 |
-| sg13_hv_pmos | ss | 0.8 | 4.316e-23 | +1.211 | +0.150 | 2.0037 | 1.1520 |
-| sg13_hv_pmos | ss | 1 | 5.159e-23 | +1.209 | +0.149 | 2.0039 | 1.1520 |
-| sg13_hv_pmos | ss | 1.4 | 6.867e-23 | +1.208 | +0.148 | 2.0040 | 1.1520 |
-| sg13_hv_pmos | ss | 2.8 | 1.292e-22 | +1.209 | +0.146 | 2.0041 | 1.1520 |
-| sg13_hv_pmos | ss | 4 | 1.814e-22 | +1.210 | +0.145 | 2.0041 | 1.1520 |
-| sg13_hv_pmos | ss | 5.6 | 2.512e-22 | +1.211 | +0.145 | 2.0041 | 1.1520 |
-| sg13_hv_pmos | ss | 8 | 3.563e-22 | +1.212 | +0.145 | 2.0041 | 1.1520 |
-| sg13_hv_pmos | ff | 0.4 | 5.712e-23 | +1.566 | +0.205 | 2.1083 | 1.1520 |
-| sg13_hv_pmos | ff | 0.6 | 4.816e-23 | +1.436 | +0.186 | 2.0692 | 1.1520 |
-| sg13_hv_pmos | ff | 0.8 | 5.714e-23 | +1.411 | +0.184 | 2.0641 | 1.1520 |
-| sg13_hv_pmos | ff | 1 | 6.889e-23 | +1.405 | +0.183 | 2.0636 | 1.1520 |
-| sg13_hv_pmos | ff | 1.4 | 9.338e-23 | +1.402 | +0.182 | 2.0632 | 1.1520 |
-| sg13_hv_pmos | ff | 2.8 | 1.836e-22 | +1.402 | +0.181 | 2.0632 | 1.1520 |
-| sg13_hv_pmos | ff | 4 | 2.645e-22 | +1.404 | +0.181 | 2.0635 | 1.1520 |
-| sg13_hv_pmos | ff | 5.6 | 3.757e-22 | +1.405 | +0.181 | 2.0639 | 1.1520 |
-| sg13_hv_pmos | ff | 8 | 5.469e-22 | +1.407 | +0.181 | 2.0643 | 1.1520 |
-| sg13_hv_pmos | sf | 0.4 | 2.375e-23 | +1.267 | +0.164 | 2.0077 | 1.1520 |
-| sg13_hv_pmos | sf | 0.6 | 2.843e-23 | +1.232 | +0.155 | 2.0034 | 1.1520 |
-| sg13_hv_pmos | sf | 0.8 | 3.498e-23 | +1.223 | +0.154 | 2.0034 | 1.1520 |
-| sg13_hv_pmos | sf | 1 | 4.181e-23 | +1.220 | +0.153 | 2.0035 | 1.1520 |
-| sg13_hv_pmos | sf | 1.4 | 5.566e-23 | +1.219 | +0.152 | 2.0035 | 1.1520 |
-| sg13_hv_pmos | sf | 2.8 | 1.048e-22 | +1.220 | +0.151 | 2.0036 | 1.1520 |
-| sg13_hv_pmos | sf | 4 | 1.472e-22 | +1.220 | +0.151 | 2.0036 | 1.1520 |
-| sg13_hv_pmos | sf | 5.6 | 2.038e-22 | +1.221 | +0.151 | 2.0037 | 1.1520 |
-| sg13_hv_pmos | sf | 8 | 2.889e-22 | +1.222 | +0.151 | 2.0037 | 1.1520 |
-| sg13_hv_pmos | fs | 0.4 | 2.522e-23 | +1.282 | +0.166 | 2.0075 | 1.1520 |
-| sg13_hv_pmos | fs | 0.6 | 3.002e-23 | +1.246 | +0.156 | 2.0030 | 1.1520 |
-| sg13_hv_pmos | fs | 0.8 | 3.685e-23 | +1.237 | +0.154 | 2.0027 | 1.1520 |
-| sg13_hv_pmos | fs | 1 | 4.394e-23 | +1.234 | +0.153 | 2.0027 | 1.1520 |
-| sg13_hv_pmos | fs | 1.4 | 6.623e-23 | +1.262 | +0.159 | 2.0125 | 1.1520 |
-| sg13_hv_pmos | fs | 2.8 | 1.254e-22 | +1.263 | +0.157 | 2.0125 | 1.1520 |
-| sg13_hv_pmos | fs | 4 | 1.767e-22 | +1.264 | +0.157 | 2.0126 | 1.1520 |
-| sg13_hv_pmos | fs | 5.6 | 2.455e-22 | +1.265 | +0.157 | 2.0126 | 1.1520 |
-| sg13_hv_pmos | fs | 8 | 3.494e-22 | +1.266 | +0.156 | 2.0127 | 1.1520 |
+| sg13_hv_nmos | tt | 0.45 | 5.829e-24 | +1.747 | +0.019 | 1.9649 | 1.0000 |
+| sg13_hv_nmos | tt | 0.6 | 6.921e-24 | +1.732 | -0.009 | 1.9521 | 1.0000 |
+| sg13_hv_nmos | tt | 0.8 | 8.159e-24 | +1.702 | -0.029 | 1.9397 | 1.0000 |
+| sg13_hv_nmos | tt | 1 | 9.662e-24 | +1.673 | -0.030 | 1.9340 | 1.0000 |
+| sg13_hv_nmos | tt | 1.4 | 1.449e-23 | +1.683 | -0.017 | 1.9400 | 1.0000 |
+| sg13_hv_nmos | tt | 2.8 | 3.893e-23 | +1.765 | +0.014 | 1.9651 | 1.0000 |
+| sg13_hv_nmos | tt | 4 | 6.349e-23 | +1.804 | +0.025 | 1.9756 | 1.0000 |
+| sg13_hv_nmos | tt | 5.6 | 9.818e-23 | +1.833 | +0.033 | 1.9832 | 1.0000 |
+| sg13_hv_nmos | tt | 8 | 1.521e-22 | +1.857 | +0.038 | 1.9892 | 1.0000 |
+| sg13_hv_nmos | ss | 0.45 | 7.392e-24 | +1.720 | +0.001 | 1.9622 | 1.0000 |
+| sg13_hv_nmos | ss | 0.6 | 8.822e-24 | +1.699 | -0.020 | 1.9503 | 1.0000 |
+| sg13_hv_nmos | ss | 0.8 | 1.079e-23 | +1.675 | -0.034 | 1.9418 | 1.0000 |
+| sg13_hv_nmos | ss | 1 | 1.324e-23 | +1.656 | -0.030 | 1.9396 | 1.0000 |
+| sg13_hv_nmos | ss | 1.4 | 2.017e-23 | +1.673 | -0.013 | 1.9468 | 1.0000 |
+| sg13_hv_nmos | ss | 2.8 | 5.247e-23 | +1.750 | +0.019 | 1.9681 | 1.0000 |
+| sg13_hv_nmos | ss | 4 | 8.364e-23 | +1.784 | +0.029 | 1.9765 | 1.0000 |
+| sg13_hv_nmos | ss | 5.6 | 1.268e-22 | +1.809 | +0.035 | 1.9824 | 1.0000 |
+| sg13_hv_nmos | ss | 8 | 1.932e-22 | +1.829 | +0.040 | 1.9870 | 1.0000 |
+| sg13_hv_nmos | ff | 0.45 | 4.183e-24 | +1.777 | +0.035 | 1.9684 | 1.0000 |
+| sg13_hv_nmos | ff | 0.6 | 5.476e-24 | +1.799 | +0.001 | 1.9646 | 1.0000 |
+| sg13_hv_nmos | ff | 0.8 | 5.933e-24 | +1.753 | -0.029 | 1.9429 | 1.0000 |
+| sg13_hv_nmos | ff | 1 | 6.491e-24 | +1.703 | -0.036 | 1.9290 | 1.0000 |
+| sg13_hv_nmos | ff | 1.4 | 9.458e-24 | +1.704 | -0.028 | 1.9325 | 1.0000 |
+| sg13_hv_nmos | ff | 2.8 | 2.77e-23 | +1.804 | +0.003 | 1.9660 | 1.0000 |
+| sg13_hv_nmos | ff | 4 | 4.785e-23 | +1.855 | +0.015 | 1.9815 | 1.0000 |
+| sg13_hv_nmos | ff | 5.6 | 7.743e-23 | +1.894 | +0.024 | 1.9928 | 1.0000 |
+| sg13_hv_nmos | ff | 8 | 1.252e-22 | +1.927 | +0.031 | 2.0020 | 1.0000 |
+| sg13_hv_nmos | sf | 0.45 | 6.034e-24 | +1.746 | +0.017 | 1.9644 | 1.0000 |
+| sg13_hv_nmos | sf | 0.6 | 7.16e-24 | +1.732 | -0.010 | 1.9516 | 1.0000 |
+| sg13_hv_nmos | sf | 0.8 | 8.448e-24 | +1.702 | -0.030 | 1.9394 | 1.0000 |
+| sg13_hv_nmos | sf | 1 | 1.005e-23 | +1.674 | -0.031 | 1.9342 | 1.0000 |
+| sg13_hv_nmos | sf | 1.4 | 1.513e-23 | +1.684 | -0.018 | 1.9405 | 1.0000 |
+| sg13_hv_nmos | sf | 2.8 | 4.058e-23 | +1.766 | +0.014 | 1.9653 | 1.0000 |
+| sg13_hv_nmos | sf | 4 | 6.602e-23 | +1.804 | +0.025 | 1.9756 | 1.0000 |
+| sg13_hv_nmos | sf | 5.6 | 1.019e-22 | +1.833 | +0.032 | 1.9830 | 1.0000 |
+| sg13_hv_nmos | sf | 8 | 1.575e-22 | +1.856 | +0.037 | 1.9888 | 1.0000 |
+| sg13_hv_nmos | fs | 0.45 | 5.619e-24 | +1.747 | +0.021 | 1.9651 | 1.0000 |
+| sg13_hv_nmos | fs | 0.6 | 6.688e-24 | +1.733 | -0.007 | 1.9525 | 1.0000 |
+| sg13_hv_nmos | fs | 0.8 | 7.88e-24 | +1.703 | -0.027 | 1.9400 | 1.0000 |
+| sg13_hv_nmos | fs | 1 | 9.285e-24 | +1.672 | -0.029 | 1.9339 | 1.0000 |
+| sg13_hv_nmos | fs | 1.4 | 1.388e-23 | +1.681 | -0.016 | 1.9397 | 1.0000 |
+| sg13_hv_nmos | fs | 2.8 | 3.734e-23 | +1.764 | +0.015 | 1.9649 | 1.0000 |
+| sg13_hv_nmos | fs | 4 | 6.101e-23 | +1.804 | +0.026 | 1.9756 | 1.0000 |
+| sg13_hv_nmos | fs | 5.6 | 9.454e-23 | +1.833 | +0.034 | 1.9834 | 1.0000 |
+| sg13_hv_nmos | fs | 8 | 1.468e-22 | +1.857 | +0.039 | 1.9895 | 1.0000 |
+| sg13_hv_pmos | tt | 0.4 | 2.55e-23 | +1.286 | +0.173 | 2.0113 | 1.1520 |
+| sg13_hv_pmos | tt | 0.6 | 2.97e-23 | +1.244 | +0.160 | 2.0047 | 1.1520 |
+| sg13_hv_pmos | tt | 0.8 | 3.633e-23 | +1.233 | +0.158 | 2.0041 | 1.1520 |
+| sg13_hv_pmos | tt | 1 | 4.336e-23 | +1.230 | +0.157 | 2.0041 | 1.1520 |
+| sg13_hv_pmos | tt | 1.4 | 5.77e-23 | +1.229 | +0.156 | 2.0041 | 1.1520 |
+| sg13_hv_pmos | tt | 2.8 | 1.087e-22 | +1.230 | +0.155 | 2.0042 | 1.1520 |
+| sg13_hv_pmos | tt | 4 | 1.526e-22 | +1.231 | +0.155 | 2.0042 | 1.1520 |
+| sg13_hv_pmos | tt | 5.6 | 2.115e-22 | +1.232 | +0.154 | 2.0043 | 1.1520 |
+| sg13_hv_pmos | tt | 8 | 3e-22 | +1.232 | +0.154 | 2.0043 | 1.1520 |
+| sg13_hv_pmos | ss | 0.4 | 3.076e-23 | +1.267 | +0.172 | 2.0111 | 1.1520 |
+| sg13_hv_pmos | ss | 0.6 | 3.572e-23 | +1.224 | +0.156 | 2.0051 | 1.1520 |
+| sg13_hv_pmos | ss | 0.8 | 4.373e-23 | +1.215 | +0.153 | 2.0048 | 1.1520 |
+| sg13_hv_pmos | ss | 1 | 5.227e-23 | +1.213 | +0.153 | 2.0050 | 1.1520 |
+| sg13_hv_pmos | ss | 1.4 | 6.964e-23 | +1.213 | +0.151 | 2.0052 | 1.1520 |
+| sg13_hv_pmos | ss | 2.8 | 1.313e-22 | +1.214 | +0.150 | 2.0053 | 1.1520 |
+| sg13_hv_pmos | ss | 4 | 1.844e-22 | +1.215 | +0.149 | 2.0053 | 1.1520 |
+| sg13_hv_pmos | ss | 5.6 | 2.556e-22 | +1.216 | +0.149 | 2.0053 | 1.1520 |
+| sg13_hv_pmos | ss | 8 | 3.626e-22 | +1.217 | +0.149 | 2.0054 | 1.1520 |
+| sg13_hv_pmos | ff | 0.4 | 2.22e-23 | +1.339 | +0.176 | 2.0228 | 1.1520 |
+| sg13_hv_pmos | ff | 0.6 | 2.496e-23 | +1.286 | +0.166 | 2.0117 | 1.1520 |
+| sg13_hv_pmos | ff | 0.8 | 3.041e-23 | +1.271 | +0.164 | 2.0102 | 1.1520 |
+| sg13_hv_pmos | ff | 1 | 3.637e-23 | +1.267 | +0.164 | 2.0101 | 1.1520 |
+| sg13_hv_pmos | ff | 1.4 | 4.859e-23 | +1.265 | +0.163 | 2.0101 | 1.1520 |
+| sg13_hv_pmos | ff | 2.8 | 9.211e-23 | +1.266 | +0.162 | 2.0102 | 1.1520 |
+| sg13_hv_pmos | ff | 4 | 1.297e-22 | +1.267 | +0.162 | 2.0103 | 1.1520 |
+| sg13_hv_pmos | ff | 5.6 | 1.802e-22 | +1.267 | +0.162 | 2.0104 | 1.1520 |
+| sg13_hv_pmos | ff | 8 | 2.563e-22 | +1.268 | +0.162 | 2.0105 | 1.1520 |
+| sg13_hv_pmos | sf | 0.4 | 2.473e-23 | +1.279 | +0.171 | 2.0114 | 1.1520 |
+| sg13_hv_pmos | sf | 0.6 | 2.891e-23 | +1.236 | +0.159 | 2.0050 | 1.1520 |
+| sg13_hv_pmos | sf | 0.8 | 3.543e-23 | +1.226 | +0.157 | 2.0045 | 1.1520 |
+| sg13_hv_pmos | sf | 1 | 4.235e-23 | +1.223 | +0.157 | 2.0046 | 1.1520 |
+| sg13_hv_pmos | sf | 1.4 | 5.643e-23 | +1.222 | +0.156 | 2.0047 | 1.1520 |
+| sg13_hv_pmos | sf | 2.8 | 1.064e-22 | +1.223 | +0.155 | 2.0048 | 1.1520 |
+| sg13_hv_pmos | sf | 4 | 1.496e-22 | +1.224 | +0.155 | 2.0049 | 1.1520 |
+| sg13_hv_pmos | sf | 5.6 | 2.073e-22 | +1.225 | +0.155 | 2.0050 | 1.1520 |
+| sg13_hv_pmos | sf | 8 | 2.942e-22 | +1.226 | +0.155 | 2.0050 | 1.1520 |
+| sg13_hv_pmos | fs | 0.4 | 2.627e-23 | +1.294 | +0.174 | 2.0113 | 1.1520 |
+| sg13_hv_pmos | fs | 0.6 | 3.049e-23 | +1.251 | +0.160 | 2.0044 | 1.1520 |
+| sg13_hv_pmos | fs | 0.8 | 3.722e-23 | +1.240 | +0.158 | 2.0036 | 1.1520 |
+| sg13_hv_pmos | fs | 1 | 4.432e-23 | +1.236 | +0.157 | 2.0034 | 1.1520 |
+| sg13_hv_pmos | fs | 1.4 | 6.931e-23 | +1.273 | +0.164 | 2.0161 | 1.1520 |
+| sg13_hv_pmos | fs | 2.8 | 1.321e-22 | +1.275 | +0.162 | 2.0164 | 1.1520 |
+| sg13_hv_pmos | fs | 4 | 1.864e-22 | +1.276 | +0.162 | 2.0165 | 1.1520 |
+| sg13_hv_pmos | fs | 5.6 | 2.595e-22 | +1.277 | +0.162 | 2.0166 | 1.1520 |
+| sg13_hv_pmos | fs | 8 | 3.7e-22 | +1.278 | +0.162 | 2.0167 | 1.1520 |
 
-Over every corner and length, sg13_hv_nmos has AF from 1.93 to 2.33 and EF from 1.000 to 1.000, and sg13_hv_pmos has AF from 2.00 to 2.11 and EF from 1.152 to 1.152.
+Over every corner and length, sg13_hv_nmos has AF from 1.93 to 2.00 and EF from 1.000 to 1.000, and sg13_hv_pmos has AF from 2.00 to 2.02 and EF from 1.152 to 1.152.
 
 ## 4 Residuals
 
@@ -131,40 +131,40 @@ The following table gives, for each device and corner, the points the fit used, 
 
 | Device | Corner | Points | Bias points unused | One set (dB) | Fixed KF (dB) | Worst residual (dB) | At | Error at 2 um (dB) | At | Error above V_SB = 0 (dB) | At | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13_hv_nmos | tt | 4478 | 0 | -1.29 | +1.65 | -0.04 | L = 0.6 um, 419 uA, 1 Hz | +0.05 | 0.751 uA, 1 Hz |  |  | pass |
-| sg13_hv_nmos | ss | 3997 | 0 | +3.30 | +2.77 | +0.03 | L = 0.6 um, 180 uA, 1 Hz | +0.02 | 0.675 uA, 2 kHz |  |  | pass |
-| sg13_hv_nmos | ff | 4663 | 0 | -1.00 | +1.04 | -0.11 | L = 0.6 um, 601 uA, 1 Hz | +0.07 | 1.36 uA, 1 Hz |  |  | pass |
-| sg13_hv_nmos | sf | 4480 | 0 | +1.32 | +1.65 | -0.04 | L = 0.6 um, 404 uA, 1 Hz | +0.05 | 0.727 uA, 1 Hz |  |  | pass |
-| sg13_hv_nmos | fs | 4475 | 0 | -1.27 | +1.64 | -0.04 | L = 0.6 um, 434 uA, 1 Hz | +0.05 | 0.776 uA, 1 Hz |  |  | pass |
-| sg13_hv_pmos | tt | 3524 | 0 | +4.69 | +2.33 | -0.02 | L = 0.4 um, 172 uA, 1 Hz | +0.04 | 10.5 uA, 5.01 kHz | -0.24 | L = 2.8 um, 0.0466 uA, 1 Hz | pass |
-| sg13_hv_pmos | ss | 2962 | 0 | +3.19 | +1.50 | +0.01 | L = 0.4 um, 78.5 uA, 1 Hz | +0.03 | 12.6 uA, 6.31 kHz | -0.31 | L = 4 um, 0.0124 uA, 1 Hz | pass |
-| sg13_hv_pmos | ff | 3820 | 0 | -0.77 | +0.37 | -0.02 | L = 0.4 um, 223 uA, 398 kHz | +0.04 | 0.48 uA, 501 Hz | -0.23 | L = 0.4 um, 15.6 uA, 50.1 kHz | pass |
-| sg13_hv_pmos | sf | 3535 | 0 | +4.11 | +2.09 | -0.02 | L = 0.4 um, 179 uA, 316 kHz | +0.04 | 10.8 uA, 5.01 kHz | -0.24 | L = 2.8 um, 0.049 uA, 1 Hz | pass |
-| sg13_hv_pmos | fs | 3473 | 0 | +7.53 | +2.55 | -0.02 | L = 0.4 um, 165 uA, 1 Hz | +0.03 | 0.183 uA, 251 Hz | -0.24 | L = 2.8 um, 0.0442 uA, 1 Hz | pass |
+| sg13_hv_nmos | tt | 5176 | 0 | +3.62 | +3.42 | -0.08 | L = 0.6 um, 563 uA, 1 Hz | -0.04 | 182 uA, 79.4 kHz |  |  | pass |
+| sg13_hv_nmos | ss | 4443 | 0 | +3.58 | +3.08 | -0.04 | L = 0.6 um, 416 uA, 501 kHz | -0.03 | 127 uA, 1 Hz |  |  | pass |
+| sg13_hv_nmos | ff | 6278 | 0 | +3.34 | +3.30 | -0.17 | L = 0.6 um, 800 uA, 1 Hz | +0.08 | 57.1 uA, 39.8 kHz |  |  | pass |
+| sg13_hv_nmos | sf | 5177 | 0 | +3.68 | +3.42 | -0.08 | L = 0.6 um, 542 uA, 1 Hz | -0.05 | 175 uA, 79.4 kHz |  |  | pass |
+| sg13_hv_nmos | fs | 5175 | 0 | +3.77 | +3.43 | -0.08 | L = 0.6 um, 584 uA, 1 Hz | -0.04 | 188 uA, 79.4 kHz |  |  | pass |
+| sg13_hv_pmos | tt | 3928 | 0 | +4.91 | +2.51 | -0.03 | L = 0.4 um, 235 uA, 1 Hz | +0.04 | 16.8 uA, 7.94 kHz | -0.25 | L = 8 um, 0.00435 uA, 1 Hz | pass |
+| sg13_hv_pmos | ss | 3359 | 0 | +3.38 | +1.64 | +0.02 | L = 0.4 um, 78.5 uA, 1 Hz | +0.04 | 12.6 uA, 6.31 kHz | -0.30 | L = 4 um, 0.0124 uA, 15.8 Hz | pass |
+| sg13_hv_pmos | ff | 4842 | 0 | +3.50 | +2.11 | -0.05 | L = 0.4 um, 306 uA, 501 kHz | +0.05 | 14.8 uA, 1 Hz | -0.24 | L = 0.4 um, 9.03 uA, 39.8 kHz | pass |
+| sg13_hv_pmos | sf | 3941 | 0 | +4.31 | +2.23 | -0.03 | L = 0.4 um, 246 uA, 398 kHz | +0.04 | 17.2 uA, 7.94 kHz | -0.25 | L = 5.6 um, 0.00698 uA, 1 Hz | pass |
+| sg13_hv_pmos | fs | 3877 | 0 | +7.78 | +2.76 | -0.03 | L = 0.4 um, 225 uA, 1 Hz | +0.04 | 16.3 uA, 1 Hz | -0.32 | L = 2.8 um, 0.00381 uA, 7.94 Hz | pass |
 
-The worst residual of the fits is -0.11 dB (sg13_hv_nmos at ff, L = 0.6 um, 601 uA, 1 Hz), and the worst error at 2 um is +0.07 dB (sg13_hv_nmos at ff, 1.36 uA, 1 Hz). Above V_SB = 0 the worst error is -0.31 dB (sg13_hv_pmos at ss, L = 4 um, 0.0124 uA, 1 Hz).
+The worst residual of the fits is -0.17 dB (sg13_hv_nmos at ff, L = 0.6 um, 800 uA, 1 Hz), and the worst error at 2 um is +0.08 dB (sg13_hv_nmos at ff, 57.1 uA, 39.8 kHz). Above V_SB = 0 the worst error is -0.32 dB (sg13_hv_pmos at fs, L = 2.8 um, 0.00381 uA, 7.94 Hz).
 
 Every fit is within 1 dB.
 
 The following table gives the worst residual of the fit at each gm/ID of the tables, rounded to 0.5 1/V, over every length including the held-out one, one row at V_SB = 0 and one over the higher V_SB where the tables have them.
 
-| Device | Corner | V_SB | 3 | 4 | 5 | 6 | 7.5 | 10 | 12.5 | 15 | 17.5 | 20 | 22.5 | 25 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13_hv_nmos | tt | 0 | -0.04 | +0.04 | +0.04 | +0.03 | -0.01 | -0.04 | -0.03 | +0.01 | +0.04 | +0.05 | +0.04 | -0.02 |
-| sg13_hv_nmos | ss | 0 | -0.02 | +0.03 | +0.02 | +0.01 | -0.02 | -0.02 | +0.01 | +0.02 | +0.02 | -0.01 | +0.02 |  |
-| sg13_hv_nmos | ff | 0 | -0.11 | +0.06 | +0.09 | +0.07 | +0.03 | -0.05 | -0.07 | -0.06 | +0.05 | +0.07 | +0.07 | +0.06 |
-| sg13_hv_nmos | sf | 0 | -0.04 | +0.04 | +0.04 | +0.03 | -0.01 | -0.04 | -0.03 | +0.02 | +0.04 | +0.05 | +0.04 | -0.02 |
-| sg13_hv_nmos | fs | 0 | -0.04 | +0.04 | +0.04 | +0.03 | +0.02 | -0.04 | -0.03 | +0.01 | +0.04 | +0.05 | +0.04 | -0.02 |
-| sg13_hv_pmos | tt | 0 | -0.02 | +0.03 | +0.04 | +0.03 | +0.02 | -0.02 | -0.02 | +0.02 | +0.03 | +0.03 | +0.03 | +0.02 |
-| sg13_hv_pmos | ss | 0 | +0.02 | +0.03 | +0.03 | +0.03 | +0.02 | +0.02 | +0.02 | +0.03 | +0.03 | +0.02 |  |  |
-| sg13_hv_pmos | ff | 0 | -0.02 | +0.03 | +0.03 | +0.03 | +0.02 | -0.02 | -0.02 | +0.02 | +0.03 | +0.04 | +0.03 | +0.01 |
-| sg13_hv_pmos | sf | 0 | -0.02 | +0.03 | +0.04 | +0.03 | +0.02 | -0.02 | -0.02 | +0.02 | +0.03 | +0.03 | +0.03 | +0.02 |
-| sg13_hv_pmos | fs | 0 | -0.02 | +0.03 | +0.03 | +0.03 | +0.02 | -0.02 | -0.02 | +0.03 | +0.03 | +0.03 | +0.02 | -0.01 |
-| sg13_hv_pmos | tt | above 0 | -0.10 | -0.11 | -0.13 | -0.15 | -0.19 | -0.22 | -0.23 | -0.22 | -0.22 | -0.22 | -0.22 | -0.24 |
-| sg13_hv_pmos | ss | above 0 | -0.09 | -0.11 | -0.14 | -0.17 | -0.20 | -0.23 | -0.23 | -0.24 | -0.26 | -0.28 | -0.31 |  |
-| sg13_hv_pmos | ff | above 0 | -0.16 | -0.16 | -0.17 | -0.19 | -0.22 | -0.23 | -0.22 | -0.19 | -0.18 | -0.17 | -0.17 | -0.18 |
-| sg13_hv_pmos | sf | above 0 | -0.10 | -0.11 | -0.13 | -0.15 | -0.19 | -0.22 | -0.23 | -0.22 | -0.22 | -0.22 | -0.22 | -0.24 |
-| sg13_hv_pmos | fs | above 0 | -0.11 | -0.11 | -0.13 | -0.15 | -0.19 | -0.22 | -0.23 | -0.22 | -0.22 | -0.22 | -0.22 | -0.24 |
+| Device | Corner | V_SB | 2.5 | 3 | 4 | 5 | 6 | 7.5 | 10 | 12.5 | 15 | 17.5 | 20 | 22.5 | 25 | 27.5 | 30 | 32.5 | 35 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13_hv_nmos | tt | 0 | -0.08 | +0.03 | +0.08 | +0.05 | +0.03 | -0.03 | -0.06 | -0.05 | -0.02 | +0.02 | +0.04 | +0.04 | +0.02 | -0.02 |  |  |  |
+| sg13_hv_nmos | ss | 0 | -0.04 | +0.03 | +0.04 | +0.02 | -0.01 | -0.03 | -0.03 | -0.01 | +0.02 | +0.03 | -0.01 | +0.01 |  |  |  |  |  |
+| sg13_hv_nmos | ff | 0 | -0.17 | +0.02 | +0.14 | +0.13 | +0.08 | +0.04 | -0.07 | -0.10 | -0.10 | -0.07 | -0.03 | +0.04 | +0.06 | +0.07 | +0.07 | +0.04 | -0.04 |
+| sg13_hv_nmos | sf | 0 | -0.08 | +0.03 | +0.08 | +0.05 | +0.03 | -0.03 | -0.06 | -0.05 | -0.02 | +0.03 | +0.04 | +0.04 | +0.02 | -0.02 |  |  |  |
+| sg13_hv_nmos | fs | 0 | -0.08 | +0.03 | +0.08 | +0.05 | +0.03 | -0.03 | -0.06 | -0.05 | -0.02 | +0.02 | +0.04 | +0.04 | +0.02 | -0.02 |  |  |  |
+| sg13_hv_pmos | tt | 0 | -0.03 | +0.03 | +0.04 | +0.04 | +0.03 | +0.02 | -0.02 | -0.02 | +0.02 | +0.03 | +0.04 | +0.04 | +0.02 |  |  |  |  |
+| sg13_hv_pmos | ss | 0 | -0.02 | +0.03 | +0.04 | +0.03 | +0.03 | +0.02 | -0.02 | +0.02 | +0.03 | +0.03 | +0.02 |  |  |  |  |  |  |
+| sg13_hv_pmos | ff | 0 | -0.05 | +0.02 | +0.04 | +0.05 | +0.04 | +0.03 | -0.02 | -0.04 | -0.03 | -0.02 | +0.02 | +0.03 | +0.04 | +0.05 | +0.04 | -0.03 |  |
+| sg13_hv_pmos | sf | 0 | -0.03 | +0.03 | +0.04 | +0.04 | +0.03 | +0.02 | -0.02 | -0.02 | +0.02 | +0.03 | +0.04 | +0.04 | +0.02 |  |  |  |  |
+| sg13_hv_pmos | fs | 0 | -0.03 | +0.03 | +0.04 | +0.03 | +0.03 | +0.02 | -0.02 | -0.02 | +0.03 | +0.04 | +0.04 | +0.02 | -0.01 |  |  |  |  |
+| sg13_hv_pmos | tt | above 0 | -0.09 | -0.08 | -0.10 | -0.13 | -0.16 | -0.19 | -0.22 | -0.23 | -0.22 | -0.22 | -0.21 | -0.22 | -0.23 | -0.25 |  |  |  |
+| sg13_hv_pmos | ss | above 0 | -0.08 | -0.08 | -0.10 | -0.14 | -0.17 | -0.20 | -0.23 | -0.23 | -0.24 | -0.25 | -0.27 | -0.30 |  |  |  |  |  |
+| sg13_hv_pmos | ff | above 0 | -0.12 | -0.09 | -0.10 | -0.12 | -0.15 | -0.19 | -0.22 | -0.24 | -0.23 | -0.22 | -0.20 | -0.19 | -0.18 | -0.17 | -0.17 | -0.17 | -0.19 |
+| sg13_hv_pmos | sf | above 0 | -0.09 | -0.08 | -0.10 | -0.13 | -0.16 | -0.19 | -0.22 | -0.23 | -0.22 | -0.22 | -0.21 | -0.22 | -0.23 | -0.25 |  |  |  |
+| sg13_hv_pmos | fs | above 0 | -0.09 | -0.08 | -0.09 | -0.13 | -0.16 | -0.19 | -0.22 | -0.23 | -0.22 | -0.22 | -0.21 | -0.22 | -0.23 | -0.32 |  |  |  |
 
 ## 5 Figures
 

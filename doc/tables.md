@@ -15,7 +15,7 @@ The following table gives the sweeps. Voltages and currents are magnitudes, so a
 | V_SB | 0, 0.4, 0.8 and 1.2 V for sg13_hv_pmos, 0 for sg13_hv_nmos, set by a source on the bulk with the device's source at ground |
 | DC sweep | \|V_GS\| from 0 to 3.3 V in 10 mV steps, at \|V_DS\| = 0.1, 0.2, 0.4, 0.7, 1.0, 1.65, 2.5 and 3.3 V |
 | DC values | I_D, gm, gmb, gds, C_GG, C_GS, C_GD |
-| Noise bias | \|V_DS\| = 1.0 V, V_GS for gm/ID = 3, 4, 5, 6, 7.5, 10, 12.5, ..., 25 1/V (12 targets), from the DC sweep at that V_DS and V_SB |
+| Noise bias | \|V_DS\| = 1.0 V, V_GS for gm/ID = 2.5, 3, 4, 5, 6, 7.5, 10, 12.5, ..., 35 1/V (17 targets), from the DC sweep at that V_DS and V_SB |
 | Noise sweep | .noise from 1 Hz to 10 MHz, 10 points a decade (71 frequencies) |
 | Noise figures of PSP | sid, sig and cigid of the .op at each bias point |
 
@@ -30,9 +30,9 @@ Every limit is a count. A plan that passes one is refused with a message before 
 | Limit | Option | Default limit | Default plan |
 |---|---|---|---|
 | V_GS x V_DS points of one DC run | `--max-sweep-points` | 4000 | 331 x 8 = 2648 |
-| bias points x frequencies of one noise run | `--max-noise-points` | 2000 | 12 x 71 = 852 |
+| bias points x frequencies of one noise run | `--max-noise-points` | 2000 | 17 x 71 = 1207 |
 | ngspice runs in all | `--max-runs` | 600 | 500 |
-| fewest gm/ID targets reached at one V_SB and length | none | 4 | 10 to 12 |
+| fewest gm/ID targets reached at one V_SB and length | none | 4 | 11 to 17 |
 | fewest V_SB values of a device with the V_SB axis | none | 4 | 4 |
 
 A plan is refused in the same way when its V_SB values do not start at 0 V, do not rise or pass 3.3 V, or when a device named for the V_SB axis is not one of the kit's.
@@ -155,19 +155,38 @@ The rest of the time is the ten figures of build/plots/, which took 14.7 s when 
 
 - PSP reports C_GG, C_GS and C_GD without overlaps, the overlaps cgsol and cgdol apart, and no gate-bulk overlap at all. For sg13_hv_nmos the gate-bulk overlap grows with L from 0.13 fF at 0.45 um to 2.04 fF at 8 um (W = 10 um), 0.5 to 2.1% of C_GG. For sg13_hv_pmos it measures zero at every V_SB, although the model card sets a negative cgbovl.
 - ngspice's input-referred density divides the output noise by the whole gate-to-drain transfer, which holds omega C_GD beside gm. For long devices at low current f_T falls to a few MHz, so that density sags at the top of the band. The tables therefore store S_In/gm^2 of equation 5.7.
-- Above about f_T/10 the drain noise current of a long device at low current rises above its white level. At L = 8 um and gm/ID of 22.5 to 25 1/V it reaches 2.6 times that level at 10 MHz for sg13_hv_pmos at V_SB = 0 (tt), 3.7 times at V_SB = 1.2 V (ss), and 1.4 times for sg13_hv_nmos (ss). The white-part fit leaves those frequencies out, and the flicker fit should too.
+- Above about f_T/10 the drain noise current of a long device at low current rises above its white level. At L = 8 um and the highest gm/ID of each table it reaches 2.2 to 2.7 times that level at 10 MHz for sg13_hv_pmos at V_SB = 0, up to 4.0 times at V_SB = 1.2 V (ff), and 1.4 to 1.6 times for sg13_hv_nmos. The white-part fit leaves those frequencies out, and the flicker fit takes no frequency above the first where the flicker part falls below ten times the white part.
 - The flicker slope of sg13_hv_pmos is about 1.15 (the model card's efo = 1.152); that of sg13_hv_nmos is 1.0.
 - On the weak-inversion plateau PSP's gm/ID wobbles by up to 3% at currents near 20 pA, where junction leakage also adds to the drain current. Only the part of each sweep where gm/ID falls steadily with V_GS is used for bias points, fits and interpolation.
-- Some gm/ID targets are out of reach at ss (85 C) for both devices, and at fs for sg13_hv_pmos at V_SB = 0. The larger V_SB, the lower n and the higher gm/ID the device reaches, so at ss sg13_hv_pmos misses 22.5 1/V at V_SB = 0, and at 0.4 V from L = 0.6 um up, but not at 0.8 and 1.2 V. The run of section 8 printed the following notes, and its noise runs hold 110 to 120 points per sg13_hv_nmos table and 421 to 480 per sg13_hv_pmos table.
+- At tt, sg13_hv_nmos reaches 27.5 1/V and sg13_hv_pmos 25 1/V at V_SB = 0 and 27.5 1/V above it, where n is lower. At ff (-40 C), where U_T is smaller, they reach 35 and 32.5 1/V. At ss (85 C) sg13_hv_nmos ends at 22.5 1/V and sg13_hv_pmos at V_SB = 0 at 20 1/V. `make tables` on the sources of this commit printed the following notes, and its noise runs hold 120 to 170 points per sg13_hv_nmos table and 461 to 670 per sg13_hv_pmos table.
 
   ```
-  note: sg13_hv_nmos ss: gm/ID 25 1/V out of reach at L = 0.45, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
-  note: sg13_hv_pmos ss: gm/ID 22.5, 25 1/V out of reach at L = 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
-  note: sg13_hv_pmos ss V_SB = 0.4 V: gm/ID 25 1/V out of reach at L = 0.4 um
-  note: sg13_hv_pmos ss V_SB = 0.4 V: gm/ID 22.5, 25 1/V out of reach at L = 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
-  note: sg13_hv_pmos ss V_SB = 0.8 V: gm/ID 25 1/V out of reach at L = 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
-  note: sg13_hv_pmos ss V_SB = 1.2 V: gm/ID 25 1/V out of reach at L = 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
-  note: sg13_hv_pmos fs: gm/ID 25 1/V out of reach at L = 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_nmos tt: gm/ID 30, 32.5, 35 1/V out of reach at L = 0.45, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_nmos ss: gm/ID 25, 27.5, 30, 32.5, 35 1/V out of reach at L = 0.45, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_nmos sf: gm/ID 30, 32.5, 35 1/V out of reach at L = 0.45, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_nmos fs: gm/ID 30, 32.5, 35 1/V out of reach at L = 0.45, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos tt: gm/ID 27.5, 30, 32.5, 35 1/V out of reach at L = 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos tt V_SB = 0.4 V: gm/ID 30, 32.5, 35 1/V out of reach at L = 0.4 um
+  note: sg13_hv_pmos tt V_SB = 0.4 V: gm/ID 27.5, 30, 32.5, 35 1/V out of reach at L = 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos tt V_SB = 0.8 V: gm/ID 30, 32.5, 35 1/V out of reach at L = 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos tt V_SB = 1.2 V: gm/ID 30, 32.5, 35 1/V out of reach at L = 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos ss: gm/ID 22.5, 25, 27.5, 30, 32.5, 35 1/V out of reach at L = 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos ss V_SB = 0.4 V: gm/ID 25, 27.5, 30, 32.5, 35 1/V out of reach at L = 0.4 um
+  note: sg13_hv_pmos ss V_SB = 0.4 V: gm/ID 22.5, 25, 27.5, 30, 32.5, 35 1/V out of reach at L = 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos ss V_SB = 0.8 V: gm/ID 25, 27.5, 30, 32.5, 35 1/V out of reach at L = 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos ss V_SB = 1.2 V: gm/ID 25, 27.5, 30, 32.5, 35 1/V out of reach at L = 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos ff: gm/ID 35 1/V out of reach at L = 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos sf: gm/ID 27.5, 30, 32.5, 35 1/V out of reach at L = 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos sf V_SB = 0.4 V: gm/ID 30, 32.5, 35 1/V out of reach at L = 0.4 um
+  note: sg13_hv_pmos sf V_SB = 0.4 V: gm/ID 27.5, 30, 32.5, 35 1/V out of reach at L = 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos sf V_SB = 0.8 V: gm/ID 30, 32.5, 35 1/V out of reach at L = 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos sf V_SB = 1.2 V: gm/ID 30, 32.5, 35 1/V out of reach at L = 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos fs: gm/ID 27.5, 30, 32.5, 35 1/V out of reach at L = 0.4, 0.6, 0.8, 1 um
+  note: sg13_hv_pmos fs: gm/ID 25, 27.5, 30, 32.5, 35 1/V out of reach at L = 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos fs V_SB = 0.4 V: gm/ID 30, 32.5, 35 1/V out of reach at L = 0.4 um
+  note: sg13_hv_pmos fs V_SB = 0.4 V: gm/ID 27.5, 30, 32.5, 35 1/V out of reach at L = 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos fs V_SB = 0.8 V: gm/ID 30, 32.5, 35 1/V out of reach at L = 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
+  note: sg13_hv_pmos fs V_SB = 1.2 V: gm/ID 30, 32.5, 35 1/V out of reach at L = 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
   ```
 
 - Equation 5.17 meets PSP's gm/ID within 3 to 6% at most lengths, corners and V_SB, and within 11% for sg13_hv_nmos at ff.
