@@ -4,6 +4,8 @@ Design review
 
 The table holds the findings of "Design review of the plan", section 1, as rows 1 to 8, and its cases of section 3 as rows 9 to 11. Rows 12 to 18 come from the review of the first-cut block, whose changes against "pownoise architecture", sections 2.1 and 2.2, are a third port on tia_feedback, the bias drawn as two branches with the reference diode as the cascode bias, and R_F as nine segments. That review read the plan, the locked specification and the schematics and ran ngspice on the schematics at the seven locked corners. Rows 19 and 20 come from the swing and margin benches on the extracted block. Rows 21 to 26 come from the review of the noise model and the flicker fit, whose changes against "pownoise architecture", sections 1 and 3.2, are a flicker fit kept to gm/ID from 7.5 to 20 1/V, a width factor on the fitted flicker, and the model's own forms of the mirror's and the tail's shaping. That review read the model, the fit and check-model and ran the pair bench in ngspice at points the grid does not hold, at every MOS corner. Figures marked "review run" come from those runs.
 
+Rows 27 to 31 come from the review of the tables over V_SB, the flicker fit over a wider span of gm/ID and the pair read at its own V_SB, whose changes against "pownoise architecture", section 3.3.1, are noise runs from 1 Hz, a flicker fit with ln KF quadratic in ln gm/ID and one set per length, the points above V_SB = 0 compared with the fit rather than fitted, and a second form of the model's small-signal circuit for the pair's well at ``vdd``. That review read the plan, the documents and the code, and ran single devices and the pair bench in ngspice at the five MOS corners against the built tables. Its figures are marked "review run". The span of 2.5 to 35 1/V, wider than the plan's 3 to 25 1/V, is the fix of its row 27.
+
 Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/run on a clean clone, and figures marked "signoff sim" from ``signoff sim signoff/tia.toml BENCH --corner C`` on the extracted cells of the same build.
 
 .. list-table::
@@ -27,7 +29,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - major
      - R_F is noiseless in the pair bench and the amplifier's own noise is compared. The grid starts at W = 2 um and holds three lengths. check-model fails when no grid point has a modelled flicker part at least 6 dB above its thermal part (pownoise architecture, section 3.2).
      - ``make check-model`` on a clean copy and with the flicker_dropped patch, printing the dB difference of each point, and one point compared with a hand calculation.
-     - covered: ``make check-model`` compares the amplifier's own noise, R_F noiseless, at 80 grid points (pair W from 2 um, L of 0.4, 1.0 and 4.0 um, four large pairs up to 3000/4 um and six optima up to 17507/0.4 um with the bulk on the source, and ten of them again with the well at ``vdd``) and meets ngspice within 0.11, 0.16 and 0.25 dB at 50 kHz, 500 kHz and 5 MHz at every point, the model's optima among them, with no listed miss. At the grid's most flicker-bound point (W = 2 um, L = 0.4 um, 3.5 uA, gate area 0.8 um2, flicker 8.4 dB over thermal) dropping the flicker term moves the amplifier noise at 50 kHz from 1.3728 to 0.4875 pA/rtHz, by -8.99 dB, and the total with R_F by -7.06 dB (check-model on the sources of the tables over V_SB and on a copy with tests/faults/flicker_dropped.patch). That copy fails check-model with 55 of 240 comparisons more than 2 dB off, 9 of them with the well at ``vdd``. The fault flicker_dropped is caught (signoff run). The hand calculation meets the model within 0.0001 dB at the grid point W = 5 um, L = 1 um, 1.05 uA (tests/test_model.py).
+     - covered: ``make check-model`` compares the amplifier's own noise, R_F noiseless, at 80 grid points (pair W from 2 um, L of 0.4, 1.0 and 4.0 um, four large pairs up to 3000/4 um and six optima up to 17507/0.4 um with the bulk on the source, and ten of them again with the well at ``vdd``) and meets ngspice within 0.11, 0.16 and 0.25 dB at 50 kHz, 500 kHz and 5 MHz at every point, the model's optima among them, with no listed miss. At the grid's most flicker-bound point (W = 2 um, L = 0.4 um, 3.5 uA, gate area 0.8 um2, flicker 8.4 dB over thermal) dropping the flicker term moves the amplifier noise at 50 kHz from 1.3715 to 0.4875 pA/rtHz, by -8.98 dB, and the total with R_F by -7.05 dB (check-model on the sources of the tables over V_SB and on a copy with tests/faults/flicker_dropped.patch). That copy fails check-model with 55 of 240 comparisons more than 2 dB off, 9 of them with the well at ``vdd``. The fault flicker_dropped is caught (signoff run). The hand calculation meets the model within 0.0001 dB at the grid point W = 5 um, L = 1 um, 1.05 uA (tests/test_model.py).
    * - 3
      - The optimiser's 1 dB proof was made on total noise. A design whose amplifier adds less than 19 nV/rtHz at 50 kHz lies within 1 dB of the best total, so the hand first cut (8 to 14 nV/rtHz) passes without any optimisation.
      - major
@@ -153,7 +155,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - minor
      - The documents give the fit kept's residuals outside the span. A fit over the whole span needs a form with curvature, which equation 5.16 does not have.
      - the residual table of "Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 4
-     - covered for the documents. A single device at gm/ID 25 (tt) and 33 (ff) reads +3.89 and +4.79 dB at 100 Hz against ngspice (review run)
+     - covered: a single device at gm/ID 25 (tt) and 33 (ff) read +3.89 and +4.79 dB at 100 Hz against ngspice with the fit of that review (review run). The fit that replaced it has curvature in gm/ID and spans 2.5 to 35 1/V (row 27).
    * - 24
      - The held-out check of the flicker fit runs at the tables' width of 10 um, where the width factor (10 um / W)^(AF - 1) is exactly 1, so it does not test that factor.
      - minor
@@ -165,10 +167,40 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - major for the optimiser, minor for the noise
      - The sg13_hv_pmos tables hold V_SB = 0, 0.4, 0.8 and 1.2 V. The model solves the pair's own V_SB, vdd - vref - V_SG, between them and reads the pair there, and its small-signal circuit puts M1's C_GB to ground and gm + gmb at the common source when the well is at ``vdd``. The pair bench has a form with the well at ``vdd``, and check-model runs ten points in it. design.py is to take the headroom from the same V_SB and V_SG.
      - tests/test_cross_checks.py (the V_SB axis against a deck with the source lifted); tests/test_model.py (the solve against a root found by brentq, the first cut against an .op of the bench with the well at ``vdd``, the small-signal circuit with the well at ``vdd`` in ngspice); check-model
-     - covered for the noise and the operating point: the table's V_GS rises by 0.336 V from V_SB = 0 to 0.8 V at gm/ID 10 1/V, L = 1 um (make test). At the first cut the model puts V_SB at 0.6729 V and gm/ID at 15.619 1/V against 0.6728 V and 15.609 1/V from the bench's .op (make test). The ten points with the well at ``vdd`` lie within -0.07, +0.03 and +0.20 dB at 50 kHz, 500 kHz and 5 MHz (check-model on the sources of the tables over V_SB). Open for the headroom, as design.py is not built (signoff/pending, pownoise:r2:design).
+     - covered for the noise and the operating point: the table's V_GS rises by 0.336 V from V_SB = 0 to 0.8 V at gm/ID 10 1/V, L = 1 um (make test). At the first cut the model puts V_SB at 0.6729 V and gm/ID at 15.619 1/V against 0.6728 V and 15.609 1/V from the bench's .op (make test). The ten points with the well at ``vdd`` lie within -0.07, +0.02 and +0.20 dB at 50 kHz, 500 kHz and 5 MHz (check-model on the sources of the tables over V_SB). Open for the headroom, as design.py is not built (signoff/pending, pownoise:r2:design).
    * - 26
      - The model departs from the thesis in form: the admittance is abs(G + j omega C)^2 rather than (omega C + 1/R)^2, the mirror sees (C_GG + C_GD)/2 of the pair with its bulk on the source and C_GD + C_GB + (1 + gmb/(gm + gmb)) C_GS/2 with its well at ``vdd``, and a share of the tail's noise reaches the input at high frequency, a quarter with the bulk on the source.
      - none
      - None. The thesis form would read about 2.3 dB high at 50 kHz. The other two follow the small-signal circuit.
      - tests/test_model.py against the small-signal circuit in ngspice, in both forms; check-model
      - covered: within 0.00012 dB of the small-signal circuit except 0.0077 dB for a long pair at 5 MHz (make test), and every grid point within 0.25 dB (check-model on the sources of the tables over V_SB)
+   * - 27
+     - The model's flicker was wrong where the tables reach past the fit's span of 3 to 25 1/V, since KF was held at its edge value there. The tables reach 2 to 38 1/V, the pair at its own V_SB reaches 28.5 1/V at tt, and check-model's 100 and 300 uA optima sit at 27.2 and 25.6 1/V. Against single-device .noise runs the fit read 3.32 dB low for sg13_hv_pmos at ff, L = 0.4 um, V_SB = 0.85 V, 34.7 1/V, 3.89 dB low for sg13_hv_nmos at ff, L = 1 um, 35 1/V, and 1.30 dB high for sg13_hv_nmos at ss, L = 2 um, 2.5 1/V. A pair bench with a mirror at 22 1/V read 2.52 dB low at 10 Hz at ff, and check-model runs at tt alone (review run).
+     - major
+     - The noise points reach gm/ID 2.5 to 35 1/V wherever a device reaches them, the fit takes that span, and beyond it the quadratic in ln gm/ID is carried on rather than KF held. The residual table of "Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 4, gives every gm/ID the tables hold.
+     - tests/test_flicker_spice.py at the ends of the span, each within 1 dB at 100 Hz and 1 kHz. make fit.
+     - covered: sg13_hv_pmos at ff, L = 0.4 um, V_SB = 0.8 V, 35 1/V reads -0.13 dB, sg13_hv_nmos at ff, L = 1 um, 34 1/V -0.01 dB and sg13_hv_nmos at ss, L = 2 um, 2.5 1/V -0.03 dB at 100 Hz (make test). The fit meets its points within 0.17 dB, the 2 um length within 0.08 dB and the points above V_SB = 0 within 0.32 dB (make flicker).
+   * - 28
+     - No test held the pair's g_mb, C_GS or C_GB at its own V_SB against ngspice. The small-signal tests of the well-at-``vdd`` form take the model's own operating point, and the hand check and the bench breakdown keep the bulk on the source. check-model's 2 dB would pass C_GB doubled (+1.41 dB), g_mb halved (-1.27 dB) or C_GS and C_GB swapped (+1.45 dB) (review run).
+     - minor
+     - A test runs the pair bench with the well at ``vdd``, then M1 alone at the bench's gate, drain and bulk voltages, and holds the model's g_m, g_mb, C_GS, C_GB and C_GD of M1 within 2% of ngspice's operating point, at the first cut and at the 100 uA optimum. Doubling or halving g_mb or C_GB fails it.
+     - tests/test_model.py
+     - covered: at the first cut, V_SB = 0.673 V, g_mb 301.10 against 299.81 uS and C_GB 308.73 against 307.51 fF, and every value within 0.43% at both points (make test)
+   * - 29
+     - At the tables' edges a working device reads as outside them. The tables keep only the part of each sweep where gm/ID falls strictly, and at ss the weak-inversion plateau rises by 0.01 1/V, so sg13_hv_pmos at L = 2 um ends at 0.97 nA/um (20.2 1/V) while ngspice holds 20.23 to 20.25 1/V down to 0.38 nA/um. A tail sized at 25 1/V at tt with L of 2 um or more is NaN at ss. A device at ff, L = 8 um, 2 uA/um lies below the grid's 2.0 1/V and is NaN too. At fs the refusal of a strongly inverted pair blamed its current density rather than its V_SB (review run).
+     - minor
+     - The refusal now names the pair's V_SB where its root lies outside the table, with a bound where the look-up ends first. The edges stay: such a point counts as infeasible, which loses designs and never admits a wrong one, and the optimiser's row of signoff/pending names it.
+     - tests/test_model.py, the refusal at fs and the bound just past and just within on both sides
+     - covered for the message (make test); the edges stand as stated in signoff/pending, pownoise:r2:optimizer
+   * - 30
+     - Near the fs edge a point inside the tables need not be biasable. Pair benches with strongly inverted pairs put the tail at 0.065 to 0.18 V of V_SD, in triode, where the model still gives finite noise within 0.52 dB and a V_SB 22 to 33 mV below the bench's (review run). An optimiser that took a finite figure as feasible would keep them.
+     - minor
+     - None in the model. design.py's headroom rule must reject a tail whose V_SD, the pair's V_SB, leaves it out of saturation at any locked corner, and the optimiser must not read ``in_tables`` as headroom.
+     - a test of design.py with a point whose V_SB root lies near 0.05 V at fs
+     - open: design.py not yet built (signoff/pending, pownoise:r2:design)
+   * - 31
+     - Documents carried figures of the earlier fit and tables. "Noise model of the TIA's amplifier" put the end of the noise points at 22.5 1/V at ss, where sg13_hv_pmos at V_SB = 0 ends at 20 1/V. Row 23 described the fit of 7.5 to 20 1/V, and no document gave the fit's error beyond its span.
+     - minor
+     - The documents give the new fit, its residuals at every gm/ID the tables hold and the ends of the noise points per corner, and every figure names the run on these sources that made it.
+     - "Device tables of sg13_hv_nmos and sg13_hv_pmos", section 9; "Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 4; "Noise model of the TIA's amplifier", section 3
+     - covered for the documents of this change

@@ -143,13 +143,13 @@ The V_SB check builds the bias the other way round from the table's deck, which 
 
 ## 8 Build time
 
-The following table gives the wall time of `make tables` from an empty build folder, as `make bench-tables BUILD=/tmp/helper_tables/build VENV=build/venv WORKERS=4` printed it on the sources of commit a76f732 with the command-line description of this change. The build folder was apart from build/tables, which the run left untouched, and had to exist beforehand because the bench writes its log there. The ngspice run folders still went to build/characterize/, since `make tables` leaves `--work` at its default. The machine has 8 cores and was shared with other work, so the run kept to 4 workers.
+The following table gives the wall time of `make tables` from an empty build folder, as `make bench-tables BUILD=/tmp/bench/build VENV=build/venv WORKERS=4` printed it on the sources of this commit. The build folder lay apart from build/, so the tables in use were left untouched. The machine has 8 cores and was shared with other work, so the run kept to 4 workers.
 
 | ngspice runs | Workers | Wall time | Of which `pownoise characterize` | Load average before (1, 5, 15 min) | Load average after |
 |---|---|---|---|---|---|
-| 500 | 4 | 55.0 s | 41.0 s | 0.28, 0.54, 1.11 | 1.25, 0.80, 1.16 |
+| 500 | 4 | 73.1 s | 49.0 s | 0.27, 0.73, 0.85 | 1.66, 1.10, 0.98 |
 
-The rest of the time is the ten figures of build/plots/, which took 14.7 s when `pownoise plot` drew them again alone from the same tables. The goal of 2 minutes on 8 cores is met on half of them.
+The rest of the time is the ten figures of build/plots/. The goal of 2 minutes on 8 cores is met on half of them.
 
 ## 9 Model behaviour and limits of the tables
 
