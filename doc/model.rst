@@ -105,9 +105,9 @@ Equations (9) to (12) hold for the flicker part of (7) as written. Section 2.1 s
      - 5.10, 5.11, 5.12
      - At low frequency (12) is S_In,MT (omega (C_GG - C_GD))^2 / (4 g_m1^2), equation 5.11. At high frequency a quarter of the tail's noise reaches the input, where 5.12 gives all of it, because 5.10 leaves out the gate capacitance of M2.
 
-``Model.feedback_pole_hz(design)`` gives the closed-loop pole 1/(2 pi R_F C_F') of (3). At the first cut, with the pair's well at ``vdd``, it is 1015.3 kHz, and 1061 kHz without C_GD. The ac bench of the extracted block read a 3 dB bandwidth of 1014.5 kHz at tt in the ``signoff run signoff/tia.toml`` of .ci/run on a fresh clone of this branch.
+``Model.feedback_pole_hz(design)`` gives the closed-loop pole 1/(2 pi R_F C_F') of (3). At the first cut, with the pair's well at ``vdd``, it is 1015.3 kHz on the sources of this commit, and 1061 kHz without C_GD. The ac bench of the extracted block read a 3 dB bandwidth of 1014.5 kHz at tt in the ``signoff run signoff/tia.toml`` of .ci/run on a fresh clone of this branch.
 
-Equations (9) to (12), and (24) and (25) of section 2.2, are exact for the small-signal circuit of section 1, which ``transfer`` of ``model.Noise`` gives per device as the input-referred PSD per V^2/Hz of gate-referred noise. tests/test_model.py builds that circuit in ngspice, with voltage-controlled current sources for g_m, an ideal unity buffer into R_F and a 1e12 ohm load at the output, and compares each device's transfer from an .ac run. The same deck holds the parts of section 2.1: each pair device has an inner gate behind a zero-volt source and an inner bulk, moved by g_mb and tied through another to the common source or, with the well at ``vdd``, to ground, and the correlated drain and gate currents of (17) and (18) drive it together. ``transfer``, ``transfer_channel``, ``transfer_bulk`` and ``transfer_gate`` of every device must meet the run within 0.02 dB at 50 kHz and 5 MHz. The following table gives the largest miss of any of them, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k "small_signal or other_form"`` printed it on the sources of this commit.
+Equations (9) to (12), and (24) and (25) of section 2.2, are exact for the small-signal circuit of section 1, which ``transfer`` of ``model.Noise`` gives per device as the input-referred PSD per V^2/Hz of gate-referred noise. tests/test_model.py builds that circuit in ngspice, with voltage-controlled current sources for g_m, an ideal unity buffer into R_F and a 1e12 ohm load at the output, and compares each device's transfer from an .ac run. The same deck holds the parts of section 2.1: each pair device has an inner gate behind a zero-volt source and an inner bulk, moved by g_mb and tied through another to the common source or, with the well at ``vdd``, to ground, and the correlated drain and gate currents of (17) and (18) drive it together. ``transfer``, ``transfer_channel``, ``transfer_bulk`` and ``transfer_gate`` of every device must meet the run within 0.02 dB at 50 kHz and 5 MHz. The following table gives the largest miss of any of them, as ``build/venv/bin/python -m pytest -q -s tests/test_model.py -k "small_signal or other_form"`` printed it on the sources of this commit.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +264,7 @@ Equation (25) takes the place of (9) to (12), (26) that of M1's substrate term i
      - The inner bulk's noise voltage against ``vdd``
      - For M1 the drain current moves by g_mb v_b and the gate charge by C_GB v_b, and the charge now reaches the input whole, since the common source no longer moves with the bulk. For M2 it flows from ``vref`` to ground. The noise of M2's gate resistance moves M2's inner gate, which M1's gate follows, and the common source follows by (g_m1 + Z)/(g_s + Z) of it, so C_GB and g_mb add j omega C_GB + 2 lambda K to Y_0.
 
-``model.transfers`` evaluates the weights of both forms in one pass of whole arrays and takes, at each design point, the form that its ``pair_well_at_vdd`` names, so one call may mix the two. With the bulk on the source it computes the weights as the model did before it held the second form, and check-model's 70 points with the bulk on the source print the same figures (section 7.4). tests/test_model.py checks that the two forms give the same weights, within 1e-12, over a pair's operating point with g_mb and C_GB set to zero, and that either of them alone parts the forms by more than 0.1 dB. At the wide pair of section 6.2, g_mb alone moves M2's weight by up to 1.013 dB and the tail's by 3.294 dB, and C_GB alone by 1.346 and 4.849 dB, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k parts_the_forms`` printed them on the sources of this commit. It checks too that a design whose points mix both forms gives each point's parts as a design of that point alone does.
+``model.transfers`` evaluates the weights of both forms in one pass of whole arrays and takes, at each design point, the form that its ``pair_well_at_vdd`` names, so one call may mix the two. With the bulk on the source it computes the weights as the model did before it held the second form, and check-model's 70 points with the bulk on the source print the same figures (section 7.4). tests/test_model.py checks that the two forms give the same weights, within 1e-12, over a pair's operating point with g_mb and C_GB set to zero, and that either of them alone parts the forms by more than 0.1 dB. At the wide pair of section 6.2, g_mb alone moves M2's weight by up to 1.013 dB and the tail's by 3.294 dB, and C_GB alone by 1.346 and 4.849 dB, as ``build/venv/bin/python -m pytest -q -s tests/test_model.py -k parts_the_forms`` printed them on the sources of this commit. It checks too that a design whose points mix both forms gives each point's parts as a design of that point alone does.
 
 
 3 Operating points
@@ -275,7 +275,7 @@ Each device's operating point comes from the device tables at \|V_DS\| = 1.0 V, 
 1. The tables' I_D/W, g_mb, C_GG, C_GS, C_GD (per um of width), inversion coefficient and \|V_GS\| are held on the tables' gm/ID grid (2 to 40 1/V in steps of 0.1 1/V) at each length, as logarithms except for \|V_GS\|, which is held linear, and interpolated as ``tables.DeviceTable`` interpolates them, linearly in log L and in gm/ID. At a length of the tables the look-up takes that length's whole reach in gm/ID, up to about 25 1/V for sg13_hv_pmos at tt and V_SB = 0, and up to about 28.5 1/V at V_SB = 1.2 V. ``tables.DeviceTable.at`` refuses the last 0.1 1/V of it where the next length reaches less, since its interpolator weighs that length's missing value by zero.
 2. gm/ID is found where the interpolated I_D/W equals the device's. I_D/W falls steadily with gm/ID at every length, so a bisection over the grid's nodes, followed by a linear step within the last interval, gives the exact inverse of that interpolation for whole arrays at once.
 3. g_m is gm/ID times I_D, g_mb and the capacitances are the per-width values times W, and the inversion coefficient and \|V_GS\| are read at the same point. C_GB is C_GG less C_GS and C_GD.
-4. gamma, and the induced gate noise's cigid and C_ig per um of width, are interpolated between the noise points, linearly in log L and gm/ID. Beyond the noise points (gm/ID from 3 to 25 1/V, to 22.5 1/V at ss) each is held at the nearest one.
+4. gamma, and the induced gate noise's cigid and C_ig per um of width, are interpolated between the noise points, linearly in log L and gm/ID. The noise points start at gm/ID = 2.5 1/V and end at the last of the targets up to 35 1/V that the device reaches at that length, corner and V_SB. For sg13_hv_pmos at tt that is 25 1/V at V_SB = 0 and 27.5 1/V above it at most lengths, and for sg13_hv_nmos at tt 27.5 1/V. At ss they end at 20 to 22.5 1/V and at ff at 32.5 to 35 1/V ("Device tables of sg13_hv_nmos and sg13_hv_pmos", section 9). Beyond the noise points each of the three is held at the nearest one, and ``gamma_held`` marks the point.
 5. The flicker PSD of (8) uses the fit's coefficients at L and gm/ID, as ``flicker.Fit.psd`` gives them.
 6. The number of fingers, R_sub and R_G follow from W and L by (13) to (15).
 
@@ -304,11 +304,11 @@ Each device's operating point comes from the device tables at \|V_DS\| = 1.0 V, 
    * - in_tables
      - the tables reach this current density at this length and V_SB
    * - in_span
-     - gm/ID lies within the flicker fit's span, 3 to 25 1/V with 1% slack (``flicker.GM_ID_LOW``, ``GM_ID_HIGH``)
+     - gm/ID lies within the flicker fit's span, 2.5 to 35 1/V with 1% slack (``flicker.GM_ID_LOW``, ``GM_ID_HIGH``)
    * - gamma_held
      - gm/ID lies beyond the noise points, so gamma, cigid and C_ig are those of the nearest
 
-Outside the span the model still evaluates (8), with KF held at its value at the nearer edge of the span ("Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 1). Where a length lies outside the tables (0.40 or 0.45 to 8 um), where no gm/ID of the tables gives the device's current density, or where the pair's V_SB falls outside the swept 0 to 1.2 V, in_tables is False and that device's part, the amplifier's noise and the total of that design point are NaN, never zero. When the pair lies outside, every device's part is NaN, since each is referred through the pair's g_m. ``Model.noise(design, freq_hz, strict=True)`` raises ``model.ModelError`` instead, naming the device, its size and current and the reason. ``Model.current_a(role, w_um, l_um, gm_id, vsb_v=0.0)`` gives the drain current that biases the pair, the mirror or the tail at a chosen gm/ID and swept V_SB, so that a grid can be placed inside the span.
+Outside the span the model still evaluates (8), with the fit's quadratic of ln KF in ln gm/ID carried on beyond the span ("Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 1). Where a length lies outside the tables (0.40 or 0.45 to 8 um), where no gm/ID of the tables gives the device's current density, or where the pair's V_SB falls outside the swept 0 to 1.2 V, in_tables is False and that device's part, the amplifier's noise and the total of that design point are NaN, never zero. When the pair lies outside, every device's part is NaN, since each is referred through the pair's g_m. ``Model.noise(design, freq_hz, strict=True)`` raises ``model.ModelError`` instead, naming the device, its size and current and the reason. ``Model.current_a(role, w_um, l_um, gm_id, vsb_v=0.0)`` gives the drain current that biases the pair, the mirror or the tail at a chosen gm/ID and swept V_SB, so that a grid can be placed inside the span.
 
 A missing or garbled table fails with ``tables.TableError``, a missing or garbled fit with ``flicker.FlickerError``, and a fit that lacks a device at the corner, a width that differs from the tables', an sg13_hv_pmos table without a V_SB axis, an unknown corner, a non-positive size, current, R_F, R_DUT, supply or frequency, a supply at or below ``vref_v``, a well flag that is not True or False, or a negative capacitance with ``model.ModelError``.
 
@@ -330,13 +330,19 @@ and depends on itself through the body effect. The model solves (28) for every d
 3. Every quantity of the operating point (gm/ID, the capacitances, g_mb, the inversion coefficient, \|V_GS\|, gamma, cigid and C_ig) is the blend of those of the two nodes at the same share. \|V_SB\| + \|V_SG\| is then exactly vdd - vref. Each look-up reads only the points whose root lies next to it, so the solve costs four inverse look-ups of \|V_SG\| and two of the whole operating point.
 4. With ``pair_well_at_vdd`` False the pair is read at V_SB = 0 by the first look-up alone.
 
-A root below 0 V or above 1.2 V lies outside the tables, and so does one whose bracketing nodes the tables do not reach at the pair's current density. Such a point is NaN, and ``strict=True`` refuses it with the pair's size and current and, for instance, "the pair's V_SB would be -0.07 V, outside the table's 0 to 1.2 V", where the figure is extrapolated from the two nearest nodes. At vdd = 3.3 V and vref = 1.65 V the tables keep the root inside almost everywhere. At V_SB = 0, \|V_SG\| reaches at most 1.630 V at tt and 1.655 V at fs, at the lowest gm/ID that they reach, and at V_SB = 1.2 V it falls to no less than 0.835 V at tt and 0.799 V at sf. A root below 0 V is then possible only at the edge of the reach at fs, and one above 1.2 V never. Another ``vref_v`` moves the root, and tests/test_model.py refuses a point with ``vref_v`` at 2.6 V and one at 0.3 V, each beside a point with the bulk on its source that stays finite.
+A root below 0 V or above 1.2 V lies outside the tables, and so does one whose bracketing nodes the tables do not reach at the pair's current density. Such a point is NaN. ``strict=True`` refuses it with a ``model.ModelError`` that names the pair, the corner, its size, current and current density, and gives one of three reasons. The model chooses the reason from \|V_SG\| at each swept V_SB, or, where a swept V_SB does not reach the pair's current density, from \|V_SG\| at the end of that reach. Past the strong-inversion end that value bounds the pair's own \|V_SG\| from below, and past the weak-inversion end from above.
+
+- Where the root lies below 0 V, and V_SB = 0 and at least one more swept V_SB reach the current density, the message gives the root extrapolated linearly from the two lowest of those, with two decimals. A root above 1.2 V is extrapolated from the two highest in the same way. A pair of 20/1.2 um at 10 uA at tt with its well at ``vdd`` and ``vref_v`` at 2.6 V, for instance, is refused by ``Model.noise`` with ``strict=True`` on the sources of this commit with "pair (sg13_hv_pmos tt) at W = 20 um, L = 1.2 um, I_D = 1e-05 A, I_D/W = 5e-07 A/um: the pair's V_SB would be -0.09 V, outside the table's 0 to 1.2 V".
+- Where fewer of them reach it, but the bound at V_SB = 0 already lies above vdd - vref, or the bound at 1.2 V below it, the message says that "the pair's V_SB would lie below 0 V" or "above 1.2 V", "outside the table's 0 to 1.2 V". A pair of 10/8 um at 20 uA at fs, past the strong-inversion end at every swept V_SB, is refused so.
+- Otherwise the message says that no gm/ID of the table gives that current density at that L at the swept V_SB around the pair's own.
+
+At vdd = 3.3 V and vref = 1.65 V the tables keep the root inside almost everywhere. At V_SB = 0, \|V_SG\| reaches at most 1.630 V at tt and 1.655 V at fs, at the lowest gm/ID that they reach, and at V_SB = 1.2 V it falls to no less than 0.835 V at tt and 0.799 V at sf. A root below 0 V is then possible only at the edge of the reach at fs, and one above 1.2 V never. Another ``vref_v`` moves the root, and tests/test_model.py refuses a point with ``vref_v`` at 2.6 V and one at 0.3 V, each beside a point with the bulk on its source that stays finite. At fs it refuses the pair of 10/8 um at 20 uA for its V_SB, checks the bound at each end of the reach, where vdd - vref just past it gives the second reason and just within it the third, and refuses a pair whose root lies just below 0 V, as "-0.00 V", while one just above 0 V stays finite.
 
 ``tables.DeviceTable.at`` blends two swept V_SB at the same gm/ID, in the log of the value, while the model blends them at the same current density. At the first cut (400/1.0 um, 50 uA) a root found by brentq on ``DeviceTable.at`` lies at 0.673056 V and the model's at 0.673054 V, and gm/ID there is 15.6196 against the model's 15.6203 1/V. The test requires 1 mV and 0.1%, and the model's root within 1e-9 V of the linear root between the nodes that it computes by hand. The body effect lifts \|V_SG\| of the first cut from 0.690 V at V_SB = 0 to 0.977 V at its own V_SB of 0.673 V, and gm/ID from 15.31 to 15.62 1/V.
 
 The same file meets the pair at its own V_SB with ngspice. The pair bench of the first cut with the well at ``vdd`` (section 7.1) runs an .op, and the model is evaluated at M1's current there, 50.119 uA. The model gives gm/ID = 15.6089 1/V, V_SB = 0.6729 V and \|V_SG\| = 0.9771 V, and ngspice 15.6187 1/V, 0.6728 V and 0.9789 V, against bounds of 1% and 5 mV. M1's \|V_DS\| in the bench is its V_SG, 0.979 V.
 
-The figures of this section are those that ``build/venv/bin/python -m pytest -s tests/test_model.py -k "own_vsb or hand_root or op_of_the_device"`` printed on the sources of this commit.
+The figures of this section are those that ``build/venv/bin/python -m pytest -q -s tests/test_model.py -k "own_vsb or hand_root or op_of_the_device"`` printed on the sources of this commit.
 
 
 4 What the model leaves out
@@ -360,7 +366,7 @@ The model holds the circuit of "Ultra-low-noise readout circuits for magnetoresi
 5 The first cut
 ---------------
 
-The following table gives each device's part at the first cut of design/tia.json at tt, with the pair's well at ``vdd`` as in the block, in pA/rtHz, as ``build/venv/bin/python -m pownoise.model --design design/tia.json --tables build/tables --fit build/tables/flicker_fit.json`` printed it on the sources of this commit. The thermal part holds the substrate network's and the gate resistance's shares, which are given apart in brackets. The mirror (gm/ID 5.9 1/V) and the tail (4.3 1/V) lie inside the flicker fit's span of 3 to 25 1/V.
+The following table gives each device's part at the first cut of design/tia.json at tt, with the pair's well at ``vdd`` as in the block, in pA/rtHz, as ``build/venv/bin/python -m pownoise.model --tables build/tables --fit build/tables/flicker_fit.json --design design/tia.json`` printed it on the sources of this commit. The thermal part holds the substrate network's and the gate resistance's shares, which are given apart in brackets. The mirror (gm/ID 5.9 1/V) and the tail (4.3 1/V) lie inside the flicker fit's span of 2.5 to 35 1/V.
 
 .. list-table::
    :header-rows: 1
@@ -381,14 +387,14 @@ The following table gives each device's part at the first cut of design/tia.json
    * - ML1 and ML2 each, thermal (substrate, gate) and flicker
      - 0.0277 (0.0033, 0.0031), 0.0321
      - 0.1035 (0.0124, 0.0117), 0.0379
-     - 1.0024 (0.1198, 0.1133), 0.1160
+     - 1.0024 (0.1198, 0.1133), 0.1161
    * - MT, thermal (substrate, gate) and flicker
      - 0.0003 (0.0000, 0.0000), 0.0003
      - 0.0029 (0.0005, 0.0002), 0.0008
-     - 0.0286 (0.0050, 0.0024), 0.0021
+     - 0.0286 (0.0050, 0.0024), 0.0022
    * - Amplifier
      - 0.0960
-     - 0.2911
+     - 0.2912
      - 2.7556
    * - R_F
      - 0.4071
@@ -399,9 +405,9 @@ The following table gives each device's part at the first cut of design/tia.json
      - 0.5005
      - 2.7855
 
-M1 runs at V_SB = 0.673 V and \|V_SG\| = 0.977 V, at gm/ID = 15.6 1/V (IC 1.5) with g_m = 781 uS, C_GG = 1101 fF and C_GD = 67.5 fF. It has 40 fingers, g_mb/g_m = 0.385, C_GB = 309 fF, R_sub = 300 ohm, R_G = 15.9 ohm, cigid = 0.497 and C_ig = 560 fF. The amplifier's 0.0960 pA/rtHz at 50 kHz is 8.9 nV/rtHz at the input over \|Y\| = 1.08e-5 S. The substrate network carries 2.1%, 3.3% and 3.5% of the amplifier's noise at 50 kHz, 500 kHz and 5 MHz. ``Model.noise`` of the same design with ``pair_well_at_vdd`` False, V_SB = 0 and the bulk on the source, gives an amplifier noise of 0.0989, 0.2983 and 2.8235 pA/rtHz, so the well at ``vdd`` lowers it by 0.26, 0.21 and 0.21 dB. The pair's own V_SB alone would lower it by 0.29, 0.38 and 0.39 dB. The small-signal circuit of section 2.2 gives back 0.02, 0.17 and 0.18 dB of that, most of it in M2 and the mirror, which C_GB now shapes, while the tail's part falls to half in pA/rtHz.
+M1 runs at V_SB = 0.673 V and \|V_SG\| = 0.977 V, at gm/ID = 15.6 1/V (IC 1.5) with g_m = 781 uS, C_GG = 1101 fF and C_GD = 67.5 fF. It has 40 fingers, g_mb/g_m = 0.385, C_GB = 309 fF, R_sub = 300 ohm, R_G = 15.9 ohm, cigid = 0.497 and C_ig = 560 fF. The amplifier's 0.0960 pA/rtHz at 50 kHz is 8.9 nV/rtHz at the input over \|Y\| = 1.08e-5 S. The substrate network carries 2.1%, 3.3% and 3.5% of the amplifier's noise at 50 kHz, 500 kHz and 5 MHz. ``Model.noise`` of the same design with ``pair_well_at_vdd`` False, V_SB = 0 and the bulk on the source, gives an amplifier noise of 0.0989, 0.2983 and 2.8235 pA/rtHz, so the well at ``vdd`` lowers it by 0.26, 0.21 and 0.21 dB. The pair's own V_SB alone would lower it by 0.29, 0.38 and 0.39 dB, as ``Model._noise`` gives it with the pair's operating point at its own V_SB and the small-signal circuit of the bulk on the source. The small-signal circuit of section 2.2 gives back 0.02, 0.17 and 0.18 dB of that, most of it in M2 and the mirror, which C_GB now shapes, while the tail's part falls to half in pA/rtHz. The figures of this paragraph come from a short Python call of ``model.Model`` at tt on the sources of this commit.
 
-A device's flicker over its thermal part depends on its length and gm/ID and not on its width, since at a fixed current density both scale with 1/W. For the pair at tt and 50 kHz, with its bulk on the source, flicker is 9.0 dB above thermal at L = 0.5 um and gm/ID = 8 1/V, 1.7 dB at 1 um and -4.9 dB at 2 um, and it falls by 3.4 to 4.1 dB for every 4 1/V of gm/ID from 8 to 16 1/V, as ``Fit.psd`` over ``Noise.gate_v2_hz`` of M1 gives them on the sources of this commit. These figures hold for single 10 um fingers. In a wider device the substrate network and the gate resistance keep the thermal part from falling as 1/W, so flicker stands lower against it.
+A device's flicker over its thermal part depends on its length and gm/ID and not on its width, since at a fixed current density both scale with 1/W. For the pair at tt and 50 kHz, with its bulk on the source, flicker is 8.9 dB above thermal at L = 0.5 um and gm/ID = 8 1/V, 1.7 dB at 1 um and -4.9 dB at 2 um, and it falls by 3.4 to 4.0 dB for every 4 1/V of gm/ID from 8 to 16 1/V, as ``Fit.psd`` over ``Noise.gate_v2_hz`` of M1 gives them in a short Python call on the sources of this commit, with the pair biased by ``Model.current_a`` at gm/ID = 8, 12 and 16 1/V. These figures hold for single 10 um fingers. In a wider device the substrate network and the gate resistance keep the thermal part from falling as 1/W, so flicker stands lower against it.
 
 
 6 Speed and checks
@@ -410,12 +416,14 @@ A device's flicker over its thermal part depends on its length and gm/ID and not
 6.1 Speed
 ~~~~~~~~~
 
-``make bench-model`` times ``Model.noise`` over 100,000 design points drawn at a fixed seed (pair W from 2 to 1000 um, L from 0.4 to 8 um, current from 1 to 300 uA, mirror and tail sizes spread as well) at 50 kHz, and prints the fastest of five calls. It is not a timed test. Every drawn pair has its well at ``vdd``, so every point goes through the V_SB solve of section 3.1. On the sources of this commit, on this machine of 8 cores shared with other work (load average 0.73 to 0.81 before the runs), ``build/venv/bin/python -m pownoise.model --tables build/tables --fit build/tables/flicker_fit.json`` printed 788.8, 819.8 and 812.8 ms in three runs, or 1.27e5, 1.22e5 and 1.23e5 design points per second, against a goal of 1e5. The sources of commit b4ef44b, whose small-signal circuit held the bulk on the source alone, printed 822.3, 778.3 and 690.6 ms in runs taken between them, so the circuit of section 2.2 costs less than the spread of the runs. The sources of commit b7b7c8f, which read the pair at V_SB = 0, printed 499.0 and 507.1 ms beside 770.9 ms of those of commit b4ef44b, so the V_SB solve costs about half again the time of the whole model. 80.6% of the drawn points lie inside the tables, and the rest cost the same time and give NaN. Loading the tables and the fit takes 0.51 s, for the four look-ups of sg13_hv_pmos.
+``make bench-model`` times ``Model.noise`` over 100,000 design points drawn at a fixed seed (pair W from 2 to 1000 um, L from 0.4 to 8 um, current from 1 to 300 uA, mirror and tail sizes spread as well) at 50 kHz, and prints the fastest of five calls. It is not a timed test. Every drawn pair has its well at ``vdd``, so every point goes through the V_SB solve of section 3.1. On the sources of this commit, on this machine of 8 cores shared with other work (a load average over one minute of 1.63 to 1.69 before the runs, as the command prints it), ``build/venv/bin/python -m pownoise.model --tables build/tables --fit build/tables/flicker_fit.json`` printed 758.3, 877.1 and 854.8 ms in three runs, or 1.32e5, 1.14e5 and 1.17e5 design points per second. The goal is 1e5 design points per second, and every run meets it. 80.6% of the drawn points lie inside the tables, and the rest cost the same time and give NaN. Loading the tables and the fit took 0.42 to 0.66 s, for the four look-ups of sg13_hv_pmos.
+
+Two earlier comparisons, recorded with commit f6c05f2 and not rerun on these sources, give the cost of the small-signal circuit of section 2.2 and of the V_SB solve. There the sources of commit f6c05f2 printed 788.8, 819.8 and 812.8 ms, and those of commit b4ef44b, whose small-signal circuit held the bulk on the source alone, 822.3, 778.3 and 690.6 ms in runs taken between them, so the circuit of section 2.2 cost less than the spread of the runs. The sources of commit b7b7c8f, which read the pair at V_SB = 0, printed 499.0 and 507.1 ms beside 770.9 ms of those of commit b4ef44b, so the V_SB solve cost about half again the time of the whole model.
 
 6.2 Hand check
 ~~~~~~~~~~~~~~
 
-tests/test_model.py computes three points by hand from ``tables.DeviceTable`` look-ups, with gm/ID found by root search, ``flicker.Fit.psd`` and equations (2) to (19) written out per device, thermal and flicker apart. The substrate network and the gate resistance are written out from the cards' values, not taken from ``kit``. The first point is a pair of 20/1.2 um at 10 uA, a mirror of 40/3.0 um and a tail of 70/1.7 um, and the third a wide pair of 4000/0.5 um at 400 uA, a mirror of 600/2.4 um and a tail of 1500/1.2 um, so that every length lies between two of the tables' lengths. The second is a point of the grid of section 7. Each has the pair's bulk on its source, so that the hand reads the tables at V_SB = 0. Each part, and each substrate share, must meet the model within 0.01 dB. The amplifier's noise, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k hand_calculation`` printed it on the sources of this commit, is given below. Hand and model agree within 0.0001 dB.
+tests/test_model.py computes three points by hand from ``tables.DeviceTable`` look-ups, with gm/ID found by root search, ``flicker.Fit.psd`` and equations (2) to (19) written out per device, thermal and flicker apart. The substrate network and the gate resistance are written out from the cards' values, not taken from ``kit``. The first point is a pair of 20/1.2 um at 10 uA, a mirror of 40/3.0 um and a tail of 70/1.7 um, and the third a wide pair of 4000/0.5 um at 400 uA, a mirror of 600/2.4 um and a tail of 1500/1.2 um, so that every length lies between two of the tables' lengths. The second is a point of the grid of section 7. Each has the pair's bulk on its source, so that the hand reads the tables at V_SB = 0. Each part, and each substrate share, must meet the model within 0.01 dB. The amplifier's noise, as ``build/venv/bin/python -m pytest -q -s tests/test_model.py -k hand_calculation`` printed it on the sources of this commit, is given below. Hand and model agree within 0.0001 dB.
 
 .. list-table::
    :header-rows: 1
@@ -428,24 +436,24 @@ tests/test_model.py computes three points by hand from ``tables.DeviceTable`` lo
      - Model over the pair bench in ngspice
    * - 20/1.2 um, 10 uA
      - 50 kHz
-     - 0.39170 pA/rtHz
+     - 0.39155 pA/rtHz
      - 0.4%
-     - -0.005 dB
+     - -0.008 dB
    * - 20/1.2 um, 10 uA
      - 500 kHz
-     - 1.08344 pA/rtHz
+     - 1.08338 pA/rtHz
      - 0.6%
      - -0.002 dB
    * - 20/1.2 um, 10 uA
      - 5 MHz
-     - 10.16308 pA/rtHz
+     - 10.16303 pA/rtHz
      - 0.6%
      - -0.035 dB
    * - 4000/0.5 um, 400 uA
      - 50 kHz
-     - 0.04125 pA/rtHz
+     - 0.04124 pA/rtHz
      - 18.3%
-     - -0.019 dB
+     - -0.021 dB
    * - 4000/0.5 um, 400 uA
      - 500 kHz
      - 0.14523 pA/rtHz
@@ -453,7 +461,7 @@ tests/test_model.py computes three points by hand from ``tables.DeviceTable`` lo
      - -0.039 dB
    * - 4000/0.5 um, 400 uA
      - 5 MHz
-     - 1.38886 pA/rtHz
+     - 1.38885 pA/rtHz
      - 36.3%
      - -0.039 dB
 
@@ -462,12 +470,12 @@ tests/test_model.py computes three points by hand from ``tables.DeviceTable`` lo
 
 The same file holds the laws of section 2. R_F's part is exactly 4kT/R_F at 100 kOhm and 10 MOhm. Doubling C_DUT raises the parts of M1, M2 and the mirror at 5 MHz as \|Y\|^2 of (9) to (11) says, within 0.01 dB, and leaves the tail's part alone. At the first cut with the pair's bulk on its source, M1's transfer meets \|G + j omega (C_DUT + C_F + C_GG)\|^2 and M2's meets \|G + j omega (C_DUT + C_F + C_GD)\|^2 at 5 MHz within 0.02 dB, and with C_GG and C_GD exchanged both miss by more than 0.5 dB. With its well at ``vdd`` M1's transfer meets the same \|Y\|^2, while M2's meets it with C_GD + C_GB + lambda C_GS and the mirror's with C_GD + C_GB + (1 + lambda) C_GS/2 in place of C_GG, within 0.02 dB, as section 2.2 gives them. M2's then lies more than 0.2 dB above the \|Y\|^2 with C_GD alone. The tail's part at 50 kHz meets equation 5.11 within 0.01 dB in both forms, with C_GG - C_GD and g_m1 on the source and C_GS and g_s at ``vdd``. With every KF set to zero only the thermal parts are left.
 
-The laws of section 2.1 are these. At the tables' own size, one finger of 10 um, each device's white noise is the tables' 4kT gamma/g_m exactly. At a fixed current density and L = 0.4 um the substrate network's gate-referred noise is the same from 10 um in one finger to 10,000 um in 1000, while its share of the white noise rises from under 1% to over 30%. The substrate network carries 2.1%, 3.3% and 3.5% of the amplifier's noise at 50 kHz, 500 kHz and 5 MHz at the first cut, with its well at ``vdd``, and 37.2%, 62.7% and 64.5% at the earlier 700 uA optimum (pair 17507/0.4 um, mirror 1038/2 um, tail 3194/1 um) with the bulk on the source, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k share_is_small`` printed them on the sources of this commit. There, at 5 MHz, C_GB raises M1's bulk weight to over twice that of g_mb alone, while M2's stays within 5% of it. The mirror's and the tail's bulk weights are beta^2 times their channel's. The induced gate noise lowers M1's channel weight at the wide pair of section 6.2 at every frequency, by over 3% at 500 kHz and 5 MHz and by less than the share cigid^2, and with cigid set to zero the channel weight is that of the drain current alone.
+The laws of section 2.1 are these. At the tables' own size, one finger of 10 um, each device's white noise is the tables' 4kT gamma/g_m exactly. At a fixed current density and L = 0.4 um the substrate network's gate-referred noise is the same from 10 um in one finger to 10,000 um in 1000, while its share of the white noise rises from under 1% to over 30%. The substrate network carries 2.1%, 3.3% and 3.5% of the amplifier's noise at 50 kHz, 500 kHz and 5 MHz at the first cut, with its well at ``vdd``, and 37.3%, 62.7% and 64.5% at the earlier 700 uA optimum (pair 17507/0.4 um, mirror 1038/2 um, tail 3194/1 um) with the bulk on the source, as ``build/venv/bin/python -m pytest -q -s tests/test_model.py -k share_is_small`` printed them on the sources of this commit. There, at 5 MHz, C_GB raises M1's bulk weight to over twice that of g_mb alone, while M2's stays within 5% of it. The mirror's and the tail's bulk weights are beta^2 times their channel's. The induced gate noise lowers M1's channel weight at the wide pair of section 6.2 at every frequency, by over 3% at 500 kHz and 5 MHz and by less than the share cigid^2, and with cigid set to zero the channel weight is that of the drain current alone.
 
 6.4 Single devices in ngspice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-tests/test_model.py biases single devices at a fixed current by a DC sweep of the gate, at \|V_DS\| = 1.0 V with the bulk on the source and the gate on an ideal source, drawn in fingers of at most 10 um, and runs .noise at 1 MHz with every source printed. The white gate-referred PSD is the drain noise less its flicker sources over g_m^2. The model's is ``gate_v2_hz``. Each must meet within 1%, and so must the substrate network's part, rbulk and rwell over g_m^2 against 4kT R_sub beta^2. The following table gives the figures as ``build/venv/bin/python -m pytest -s tests/test_model.py -k own_noise_run`` printed them on the sources of this commit. The last column gives the tables' 4kT gamma/g_m, which the model scaled with 1/W alone before section 2.1.
+tests/test_model.py biases single devices at a fixed current by a DC sweep of the gate, at \|V_DS\| = 1.0 V with the bulk on the source and the gate on an ideal source, drawn in fingers of at most 10 um, and runs .noise at 1 MHz with every source printed. The white gate-referred PSD is the drain noise less its flicker sources over g_m^2. The model's is ``gate_v2_hz``. Each must meet within 1%, and so must the substrate network's part, rbulk and rwell over g_m^2 against 4kT R_sub beta^2. The following table gives the figures as ``build/venv/bin/python -m pytest -q -s tests/test_model.py -k own_noise_run`` printed them on the sources of this commit. The last column gives the tables' 4kT gamma/g_m, which the model scaled with 1/W alone before section 2.1.
 
 .. list-table::
    :header-rows: 1
@@ -536,10 +544,54 @@ tests/test_model.py biases single devices at a fixed current by a DC sweep of th
 
 The model's column and the substrate network's are the model over ngspice. Only the single 5 um finger, narrower than the tables' fingers, misses by more than 0.05%.
 
-6.5 The pair bench, source by source
+6.5 The pair's small-signal values at its own V_SB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/test_model.py meets the pair's small-signal values at its own V_SB with ngspice at two points with the well at ``vdd``, the first cut and the 100 uA optimum of the present model (pair 7506/0.4 um, mirror 148/2 um, tail 456/1 um, section 7.2). The pair bench of section 7.1 runs an .op. A deck of M1 alone then holds its drain, gate and bulk at the voltages that the bench puts on them, with its source on ground, and prints PSP's g_m, g_mb, C_GS, C_GD and C_GG, each capacitance with its overlaps. M1 alone must carry the bench's current and g_m within 0.1%. The model is evaluated at that current and solves its own V_SB. The C_GB of ngspice is C_GG less C_GS and C_GD, plus the gate-bulk overlap, which the deck finds as C_GG at V_GS = 0 from a 100 kHz .ac run less PSP's and which is 0.000 fF at both points. Each of the five values must meet ngspice within 2%, and g_mb and C_GB, each doubled or halved, must miss by more than that.
+
+M1 carries 50.1195 uA at the first cut, at V_SB = 0.6729 V in the model and 0.6728 V in the bench, and 102.1160 uA at the optimum, at 0.8421 V and 0.8486 V. The following table gives the values, as ``build/venv/bin/python -m pytest -q -s tests/test_model.py -k small_signal_at_its_own_vsb`` printed them on the sources of this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 18 24 18
+
+   * - Value
+     - First cut, model and ngspice
+     - Model over ngspice
+     - 100 uA optimum, model and ngspice
+     - Model over ngspice
+   * - g_m (uS)
+     - 782.30, 782.79
+     - -0.06%
+     - 2778.48, 2781.05
+     - -0.09%
+   * - g_mb (uS)
+     - 301.10, 299.81
+     - +0.43%
+     - 924.49, 925.54
+     - -0.11%
+   * - C_GS (fF)
+     - 725.16, 726.07
+     - -0.13%
+     - 2008.07, 2013.00
+     - -0.25%
+   * - C_GB (fF)
+     - 308.73, 307.51
+     - +0.40%
+     - 3016.99, 3006.01
+     - +0.37%
+   * - C_GD (fF)
+     - 67.53, 67.54
+     - -0.02%
+     - 1242.07, 1243.02
+     - -0.08%
+
+Every value lies within 0.5% of ngspice.
+
+6.6 The pair bench, source by source
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-tests/test_model.py also runs the pair bench of section 7 at the earlier 700 uA optimum and at the large pair of 3000/4.0 um at 92 uA (mirror 136/2 um, tail 420/1 um), prints every device's noise sources and sums them into the channel (idid, igig), the substrate network (rbulk, rwell, rjuns, rjund) and the gate resistance (rgate), each referred to the input. Each must meet the model's part within 10%, or 12% for the large pair at 5 MHz, near its f_T of 6.9 MHz, or within 1% of the bench's noise. The following table gives M1's parts, in percent of the bench's noise, ngspice before the model, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k bench_breakdown`` printed them on the sources of this commit.
+tests/test_model.py also runs the pair bench of section 7 at the earlier 700 uA optimum and at the large pair of 3000/4.0 um at 92 uA (mirror 136/2 um, tail 420/1 um), prints every device's noise sources and sums them into the channel (idid, igig), the substrate network (rbulk, rwell, rjuns, rjund) and the gate resistance (rgate), each referred to the input. Each must meet the model's part within 10%, or 12% for the large pair at 5 MHz, near its f_T of 6.9 MHz, or within 1% of the bench's noise. The following table gives M1's parts, in percent of the bench's noise, ngspice before the model, as ``build/venv/bin/python -m pytest -q -s tests/test_model.py -k bench_breakdown`` printed them on the sources of this commit.
 
 .. list-table::
    :header-rows: 1
@@ -578,10 +630,10 @@ tests/test_model.py also runs the pair bench of section 7 at the earlier 700 uA 
 
 Without its induced gate noise, M1's channel part would read 16.74% at the optimum at 500 kHz and 48.13% at the large pair, 18% above ngspice's. The other devices' parts lie within 0.21% of the bench's noise of ngspice's, except at the large pair at 5 MHz, where the mirror's channel parts lie up to 0.96% above.
 
-6.6 Check-model with the optima
+6.7 Check-model with the optima
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The following table gives the model over the bench in dB over check-model's grid of section 7 with the three optima of ``check_model.EARLIER_OPTIMA`` (8496/0.4 um at 100 uA, 12696/0.4 um at 300 uA and 17507/0.4 um at 700 uA) added to it, 67 points, from ``make check-model WORKERS=3`` with those rows in the grid, on the sources of commit 3b36397 (after) and on those of commit 40321b6 (before).
+The following table gives the model over the bench in dB over check-model's small and large pairs of section 7 with the three optima of ``check_model.EARLIER_OPTIMA`` (8496/0.4 um at 100 uA, 12696/0.4 um at 300 uA and 17507/0.4 um at 700 uA), 67 points with the pair's bulk on its source. The "before" columns are the record of ``make check-model WORKERS=3`` with those optima added to the grid on the sources of commit 40321b6, before the model held the substrate network, the gate resistance and the induced gate noise. The "now" columns are those 67 points of the check-model run of section 7.4 on the sources of this commit, whose grid holds those optima.
 
 .. list-table::
    :header-rows: 1
@@ -589,25 +641,25 @@ The following table gives the model over the bench in dB over check-model's grid
 
    * - Frequency
      - Small pairs, before
-     - Small pairs, after
+     - Small pairs, now
      - Large pairs, before
-     - Large pairs, after
+     - Large pairs, now
      - Optima, before
-     - Optima, after
+     - Optima, now
    * - 50 kHz
      - -0.11 to +0.17
-     - -0.11 to +0.17
+     - -0.06 to +0.11
      - -0.27 to -0.17
-     - -0.04 to -0.00
+     - -0.01 to +0.01
      - -2.35 to -0.30
-     - +0.10 to +0.19
+     - +0.00 to +0.01
    * - 500 kHz
      - -0.03 to +0.20
-     - -0.03 to +0.18
+     - -0.02 to +0.16
      - -0.42 to -0.23
-     - -0.00 to +0.03
+     - +0.00 to +0.03
      - -4.76 to -1.00
-     - +0.01 to +0.04
+     - +0.00 to +0.02
    * - 5 MHz
      - -0.01 to +0.21
      - -0.02 to +0.18
@@ -616,7 +668,7 @@ The following table gives the model over the bench in dB over check-model's grid
      - -4.96 to -1.08
      - +0.04 to +0.06
 
-After, every point lies within 0.25 dB. The worst is the large pair of 3000/4.0 um at 5 MHz, whose f_T is 6.9 MHz, where the bench's channel noise of M1 falls 9% below the model's.
+Now every point lies within 0.25 dB. The worst is the large pair of 3000/4.0 um at 5 MHz, whose f_T is 6.9 MHz, where the bench's channel noise of M1 falls 9% below the model's (section 6.6).
 
 
 7 Comparison with the bare pair bench
@@ -654,12 +706,12 @@ pownoise/pair_bench.py writes the bench's deck for one ``model.Design``. The cir
 
 Devices wider than 10 um are split into fingers of at most 10 um. The deck's title line and the comment above the pair name its form, "bulk on source" or "well at vdd". The deck runs an .op and prints ``id_m1``, ``id_m2`` (A), ``gm_m1``, ``gm_m2`` (S), ``vsd_m1``, ``vsd_mt``, ``vsg_m1`` and ``vsb_m1`` (V), where ``vsb_m1`` is v(vdd) - v(tail) with the well at ``vdd`` and zero with the bulk on the source, then one single-point .noise run per frequency, each printing ``in_50k``, ``in_500k`` and ``in_5meg``, the input-referred noise in pA/rtHz. ``pair_bench.deck(design, sweep=True)`` adds a .noise sweep from 10 Hz to 10 MHz at 10 points a decade, written to spectrum.dat, for the figure of section 7.5.
 
-The bench differs from the model's assumptions in two ways. The ideal buffer holds ``out`` at ``vref``, so M1's \|V_DS\| is its own V_SG and MT's is the pair's V_SB plus its V_SG less vdd - vref, against the tables' 1.0 V. Over the points with the bulk on the source M1's lies from 0.49 to 0.88 V and MT's from 0.78 to 1.17 V, and over those with the well at ``vdd`` from 0.81 to 1.03 V and from 0.62 to 0.85 V. ML1 sits at 1.65 V and ML2 at its V_GS, so the mirror's output conductance moves current from M2 to M1, and M1 carries 2.2 to 4.0% more than the design gives with the bulk on the source and 1.8 to 3.4% more with the well at ``vdd``. The bench's pair gm/ID lies within 1.8% of the model's with the bulk on the source and within 0.9% with the well at ``vdd``, where the model's V_SB lies within 9 mV of the bench's.
+The bench differs from the model's assumptions in two ways. The ideal buffer holds ``out`` at ``vref``, so M1's \|V_DS\| is its own V_SG and MT's is the pair's V_SB plus its V_SG less vdd - vref, against the tables' 1.0 V. Over the points with the bulk on the source M1's lies from 0.49 to 0.88 V and MT's from 0.78 to 1.17 V, and over those with the well at ``vdd`` from 0.81 to 1.03 V and from 0.62 to 0.85 V. ML1 sits at 1.65 V and ML2 at its V_GS, so the mirror's output conductance moves current from M2 to M1, and M1 carries 2.2 to 4.0% more than the design gives with the bulk on the source and 1.8 to 3.4% more with the well at ``vdd``. The bench's pair gm/ID lies within 1.8% of the model's with the bulk on the source and within 0.8% with the well at ``vdd``, where the model's V_SB lies within 9 mV of the bench's, in the check-model run of section 7.4.
 
 7.2 Grid
 ~~~~~~~~
 
-The grid has five pair widths, 2, 3, 5, 8 and 12 um, at every length, and four currents per length, 60 points, then four large pairs and six optima, 70 points with the pair's bulk on its source, and ten of them again with the pair's well at ``vdd``, 80 points in all. The model is told where each pair's bulk sits through ``pair_well_at_vdd``. The currents scale with the length so that the pair's gm/ID lies from about 8 to 19 1/V at every width, inside the flicker fit's span of 3 to 25 1/V. The mirror and the tail have fixed sizes at each length, which keep them inside the span over that length's currents. The following table gives the grid.
+The grid has five pair widths, 2, 3, 5, 8 and 12 um, at every length, and four currents per length, 60 points, then four large pairs and six optima, 70 points with the pair's bulk on its source, and ten of them again with the pair's well at ``vdd``, 80 points in all. The model is told where each pair's bulk sits through ``pair_well_at_vdd``. The currents scale with the length so that the pair's gm/ID lies from about 8 to 19 1/V at every width, inside the flicker fit's span of 2.5 to 35 1/V. The mirror and the tail have fixed sizes at each length, which keep them inside the span over that length's currents. The following table gives the grid.
 
 .. list-table::
    :header-rows: 1
@@ -718,9 +770,9 @@ The four large pairs bring the gate capacitance into the comparison. Their C_GG 
      - 420 / 1
      - 15.00
 
-Over the small and large pairs with the bulk on the source, the model's pair gm/ID runs from 7.64 to 19.24 1/V, the mirror's from 10.0 to 19.1 1/V and the tail's from 8.1 to 11.5 1/V, so every device of these points lies in the span. The model's flicker part over its thermal part at 50 kHz runs from +8.41 dB (W = 2 um, L = 0.4 um, 3.5 uA) down to -5.50 dB (W = 12 um, L = 4 um, 0.18 uA). Six points have flicker at least 6 dB above thermal, all at L = 0.4 um with gate areas of 2 um2 and less. The L = 1 um points lie between -2.9 and +1.9 dB, and the L = 4 um points are thermal-bound, from -1.9 to -5.5 dB, since the mirror's flicker keeps them from going lower. The large pairs lie between -1.4 and +0.02 dB.
+Over the small and large pairs with the bulk on the source, the model's pair gm/ID runs from 7.64 to 19.24 1/V, the mirror's from 10.0 to 19.1 1/V and the tail's from 8.1 to 11.5 1/V, so every device of these points lies in the span. The model's flicker part over its thermal part at 50 kHz runs from +8.40 dB (W = 2 um, L = 0.4 um, 3.5 uA) down to -5.51 dB (W = 12 um, L = 4 um, 0.18 uA). Five points have flicker at least 6 dB above thermal, all at L = 0.4 um with gate areas of 1.2 um2 and less. The L = 1 um points lie between -2.9 and +1.9 dB, and the L = 4 um points are thermal-bound, from -1.9 to -5.5 dB, since the mirror's flicker keeps them from going lower. The large pairs lie between -1.39 and +0.01 dB. These figures, and the model's and the bench's gm/ID and V_SB in the tables of this section, are those of the check-model run of section 7.4, and the mirror's and the tail's gm/ID those of ``Model.noise`` over the same points on the same sources.
 
-The optima are the pairs at which the model is least noisy at 50 kHz for 100, 300 and 700 uA a side, over W from 20 um to 60 mm and the tables' lengths, at tt with R_F = 100 kOhm. They show the model where a search for the least noise goes. Three are the optima of the present model. The other three are those of the model before it held the substrate resistances and the gate's own noise (section 2.1), where it read up to 5 dB below ngspice, and they stay in the grid as cases. All six were found with the pair's bulk on its source. Each lies at L = 0.4 um in weak inversion, with the pair's gm/ID of 22.1 to 25.3 1/V at the top of the flicker fit's span, and only the earlier optimum at 100 uA beyond it, and its mirror and tail are sized for a gm/ID near 10 1/V. tests/test_check_model.py checks that each present optimum beats its neighbours in W and L. The following table gives them.
+The optima are the pairs at which the model is least noisy at 50 kHz for 100, 300 and 700 uA a side, over W from 20 um to 60 mm and the tables' lengths, at tt with R_F = 100 kOhm. They show the model where a search for the least noise goes. Three are the optima of the present model. The other three are those of the model before it held the substrate resistances and the gate's own noise (section 2.1), where it read up to 5 dB below ngspice, and they stay in the grid as cases. All six were found with the pair's bulk on its source. Each lies at L = 0.4 um in weak inversion, with the pair's gm/ID of 22.1 to 25.3 1/V inside the flicker fit's span, and its mirror and tail are sized for a gm/ID near 10 1/V. The pairs of the two 100 uA optima, at 25.2 and 25.3 1/V, lie just beyond the noise points of sg13_hv_pmos at V_SB = 0, which end at 25 1/V at L = 0.4 um, so their gamma, cigid and C_ig are held (section 3). tests/test_check_model.py checks that each present optimum beats its neighbours in W and L. The following table gives them.
 
 .. list-table::
    :header-rows: 1
@@ -853,7 +905,7 @@ The points with the pair's well at ``vdd`` run on the bench's second form, and t
      - 23.31
      - 22.09
 
-The body effect raises the optima's gm/ID by up to 2.0 1/V, so the pairs of the 100 and 300 uA optima lie beyond the span with the well at ``vdd``. The model's flicker part over its thermal part at 50 kHz runs from +5.2 to -3.3 dB over these points.
+The body effect raises the optima's gm/ID by up to 2.0 1/V, to 27.24 1/V at the 100 uA optimum. That pair stays inside the span. At the swept V_SB of 1.2 V, one of the two that its own V_SB of 0.843 V blends, its current density gives gm/ID = 27.7 1/V, beyond the end of the noise points at 27.5 1/V, so part of its gamma, cigid and C_ig is held as well. The model's flicker part over its thermal part at 50 kHz runs from +5.2 to -3.3 dB over these points.
 
 7.3 Rules
 ~~~~~~~~~
@@ -872,7 +924,7 @@ A point that misses is never dropped from the grid or swapped for another. Eithe
 7.4 Results
 ~~~~~~~~~~~
 
-The following table gives the differences of the model from ngspice at each frequency over the 70 points with the pair's bulk on its source, as ``build/venv/bin/python -m pownoise check-model --tables build/tables --fit build/tables/flicker_fit.json --workers 4`` printed them on the sources of this commit, with a work folder of its own (240 comparisons in 3.7 s). No point misses, and the row lists no miss.
+The following table gives the differences of the model from ngspice at each frequency over the 70 points with the pair's bulk on its source, as ``build/venv/bin/python -m pownoise check-model --tables build/tables --fit build/tables/flicker_fit.json --workers 4`` printed them on the sources of this commit, with a work folder of its own (240 comparisons in 3.4 s). No point misses, the row lists no miss, and the run passes.
 
 .. list-table::
    :header-rows: 1
@@ -885,13 +937,13 @@ The following table gives the differences of the model from ngspice at each freq
      - Worst
    * - 50 kHz
      - -0.06 to +0.11
+     - -0.01 to +0.01
      - -0.00 to +0.01
-     - +0.00 to +0.01
      - +0.11 dB at 2/0.4 um, 3.5 uA
    * - 500 kHz
      - -0.02 to +0.16
      - +0.00 to +0.03
-     - +0.00 to +0.03
+     - -0.00 to +0.02
      - +0.16 dB at 2/0.4 um, 3.5 uA
    * - 5 MHz
      - -0.02 to +0.18
@@ -914,23 +966,23 @@ The following table gives the same run's differences at the ten points with the 
      - +0.02, +0.02
      - +0.04, +0.04
    * - 5 / 1.0, 1.05 uA
-     - -0.01, -0.01
+     - -0.01, -0.02
      - +0.02, +0.02
      - +0.02, +0.02
    * - 5 / 4.0, 0.3 uA
-     - -0.03, -0.02
+     - -0.03, -0.03
      - -0.01, +0.00
      - +0.06, +0.07
    * - 400 / 1.0, 54 uA
-     - -0.03, -0.01
+     - -0.03, -0.02
      - -0.16, +0.00
      - -0.17, +0.00
    * - 1000 / 2.0, 64 uA
-     - -0.12, +0.00
+     - -0.12, -0.00
      - -0.61, +0.01
      - -0.63, +0.02
    * - 2000 / 4.0, 122 uA
-     - -0.47, +0.01
+     - -0.47, +0.00
      - -1.00, +0.02
      - -1.01, +0.10
    * - 3000 / 4.0, 92 uA
@@ -939,20 +991,20 @@ The following table gives the same run's differences at the ten points with the 
      - -1.21, +0.20
    * - 7506 / 0.4, 100 uA
      - -0.19, -0.02
-     - -0.76, +0.03
-     - -0.77, +0.03
+     - -0.76, +0.00
+     - -0.77, +0.00
    * - 9777 / 0.4, 300 uA
-     - -0.26, -0.03
+     - -0.26, -0.02
+     - -0.82, +0.00
      - -0.82, +0.01
-     - -0.82, +0.02
    * - 11429 / 0.4, 700 uA
      - -0.29, -0.03
      - -0.79, +0.00
      - -0.78, +0.02
 
-Among the small pairs the worst point is the shortest and most strongly inverted pair (W = 2 um, L = 0.4 um, 3.5 uA), where M1's V_SD is furthest below the tables' 1.0 V. The 3000/4 um pair at 5 MHz lies near its f_T of 6.9 MHz, where ngspice's channel noise of M1 falls below the model's. Before the model held the substrate resistances and the gate's own noise, the large pairs read 0.2 to 0.4 dB below ngspice and the earlier optima up to 2.35 dB below at 50 kHz and 4.96 dB below at 5 MHz. An ngspice breakdown of the bench's noise by device and source at the 700 uA earlier optimum puts M1's substrate noise (rbulk and rwell) at 53.6% of the total at 500 kHz (section 6.5), where the model gives the substrate network 3.3% of the amplifier's noise at the first cut (section 5).
+Among the small pairs the worst point is the shortest and most strongly inverted pair (W = 2 um, L = 0.4 um, 3.5 uA), where M1's V_SD is furthest below the tables' 1.0 V. The 3000/4 um pair at 5 MHz lies near its f_T of 6.9 MHz, where ngspice's channel noise of M1 falls below the model's. Before the model held the substrate resistances and the gate's own noise, the large pairs read 0.2 to 0.4 dB below ngspice and the earlier optima up to 2.35 dB below at 50 kHz and 4.96 dB below at 5 MHz. An ngspice breakdown of the bench's noise by device and source at the 700 uA earlier optimum puts M1's substrate noise (rbulk and rwell) at 53.6% of the total at 500 kHz (section 6.6), where the model gives the substrate network 3.3% of the amplifier's noise at the first cut (section 5).
 
-tests/test_model.py repeats the hand calculation of section 6 at the grid point W = 5 um, L = 1 um, 1.05 uA (mirror 3/2 um, tail 8/2 um) and at a wide pair, and runs the pair bench at each point. The following table gives the amplifier's noise, as ``build/venv/bin/python -m pytest -s tests/test_model.py -k hand_calculation`` printed it on the sources of this commit. Hand and model agree within 0.0001 dB at every point.
+tests/test_model.py repeats the hand calculation of section 6 at the grid point W = 5 um, L = 1 um, 1.05 uA (mirror 3/2 um, tail 8/2 um) and at a wide pair, and runs the pair bench at each point. The following table gives the amplifier's noise, as ``build/venv/bin/python -m pytest -q -s tests/test_model.py -k hand_calculation`` printed it on the sources of this commit. Hand and model agree within 0.0001 dB at every point.
 
 .. list-table::
    :header-rows: 1
@@ -965,39 +1017,39 @@ tests/test_model.py repeats the hand calculation of section 6 at the grid point 
      - Model over ngspice (dB)
    * - Grid, 5/1.0 um, 1.05 uA
      - 50 kHz
-     - 0.94465
+     - 0.94399
      - 0.94498
-     - -0.003
+     - -0.009
    * - Grid, 5/1.0 um, 1.05 uA
      - 500 kHz
-     - 2.49448
+     - 2.49417
      - 2.49050
-     - +0.014
+     - +0.013
    * - Grid, 5/1.0 um, 1.05 uA
      - 5 MHz
-     - 23.17036
+     - 23.17006
      - 23.14520
      - +0.009
    * - Section 6, 20/1.2 um, 10 uA
      - 50 kHz
-     - 0.39170
+     - 0.39155
      - 0.39193
-     - -0.005
+     - -0.008
    * - Section 6, 20/1.2 um, 10 uA
      - 500 kHz
-     - 1.08344
+     - 1.08338
      - 1.08367
      - -0.002
    * - Section 6, 20/1.2 um, 10 uA
      - 5 MHz
-     - 10.16308
+     - 10.16303
      - 10.20360
      - -0.035
    * - Wide, 4000/0.5 um, 400 uA
      - 50 kHz
-     - 0.04125
+     - 0.04124
      - 0.04134
-     - -0.019
+     - -0.021
    * - Wide, 4000/0.5 um, 400 uA
      - 500 kHz
      - 0.14523
@@ -1005,23 +1057,23 @@ tests/test_model.py repeats the hand calculation of section 6 at the grid point 
      - -0.039
    * - Wide, 4000/0.5 um, 400 uA
      - 5 MHz
-     - 1.38886
+     - 1.38885
      - 1.39511
      - -0.039
 
 7.5 Spectra
 ~~~~~~~~~~~
 
-The figure below gives the model's amplifier noise (lines) and the bench's .noise sweep (markers) from 10 Hz to 10 MHz at three grid points: the most flicker-bound (W = 2 um, L = 0.4 um, 3.5 uA, flicker 8.4 dB over thermal at 50 kHz), the one nearest an even split (W = 400 um, L = 1 um, 54 uA, +0.02 dB) and the most thermal-bound (W = 12 um, L = 4 um, 0.18 uA, -5.5 dB). ``pownoise model-figure`` picks the three points from the model. The figure was written on the sources of this commit by ``build/venv/bin/python -m pownoise model-figure --tables build/tables --fit build/tables/flicker_fit.json --workers 4``, the command of ``make model-figure``, with a work folder of its own.
+The figure below gives the model's amplifier noise (lines) and the bench's .noise sweep (markers) from 10 Hz to 10 MHz at three grid points: the most flicker-bound (W = 2 um, L = 0.4 um, 3.5 uA, flicker 8.4 dB over thermal at 50 kHz), the one nearest an even split (W = 400 um, L = 1 um, 54 uA, +0.01 dB) and the most thermal-bound (W = 12 um, L = 4 um, 0.18 uA, -5.5 dB). ``pownoise model-figure`` picks the three points from the model, and their figures are those of ``check_model.predict`` on the sources of this commit. The figure was written on the sources of this commit by ``build/venv/bin/python -m pownoise model-figure --tables build/tables --fit build/tables/flicker_fit.json --workers 4 --out doc/figures/model_vs_spice.png``, the command of ``make model-figure``, with a work folder of its own.
 
 .. image:: figures/model_vs_spice.png
 
 7.6 Without the flicker term
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The fault flicker_dropped (tests/faults/flicker_dropped.patch) sets every device's flicker PSD in model.py to zero. At the grid's most flicker-bound point the model's amplifier noise at 50 kHz then falls from 1.3728 to 0.4875 pA/rtHz, a shift of -8.99 dB, and the total with R_F from 1.4319 to 0.6352 pA/rtHz (-7.06 dB). ``pownoise check-model --workers 4`` on a copy of the sources of this commit with the patch applied fails with 55 of the 80 points more than 2 dB off at 50 kHz, the worst -8.88 dB against ngspice, and with no point flicker-bound. 46 of them have the pair's bulk on its source, the four large pairs and two optima among them, and 9 have its well at ``vdd``. ``signoff run signoff/tia.toml --only faults`` catches the fault by the printed words "more than 2 dB off".
+The fault flicker_dropped (tests/faults/flicker_dropped.patch) sets every device's flicker PSD in model.py to zero. A copy of the sources of this commit, taken by ``git archive HEAD`` and patched by ``patch -p1``, was run with PYTHONPATH set to the copy, as ``build/venv/bin/python -m pownoise check-model --tables build/tables --fit build/tables/flicker_fit.json --workers 4 --pending signoff/pending``, with the tables, the fit and the pending list of the repository and a work folder of its own. At the grid's most flicker-bound point (W = 2 um, L = 0.4 um, 3.5 uA) the model's amplifier noise at 50 kHz then falls from 1.3715 to 0.4875 pA/rtHz, a shift of -8.98 dB, and the total with R_F from 1.4307 to 0.6352 pA/rtHz (-7.05 dB). The run fails with 55 of the 80 points more than 2 dB off at 50 kHz, the worst -8.88 dB against ngspice, and with no point flicker-bound. 46 of them have the pair's bulk on its source, the four large pairs and two optima among them, and 9 have its well at ``vdd``. ``signoff run signoff/tia.toml --only faults`` catches the fault by the printed words "more than 2 dB off".
 
 7.7 What the grid does not test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The comparison is made on the amplifier's total, in which M1 and M2 carry the same gate-referred noise. A model that exchanged the shaping of M1 by C_GG and of M2 by C_GD would therefore give the same total and pass, so that exchange is tested per device against the small-signal circuit in tests/test_model.py (section 2). A model that shaped M1 by C_GD as well, and so left C_GG out, moves the large pairs by up to 3.0 dB at 500 kHz and would fail (tests/test_check_model.py). The tail's part stays below 0.5 dB of the amplifier's noise even at the large pairs, so a tail term left out would move no point past 2 dB, and equation (12) is tested against the small-signal circuit alone. The points with the pair's well at ``vdd`` test the pair's own V_SB in the operating point and the small-signal circuit of section 2.2 on the amplifier's total. That circuit is tested per device against its own run in ngspice (section 2), which the other form misses by up to 9 dB. check-model alone would pass the wrong form, since the circuit of the bulk on the source read the well points at most 1.21 dB low, inside the 2 dB limit. The grid is run at tt alone. Before the model held the substrate resistances, the design review found the 64 small and large pairs within 0.48 dB at ss, ff, sf and fs too, in runs that are not part of check-model.
+The comparison is made on the amplifier's total, in which M1 and M2 carry the same gate-referred noise. A model that exchanged the shaping of M1 by C_GG and of M2 by C_GD would therefore give the same total and pass, so that exchange is tested per device against the small-signal circuit in tests/test_model.py (section 2). A model that shaped M1 by C_GD as well, and so left C_GG out, moves the large pairs by up to 3.0 dB at 500 kHz on the sources of this commit and would fail (tests/test_check_model.py). The tail's part stays below 0.5 dB of the amplifier's noise even at the large pairs, so a tail term left out would move no point past 2 dB, and equation (12) is tested against the small-signal circuit alone. The points with the pair's well at ``vdd`` test the pair's own V_SB in the operating point and the small-signal circuit of section 2.2 on the amplifier's total. That circuit is tested per device against its own run in ngspice (section 2), which the other form misses by up to 9 dB. check-model alone would pass the wrong form, since the circuit of the bulk on the source read the well points at most 1.21 dB low, inside the 2 dB limit. The grid is run at tt alone. Before the model held the substrate resistances, the design review found the 64 small and large pairs within 0.48 dB at ss, ff, sf and fs too, in runs that are not part of check-model.
