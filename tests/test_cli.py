@@ -28,14 +28,15 @@ def test_characterize_help_names_the_sweeps(capsys):
     with pytest.raises(SystemExit):
         cli.main(["characterize", "--help"])
     text = " ".join(capsys.readouterr().out.split())
-    for words in ("from 0 to 3.3 V", "gm/ID = 5 to 25 1/V", "from 10 Hz to 1e+07 Hz",
+    for words in ("from 0 to 3.3 V", "gm/ID = 2.5 to 35 1/V", "from 1 Hz to 1e+07 Hz",
+                  "is 0, 0.4, 0.8, 1.2 V for sg13_hv_pmos and 0 for the other device",
                   "Every limit is a count"):
         assert words in text
 
 
 @pytest.mark.parametrize("arguments, message", [
     (["--kit", "nokit"], "kit nokit is not supported"),
-    (["--max-runs", "199"], "200 ngspice runs pass the limit of 199 runs"),
+    (["--max-runs", "499"], "500 ngspice runs pass the limit of 499 runs"),
     (["--max-sweep-points", "2647"], "DC sweep of 2648 points"),
     (["--workers", "0"], "--workers 0 is below 1"),
     (["--corner", "mos_tt"], "unknown MOS corner mos_tt"),
@@ -67,8 +68,11 @@ def test_characterize_and_plot_one_corner(capsys, tmp_path):
     assert cli.main(["characterize", "--device", "sg13_hv_nmos", "--corner", "ss",
                      "--out", str(tables), "--work", str(tmp_path / "work"),
                      "--workers", "2"]) == 0
+    # At ss the weak-inversion plateau of sg13_hv_nmos lies below 25 1/V at every length
     out = capsys.readouterr().out
-    assert "gm/ID 25 1/V out of reach at L = 0.45" in out
+    assert ("note: sg13_hv_nmos ss: gm/ID 25, 27.5, 30, 32.5, 35 1/V out of reach at "
+            "L = 0.45, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um\n") in out
+    assert "gm/ID 22.5" not in out
     assert (tables / "sg13_hv_nmos_ss.npz").is_file()
     assert cli.main(["plot", "--device", "sg13_hv_nmos", "--corner", "ss",
                      "--tables", str(tables), "--out", str(plots)]) == 0
