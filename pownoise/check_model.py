@@ -101,10 +101,8 @@ EARLIER_OPTIMA = (
 # model reads the pair at its own V_SB: one small pair per length, at the
 # third of its four currents, then the large pairs and the present optima
 WELL_AT_VDD = (
-    # W (um)   L (um)  I (uA)   mirror W/L     tail W/L
-    (5.0,      0.4,    2.7,     (6.0,  2.0),   (20.0, 2.0)),
-    (5.0,      1.0,    1.05,    (3.0,  2.0),   (8.0,  2.0)),
-    (5.0,      4.0,    0.3,     (2.0,  2.0),   (2.5,  2.0)),
+    *((5.0, length.l_um, length.currents_ua[2], length.mirror, length.tail)
+      for length in LENGTHS),
     *LARGE_PAIRS,
     *OPTIMA,
 )
