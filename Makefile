@@ -148,6 +148,37 @@ model-figure: $(TABLES)/flicker_fit.json
 	    --out doc/figures/model_vs_spice.png
 
 # ----------------------------------------------------------------------------
+# OTA from a design point
+# ----------------------------------------------------------------------------
+
+.PHONY: first-cut check-design first-cut-figures
+
+LOCKED_CORNERS := tt ss_high_hot ss_low_hot ff_high_cold ff_low_cold sf fs
+
+# The first cut's design file, from its point and the rules of design.py
+first-cut: $(TABLES)/.built
+	$(PYTHON) -m pownoise design --pair-w 400 --pair-l 1 --pair-i 50 --mirror-l 4 \
+	    --mirror-gm-id 5.9 --rf 100e3 --cf 1.5e-12 --cdut 10e-12 --tables $(TABLES) \
+	    --out design/first_cut.json
+
+# design.py's predictions against the first cut's signed-off figures; misses
+# listed in signoff/pending are printed, not failed
+check-design: $(TABLES)/.built
+	$(PYTHON) -m pownoise check-design --design design/first_cut.json --tables $(TABLES) \
+	    --measured tests/fixtures/first_cut_signoff.csv
+
+# The signed-off figures that check-design holds the predictions to, from the
+# last sign-off run and the swing bench at every corner
+first-cut-figures: | $(VENV)/.installed
+	mkdir -p $(BUILD)/swing
+	for corner in $(LOCKED_CORNERS); do \
+	    signoff sim signoff/tia.toml swing --corner $$corner > $(BUILD)/swing/$$corner.log \
+	        || exit 1; \
+	done
+	$(PYTHON) -m pownoise check-design --collect $(BUILD)/signoff/tia/spec \
+	    --swing-logs $(BUILD)/swing --measured tests/fixtures/first_cut_signoff.csv
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 

@@ -6,6 +6,8 @@ The table holds the findings of "Design review of the plan", section 1, as rows 
 
 Rows 27 to 31 come from the review of the tables over V_SB, the flicker fit over a wider span of gm/ID and the pair read at its own V_SB, whose changes against "pownoise architecture", section 3.3.1, are noise runs from 1 Hz, a flicker fit with ln KF quadratic in ln gm/ID and one set per length, the points above V_SB = 0 compared with the fit rather than fitted, and a second form of the model's small-signal circuit for the pair's well at ``vdd``. That review read the plan, the documents and the code, and ran single devices and the pair bench in ngspice at the five MOS corners against the built tables. Its figures are marked "review run". The span of 2.5 to 35 1/V, wider than the plan's 3 to 25 1/V, is the fix of its row 27.
 
+Rows 32 to 46 come from the review of design.py, the whole OTA from a design point, and of check-design, which holds its predictions against the first cut's sign-off. Its changes against "pownoise architecture", section 3.3.2, are a V_SB axis in the sg13_hv_nmos tables as well, for the cascodes, and rules for the bias branches, R_B and R_F that the plan leaves open. That review read the plan, design.py and check-design in full and ran the project's benches in ngspice on netlists written from design files at points the first cut does not cover. Its figures are marked "review run". The figures after each fix come from ``make check-design`` and tests/test_design.py on the sources of that change.
+
 Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/run on a clean clone, and figures marked "signoff sim" from ``signoff sim signoff/tia.toml BENCH --corner C`` on the extracted cells of the same build.
 
 .. list-table::
@@ -41,7 +43,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - major
      - The reference uses rppd (10% over the corners, +170 ppm/K). The optimiser holds the supply current at the worst locked corner within a budget given on the command line, and the block is sized with 0.3 mA (pownoise architecture, sections 2.1 and 3.3).
      - supply bench at ss_low_hot with ``signoff sim``. optimize.py unit tests with a case just past the budget.
-     - partly run: supply bench 0.142 mA at ss_low_hot and 0.163 mA at its worst corner, ff_low_cold (signoff run); the optimiser tests wait for optimize.py
+     - partly run: supply bench 0.142 mA at ss_low_hot and 0.163 mA at its worst corner, ff_low_cold (signoff run). design.py predicts 0.1436 and 0.1644 mA there, within 1.3% at every corner (make check-design). The optimiser tests wait for optimize.py
    * - 5
      - With the pair's well tied to its source, the output ceiling is 2.18 V at tt and 2.13 V at ss_low_hot. The positive peak of 1 Vpp about 1.65 V is 2.15 V and drives M1 into triode.
      - minor
@@ -53,7 +55,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - minor
      - design.py takes the output load as C_F in series with the input capacitance, plus drains and wiring, and constrains crossover and phase margin with the mirror pole included (pownoise architecture, sections 2.3 and 3.3).
      - loop bench at tt and ff_low_cold, with the unity-gain frequency compared with the hand values of 9.6 and 12.6 MHz.
-     - partly run: unity-gain frequency 9.74 MHz at tt and 12.68 MHz at ff_low_cold against 9.6 and 12.6 MHz (signoff sim loop); design.py not yet built
+     - covered: unity-gain frequency 9.74 MHz at tt and 12.68 MHz at ff_low_cold against 9.6 and 12.6 MHz (signoff sim loop). design.py's loop, with the mirror pole and every device's capacitances, predicts 10.43 and 13.59 MHz, 6.2 to 7.9% above the sign-off at every corner (make check-design, row 42)
    * - 7
      - The output is M1's drain, so its C_GD of about 69 fF lies across R_F. C_F is then 1.57 pF in effect, the closed-loop pole moves from 1.06 to 1.01 MHz, and the model's Y changes.
      - minor
@@ -95,13 +97,13 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - minor
      - None for the row, whose limits are 75 to 125 kOhm. design.py is to constrain gm R_F (at least 100 for 1%) beside the loop gain.
      - ac bench zt against R_F of the extracted tia_feedback; a unit test of the design.py rule just past gm R_F = 100
-     - partly run: zt 100.02 kOhm at tt (signoff sim ac) against 101.444 kOhm from an .op of the extracted tia_feedback; design.py not yet built
+     - partly run: zt 100.02 kOhm at tt (signoff sim ac) against 101.444 kOhm from an .op of the extracted tia_feedback. design.py predicts the transimpedance within 0.01% at every corner (make check-design), and tests/test_design.py holds it to R_F - 1/g_m1 within 0.2%. The rule on g_m R_F belongs to the optimiser, which is not yet built
    * - 14
      - The supply current is highest at ff_low_cold (0.163 mA), not at ss_low_hot (0.142 mA), since rppd is lowest and the threshold voltages smallest there. Finding 4 checks ss_low_hot alone.
      - minor
      - design.py evaluates the supply current at every locked corner, and the test of finding 4 runs at ff_low_cold too.
      - supply bench at every corner
-     - covered for the block: 0.122 to 0.163 mA (signoff run); design.py not yet built
+     - covered: 0.122 to 0.163 mA (signoff run), and design.py's prediction at every corner within 1.3% of it, with ff_low_cold the highest in both (make check-design)
    * - 15
      - In the extracted netlist the devices are renumbered, and the segments of R_F and R_B have the same size, so check-block-noise cannot find R_F by name or size. Leaving out one segment of nine instead of all reads the amplifier noise 12.3 dB high at tt.
      - minor
@@ -119,7 +121,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - minor
      - None for the rows. A bias that tracks the mirror's saturation voltage would centre the margins of ML and MC near 0.14 V.
      - the swing bench at the corners, which prints the output levels where the loop gain has fallen by 6 dB
-     - covered: the loop gain has fallen by 6 dB at 0.49 to 0.64 V over tt and the four extreme corners, where MC1 leaves saturation (signoff sim swing), so the floor keeps 0.51 V to spare below 1.15 V
+     - covered: the loop gain has fallen by 6 dB at 0.49 to 0.64 V over tt and the four extreme corners, where MC1 leaves saturation (signoff sim swing), so the floor keeps 0.51 V to spare below 1.15 V. design.py predicts the floor within 0.01 V and MC2 0.118 V above its vdss at ss_low_hot, and flags a cascode that falls out of saturation (row 38)
    * - 18
      - The figures first given for the change differ from the benches. The phase margin at 1 pF was put at 65 degrees, and the crossover at tt at 10.4 MHz.
      - minor
@@ -131,7 +133,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - minor
      - None for the rows, since thd at 1 Vpp stays below -81 dB at every corner. A larger ceiling would need a lower V_SG of the pair or a lower vref.
      - the swing bench at the corners; thd at every corner
-     - covered: high 2.27 to 2.34 V (signoff sim swing), thd -81.1 dB or less at 1 Vpp (signoff run)
+     - covered: high 2.27 to 2.34 V (signoff sim swing), thd -81.1 dB or less at 1 Vpp (signoff run). design.py predicts the high level within 0.01 V at every corner (make check-design)
    * - 20
      - The phase margin rests on the Tian probe alone, and the step and ac rows cannot show a margin above about 76 degrees, where a two-pole loop neither overshoots nor peaks. A probe placed or signed wrongly would go unseen.
      - minor
@@ -167,7 +169,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - major for the optimiser, minor for the noise
      - The sg13_hv_pmos tables hold V_SB = 0, 0.4, 0.8 and 1.2 V. The model solves the pair's own V_SB, vdd - vref - V_SG, between them and reads the pair there, and its small-signal circuit puts M1's C_GB to ground and gm + gmb at the common source when the well is at ``vdd``. The pair bench has a form with the well at ``vdd``, and check-model runs ten points in it. design.py is to take the headroom from the same V_SB and V_SG.
      - tests/test_cross_checks.py (the V_SB axis against a deck with the source lifted); tests/test_model.py (the solve against a root found by brentq, the first cut against an .op of the bench with the well at ``vdd``, the small-signal circuit with the well at ``vdd`` in ngspice); check-model
-     - covered for the noise and the operating point: the table's V_GS rises by 0.336 V from V_SB = 0 to 0.8 V at gm/ID 10 1/V, L = 1 um (make test). At the first cut the model puts V_SB at 0.6729 V and gm/ID at 15.619 1/V against 0.6728 V and 15.609 1/V from the bench's .op (make test). The ten points with the well at ``vdd`` lie within -0.07, +0.02 and +0.20 dB at 50 kHz, 500 kHz and 5 MHz (check-model on the sources of the tables over V_SB). Open for the headroom, as design.py is not built (signoff/pending, pownoise:r2:design).
+     - covered for the noise and the operating point: the table's V_GS rises by 0.336 V from V_SB = 0 to 0.8 V at gm/ID 10 1/V, L = 1 um (make test). At the first cut the model puts V_SB at 0.6729 V and gm/ID at 15.619 1/V against 0.6728 V and 15.609 1/V from the bench's .op (make test). The ten points with the well at ``vdd`` lie within -0.07, +0.02 and +0.20 dB at 50 kHz, 500 kHz and 5 MHz (check-model on the sources of the tables over V_SB). design.py reads the pair and the tail's headroom at the same V_SB, and the tail's V_SD less its vdss is 0.32 to 0.42 V for the first cut (make check-design on the sources of design.py).
    * - 26
      - The model departs from the thesis in form: the admittance is abs(G + j omega C)^2 rather than (omega C + 1/R)^2, the mirror sees (C_GG + C_GD)/2 of the pair with its bulk on the source and C_GD + C_GB + (1 + gmb/(gm + gmb)) C_GS/2 with its well at ``vdd``, and a share of the tail's noise reaches the input at high frequency, a quarter with the bulk on the source.
      - none
@@ -197,10 +199,100 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - minor
      - None in the model. design.py's headroom rule must reject a tail whose V_SD, the pair's V_SB, leaves it out of saturation at any locked corner, and the optimiser must not read ``in_tables`` as headroom.
      - a test of design.py with a point whose V_SB root lies near 0.05 V at fs
-     - open: design.py not yet built (signoff/pending, pownoise:r2:design)
+     - covered: a pair of 40/2 um at 100 uA a side at fs leaves the tail with less than 0.1 V above its vdss, and design.py names the rule it breaks. A pair of 20/4 um at 60 uA a side leaves the tail 0.011 V of V_SD, below the tables, and the prediction fails naming MT (tests/test_design.py). A root near 0.05 V of V_SB was not found among the points tried; the nearest, 20/4 um at 40 uA, lies at 0.21 V with its tail in triode
    * - 31
      - Documents carried figures of the earlier fit and tables. "Noise model of the TIA's amplifier" put the end of the noise points at 22.5 1/V at ss, where sg13_hv_pmos at V_SB = 0 ends at 20 1/V. Row 23 described the fit of 7.5 to 20 1/V, and no document gave the fit's error beyond its span.
      - minor
      - The documents give the new fit, its residuals at every gm/ID the tables hold and the ends of the noise points per corner, and every figure names the run on these sources that made it.
      - "Device tables of sg13_hv_nmos and sg13_hv_pmos", section 9; "Flicker fit of sg13_hv_nmos and sg13_hv_pmos", section 4; "Noise model of the TIA's amplifier", section 3
      - covered for the documents of this change
+   * - 32
+     - With R_DUT, design.py gave v(in) - vref as the output offset. The output error is that times about 1 + R_F/R_DUT. The first cut at tt with R_DUT = 100 kOhm reads -1.933 mV at the output in the bench against a prediction of -0.984 mV (review run).
+     - major
+     - The offset at the output is the input's times (1 + R_F/R_DUT) T/(1 + T), with T the loop gain at 10 Hz, and the swing's loop gain holds R_DUT.
+     - tests/test_design.py, the first cut with R_DUT = 100 kOhm
+     - covered: -1.931 mV predicted against -1.933 mV from the review's bench
+   * - 33
+     - The offset's sensitivity to L stepped L by 2% either way, so a pair at the kit's shortest length of 0.40 um and a mirror at 0.45 or 8 um could not be predicted at all. A mirror at 9 um failed with a look-up message of NaN bounds (review run).
+     - major
+     - The step is one-sided at the ends of the tables, and a length outside the tables or the kit is refused naming the part and the range.
+     - tests/test_design.py at pair L = 0.40 um and mirror L = 0.45 and 8 um, and lengths of 9 and 0.35 um
+     - covered
+   * - 34
+     - design.py reported the tail's headroom but judged no rule, so a tail in triode printed every figure. The saturation voltage 2/(gm/ID) read 0.541 V for the first cut's tail at ss_low_hot against PSP's vdss of 0.348 V, leaving 0.022 V over the 0.1 V rule where 0.32 V is there (review run).
+     - major
+     - The tables hold PSP's vdss, and the headroom is the tail's V_SD less its vdss. Each prediction names the rules it breaks: tail headroom under 0.1 V, a cascode below its vdss, a swing level inside 1 Vpp about ``vref``, no crossover.
+     - tests/test_design.py; tests/test_cross_checks.py (vdss against the op of its own run)
+     - covered: the first cut keeps 0.320 to 0.415 V over vdss at every corner and breaks no rule (pownoise design on design/first_cut.json). vdss of the tables meets the op of its own run within the test's 0.2% for both devices, with a ratio that prints as 1.00000 (make test)
+   * - 35
+     - Between two swept V_SB, design.py interpolated log I_D at a fixed V_GS, which misses the current of a pmos at V_SB = 0.672 V by 14% and its gm by 13.5%. M1's gm/ID read 15.01 against 15.63 in the bench, and the loop gain 0.33 dB low at every corner (review run).
+     - minor
+     - Each swept V_SB is read at its own shift of V_GS, taken where gm/ID is 10 1/V, and the two are blended at equal distance from those shifts.
+     - tests/test_cross_checks.py, a pmos at V_SB = 0.6 V and V_DS = 0.85 V against a device with its source lifted; make check-design
+     - covered: I_D within 1.4%, gm within 0.7% and gds within 5% of ngspice (make test), and the loop gain at 10 Hz within 0.05 dB of the sign-off at every corner (make check-design)
+   * - 36
+     - With V_DS at 0.2, 0.4, 0.7 and 1.0 V only, gds between them read 24 to 51% high at 0.25 to 0.35 V, and the predicted high swing level lay 33 to 66 mV below the bench at every corner (review run).
+     - minor
+     - The DC sweeps run at 0.05, 0.1, 0.2, 0.3, 0.4, 0.55, 0.7, 1.0, 1.3, 1.65, 2.5 and 3.3 V.
+     - make check-design
+     - covered: the high and low levels within 0.015 V at every corner
+   * - 37
+     - A level at which a device leaves the tables counts as a loop gain below half, so the swing stops there without saying so. At a pair of 2000/0.42 um at 105 uA a side with a mirror at L = 2 um and gm/ID 10, the low level read 0.545 V against 0.276 V in the bench (review run).
+     - minor
+     - The tables now reach V_DS = 0.05 V. The rule errs on the safe side, as it can only put the edge nearer ``vref``.
+     - none beyond make check-design
+     - open: that point now reads 0.39 V, still 0.11 V above the review's bench, outside the 0.1 V that check-design holds the first cut to. No test holds it, as the bench runs on a netlist that no design file emits yet
+   * - 38
+     - The cascode bias is MREF's V_GS and does not follow the mirror, so a weakly inverted mirror puts MC2 in triode. That point with the mirror at gm/ID 20 was refused at both ss corners with a message that named MC2 but not the cause, and the bench gives offsets of -10.49 and -10.48 mV there (review run).
+     - minor
+     - The prediction holds each cascode's V_DS less its vdss and names a cascode in triode as a broken rule. A refusal names the device, the corner and the current density.
+     - the review's point, run by hand
+     - covered: the point with the mirror at gm/ID 20 breaks the cascode rule at tt, ss_high_hot and ss_low_hot, with offsets of -10.36, -10.79 and -10.77 mV against -10.11 (tt) and -10.49 mV (ss) in the review's bench
+   * - 39
+     - R_B rounded to whole segments of 11.27 kOhm, so the block ran at another current than the design point: 79.9 uA a side for 75, 137.8 for 150 and 210.6 for 250 (review run).
+     - minor
+     - R_B and R_F take the nearest whole count of 43.6 um segments where that lands within 2% of the value, as for the first cut, and otherwise one segment more, each shortened to give the value at tt.
+     - tests/test_design.py, the resistor rule at 101.43, 90, 95 and 18 kOhm
+     - covered: the current a side at tt is 75.1, 105.1, 150.2 and 250.1 uA for 75, 105, 150 and 250 uA
+   * - 40
+     - MREF and MBN at 0.1 um per uA reach 0.3 um, where the per-width tables miss the narrow-width effect, and below 7.5 uA a side derive failed with the kit's error type rather than the design's (review run).
+     - minor
+     - bias_n is at least 2 um wide, the first cut's width, and every size refusal is a design error naming the part.
+     - tests/test_design.py at 5 uA a side
+     - covered
+   * - 41
+     - check-design compared the size of the offset alone, so a prediction of the wrong sign passed.
+     - minor
+     - The mean of the offset rows is a figure of its own, against the signed prediction, within 0.5 mV.
+     - tests/test_check_design.py
+     - covered: -0.936 to -1.011 mV predicted against -1.037 to -1.083 mV signed off, within 0.11 mV (make check-design)
+   * - 42
+     - The loop model holds no wiring capacitance, so crossover and phase margin read high against the extracted block.
+     - minor
+     - None in design.py. A wiring estimate would be fitted to one layout. The optimiser's phase-margin and crossover constraints carry margins that the design file records.
+     - make check-design
+     - covered: crossover 6.2 to 7.9% and phase margin 1.8 to 2.2 degrees above the sign-off, within 10% and 5 degrees
+   * - 43
+     - With R_DUT = 1 kOhm the loop gain never reaches 1 and design.py stopped with an error rather than giving its figures.
+     - minor
+     - A loop without a crossover gives its figures with the crossover and the phase margin as none, and names the rule it breaks.
+     - tests/test_design.py, the first cut with R_DUT = 1 kOhm
+     - covered: loop gain 0.705 at 10 Hz against 0.702 in the review's bench
+   * - 44
+     - Strongly inverted pairs were refused with messages that did not name the device or the cause, and the fixed-point loop had no test of convergence, 2 mV off at 24/2 um at fs (review run).
+     - minor
+     - The refusals name the device, the corner and the cause, and the operating point fails when the common source still moves by more than 10 uV on the last of eight passes.
+     - tests/test_design.py, the tail left without room at fs
+     - covered
+   * - 45
+     - M2's source junction is left off the common source.
+     - none
+     - None. Adding it moves crossover by -0.03% and phase margin by +0.02 degrees (review run).
+     - none
+     - closed
+   * - 46
+     - design.py's bandwidth reads 2.6 to 3.4% below the sign-off, and row 7's agreement pairs the noise model's nominal R_F and C_F with the extracted layout.
+     - none
+     - None for design.py, whose R_F of 101.44 kOhm and C_F of 1.5029 pF give a pole of 998.9 kHz at tt. The ac bench on the schematics reads 991.8 kHz (review run), so the rest is the layout.
+     - make check-design, bandwidth shown without a limit
+     - closed

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """Each device is swept alone at each MOS corner, V_SB and length, W fixed.
 The DC run sweeps V_GS at every V_DS of the plan and writes I_D, gm, gmb, gds,
-C_GG, C_GS and C_GD. The noise run then biases the device at V_GS values taken
+C_GG, C_GS, C_GD and PSP's saturation voltage vdss. The noise run then biases the device at V_GS values taken
 from the DC run for a list of gm/ID targets and writes the gate-referred
 voltage noise. Voltages and currents are magnitudes, so a PMOS reads like an
 NMOS, and V_SB is the source-to-bulk reverse bias of either.
@@ -18,7 +18,7 @@ import numpy as np
 
 from . import kit, spice, tables
 
-DC_COLUMNS    = ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd")
+DC_COLUMNS    = ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "vdss")
 NOISE_COLUMNS = ("vsb_v", "l_um", "vgs_v", "id_a", "gm_s", "cgg_f", "sid_a2_hz", "sig_a2_hz", "cigid",
                  "svg_v2_hz")
 
@@ -43,10 +43,11 @@ class Plan:
     lengths_um:        tuple = (0.6, 0.8, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0)
     vgs_stop_v:        float = kit.SUPPLY_V
     vgs_step_v:        float = 0.01
-    vds_v:             tuple = (0.1, 0.2, 0.4, 0.7, 1.0, 1.65, 2.5, 3.3)
+    vds_v:             tuple = (0.05, 0.1, 0.2, 0.3, 0.4, 0.55, 0.7, 1.0, 1.3, 1.65, 2.5,
+                                3.3)
     noise_vds_v:       float = 1.0
     vsb_v:             tuple = (0.0, 0.4, 0.8, 1.2)
-    vsb_devices:       tuple = ("sg13_hv_pmos",)
+    vsb_devices:       tuple = ("sg13_hv_nmos", "sg13_hv_pmos")
     gm_id_targets:     tuple = (2.5, 3.0, 4.0, 5.0, 6.0, 7.5, 10.0, 12.5, 15.0, 17.5, 20.0,
                                 22.5, 25.0, 27.5, 30.0, 32.5, 35.0)
     min_bias_points:   int   = 4
@@ -56,7 +57,7 @@ class Plan:
     points_per_decade: int   = 10
     max_sweep_points:  int   = 4000
     max_noise_points:  int   = 2000
-    max_runs:          int   = 600
+    max_runs:          int   = 900
     kit_name:          str   = kit.NAME
 
     def lengths(self, device):
@@ -168,7 +169,7 @@ def dc_deck(device, corner, vsb_v, l_um, plan):
     pin = _instance(device)
     lines = [*_head(device, corner, vsb_v, l_um, plan, "DC sweeps"), *CONTROL,
              f"save i(Vd) i(Vg) {pin}[gm] {pin}[gmb] {pin}[gds] {pin}[cgg] {pin}[cgs] "
-             f"{pin}[cgd] {pin}[cgsol] {pin}[cgdol]"]
+             f"{pin}[cgd] {pin}[cgsol] {pin}[cgdol] {pin}[vdss]"]
 
     # V_GS sweeps
     stop = sign * plan.vgs_step_v * (plan.vgs_points() - 1)
@@ -182,6 +183,7 @@ def dc_deck(device, corner, vsb_v, l_um, plan):
                   f"let cgg = {pin}[cgg] + {pin}[cgsol] + {pin}[cgdol]",
                   f"let cgs = {pin}[cgs] + {pin}[cgsol]",
                   f"let cgd = {pin}[cgd] + {pin}[cgdol]",
+                  f"let vdss = abs({pin}[vdss])",
                   f"wrdata dc_{index:02d}.dat {' '.join(DC_COLUMNS)}"]
 
     # Gate-bulk overlap, which PSP does not report

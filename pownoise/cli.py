@@ -10,8 +10,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import (characterize, check_model, flicker, kit, model, pair_bench, plots, spice,
-               tables)
+from . import (characterize, check_design, check_model, design, flicker, kit, model,
+               pair_bench, passives, plots, spice, tables)
 
 
 # ----------------------------------------------------------------------------
@@ -75,7 +75,9 @@ def parser():
             f"(W = {plan.w_um:g} um, lengths from the kit's minimum to "
             f"{max(plan.lengths_um):g} um). V_SB, the reverse bias of the bulk against the "
             f"source, is {', '.join(f'{v:g}' for v in plan.vsb_v)} V for "
-            f"{', '.join(plan.vsb_devices)} and 0 for the other device. A DC run per V_SB "
+            f"{' and '.join(plan.vsb_devices)}"
+            f"{'' if set(plan.vsb_devices) >= set(plan.devices) else ' and 0 for the other'}"
+            ". A DC run per V_SB "
             "and length sweeps |V_GS| from 0 to "
             f"{plan.vgs_stop_v:g} V at |V_DS| = "
             f"{', '.join(f'{v:g}' for v in plan.vds_v)} V and saves I_D, gm, gds, C_GG, "
@@ -164,6 +166,30 @@ def parser():
     figure.add_argument("--out", type=Path, default=check_model.FIGURE,
                         help="PNG to write (default: %(default)s)")
     figure.set_defaults(run=check_model.draw)
+
+    derive = commands.add_parser(
+        "design", help="derive the whole OTA from a design point and predict its figures",
+        description=(
+            "With a design point (--pair-w, --pair-l, --pair-i, --mirror-l, --mirror-gm-id "
+            "and the passives), derive the cascodes, tail, bias branches, R_B, R_F and C_F "
+            "by the fixed rules and write the design file to --out. With --design, read a "
+            "design file. Either way, print the sizes and the predicted supply current, "
+            "output swing, tail headroom, loop gain at 10 Hz, crossover, phase margin, "
+            "transimpedance, bandwidth, systematic offset and 3 sigma mismatch offset "
+            "at every locked corner."))
+    design.add_arguments(derive)
+    derive.set_defaults(run=design.run)
+
+    held = commands.add_parser(
+        "check-design", help="hold design.py's predictions against signed-off figures",
+        description=(
+            "Predict the figures of a signed-off design at the corners of a file of its "
+            "signed-off figures and fail where one misses its limit (supply and "
+            "crossover 10%%, phase margin 5 degrees, loop gain 3 dB, swing levels 0.1 V, "
+            "powerup error 0.5 mV, 3 sigma offset 30%%) unless the row "
+            f"{check_design.PENDING_KEY} of the pending list names it."))
+    check_design.add_arguments(held)
+    held.set_defaults(run=check_design.run)
     return top
 
 
@@ -175,7 +201,8 @@ def main(argv=None):
         return args.run(args) or 0
     except (characterize.CharacterizeError, tables.TableError, spice.SpiceError,
             kit.KitError, flicker.FlickerError, model.ModelError,
-            check_model.CheckError, pair_bench.BenchError) as error:
+            check_model.CheckError, pair_bench.BenchError, design.DesignError,
+            check_design.CheckError, passives.PassiveError) as error:
         print(f"pownoise {args.command}: {error}", file=sys.stderr)
         return 1
 

@@ -18,7 +18,7 @@ from scipy.optimize import least_squares
 from . import kit
 
 TABLES    = Path("build/tables")
-FORMAT    = 3
+FORMAT    = 4
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
 
@@ -32,7 +32,7 @@ GM_ID_GRID       = np.round(np.arange(2.0, 40.0 + 1e-9, 0.1), 6)
 SCALARS = ("format", "device", "corner", "kit", "temp_c", "w_um", "command")
 DC_AXES = ("dc_vsb_v", "dc_l_um", "dc_vds_v", "dc_vgs_v")
 DC_KEYS = ("dc_id_a", "dc_gm_s", "dc_gmb_s", "dc_gds_s", "dc_cgg_f", "dc_cgs_f", "dc_cgd_f",
-           "dc_id_w_a_um", "dc_gm_id", "dc_ic", "dc_ft_hz", "dc_cgg_area_f_um2")
+           "dc_vdss_v", "dc_id_w_a_um", "dc_gm_id", "dc_ic", "dc_ft_hz", "dc_cgg_area_f_um2")
 LENGTH_KEYS = ("dc_cgb_overlap_f", "ekv_n", "ekv_ispec_a", "ekv_fit_error")
 NOISE_KEYS = ("noise_vsb_v", "noise_l_um", "noise_w_um", "noise_vgs_v", "noise_vds_v", "noise_id_a",
               "noise_gm_s", "noise_cgg_f", "noise_white_v2_hz", "noise_gamma",
@@ -44,7 +44,7 @@ NOISE_READ = ("noise_vsb_v", "noise_l_um", "noise_w_um", "noise_vgs_v", "noise_v
               "noise_gamma")
 
 # DC values that may be zero or negative keep linear interpolation
-LINEAR = {"dc_vgs_v"}
+LINEAR = {"dc_vgs_v", "dc_vdss_v"}
 
 
 class TableError(RuntimeError):
@@ -200,6 +200,7 @@ def build(raw, device, corner, plan, command):
         "dc_cgg_f":            cgg,
         "dc_cgs_f":            raw["cgs"],
         "dc_cgd_f":            raw["cgd"],
+        "dc_vdss_v":           raw["vdss"],
         "dc_id_w_a_um":        id_a / w_um,
         "dc_gm_id":            gm_id,
         "dc_ic":               ic,
@@ -292,7 +293,7 @@ def _check(arrays, device, corner, source):
                          f"{arrays['noise_svg_v2_hz'].shape}, not {spectrum}")
 
     finite = [*DC_AXES, "dc_id_a", "dc_gm_s", "dc_gmb_s", "dc_gds_s", "dc_cgg_f", "dc_cgs_f",
-              "dc_cgd_f", *LENGTH_KEYS, *NOISE_KEYS, "noise_freq_hz", "noise_svg_v2_hz"]
+              "dc_cgd_f", "dc_vdss_v", *LENGTH_KEYS, *NOISE_KEYS, "noise_freq_hz", "noise_svg_v2_hz"]
     for key in finite:
         if not np.isfinite(arrays[key]).all():
             raise TableError(f"table {source}: {key} holds a value that is not finite")

@@ -29,19 +29,20 @@ def test_default_plan_counts():
     assert PLAN.gm_id_targets[0] == 2.5 and PLAN.gm_id_targets[-1] == 35.0
     assert list(PLAN.gm_id_targets) == sorted(PLAN.gm_id_targets)
     assert PLAN.vsb("sg13_hv_pmos") == (0.0, 0.4, 0.8, 1.2)
-    assert PLAN.vsb("sg13_hv_nmos") == (0.0,)
+    assert PLAN.vsb("sg13_hv_nmos") == (0.0, 0.4, 0.8, 1.2)
     assert PLAN.lengths("sg13_hv_nmos")[0] == 0.45
     assert PLAN.lengths("sg13_hv_pmos")[0] == 0.40
     assert PLAN.lengths("sg13_hv_nmos")[-1] == 8.0
     assert 2.0 in PLAN.lengths("sg13_hv_nmos") and 2.0 in PLAN.lengths("sg13_hv_pmos")
-    assert PLAN.runs() == 500
+    assert len(PLAN.vds_v) == 12
+    assert PLAN.runs() == 800
     PLAN.check()
 
 
 @pytest.mark.parametrize("change, message", [
-    (dict(max_sweep_points=331 * 8 - 1), "DC sweep of 2648 points .* passes the limit of 2647"),
+    (dict(max_sweep_points=331 * 12 - 1), "DC sweep of 3972 points .* passes the limit of 3971"),
     (dict(max_noise_points=17 * 71 - 1), "noise run of 1207 points .* passes the limit of 1206"),
-    (dict(max_runs=499), "500 ngspice runs pass the limit of 499 runs"),
+    (dict(max_runs=799), "800 ngspice runs pass the limit of 799 runs"),
     (dict(min_vsb_points=5), "4 V_SB values, fewer than 5"),
     (dict(vsb_v=(0.0, 0.4, 0.8)), "3 V_SB values, fewer than 4"),
 ])
@@ -51,14 +52,14 @@ def test_limit_just_past_fails(change, message):
 
 
 @pytest.mark.parametrize("change", [
-    dict(max_sweep_points=331 * 8), dict(max_noise_points=17 * 71), dict(max_runs=500),
+    dict(max_sweep_points=331 * 12), dict(max_noise_points=17 * 71), dict(max_runs=800),
     dict(vsb_v=(0.0, 0.4, 0.8), min_vsb_points=3), dict(vsb_v=(0.0, 1.1, 2.2, 3.3))])
 def test_limit_just_met_passes(change):
     dataclasses.replace(PLAN, **change).check()
 
 
 def test_finer_step_passes_the_sweep_limit():
-    with pytest.raises(characterize.CharacterizeError, match="DC sweep of 5288 points"):
+    with pytest.raises(characterize.CharacterizeError, match="DC sweep of 7932 points"):
         dataclasses.replace(PLAN, vgs_step_v=0.005).check()
 
 
@@ -180,11 +181,12 @@ def test_small_run_gives_consistent_arrays(tmp_path):
     assert list(raw["vsb_v"]) == [0.0, 0.8]
     assert list(raw["l_um"]) == [0.4]
     for name in characterize.DC_COLUMNS:
-        assert raw[name].shape == (2, 1, 8, 331), name
+        assert raw[name].shape == (2, 1, 12, 331), name
     assert raw["cgb_overlap_f"].shape == (2, 1)
     assert (raw["cgd"] > 0).all()
     assert (raw["cgg"] > raw["cgs"]).all() and (raw["cgg"] > raw["cgd"]).all()
     assert (raw["cgb_overlap_f"] >= 0).all()
+    assert ((raw["vdss"] > 0) & (raw["vdss"] < 3.3)).all()
 
     # Noise points at every target up to the weak-inversion plateau, which
     # lies between 25 and 27.5 1/V at V_SB = 0 and between 27.5 and 30 1/V
@@ -201,7 +203,7 @@ def test_small_run_gives_consistent_arrays(tmp_path):
     assert list(noise["vsb_v"]) == [0.0] * len(low) + [0.8] * len(high)
     ratio = noise["gm_s"] / noise["id_a"]
     assert ratio == pytest.approx([*low, *high], abs=0.1)
-    assert (raw["gmb"][:, :, 4, -1] > 0).all()
+    assert (raw["gmb"][:, :, PLAN.vds_v.index(1.0), -1] > 0).all()
     assert ((noise["cigid"] > 0) & (noise["cigid"] < 1)).all()
     assert (noise["sid_a2_hz"] > 0).all() and (noise["sig_a2_hz"] > 0).all()
     assert (noise["svg_v2_hz"][:, 0] > noise["svg_v2_hz"][:, -1]).all()

@@ -29,15 +29,15 @@ def test_characterize_help_names_the_sweeps(capsys):
         cli.main(["characterize", "--help"])
     text = " ".join(capsys.readouterr().out.split())
     for words in ("from 0 to 3.3 V", "gm/ID = 2.5 to 35 1/V", "from 1 Hz to 1e+07 Hz",
-                  "is 0, 0.4, 0.8, 1.2 V for sg13_hv_pmos and 0 for the other device",
+                  "is 0, 0.4, 0.8, 1.2 V for sg13_hv_nmos and sg13_hv_pmos",
                   "Every limit is a count"):
         assert words in text
 
 
 @pytest.mark.parametrize("arguments, message", [
     (["--kit", "nokit"], "kit nokit is not supported"),
-    (["--max-runs", "499"], "500 ngspice runs pass the limit of 499 runs"),
-    (["--max-sweep-points", "2647"], "DC sweep of 2648 points"),
+    (["--max-runs", "799"], "800 ngspice runs pass the limit of 799 runs"),
+    (["--max-sweep-points", "3971"], "DC sweep of 3972 points"),
     (["--workers", "0"], "--workers 0 is below 1"),
     (["--corner", "mos_tt"], "unknown MOS corner mos_tt"),
 ])

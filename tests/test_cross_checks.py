@@ -165,8 +165,8 @@ def test_pmos_at_ff_carries_more_current_than_at_tt_in_strong_inversion():
 # V_SB
 # ----------------------------------------------------------------------------
 
-def test_v_sb_axis_meets_a_device_with_its_source_lifted(tmp_path):
-    device = "sg13_hv_pmos"
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_v_sb_axis_meets_a_device_with_its_source_lifted(tmp_path, device):
     arrays = tables.read(device, "tt", TABLES)
     point = _point(arrays, 1.0, 1.0, 10.0, vsb_v=0.8)
     vgs, step = float(arrays["dc_vgs_v"][point[-1]]), 0.005
@@ -199,3 +199,49 @@ def test_body_effect_at_0_8_v_lifts_v_gs_by_0_2_to_0_45_v():
             - table.at("dc_vgs_v", 10.0, 1.0, vsb_v=0.0))
     print(f"\n|V_GS| lift PMOS tt L=1 gm/ID=10, V_SB 0 to 0.8 V: {lift:.4f} V")
     assert 0.2 < lift < 0.45
+
+
+# ----------------------------------------------------------------------------
+# Saturation voltage
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_vdss_meets_the_op_of_its_own_run(tmp_path, device):
+    arrays = tables.read(device, "tt", TABLES)
+    point = _point(arrays, 2.0, 1.0, 5.0)
+    vgs = float(arrays["dc_vgs_v"][point[-1]])
+    pin = f"@n.xm1.n{device}"
+    body = ["op", f"let vdss = abs({pin}[vdss])", 'echo "vdss = $&vdss"']
+    figures = spice.run(_deck(device, "tt", 2.0, vgs, 1.0, body), ["vdss"], tmp_path / "run")
+    _report(f"vdss {device} tt L=2 V_GS={vgs:.2f}", arrays["dc_vdss_v"][point],
+            figures["vdss"])
+    assert arrays["dc_vdss_v"][point] == pytest.approx(figures["vdss"], rel=0.002)
+
+    # Strong inversion at gm/ID 5 puts vdss well above 4 U_T and below V_GS
+    assert 0.15 < figures["vdss"] < vgs
+
+
+# ----------------------------------------------------------------------------
+# Design surfaces between the swept V_SB and V_DS
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("device, density", [("sg13_hv_nmos", 4e-6), ("sg13_hv_pmos", 1.2e-6)])
+def test_design_surface_between_swept_v_sb_and_v_ds_meets_a_lifted_device(tmp_path, device,
+                                                                          density):
+    from pownoise import design
+    vsb, vds = 0.6, 0.85
+    surface = design.Surface(tables.read(device, "tt", TABLES))
+    vgs = float(surface.solve_vgs(density, 1.0, vds, vsb))
+    values = surface.values(vgs, vds, vsb, 1.0)
+    pin = f"@n.xm1.n{device}"
+    body = ["op", f"let id = {-kit.device(device).polarity} * i(Vd)",
+            f"let gm = {pin}[gm]", f"let gds = {pin}[gds]",
+            'echo "id = $&id"', 'echo "gm = $&gm"', 'echo "gds = $&gds"']
+    deck = _lifted_deck(device, "tt", 1.0, vgs, vds, vsb, body)
+    figures = spice.run(deck, ["id", "gm", "gds"], tmp_path / "run")
+    for name in ("id", "gm", "gds"):
+        _report(f"{name} {device} tt L=1 V_SB={vsb} V_DS={vds} V_GS={vgs:.3f}",
+                float(values[name]) * 10, figures[name])
+    assert float(values["id"]) * 10 == pytest.approx(figures["id"], rel=0.03)
+    assert float(values["gm"]) * 10 == pytest.approx(figures["gm"], rel=0.03)
+    assert float(values["gds"]) * 10 == pytest.approx(figures["gds"], rel=0.15)

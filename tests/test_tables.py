@@ -354,8 +354,8 @@ def test_table_without_a_key_fails(folder, tmp_path):
 
 
 def test_table_of_another_format_fails(folder, tmp_path):
-    _rewrite(folder, tmp_path, lambda arrays: arrays.update(format=np.array(2)))
-    with pytest.raises(tables.TableError, match="has format 2, not 3"):
+    _rewrite(folder, tmp_path, lambda arrays: arrays.update(format=np.array(3)))
+    with pytest.raises(tables.TableError, match="has format 3, not 4"):
         tables.read(DEVICE, "tt", tmp_path)
 
 

@@ -28,7 +28,8 @@ C_IG_F_UM2 = 1.5e-15   # its C_ig, per um2 of gate
 # sg13_hv_pmos has the plan's V_SB axis of 0, 0.4, 0.8 and 1.2 V, and
 # sg13_hv_nmos V_SB = 0 alone
 PLAN = characterize.Plan(devices=("sg13_hv_nmos", "sg13_hv_pmos"), corners=("tt",),
-                         lengths_um=(1.0, 2.0, 4.0), vds_v=(0.5, 1.0))
+                         lengths_um=(1.0, 2.0, 4.0), vds_v=(0.5, 1.0),
+                         vsb_devices=("sg13_hv_pmos",))
 
 
 def gm_id(ic, temp_c):
@@ -84,6 +85,8 @@ def raw(plan=PLAN, corner="tt", device="sg13_hv_nmos", spectrum=None, scale=1.0)
                 arrays["cgs"][slab, i, j] = intrinsic + 0.5 * CGD_F_UM * w
                 arrays["cgd"][slab, i, j] = CGD_F_UM * w
                 arrays["cgg"][slab, i, j] = intrinsic + 1.5 * CGD_F_UM * w
+                arrays["vdss"][slab, i, j] = np.hypot(np.clip(overdrive, 0, None),
+                                                      2 * N * tables.thermal_voltage(temp_c))
 
     # Noise points at the gm/ID targets
     freq = plan.freq_hz()

@@ -102,6 +102,9 @@ The following table lists the Makefile targets that exist now.
 | `make bench-model` | times the noise model over 100,000 random design points at 50 kHz and prints design points per second; not a timed test |
 | `make check-model` | runs `pownoise check-model`, the model against the bare pair bench in ngspice over the fixed grid at tt, on `WORKERS` runs at once; fails when a point not listed in signoff/pending is more than 2 dB off, or when no point is flicker-bound (section 7) |
 | `make model-figure` | writes doc/figures/model_vs_spice.png, the model against the bench's spectrum at three grid points |
+| `make first-cut` | writes design/first_cut.json with `pownoise design` from the first cut's design point |
+| `make check-design` | runs `pownoise check-design`, design.py's predictions for design/first_cut.json against its signed-off figures in tests/fixtures/first_cut_signoff.csv; fails when a figure misses its limit and is not listed in signoff/pending (section 8) |
+| `make first-cut-figures` | after a `signoff run`, runs the swing bench at every corner with `signoff sim` and writes tests/fixtures/first_cut_signoff.csv from the run's figures |
 | `make test` | builds the tables and the flicker fit, which the cross-checks and the model's tests read, and runs pytest |
 | `make check-guard` | runs rules/guard_ring.py on the pair's layout, and fails with "guard ring missing" unless a closed n-tap ring in the NWell surrounds every PMOS gate, with Metal1 closing around the gates over it and a contact under that metal at least every 2 um |
 | `make check-geometry` | runs rules/pair_geometry.py on the pair's layout (M1 and M2 centroids within 1 nm, a dummy at the end of each row) |
@@ -123,7 +126,7 @@ The margin bench finds the phase margin twice. It prints `ugf` (MHz) and `pm` (d
 
 ## 5 Device tables
 
-`pownoise characterize` sweeps one sg13_hv_nmos and one sg13_hv_pmos of W = 10 um alone at the five MOS corners and at ten lengths from the kit's minimum to 8 um. sg13_hv_pmos is swept at V_SB = 0, 0.4, 0.8 and 1.2 V as well, since the block's pair has its NWell at `vdd`, and sg13_hv_nmos at V_SB = 0. A DC run per V_SB and length sweeps V_GS from 0 to 3.3 V at eight V_DS and saves I_D, gm, gmb, gds, C_GG, C_GS and C_GD. A noise run per V_SB and length biases the device at gm/ID from 2.5 to 35 1/V where it reaches them, saves PSP's channel and induced gate noise of each bias point, and runs .noise from 1 Hz to 10 MHz. The plan is 500 ngspice runs. Each device and corner becomes build/tables/{device}_{corner}.npz, with I_D/W, gm/ID, the inversion coefficient of equation 5.18, f_T, C_GG per unit gate area and the gamma of equation 5.13 as derived columns. pownoise/tables.py reads the files, checks them and interpolates in gm/ID, L, V_DS and V_SB at a named corner. `pownoise characterize --help` gives every option and limit.
+`pownoise characterize` sweeps one sg13_hv_nmos and one sg13_hv_pmos of W = 10 um alone at the five MOS corners and at ten lengths from the kit's minimum to 8 um. Both devices are swept at V_SB = 0, 0.4, 0.8 and 1.2 V, since the block's pair has its NWell at `vdd` and its cascodes sit with their sources above `vss`. A DC run per V_SB and length sweeps V_GS from 0 to 3.3 V at twelve V_DS from 0.05 to 3.3 V and saves I_D, gm, gmb, gds, C_GG, C_GS, C_GD and PSP's saturation voltage vdss. A noise run per V_SB and length biases the device at gm/ID from 2.5 to 35 1/V where it reaches them, saves PSP's channel and induced gate noise of each bias point, and runs .noise from 1 Hz to 10 MHz. The plan is 800 ngspice runs. Each device and corner becomes build/tables/{device}_{corner}.npz, with I_D/W, gm/ID, the inversion coefficient of equation 5.18, f_T, C_GG per unit gate area and the gamma of equation 5.13 as derived columns. pownoise/tables.py reads the files, checks them and interpolates in gm/ID, L, V_DS and V_SB at a named corner. `pownoise characterize --help` gives every option and limit.
 
 doc/tables.md describes the sweeps, the keys of the files, the fits, the cross-checks against separate ngspice runs, the build time and the model's quirks, with a figure of each device at tt.
 
@@ -131,7 +134,7 @@ The following table lists the modules of the package.
 
 | Module | Role |
 |---|---|
-| cli.py, `__main__.py` | command line `pownoise` with the subcommands characterize, plot, flicker, check-model and model-figure |
+| cli.py, `__main__.py` | command line `pownoise` with the subcommands characterize, plot, flicker, check-model, model-figure, design and check-design |
 | kit.py | SG13G2 facts: model library sections, corner temperatures, device W and L ranges |
 | spice.py | ngspice runs, one folder each, with the kit's .spiceinit; printed figures and wrdata files |
 | characterize.py | DC and .noise sweeps of single devices |
@@ -141,13 +144,18 @@ The following table lists the modules of the package.
 | model.py | input-referred current noise of the TIA's amplifier, per device, from the tables and the fit |
 | pair_bench.py | deck writer for the bare differential-pair TIA bench |
 | check_model.py | the model against the pair bench over a fixed grid, and its figure |
+| passives.py | rppd and cap_cmim values at the resistor and capacitor corners, from the kit's model cards |
+| junctions.py | drain and source junction capacitance of the hv MOS devices, from the kit's model cards |
+| mismatch.py | one-sigma mismatch of the hv MOS devices, from the kit's mismatch library |
+| design.py | the whole OTA from a design point by fixed rules, and its predicted figures at every locked corner |
+| check_design.py | design.py's predictions against the first cut's signed-off figures |
 | layout/ | klayout.db primitives and the cell generators |
 
 ## 6 Flicker fit
 
 `make fit` fits the flicker noise of equation 5.16 of "Ultra-low-noise readout circuits for magnetoresistive sensors", section 5.2.4, to the gate-referred flicker part of the device tables, for both devices at each of the five MOS corners. pownoise/flicker.py holds the fit and reads the tables through tables.py. The command writes the coefficients to build/tables/flicker_fit.json and the plots of every corner to build/plots/. `make flicker` writes the committed report, doc/flicker_fit.md, with one figure per device in doc/figures/.
 
-The models' flicker bows against equation 5.16, so ln KF is a quadratic in ln(gm/ID) at each length, with AF and EF per length, and the fit takes every bias point at V_SB = 0 from gm/ID 2.5 to 35 1/V, as far as the noise points of each corner reach. That covers a mirror in strong inversion and a pair in weak inversion at the cold corner, where gm/ID reaches 35 1/V. A fixed KF per length misses the tables by up to 3.4 dB, and one set over every length by up to 7.8 dB. The sets are interpolated in log L between lengths, and beyond the span the quadratic is carried on while the model flags the device as outside it. The 2 um length takes no part in the fit, nor do the sg13_hv_pmos points above V_SB = 0, and both are compared with it. In the `make flicker` run of this commit the fitted points lie within 0.17 dB, the 2 um length within 0.08 dB and the points above V_SB = 0 within 0.32 dB, against a limit of 1 dB for each. The noise points end where the devices stop reaching gm/ID: at 27.5 1/V for sg13_hv_nmos and 25 1/V for sg13_hv_pmos at V_SB = 0 at tt, at 22.5 and 20 1/V at ss (85 C), and at 35 and 32.5 1/V at ff (-40 C). The coefficients hold for the tables' width of 10 um. At another width W the fitted PSD is multiplied by (10 um / W)^(AF - 1), so that flicker falls with gate area at a fixed current density, as in the kit's models, whatever AF is.
+The models' flicker bows against equation 5.16, so ln KF is a quadratic in ln(gm/ID) at each length, with AF and EF per length, and the fit takes every bias point at V_SB = 0 from gm/ID 2.5 to 35 1/V, as far as the noise points of each corner reach. That covers a mirror in strong inversion and a pair in weak inversion at the cold corner, where gm/ID reaches 35 1/V. A fixed KF per length misses the tables by up to 3.4 dB, and one set over every length by up to 7.8 dB. The sets are interpolated in log L between lengths, and beyond the span the quadratic is carried on while the model flags the device as outside it. The 2 um length takes no part in the fit, nor do the points above V_SB = 0 of either device, and both are compared with it. In the `make flicker` run of this commit the fitted points lie within 0.17 dB, the 2 um length within 0.08 dB and the points above V_SB = 0 within 0.32 dB, against a limit of 1 dB for each. The noise points end where the devices stop reaching gm/ID: at 27.5 1/V for sg13_hv_nmos and 25 1/V for sg13_hv_pmos at V_SB = 0 at tt, at 22.5 and 20 1/V at ss (85 C), and at 35 and 32.5 1/V at ff (-40 C). The coefficients hold for the tables' width of 10 um. At another width W the fitted PSD is multiplied by (10 um / W)^(AF - 1), so that flicker falls with gate area at a fixed current density, as in the kit's models, whatever AF is.
 
 ## 7 Noise model
 
@@ -155,11 +163,17 @@ pownoise/model.py gives the input-referred current noise of the TIA at a design 
 
 `make check-model` compares the model with ngspice runs of the bare pair bench (pownoise/pair_bench.py): the pair, the NMOS mirror and a PMOS tail as kit transistors, the pair's bulks on their common source or, in the bench's second form, on `vdd`, the tail's gate held by a filtered diode-connected copy, an ideal unity buffer before R_F, and R_F noiseless, so that the amplifier's own noise is compared. The grid holds pair widths of 2, 3, 5, 8 and 12 um, four currents at each of the lengths 0.4, 1.0 and 4.0 um, and the mirror and tail sized per length, all inside the flicker fit's gm/ID span, four large pairs from 400/1 to 3000/4 um whose gate capacitance reaches over twice C_DUT, and six optima, the pairs at which the present model and the model before it held the substrate resistances are least noisy at 100, 300 and 700 uA a side, 70 points with the pair's bulk on its source. Ten points, one small pair per length, the large pairs and the present optima, are run again with the pair's well at `vdd`. Each point is compared at 50 kHz, 500 kHz and 5 MHz, and must lie within 2 dB unless the row pownoise:r1:model_vs_pair of signoff/pending lists it as `[miss W=2um L=0.4um I=1.6uA f=5MHz +2.31dB]`, or `[miss W=400um L=1um I=54uA well=vdd f=5MHz +2.31dB]` with the well at `vdd`. The run also fails when no point has a modelled flicker part 6 dB above its thermal part at 50 kHz. Every point with the bulk on the source lies within 0.25 dB, and every point with the well at `vdd` within 0.20 dB. The fault flicker_dropped, which removes the flicker term from model.py, makes it fail. doc/model.rst, section 7, gives the bench, the grid and the results.
 
-## 8 Open items
+## 8 OTA from a design point
+
+pownoise/design.py derives the whole OTA from a design point, the pair's W, L and drain current, the mirror's L and gm/ID, and R_F, C_F, C_DUT and R_DUT. The cascodes, the tail, the two bias branches, R_B and the segments of R_F follow fixed rules, which the design file records with the point and the command line. The bias branches each carry a fifth of the tail current. `make first-cut` writes design/first_cut.json from the first cut's point with `pownoise design --pair-w 400 --pair-l 1 --pair-i 50 --mirror-l 4 --mirror-gm-id 5.9 ...`, and its sizes equal those of design/tia.json, which the layout reads. `pownoise design --design FILE` prints a design file's sizes and, at each of the seven locked corners, the predicted supply current, output swing, tail and cascode headroom, loop gain at 10 Hz, crossover, phase margin, transimpedance, bandwidth, systematic offset and 3 sigma mismatch offset, and the rules that a corner breaks. The figures come from the device tables, with rppd and cap_cmim at their own corners (pownoise/passives.py), the drain and source junctions from the kit's model cards (pownoise/junctions.py) and the kit's mismatch (pownoise/mismatch.py).
+
+`make check-design` holds these predictions for design/first_cut.json against the first cut's signed-off figures in tests/fixtures/first_cut_signoff.csv, which `make first-cut-figures` collects from a sign-off run and the swing bench. It fails where the supply current or crossover misses by more than 10%, the phase margin by 5 degrees, the loop gain by 3 dB, a swing level by 0.1 V, the powerup error or the offset's mean by 0.5 mV, or the 3 sigma offset by 30%, unless the row pownoise:r2:design of signoff/pending lists it as `[miss crossover ff_low_cold +12.3%]`. On the sources of this commit every figure lies within its limit at every corner, the crossover 6 to 8% high for want of wiring capacitance. doc/design.rst gives the rules, the solve, each figure and the comparison.
+
+## 9 Open items
 
 signoff/pending lists every sign-off item not yet met and every part of the tool not yet built, one row each with its reason. Rows under `tia:` are the items of `signoff`, and rows under `pownoise:` are the parts of the tool and the hand-over views. `signoff run` ends in SIGNOFF OPEN while everything that fails is on that list. CI (.ci/run) prints the list at the end of each run.
 
-## 9 Repository
+## 10 Repository
 
 The following table gives the folders of the repository.
 
@@ -169,14 +183,14 @@ The following table gives the folders of the repository.
 | pownoise/layout/ | klayout.db primitives (hv MOS, taps, guard ring, via stacks, rppd, cap_cmim) and the cell generators |
 | benches/ | ngspice decks of the sign-off benches |
 | cells/ | xschem schematics of the five cells of the first cut, drawn with the kit's symbols, and the symbols of the four cells that others place |
-| design/ | the design point of the block, tia.json, which holds the hand-made first cut for now |
+| design/ | tia.json, the design file that the layout reads, which holds the first cut for now, and first_cut.json, the first cut written by `make first-cut` from its design point |
 | rules/ | KLayout Python rule checks of the project |
 | signoff/ | tia.toml, the locked tia.limits.toml and pending |
 | tests/ | pytest tests |
 | tests/cases/ | test inputs written here, including scripts that draw test GDS into pytest's tmp_path |
 | tests/fixtures/ | test inputs taken from elsewhere |
 | tests/faults/ | deliberate-bug patches that sign-off must catch |
-| doc/ | design review, tables.md on the device tables, flicker_fit.md, the report of `make flicker`, model.rst on the noise model, with their figures in doc/figures/, and tia_layout.png, the picture of the block that `make picture` writes |
-| .ci/run | CI script, which installs, builds from source, runs `make test`, `make check-model`, the own layout checks and `signoff run`, and prints signoff/pending |
+| doc/ | design review, tables.md on the device tables, flicker_fit.md, the report of `make flicker`, model.rst on the noise model, design.rst on the OTA from a design point, with their figures in doc/figures/, and tia_layout.png, the picture of the block that `make picture` writes |
+| .ci/run | CI script, which installs, builds from source, runs `make test`, `make check-model`, `make check-design`, the own layout checks and `signoff run`, and prints signoff/pending |
 
 GDS, extracted netlists, waveforms and logs are written under build/ and are never committed.

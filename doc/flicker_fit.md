@@ -20,7 +20,7 @@ The coefficients hold for devices of the tables' width, W = 10 um. A device of a
 
 ## 2 Fit
 
-KF, s, c, AF and EF are fitted by least squares to the logarithm of the flicker part of the .noise tables, which is the gate-referred PSD less its white part. The tables hold 140 bias points for sg13_hv_nmos at tt, at lengths of 0.45, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um (sg13_hv_nmos) and 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um (sg13_hv_pmos), at V_SB = 0 V (sg13_hv_nmos) and V_SB = 0, 0.4, 0.8, 1.2 V (sg13_hv_pmos), from 1 Hz to 10 MHz. The fit takes the bias points at V_SB = 0 whose gm/ID lies from 2.5 to 35 1/V, from a mirror in strong inversion to a pair in weak inversion, as far as the noise points of each corner reach. Each bias point lends the fit its frequencies from the lowest up to the first at which the flicker part is less than 10 times the white part, so an error of half the white part moves a fitted point by at most 0.2 dB. Higher frequencies are not used, even where the PSD rises again. Every bias point weighs the same in the fit, however many frequencies it lends, so the points in weak inversion, whose flicker meets the white part at lower frequencies, are not outweighed by those in strong inversion.
+KF, s, c, AF and EF are fitted by least squares to the logarithm of the flicker part of the .noise tables, which is the gate-referred PSD less its white part. The tables hold 584 bias points for sg13_hv_nmos at tt, at lengths of 0.45, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um (sg13_hv_nmos) and 0.4, 0.6, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um (sg13_hv_pmos), at V_SB = 0, 0.4, 0.8, 1.2 V (sg13_hv_nmos) and V_SB = 0, 0.4, 0.8, 1.2 V (sg13_hv_pmos), from 1 Hz to 10 MHz. The fit takes the bias points at V_SB = 0 whose gm/ID lies from 2.5 to 35 1/V, from a mirror in strong inversion to a pair in weak inversion, as far as the noise points of each corner reach. Each bias point lends the fit its frequencies from the lowest up to the first at which the flicker part is less than 10 times the white part, so an error of half the white part moves a fitted point by at most 0.2 dB. Higher frequencies are not used, even where the PSD rises again. Every bias point weighs the same in the fit, however many frequencies it lends, so the points in weak inversion, whose flicker meets the white part at lower frequencies, are not outweighed by those in strong inversion.
 
 The fit is made at each of the five MOS corners (tt, ss, ff, sf, fs), at the corner's temperature, so the noise model has coefficients of its own at every locked corner.
 
@@ -131,11 +131,11 @@ The following table gives, for each device and corner, the points the fit used, 
 
 | Device | Corner | Points | Bias points unused | One set (dB) | Fixed KF (dB) | Worst residual (dB) | At | Error at 2 um (dB) | At | Error above V_SB = 0 (dB) | At | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13_hv_nmos | tt | 5176 | 0 | +3.62 | +3.42 | -0.08 | L = 0.6 um, 563 uA, 1 Hz | -0.04 | 182 uA, 79.4 kHz |  |  | pass |
-| sg13_hv_nmos | ss | 4443 | 0 | +3.58 | +3.08 | -0.04 | L = 0.6 um, 416 uA, 501 kHz | -0.03 | 127 uA, 1 Hz |  |  | pass |
-| sg13_hv_nmos | ff | 6278 | 0 | +3.34 | +3.30 | -0.17 | L = 0.6 um, 800 uA, 1 Hz | +0.08 | 57.1 uA, 39.8 kHz |  |  | pass |
-| sg13_hv_nmos | sf | 5177 | 0 | +3.68 | +3.42 | -0.08 | L = 0.6 um, 542 uA, 1 Hz | -0.05 | 175 uA, 79.4 kHz |  |  | pass |
-| sg13_hv_nmos | fs | 5175 | 0 | +3.77 | +3.43 | -0.08 | L = 0.6 um, 584 uA, 1 Hz | -0.04 | 188 uA, 79.4 kHz |  |  | pass |
+| sg13_hv_nmos | tt | 5176 | 0 | +3.62 | +3.42 | -0.08 | L = 0.6 um, 563 uA, 1 Hz | -0.04 | 182 uA, 79.4 kHz | -0.19 | L = 4 um, 3.37 uA, 3.16 kHz | pass |
+| sg13_hv_nmos | ss | 4443 | 0 | +3.58 | +3.08 | -0.04 | L = 0.6 um, 416 uA, 501 kHz | -0.03 | 127 uA, 1 Hz | +0.16 | L = 0.8 um, 0.0681 uA, 1 Hz | pass |
+| sg13_hv_nmos | ff | 6278 | 0 | +3.34 | +3.30 | -0.17 | L = 0.6 um, 800 uA, 1 Hz | +0.08 | 57.1 uA, 39.8 kHz | -0.27 | L = 0.8 um, 16.8 uA, 1 Hz | pass |
+| sg13_hv_nmos | sf | 5177 | 0 | +3.68 | +3.42 | -0.08 | L = 0.6 um, 542 uA, 1 Hz | -0.05 | 175 uA, 79.4 kHz | +0.25 | L = 1.4 um, 0.0141 uA, 100 Hz | pass |
+| sg13_hv_nmos | fs | 5175 | 0 | +3.77 | +3.43 | -0.08 | L = 0.6 um, 584 uA, 1 Hz | -0.04 | 188 uA, 79.4 kHz | +0.20 | L = 2 um, 0.0101 uA, 1 Hz | pass |
 | sg13_hv_pmos | tt | 3928 | 0 | +4.91 | +2.51 | -0.03 | L = 0.4 um, 235 uA, 1 Hz | +0.04 | 16.8 uA, 7.94 kHz | -0.25 | L = 8 um, 0.00435 uA, 1 Hz | pass |
 | sg13_hv_pmos | ss | 3359 | 0 | +3.38 | +1.64 | +0.02 | L = 0.4 um, 78.5 uA, 1 Hz | +0.04 | 12.6 uA, 6.31 kHz | -0.30 | L = 4 um, 0.0124 uA, 15.8 Hz | pass |
 | sg13_hv_pmos | ff | 4842 | 0 | +3.50 | +2.11 | -0.05 | L = 0.4 um, 306 uA, 501 kHz | +0.05 | 14.8 uA, 1 Hz | -0.24 | L = 0.4 um, 9.03 uA, 39.8 kHz | pass |
@@ -160,6 +160,11 @@ The following table gives the worst residual of the fit at each gm/ID of the tab
 | sg13_hv_pmos | ff | 0 | -0.05 | +0.02 | +0.04 | +0.05 | +0.04 | +0.03 | -0.02 | -0.04 | -0.03 | -0.02 | +0.02 | +0.03 | +0.04 | +0.05 | +0.04 | -0.03 |  |
 | sg13_hv_pmos | sf | 0 | -0.03 | +0.03 | +0.04 | +0.04 | +0.03 | +0.02 | -0.02 | -0.02 | +0.02 | +0.03 | +0.04 | +0.04 | +0.02 |  |  |  |  |
 | sg13_hv_pmos | fs | 0 | -0.03 | +0.03 | +0.04 | +0.03 | +0.03 | +0.02 | -0.02 | -0.02 | +0.03 | +0.04 | +0.04 | +0.02 | -0.01 |  |  |  |  |
+| sg13_hv_nmos | tt | above 0 | -0.14 | -0.11 | +0.10 | -0.11 | -0.13 | -0.16 | -0.19 | -0.17 | -0.14 | -0.11 | -0.08 | -0.06 | -0.06 | -0.08 | +0.17 |  |  |
+| sg13_hv_nmos | ss | above 0 | -0.11 | +0.10 | +0.08 | -0.09 | -0.11 | -0.13 | -0.13 | -0.11 | -0.08 | -0.06 | -0.06 | -0.08 | +0.16 |  |  |  |  |
+| sg13_hv_nmos | ff | above 0 | -0.19 | -0.16 | +0.14 | -0.13 | -0.16 | -0.20 | -0.25 | -0.27 | -0.25 | -0.21 | -0.17 | -0.13 | -0.09 | -0.06 | +0.05 | -0.05 | -0.07 |
+| sg13_hv_nmos | sf | above 0 | -0.15 | -0.12 | -0.10 | -0.11 | -0.14 | -0.17 | -0.19 | -0.17 | -0.14 | -0.11 | -0.08 | -0.06 | -0.06 | -0.08 | +0.25 |  |  |
+| sg13_hv_nmos | fs | above 0 | -0.13 | +0.11 | +0.11 | -0.10 | -0.13 | -0.16 | -0.18 | -0.17 | -0.14 | -0.11 | -0.08 | -0.06 | -0.06 | -0.08 | +0.20 |  |  |
 | sg13_hv_pmos | tt | above 0 | -0.09 | -0.08 | -0.10 | -0.13 | -0.16 | -0.19 | -0.22 | -0.23 | -0.22 | -0.22 | -0.21 | -0.22 | -0.23 | -0.25 |  |  |  |
 | sg13_hv_pmos | ss | above 0 | -0.08 | -0.08 | -0.10 | -0.14 | -0.17 | -0.20 | -0.23 | -0.23 | -0.24 | -0.25 | -0.27 | -0.30 |  |  |  |  |  |
 | sg13_hv_pmos | ff | above 0 | -0.12 | -0.09 | -0.10 | -0.12 | -0.15 | -0.19 | -0.22 | -0.24 | -0.23 | -0.22 | -0.20 | -0.19 | -0.18 | -0.17 | -0.17 | -0.17 | -0.19 |
