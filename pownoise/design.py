@@ -22,8 +22,11 @@ FREQ_START_HZ  = 1.0
 FREQ_STOP_HZ   = 10e9
 POINTS_PER_DEC = 100
 BISECTIONS     = 36
+REFINEMENTS    = 10
+ROOT_NODES     = 33       # of the bias branches' scans, across the supply
+SCAN_STEP      = 10       # V_GS nodes between the points of a root's scan
 SWING_STEP_V   = 0.005
-FIXED_POINT    = 8        # passes of the node solves that feed each other
+FIXED_POINT    = 12       # most passes of the node solves that feed each other
 SETTLED_V      = 1e-5     # last pass's move of the common source
 DENSITY_FLOOR  = 1e-18    # A/um, below which a current counts as none
 LENGTH_STEP    = 0.02     # relative, for V_GS against L
@@ -235,22 +238,25 @@ class Surface:
         row, row_share, row_in = _locate(self.log_lengths, np.log(l_um))
         column, column_share, column_in = _locate(self.vds, vds)
 
-        # Swept V_SB around each point and the blend's weight
-        if len(self.vsb) > 1:
+        # Swept V_SB around each point and the blend's weight; a device on
+        # its source reads the V_SB = 0 sweep alone
+        gate_in = (vgs >= self.vgs[0] - 1e-12) & (vgs <= self.vgs[-1] + 1e-12)
+        if len(self.vsb) == 1 or not np.any(vsb):
+            lower = np.zeros(vgs.size, int)
+            parts = ((lower, np.ones(vgs.size), vgs),)
+            body_in, here = vsb == 0, 0.0
+        else:
             lower, weight, body_in = _locate(self.vsb, vsb)
             upper = lower + 1
-        else:
-            lower = upper = np.zeros(vgs.size, int)
-            weight, body_in = np.zeros(vgs.size), np.ones(vgs.size, bool)
-        low_shift = _bilinear(self.shift[lower], row, row_share, column, column_share)
-        high_shift = _bilinear(self.shift[upper], row, row_share, column, column_share)
-        here = low_shift + weight * (high_shift - low_shift)
-        gate_in = (vgs >= self.vgs[0] - 1e-12) & (vgs <= self.vgs[-1] + 1e-12)
+            low_shift = _bilinear(self.shift[lower], row, row_share, column, column_share)
+            high_shift = _bilinear(self.shift[upper], row, row_share, column, column_share)
+            here = low_shift + weight * (high_shift - low_shift)
+            parts = ((lower, 1.0 - weight, vgs - here + low_shift),
+                     (upper, weight, vgs - here + high_shift))
 
         step = self.vgs[1] - self.vgs[0]
         result = np.zeros((vgs.size, self.data.shape[-1]))
-        for slab, share, moved in ((lower, 1.0 - weight, vgs - here + low_shift),
-                                   (upper, weight, vgs - here + high_shift)):
+        for slab, share, moved in parts:
             moved = np.clip(np.nan_to_num(moved, nan=self.vgs[0]), self.vgs[0], self.vgs[-1])
             node = np.clip(((moved - self.vgs[0]) / step).astype(int), 0, len(self.vgs) - 2)
             node_share = (moved - self.vgs[node]) / step
@@ -293,15 +299,18 @@ class Surface:
         """|V_GS| at which the device carries `density` A/um.
 
         V_DS and V_SB are fixed, or functions of V_GS (a diode has
-        vds_of = lambda vgs: vgs). Bisection in V_GS over the table; NaN
-        where the table does not reach the density.
+        vds_of = lambda vgs: vgs). The current is read at every V_GS of the
+        table at once, the root taken in the highest step that crosses the
+        density and refined by REFINEMENTS secant steps. NaN where the table
+        does not reach the density, or where V_DS or V_SB leave it.
         """
         target = np.log(np.asarray(density, float))
-        low = np.full(np.shape(target), self.vgs[0])
-        high = np.full(np.shape(target), self.vgs[-1])
+        shape = np.broadcast_shapes(np.shape(target), np.shape(l_um),
+                                    np.shape(vds) if vds_of is None else (),
+                                    np.shape(vsb) if vsb_of is None else ())
 
-        # V_DS and V_SB are held inside the table while the bracket is wide,
-        # and the root counts only where its own lie inside
+        # V_DS and V_SB are held inside the table while V_GS sweeps, and the
+        # root counts only where its own lie inside
         def terminals(vgs):
             drain = vds_of(vgs) if vds_of is not None else vds
             body = vsb_of(vgs) if vsb_of is not None else vsb
@@ -313,19 +322,47 @@ class Surface:
             body = np.clip(body, self.vsb[0], self.vsb[-1])
             return self.log_density(vgs, drain, body, l_um) - target
 
-        top = excess(high)
-        bottom = excess(low)
-        reached = np.isfinite(top) & (top >= 0) & ~(bottom > 0)
-        for _ in range(BISECTIONS):
-            middle = 0.5 * (low + high)
-            above = excess(middle) >= 0
-            high = np.where(above, middle, high)
-            low = np.where(above, low, middle)
-        root = 0.5 * (low + high)
+        nodes = self.vgs[::SCAN_STEP]
+        if nodes[-1] != self.vgs[-1]:
+            nodes = np.append(nodes, self.vgs[-1])
+        root, reached = rising_root(excess, nodes, shape)
         drain, body = terminals(root)
         reached &= ((drain >= self.vds[0] - 1e-9) & (drain <= self.vds[-1] + 1e-9)
                     & (body >= self.vsb[0] - 1e-9) & (body <= self.vsb[-1] + 1e-9))
         return np.where(reached, root, np.nan)
+
+
+def rising_root(excess, nodes, shape):
+    """Root of `excess`, which rises through zero once along `nodes`, for
+    arrays of `shape`; returns (root, reached).
+
+    excess is read at every node at once, on a leading axis, and the root
+    taken in the highest step that crosses zero by false position, the kept
+    end's value halved when the same end stays twice (Illinois), so it
+    cannot stall.
+    """
+    grid = np.broadcast_to(nodes.reshape((-1,) + (1,) * len(shape)), (len(nodes),) + shape)
+    swept = excess(grid)
+    crossing = (swept[:-1] < 0) & (swept[1:] >= 0)
+    reached = crossing.any(axis=0)
+    step = len(nodes) - 2 - np.argmax(crossing[::-1], axis=0)
+    low, high = nodes[step], nodes[step + 1]
+    below = np.take_along_axis(swept, step[None], axis=0)[0]
+    above = np.take_along_axis(swept, step[None] + 1, axis=0)[0]
+    root = low
+    kept = np.zeros(shape, int)
+    for _ in range(REFINEMENTS):
+        with np.errstate(divide="ignore", invalid="ignore"):
+            root = np.where(above > below, low - below * (high - low) / (above - below),
+                            0.5 * (low + high))
+        here = excess(root)
+        rising = here >= 0
+        below = np.where(rising & (kept > 0), 0.5 * below, below)
+        above = np.where(~rising & (kept < 0), 0.5 * above, above)
+        kept = np.where(rising, 1, -1)
+        high, above = np.where(rising, root, high), np.where(rising, here, above)
+        low, below = np.where(rising, low, root), np.where(rising, below, here)
+    return root, reached
 
 
 def _locate(axis, value):
@@ -622,7 +659,7 @@ class Bias:
 def _bias(surface, part, vgs, vds, vsb):
     """Small-signal values of a device of the design at its terminal voltages;
     arrays where the voltages are, NaN outside the table."""
-    w_um, l_um = float(part["w_um"]), float(part["l_um"])
+    w_um, l_um = _number(part, "w_um"), _number(part, "l_um")
     values = surface.values(vgs, np.clip(vds, surface.vds[0], surface.vds[-1]),
                             np.clip(vsb, surface.vsb[0], surface.vsb[-1]), l_um)
     inside = ((vds >= surface.vds[0] - 1e-9) & (vds <= surface.vds[-1] + 1e-9)
@@ -641,13 +678,13 @@ def _bias(surface, part, vgs, vds, vsb):
 def _solve(surface, part, id_a, vds=None, vsb=0.0, vds_of=None, vsb_of=None, what=""):
     """|V_GS| of a device of the design at its current; a scalar that the
     table does not reach fails, an array holds NaN there."""
-    density = np.asarray(id_a, float) / float(part["w_um"])
-    root = surface.solve_vgs(density, float(part["l_um"]), vds, vsb, vds_of, vsb_of)
+    density = np.asarray(id_a, float) / _number(part, "w_um")
+    root = surface.solve_vgs(density, _number(part, "l_um"), vds, vsb, vds_of, vsb_of)
     if np.ndim(root) == 0 and not np.isfinite(root):
         raise DesignError(f"{what} at {surface.corner}: {float(density) * 1e6:.4g} uA/um at "
-                          f"L = {float(part['l_um']):g} um lies outside the tables, or its "
+                          f"L = {_number(part, 'l_um'):g} um lies outside the tables, or its "
                           "V_DS or V_SB does")
-    return root
+    return float(root) if np.ndim(root) == 0 else root
 
 
 @dataclass
@@ -673,13 +710,29 @@ class OperatingPoint:
         return self.i_ref_a + self.i_bias_a + self.i_tail_a
 
 
+def _number(part, key):
+    """A size of a part, a float or an array of one per design."""
+    value = np.asarray(part[key], float)
+    return float(value) if value.ndim == 0 else value
+
+
 def _resistance(part, point_corner):
-    return int(part["segments"]) * passives.rppd_ohm(
-        float(part["w_um"]), float(part["l_um"]), point_corner.res, point_corner.temp_c)
+    """R of a chain of rppd segments at a corner. R is linear in a segment's
+    length at its width, so two lengths give it for any."""
+    width = float(np.max(part["w_um"])) if np.ndim(part["w_um"]) else float(part["w_um"])
+    short, long = (passives.rppd_ohm(width, length, point_corner.res, point_corner.temp_c)
+                   for length in (10.0, 50.0))
+    per_um = (long - short) / 40.0
+    ohm = _number(part, "segments") * (short + per_um * (_number(part, "l_um") - 10.0))
+    return ohm
 
 
 def operating_point(data, corner_name, surfaces, vdd=VDD_V, vref=VREF_V):
-    """DC operating point of the OTA in its loop, at a locked corner."""
+    """DC operating point of the OTA in its loop, at a locked corner.
+
+    Every size may be an array with one value per design; the values of the
+    point are then arrays too, NaN where a design leaves the tables.
+    """
     at = corner(corner_name)
     nmos = surfaces("sg13_hv_nmos", at.mos)
     pmos = surfaces("sg13_hv_pmos", at.mos)
@@ -691,49 +744,45 @@ def operating_point(data, corner_name, surfaces, vdd=VDD_V, vref=VREF_V):
                               float(data["feedback_c"]["l_um"]), at.cap, at.temp_c)
 
     # Reference: R_B from vdd into the MREF diode, which sets vcas
-    l_ref, w_ref = float(bias_n["l_um"]), float(bias_n["w_um"])
-    low, high = 0.0, vdd
-    for _ in range(BISECTIONS):
-        vcas = 0.5 * (low + high)
-        carried = math.exp(float(nmos.log_density(vcas, vcas, 0.0, l_ref))) * w_ref
-        if carried > (vdd - vcas) / r_b:
-            high = vcas
-        else:
-            low = vcas
-    vcas = 0.5 * (low + high)
-    i_ref = (vdd - vcas) / r_b
+    l_ref, w_ref = _number(bias_n, "l_um"), _number(bias_n, "w_um")
+    shape = np.broadcast_shapes(np.shape(r_b), np.shape(w_ref), np.shape(l_ref))
+    nodes = np.linspace(nmos.vds[0], vdd - nmos.vds[0], ROOT_NODES)
+    vcas, found = rising_root(
+        lambda v: nmos.log_density(v, v, 0.0, l_ref) + np.log(w_ref * r_b / (vdd - v)),
+        nodes, shape)
 
     # MBN into the MBP diode, which sets the tail's gate
     def mbn(vsg):
-        return math.exp(float(nmos.log_density(vcas, vdd - vsg, 0.0, l_ref))) * w_ref
-    l_bp, w_bp = float(bias_p["l_um"]), float(bias_p["w_um"])
-    low, high = 0.0, vdd - 0.1
-    for _ in range(BISECTIONS):
-        vsg = 0.5 * (low + high)
-        if math.exp(float(pmos.log_density(vsg, vsg, 0.0, l_bp))) * w_bp > mbn(vsg):
-            high = vsg
-        else:
-            low = vsg
-    vsg_bias = 0.5 * (low + high)
-    i_bias = mbn(vsg_bias)
+        return nmos.log_density(vcas, vdd - vsg, 0.0, l_ref) + np.log(w_ref)
+    l_bp, w_bp = _number(bias_p, "l_um"), _number(bias_p, "w_um")
+    vsg_bias, reached = rising_root(
+        lambda v: pmos.log_density(v, v, 0.0, l_bp) + np.log(w_bp) - mbn(v), nodes, shape)
+    found &= reached
+    if np.ndim(found) == 0 and not found:
+        raise DesignError(f"the bias branches at {at.name} find no operating point in "
+                          "the tables")
+    vcas = np.where(found, vcas, np.nan) if np.ndim(found) else float(vcas)
+    vsg_bias = np.where(found, vsg_bias, np.nan) if np.ndim(found) else float(vsg_bias)
+    i_ref = (vdd - vcas) / r_b
+    i_bias = np.exp(mbn(vsg_bias))
 
     # Pair and tail feed each other through the common source
+    l_tail, w_tail = _number(tail, "l_um"), _number(tail, "w_um")
     source = vref + 1.0
-    dm = x1 = x2 = 0.5
-    moved = math.inf
+    dm = x2 = 0.5
+    moved = np.inf
     for _ in range(FIXED_POINT):
-        if not pmos.vds[0] <= vdd - source <= pmos.vds[-1]:
-            raise DesignError(f"MT at {at.name}: V_SD = {vdd - source:.4g} V outside the "
+        room = vdd - source
+        if np.ndim(room) == 0 and not pmos.vds[0] <= room <= pmos.vds[-1]:
+            raise DesignError(f"MT at {at.name}: V_SD = {room:.4g} V outside the "
                               f"table's {pmos.vds[0]:g} to {pmos.vds[-1]:g} V, as the pair's "
                               "V_SG leaves the tail no room")
-        i_tail = math.exp(float(pmos.log_density(vsg_bias, vdd - source, 0.0,
-                                                 float(tail["l_um"])))) * float(tail["w_um"])
+        i_tail = np.exp(pmos.log_density(vsg_bias, room, 0.0, l_tail)) * w_tail
         half = i_tail / 2
         before = source
 
         # Mirror side: ML2 under MC2, the diode through the cascode
-        vgs_ml = _solve(nmos, mirror, half, vds=x2, what="ML2")
-        dm = vgs_ml
+        dm = _solve(nmos, mirror, half, vds=x2, what="ML2")
         vgs_mc2 = _solve(nmos, cascode, half, vds_of=lambda v: dm - (vcas - v),
                          vsb_of=lambda v: vcas - v, what="MC2")
         x2 = vcas - vgs_mc2
@@ -742,17 +791,22 @@ def operating_point(data, corner_name, surfaces, vdd=VDD_V, vref=VREF_V):
         vsg2 = _solve(pmos, pair, half, vds_of=lambda v: vref + v - dm,
                       vsb_of=lambda v: vdd - vref - v, what="M2")
         source = vref + vsg2
-        moved = abs(source - before)
-    if moved > SETTLED_V:
+        moved = np.abs(source - before)
+        if np.all(moved <= SETTLED_V):
+            break
+    settled = ~(moved > SETTLED_V)
+    if np.ndim(settled) == 0 and not settled:
         raise DesignError(f"the pair's common source at {at.name} still moves by "
-                          f"{moved * 1e3:.2f} mV after {FIXED_POINT} passes")
+                          f"{float(moved) * 1e3:.2f} mV after {FIXED_POINT} passes")
+    source = np.where(settled, source, np.nan) if np.ndim(settled) else source
 
     # Output side, with the output at vref: MC1 sets x1 and ML1 the mirrored current
     vgs_mc1 = _solve(nmos, cascode, half, vds_of=lambda v: vref - (vcas - v),
                      vsb_of=lambda v: vcas - v, what="MC1")
     x1 = vcas - vgs_mc1
-    mirrored = half * math.exp(float(nmos.log_density(dm, x1, 0.0, float(mirror["l_um"])))
-                               - float(nmos.log_density(dm, x2, 0.0, float(mirror["l_um"]))))
+    l_mirror = _number(mirror, "l_um")
+    mirrored = half * np.exp(nmos.log_density(dm, x1, 0.0, l_mirror)
+                             - nmos.log_density(dm, x2, 0.0, l_mirror))
 
     # M1 carries the mirrored current with its gate and drain at vref + offset
     vsg1 = _solve(pmos, pair, mirrored, vds_of=lambda v: v, vsb=vdd - source, what="M1")
@@ -784,7 +838,8 @@ def _junctions(point, data, vdd, vref):
         part = data[role]
         reverse = np.asarray(reverse, float)
         known = np.isfinite(reverse)
-        value = function(part["device"], float(part["w_um"]), int(part["fingers"]),
+        value = function(part["device"], _number(part, "w_um"),
+                         np.asarray(part["fingers"]).astype(int),
                          np.where(known, np.maximum(reverse, 0.0), 0.0), mos)
         value = np.where(known, value, np.nan)
         return float(value) if value.ndim == 0 else value
@@ -829,20 +884,30 @@ TERMINALS = {
 
 
 def admittance(point, omega, c_dut_f, r_dut_ohm):
-    """Nodal admittance matrices [f, n, n] of the OTA and its feedback."""
+    """Nodal admittance matrices [..., f, n, n] of the OTA and its feedback.
+
+    The leading axes are those of the operating point's values, one design
+    each, and f those of omega.
+    """
     count = len(NODES)
     index = {name: number for number, name in enumerate(NODES)}
-    omega = np.asarray(omega, float)
-    y = np.zeros((omega.size, count, count), complex)
+    jw = 1j * np.asarray(omega, float)
+
+    def each(value):
+        return np.asarray(value, float)[..., None]
+
+    values = [each(getattr(point.devices[name], key)) for name in TERMINALS
+              for key in ("gm_s", "cdb_f")] + [each(point.r_f_ohm), each(point.c_f_f)]
+    batch = np.broadcast_shapes(jw.shape, *(value.shape for value in values))
+    y = np.zeros(batch + (count, count), complex)
 
     def branch(first, second, value):
-        for node, sign in ((first, 1), (second, -1)):
+        for node, other in ((first, second), (second, first)):
             if node is None:
                 continue
-            y[:, index[node], index[node]] += value
-            other = second if sign > 0 else first
+            y[..., index[node], index[node]] += value
             if other is not None:
-                y[:, index[node], index[other]] -= value
+                y[..., index[node], index[other]] -= value
 
     def source(drain, control_plus, control_minus, value):
         """Current value x (v+ - v-) from drain to the device's source node."""
@@ -850,74 +915,72 @@ def admittance(point, omega, c_dut_f, r_dut_ohm):
             if node is None:
                 continue
             if control_plus is not None:
-                y[:, index[node], index[control_plus]] += sign * value
+                y[..., index[node], index[control_plus]] += sign * value
             if control_minus is not None:
-                y[:, index[node], index[control_minus]] -= sign * value
+                y[..., index[node], index[control_minus]] -= sign * value
 
-    jw = 1j * omega
     for name, (drain, gate, source_node) in TERMINALS.items():
         device = point.devices[name]
-        source((drain, source_node), gate, source_node, device.gm_s)
-        source((drain, source_node), GROUND, source_node, device.gmb_s)
-        branch(drain, source_node, device.gds_s)
-        branch(gate, source_node, jw * device.cgs_f)
-        branch(gate, drain, jw * device.cgd_f)
-        branch(gate, GROUND, jw * device.cgb_f)
-        branch(drain, GROUND, jw * device.cdb_f)
-        branch(source_node, GROUND, jw * device.csb_f)
+        source((drain, source_node), gate, source_node, each(device.gm_s))
+        source((drain, source_node), GROUND, source_node, each(device.gmb_s))
+        branch(drain, source_node, each(device.gds_s))
+        branch(gate, source_node, jw * each(device.cgs_f))
+        branch(gate, drain, jw * each(device.cgd_f))
+        branch(gate, GROUND, jw * each(device.cgb_f))
+        branch(drain, GROUND, jw * each(device.cdb_f))
+        branch(source_node, GROUND, jw * each(device.csb_f))
 
     # Feedback network and sensor
-    branch("b", "in", 1 / point.r_f_ohm + jw * point.c_f_f)
-    branch("in", GROUND, jw * c_dut_f + (0.0 if math.isinf(r_dut_ohm) else 1 / r_dut_ohm))
+    branch("b", "in", 1 / each(point.r_f_ohm) + jw * each(point.c_f_f))
+    branch("in", GROUND, jw * each(c_dut_f) + 1 / each(r_dut_ohm))
     return y
 
 
 def _with_probe(y):
     """The matrices with the probe's source from b to a and its current."""
-    count = y.shape[1]
+    count = y.shape[-1]
     a, b = NODES.index("a"), NODES.index("b")
-    full = np.zeros((y.shape[0], count + 1, count + 1), complex)
-    full[:, :count, :count] = y
-    full[:, b, count] += 1
-    full[:, a, count] -= 1
-    full[:, count, b] += 1
-    full[:, count, a] -= 1
+    full = np.zeros(y.shape[:-2] + (count + 1, count + 1), complex)
+    full[..., :count, :count] = y
+    full[..., b, count] += 1
+    full[..., a, count] -= 1
+    full[..., count, b] += 1
+    full[..., count, a] -= 1
     return full
 
 
+def _drive(full, node):
+    drive = np.zeros(full.shape[:-1], complex)
+    drive[..., node] = 1
+    return drive
+
+
 def loop_gain(point, freq_hz, c_dut_f, r_dut_ohm=math.inf):
-    """Loop gain T(f) by the loop bench's Tian probe between a and b."""
+    """Loop gain T [..., f] by the loop bench's Tian probe between a and b."""
     freq_hz = np.atleast_1d(np.asarray(freq_hz, float))
     full = _with_probe(admittance(point, 2 * np.pi * freq_hz, c_dut_f, r_dut_ohm))
-    count = full.shape[1]
     b = NODES.index("b")
 
     # Voltage injection, then current injection into b
-    drive = np.zeros((freq_hz.size, count), complex)
-    drive[:, -1] = 1
-    vb1 = _solved(full, drive)[:, b]
-    drive = np.zeros((freq_hz.size, count), complex)
-    drive[:, b] = 1
-    i2 = -_solved(full, drive)[:, -1]
+    vb1 = _solved(full, _drive(full, -1))[..., b]
+    i2 = -_solved(full, _drive(full, b))[..., -1]
     total = i2 + vb1
     return -total / (1 + total)
 
 
 def _solved(matrices, drive):
     """Node voltages of each circuit; NaN for one whose values are not finite."""
-    finite = np.isfinite(matrices).all(axis=(1, 2))
-    safe = np.where(finite[:, None, None], matrices, np.eye(matrices.shape[1]))
+    finite = np.isfinite(matrices).all(axis=(-2, -1))
+    safe = np.where(finite[..., None, None], matrices, np.eye(matrices.shape[-1]))
     result = np.linalg.solve(safe, drive[..., None])[..., 0]
-    return np.where(finite[:, None], result, np.nan)
+    return np.where(finite[..., None], result, np.nan)
 
 
 def transimpedance(point, freq_hz, c_dut_f, r_dut_ohm=math.inf):
-    """v(out) per ampere into `in`, with the probe shorted."""
+    """v(out) [..., f] per ampere into `in`, with the probe shorted."""
     freq_hz = np.atleast_1d(np.asarray(freq_hz, float))
     full = _with_probe(admittance(point, 2 * np.pi * freq_hz, c_dut_f, r_dut_ohm))
-    drive = np.zeros((freq_hz.size, full.shape[1]), complex)
-    drive[:, NODES.index("in")] = 1
-    return _solved(full, drive)[:, NODES.index("a")]
+    return _solved(full, _drive(full, NODES.index("in")))[..., NODES.index("a")]
 
 
 # ----------------------------------------------------------------------------
@@ -988,8 +1051,7 @@ def swing(base, data, surfaces, c_dut_f, r_dut_ohm=math.inf, vdd=VDD_V, vref=VRE
         levels = vref + np.sign(end - vref) * SWING_STEP_V * np.arange(count + 1)
         point = _level_point(base, data, surfaces, levels, vdd, vref)
         with np.errstate(invalid="ignore"):
-            gain = np.real(loop_gain(point, np.full(levels.shape, TEST_HZ), c_dut_f,
-                                     r_dut_ohm))
+            gain = np.real(loop_gain(point, TEST_HZ, c_dut_f, r_dut_ohm))[..., 0]
         gain = np.where(np.isfinite(gain), gain, -np.inf)
         below = np.flatnonzero(gain < rest / 2)
         if below.size == 0 or below[0] == 0:
