@@ -179,6 +179,51 @@ first-cut-figures: | $(VENV)/.installed
 	    --swing-logs $(BUILD)/swing --measured tests/fixtures/first_cut_signoff.csv
 
 # ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+.PHONY: size-cases check-optimizer bench-size pareto
+
+SIZE         := $(BUILD)/size
+SIZE_SOURCES := pownoise/optimize.py pownoise/design.py pownoise/model.py
+BLOCK_CASE   := --cdut 10p --cfb 1.5p --rf 100k --freq 50k --idd 0.3m
+AMP_CASE     := --cdut 10p --cfb 0.5p --rf 10M --freq 50k --idd 0.3m --min-bw 10k
+
+# The block's case and the one where the amplifier dominates
+$(SIZE)/tia.json: $(TABLES)/flicker_fit.json $(SIZE_SOURCES)
+	$(PYTHON) -m pownoise size $(BLOCK_CASE) --tables $(TABLES) --fit $< --out $@
+
+$(SIZE)/tia_10meg.json: $(TABLES)/flicker_fit.json $(SIZE_SOURCES)
+	$(PYTHON) -m pownoise size $(AMP_CASE) --tables $(TABLES) --fit $< --out $@
+
+size-cases: $(SIZE)/tia.json $(SIZE)/tia_10meg.json
+
+# Both optima against a dense grid of the model
+check-optimizer: size-cases
+	for design in $(SIZE)/tia.json $(SIZE)/tia_10meg.json; do \
+	    $(PYTHON) -m pownoise check-optimizer --design $$design --tables $(TABLES) \
+	        --fit $(TABLES)/flicker_fit.json || exit 1; \
+	done
+
+# Wall time and evaluations of one size call; not a timed test
+bench-size: $(TABLES)/flicker_fit.json
+	@mkdir -p $(SIZE)
+	@echo "bench-size: load average before $$(cut -d' ' -f1-3 /proc/loadavg)"
+	@start=$$(date +%s.%N); \
+	$(PYTHON) -m pownoise size $(BLOCK_CASE) --tables $(TABLES) --fit $< \
+	    --out $(SIZE)/bench.json > $(SIZE)/bench.log || { cat $(SIZE)/bench.log; exit 1; }; \
+	end=$$(date +%s.%N); \
+	grep "design-corners evaluated" $(SIZE)/bench.log; \
+	awk -v start="$$start" -v end="$$end" 'BEGIN { \
+	    printf "bench-size: one size call %.1f s wall\n", end - start }'
+	@echo "bench-size: load average after $$(cut -d' ' -f1-3 /proc/loadavg)"
+
+# Committed view of the optimum against the supply budget
+pareto: $(TABLES)/flicker_fit.json
+	$(PYTHON) -m pownoise size $(BLOCK_CASE) --pareto --tables $(TABLES) --fit $< \
+	    --figure doc/figures/size_pareto.png
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 

@@ -124,7 +124,7 @@ The following table gives how each figure is found.
      - How
    * - supply current
      - reference, bias and tail currents of section 4
-   * - loop gain at 10 Hz
+   * - loop gain at 10 Hz and at DC
      - the small-signal circuit of every transistor of the OTA (g_m, g_mb, g_ds, C_GS, C_GD, C_GB and the drain and source junctions of pownoise/junctions.py), R_F and C_F at the corner, C_DUT and R_DUT, broken between the OTA's output and the feedback network by the loop bench's Tian probe and solved by nodal analysis
    * - crossover and phase margin
      - the same loop gain from 1 Hz to 10 GHz, 100 points a decade, at its first fall through 1
@@ -134,12 +134,14 @@ The following table gives how each figure is found.
      - the output levels above and below ``vref`` where the loop gain at 10 Hz has fallen to half its value at ``vref``, as the swing bench finds them, with the operating point solved again at each level on a grid of 5 mV and the input current (level - vref) / R_F shared by the pair
    * - tail headroom
      - the tail's V_SD, the pair's V_SB, less its vdss
-   * - cascode room
-     - the lesser of MC1's and MC2's V_DS less their vdss, at the balance point
+   * - cascode and mirror room
+     - the lesser of MC1's and MC2's V_DS less their vdss, and of ML1's and ML2's, at the balance point
    * - systematic offset
-     - v(out) - ``vref``: v(in) - ``vref`` at the balance point of section 4, from the different V_SD of M1 and M2, times (1 + R_F/R_DUT) T/(1 + T) where a sensor resistance is given
+     - v(out) - ``vref``: v(in) - ``vref`` at the balance point of section 4, from the different V_SD of M1 and M2, times (1 + R_F/R_DUT) T/(1 + T) with T at DC where a sensor resistance is given
    * - 3 sigma mismatch offset
      - from the kit's area-scaled mismatch of delvto and factuo of the pair and the mirror (pownoise/mismatch.py), with the mirror's shifts weighted by g_m,ML / g_m1, and the kit's fixed draws of each finger's length and width, which average over the fingers since the extracted block holds every finger as a device
+
+The loop bench reads its gain at 10 Hz, which check-design compares. The DC loop gain is read at 1 mHz, below the pole that M1's C_GD gives the loop at an R_F of many MOhm, and the offset and the optimiser's loop-gain bound take it.
 
 The ceiling (the common source less M1's vdss) and the floor (``x1`` plus MC1's vdss) are given too. The swing levels lie inside them, since the loop gain halves before a device leaves saturation. A loop gain that never reaches 1, as with R_DUT = 1 kOhm, gives no crossover and no phase margin, and both print as none.
 
@@ -153,8 +155,8 @@ Each prediction names the rules of the design that its corner breaks. The follow
      - Broken where
    * - tail headroom
      - the tail's V_SD is less than 0.1 V above its vdss
-   * - cascode in triode
-     - MC1 or MC2 sits below its vdss
+   * - cascode in triode, mirror in triode
+     - MC1 or MC2, or ML1 or ML2, sits below its vdss
    * - swing above vref, swing below vref
      - a swing level lies inside 1 Vpp about ``vref``
    * - no crossover

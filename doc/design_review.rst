@@ -8,6 +8,8 @@ Rows 27 to 31 come from the review of the tables over V_SB, the flicker fit over
 
 Rows 32 to 46 come from the review of design.py, the whole OTA from a design point, and of check-design, which holds its predictions against the first cut's sign-off. Its changes against "pownoise architecture", section 3.3.2, are a V_SB axis in the sg13_hv_nmos tables as well, for the cascodes, and rules for the bias branches, R_B and R_F that the plan leaves open. That review read the plan, design.py and check-design in full and ran the project's benches in ngspice on netlists written from design files at points the first cut does not cover. Its figures are marked "review run". The figures after each fix come from ``make check-design`` and tests/test_design.py on the sources of that change.
 
+Rows 47 to 60 come from the review of ``pownoise size`` and check-optimizer, whose changes against "pownoise architecture", section 3.3.3, are constraints on the cascodes and the mirror staying in saturation, margins on every constraint for the rounding of the written design, and a dense model grid as the second calculation of the optimiser's point. That review read optimize.py and the parts of design.py it calls in full, ran size on the two cases and on requests beyond them, and ran check-optimizer on designs it changed. Its figures are marked "review run", and the figures after each fix come from ``make check-optimizer`` and tests/test_optimize.py on the sources of that change.
+
 Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/run on a clean clone, and figures marked "signoff sim" from ``signoff sim signoff/tia.toml BENCH --corner C`` on the extracted cells of the same build.
 
 .. list-table::
@@ -43,7 +45,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - major
      - The reference uses rppd (10% over the corners, +170 ppm/K). The optimiser holds the supply current at the worst locked corner within a budget given on the command line, and the block is sized with 0.3 mA (pownoise architecture, sections 2.1 and 3.3).
      - supply bench at ss_low_hot with ``signoff sim``. optimize.py unit tests with a case just past the budget.
-     - partly run: supply bench 0.142 mA at ss_low_hot and 0.163 mA at its worst corner, ff_low_cold (signoff run). design.py predicts 0.1436 and 0.1644 mA there, within 1.3% at every corner (make check-design). The optimiser tests wait for optimize.py
+     - covered: supply bench 0.142 mA at ss_low_hot and 0.163 mA at its worst corner, ff_low_cold (signoff run). design.py predicts 0.1436 and 0.1644 mA there, within 1.3% at every corner (make check-design). pownoise size holds the supply at every corner within the budget less 5%, and its tests put a margin just past the budget and a pair current past it on the wrong side (tests/test_optimize.py)
    * - 5
      - With the pair's well tied to its source, the output ceiling is 2.18 V at tt and 2.13 V at ss_low_hot. The positive peak of 1 Vpp about 1.65 V is 2.15 V and drives M1 into triode.
      - minor
@@ -85,7 +87,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - major
      - Rule for when it is built. The optimiser's loop model includes R_DUT and the loading by R_F and constrains the minimum DC loop gain, and ``pownoise size`` reports no solution when this topology can't reach it. The rule stands on the pending list with the optimiser's row.
      - ``pownoise size --rdut 1k`` must report no solution. optimize.py unit tests with a case just past the minimum loop gain.
-     - not yet run: needs the optimiser
+     - covered: ``pownoise size --rdut 1k`` finds no design and names the minimum loop gain of 40 dB, the highest found being 13.8 dB, and writes nothing. The margin of the loop gain is tested just past 40 dB on either side (tests/test_optimize.py)
    * - 12
      - The fault cf_removed was to fail spec:phase_margin, and the plan puts the phase margin without C_F near 14 degrees. Above the feedback pole R_F loads the OTA output, so the second pole lies near the output's own small capacitance and the loop keeps its margin. With C_F removed from layout and schematic alike, the extracted loop reads 49.9 to 53.5 degrees at 10 pF over the seven corners and 33.5 to 38.4 degrees at 1 pF. The row would catch the fault at ff_high_cold alone, by 0.06 degrees.
      - major
@@ -97,7 +99,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - minor
      - None for the row, whose limits are 75 to 125 kOhm. design.py is to constrain gm R_F (at least 100 for 1%) beside the loop gain.
      - ac bench zt against R_F of the extracted tia_feedback; a unit test of the design.py rule just past gm R_F = 100
-     - partly run: zt 100.02 kOhm at tt (signoff sim ac) against 101.444 kOhm from an .op of the extracted tia_feedback. design.py predicts the transimpedance within 0.01% at every corner (make check-design), and tests/test_design.py holds it to R_F - 1/g_m1 within 0.2%. The rule on g_m R_F belongs to the optimiser, which is not yet built
+     - covered for the row: zt 100.02 kOhm at tt (signoff sim ac) against 101.444 kOhm from an .op of the extracted tia_feedback. design.py predicts the transimpedance within 0.01% at every corner (make check-design), and tests/test_design.py holds it to R_F - 1/g_m1 within 0.2%. pownoise size holds the transimpedance within 25% of R_F at every corner, as "pownoise architecture", section 3.3.3, asks, and no rule on g_m R_F was added, since the predicted transimpedance already holds it
    * - 14
      - The supply current is highest at ff_low_cold (0.163 mA), not at ss_low_hot (0.142 mA), since rppd is lowest and the threshold voltages smallest there. Finding 4 checks ss_low_hot alone.
      - minor
@@ -295,4 +297,88 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - none
      - None for design.py, whose R_F of 101.44 kOhm and C_F of 1.5029 pF give a pole of 998.9 kHz at tt. The ac bench on the schematics reads 991.8 kHz (review run), so the rest is the layout.
      - make check-design, bandwidth shown without a limit
+     - closed
+   * - 47
+     - The step of the forward differences was clipped to the box's upper edge and still divided by the whole step, so at the edge every slope read zero. In the block case two of three searches ended at W = 20,000 um, 1.48 dB above the third, and SLSQP reported success (review run).
+     - major
+     - The step turns inward at the upper edge and is divided by its signed length.
+     - tests/test_optimize.py, the steps at the edge
+     - covered: the three searches of the block case end within 0.01 dB of each other (make check-optimizer)
+   * - 48
+     - A search end that missed a tightened bound by 0.79 uV was dropped, and with ``--rdut 1M`` the design written was another start's edge point, 0.83 dB above feasible grid points (review run).
+     - major
+     - The kept point is the quietest point that any search read and that meets every constraint, whatever end each search reached.
+     - make check-optimizer
+     - covered for the two cases; the ``--rdut 1M`` request is not run in CI
+   * - 49
+     - The search read the DC loop gain at 100 Hz and the transimpedance at 116 Hz, where design.py reads 10 Hz and 1 kHz. At R_F = 100 MOhm M1's C_GD puts a pole near 70 Hz into the loop, so the loop gain bound bound falsely and the optimum was 3.6 dB too noisy (review run).
+     - major
+     - The loop gain is read at 1 mHz, below that pole, in design.py and the search alike, the swing's loop gains at 10 Hz on both sides of the ratio, and the transimpedance at 1 kHz as the ac bench reads it.
+     - tests/test_optimize.py; make check-optimizer
+     - covered for the two cases; R_F = 100 MOhm is not run in CI
+   * - 50
+     - check-optimizer never judged the optimiser's own point, so a design whose point was moved past the supply budget passed (review run).
+     - major
+     - check-optimizer first holds the design file's point to the command's own bounds at the corners it was sized at, which the file records, and fails where it breaks one.
+     - tests/test_optimize.py, a point at 120 uA a side against 0.3 mA
+     - covered
+   * - 51
+     - The search reached sizes that design.py refuses: MREF and MBN need more than one finger of 10 um above 250 uA a side, so ``--idd 2m`` searched for minutes and then failed, and pareto plotted optima that cannot be built (review run).
+     - major
+     - A point whose sizes break a rule reads as outside the tables and is infeasible, and every pareto point is derived before it is plotted.
+     - tests/test_optimize.py; make pareto
+     - covered for the rule; ``--idd 2m`` now ends near 250 uA a side
+   * - 52
+     - The grid's currents were 26% apart, so the nearest feasible grid current lay 9% below the optimiser's and a result 0.4 dB off the optimum would pass (review run).
+     - minor
+     - The grid gains the current at which the optimum's other variables use up the supply budget.
+     - tests/test_optimize.py, a poor point beaten by the grid
+     - covered
+   * - 53
+     - The grid's pruning by current dropped every current whose probe left the tables, whatever its supply (review run).
+     - minor
+     - A current whose probe could not be read is kept.
+     - make check-optimizer
+     - covered
+   * - 54
+     - Nothing kept the mirror in saturation. The optimum lay at the box's corner, the mirror at L = 8 um and gm/ID 3 1/V, with ML1 and ML2 0.003 to 0.027 V below vdss at every corner. The noise there meets a single-device .noise run within 0.25 dB (review run).
+     - minor
+     - ML1 and ML2 must stay at or above their vdss, as the cascodes must, and design.py names a mirror in triode as a broken rule.
+     - tests/test_optimize.py, the mirror margin just past zero
+     - covered: the optimum moves to gm/ID 3.29 1/V with the mirror 10 mV above vdss at its worst corner
+   * - 55
+     - The least-current figures differed in the tenth digit between one and two BLAS threads (review run).
+     - minor
+     - They are rounded as the point is.
+     - none
+     - covered by reading
+   * - 56
+     - A request beyond the two cases ran for minutes: 538 s at R_F = 100 MOhm (review run).
+     - minor
+     - The search reads at most 20,000 design-corners and says where it stops.
+     - make bench-size
+     - open: one size call of the block's case takes 102.4 s against the goal of 10 s (make bench-size), as "Sizing the amplifier for the least noise", section 8, gives
+   * - 57
+     - A folder as ``--out`` gave a traceback after the whole search, huge values printed numpy warnings before the one-line error, the loop gain's message could read a placeholder, and ``--cfb 1f`` was drawn as 1.66 fF without a word (review run).
+     - minor
+     - ``--out`` is checked before the search and an unwritable one fails in one line, the warnings are silenced, the placeholder is never printed, and a C_F that needs a cap_cmim side outside 1 to 1000 um is refused.
+     - tests/test_optimize.py
+     - covered
+   * - 58
+     - Below about 7 uA a side every design leaves the tables, as the 2 um MREF puts ``x2`` below them, and size then blames the supply budget.
+     - minor
+     - None in the rules, which keep the first cut's MREF. "Sizing the amplifier for the least noise", section 3, says where the range ends.
+     - none
+     - closed by the documentation
+   * - 59
+     - The pair's gm/ID at the optimum, 25.9 1/V at tt, lies beyond the tables' noise points, so gamma is held at the last one, and nothing said so.
+     - minor
+     - size prints which devices have gamma held.
+     - the size report
+     - covered
+   * - 60
+     - "pownoise architecture", section 3.3.3, says that within 0.5 dB the current spans four to nine times. With the amplifier's own noise as the objective the block case's least current within 0.5 dB is 0.85 of the optimum's (review run).
+     - minor
+     - None in the tool. The plan's figure holds for the total noise with R_F, and "Sizing the amplifier for the least noise", section 7, gives the figure for the amplifier's own noise.
+     - the size report
      - closed

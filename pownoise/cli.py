@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import (characterize, check_design, check_model, design, flicker, kit, model,
-               pair_bench, passives, plots, spice, tables)
+               optimize, pair_bench, passives, plots, spice, tables)
 
 
 # ----------------------------------------------------------------------------
@@ -190,6 +190,30 @@ def parser():
             f"{check_design.PENDING_KEY} of the pending list names it."))
     check_design.add_arguments(held)
     held.set_defaults(run=check_design.run)
+
+    sizing = commands.add_parser(
+        "size", help="size the amplifier for the least noise at a frequency",
+        description=(
+            "Minimise the noise model's amplifier noise at --freq over the pair's W, L and "
+            "current and the mirror's L and gm/ID, from quasi-random samples of the box "
+            "and SLSQP from the quietest few, under design.py's figures at every locked "
+            "corner: the supply current within --idd, the transimpedance within 25%% of "
+            "--rf, the bandwidth, phase margin and DC loop gain at their least, a "
+            "systematic offset of 2 mV or less, the tail headroom, the cascodes in "
+            "saturation and 1 Vpp of swing about vref. Write the design point, its sizes, "
+            "its predicted figures and each constraint's margin to --out."))
+    optimize.add_arguments(sizing)
+    sizing.set_defaults(run=optimize.run)
+
+    grid = commands.add_parser(
+        "check-optimizer", help="hold the optimiser's point against a dense model grid",
+        description=(
+            "Read the noise model at every point of a regular grid of the optimiser's five "
+            "variables over its whole box, and judge every grid point quieter than the "
+            "optimiser's point of a design file by more than 0.1 dB against the same "
+            "constraints at every corner. Fail when one of them meets them all."))
+    optimize.add_check_arguments(grid)
+    grid.set_defaults(run=optimize.check)
     return top
 
 
@@ -202,7 +226,7 @@ def main(argv=None):
     except (characterize.CharacterizeError, tables.TableError, spice.SpiceError,
             kit.KitError, flicker.FlickerError, model.ModelError,
             check_model.CheckError, pair_bench.BenchError, design.DesignError,
-            check_design.CheckError, passives.PassiveError) as error:
+            check_design.CheckError, passives.PassiveError, optimize.SizeError) as error:
         print(f"pownoise {args.command}: {error}", file=sys.stderr)
         return 1
 

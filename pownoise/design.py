@@ -17,19 +17,21 @@ VREF_V         = 1.65
 SWING_VPP      = 1.0      # about vref, for the swing margins
 HEADROOM_V     = 0.1      # tail V_SD above its saturation voltage
 TEST_HZ        = 10.0     # the loop bench reads its DC gain here
+DC_HZ          = 1e-3     # the loop gain at DC, below every pole of the loop
 ZT_HZ          = 1e3      # and the ac bench its transimpedance here
 FREQ_START_HZ  = 1.0
 FREQ_STOP_HZ   = 10e9
 POINTS_PER_DEC = 100
 BISECTIONS     = 36
-REFINEMENTS    = 10
+REFINEMENTS    = 7
 ROOT_NODES     = 33       # of the bias branches' scans, across the supply
 SCAN_STEP      = 10       # V_GS nodes between the points of a root's scan
 SWING_STEP_V   = 0.005
 FIXED_POINT    = 12       # most passes of the node solves that feed each other
-SETTLED_V      = 1e-5     # last pass's move of the common source
+SETTLED_V      = 1e-4     # last pass's move of the common source
 DENSITY_FLOOR  = 1e-18    # A/um, below which a current counts as none
 LENGTH_STEP    = 0.02     # relative, for V_GS against L
+CAPACITOR_SIDE_UM = (1.0, 1000.0)
 
 ROLES = ("pair", "mirror", "cascode", "tail", "bias_p", "bias_n")
 DEVICE_OF = {"pair": "sg13_hv_pmos", "mirror": "sg13_hv_nmos", "cascode": "sg13_hv_nmos",
@@ -206,6 +208,8 @@ class Surface:
             stack.append(values)
         values = np.stack(stack, axis=-1)
         self.data = values
+        self.flat = values.reshape(-1, values.shape[-1])
+        self.flat_first = np.ascontiguousarray(values[..., 0]).ravel()
         self.log_lengths = np.log(self.lengths)
 
         # Shift of V_GS of each swept V_SB against V_SB = 0
@@ -225,13 +229,13 @@ class Surface:
     def load(cls, device, mos_corner, folder=tables.TABLES):
         return cls(tables.read(device, mos_corner, folder))
 
-    def _raw(self, vgs, vds, vsb, l_um):
-        """Interpolated columns [..., column] at the terminal voltages; NaN
-        outside the table."""
-        vgs, vds, vsb, l_um = np.broadcast_arrays(*(np.asarray(value, float)
-                                                    for value in (vgs, vds, vsb, l_um)))
-        shape = vgs.shape
-        vgs, vds, vsb, l_um = (value.ravel() for value in (vgs, vds, vsb, l_um))
+    def _raw(self, vgs, vds, vsb, l_um, first_only=False):
+        """Interpolated columns [..., column] at the terminal voltages, or the
+        log of the current alone; NaN outside the table."""
+        vgs, vds, vsb, l_um = (np.asarray(value, float) for value in (vgs, vds, vsb, l_um))
+        shape = np.broadcast_shapes(vgs.shape, vds.shape, vsb.shape, l_um.shape)
+        vgs, vds, vsb, l_um = (np.broadcast_to(value, shape).ravel()
+                               for value in (vgs, vds, vsb, l_um))
         if len(self.vsb) == 1 and np.any(vsb != 0):
             raise DesignError(f"{self.device} {self.corner}: the table holds V_SB = 0 "
                               f"only, and a device sits at V_SB = {float(np.max(vsb)):.3f} V")
@@ -242,8 +246,7 @@ class Surface:
         # its source reads the V_SB = 0 sweep alone
         gate_in = (vgs >= self.vgs[0] - 1e-12) & (vgs <= self.vgs[-1] + 1e-12)
         if len(self.vsb) == 1 or not np.any(vsb):
-            lower = np.zeros(vgs.size, int)
-            parts = ((lower, np.ones(vgs.size), vgs),)
+            parts = ((0, None, vgs),)
             body_in, here = vsb == 0, 0.0
         else:
             lower, weight, body_in = _locate(self.vsb, vsb)
@@ -254,21 +257,39 @@ class Surface:
             parts = ((lower, 1.0 - weight, vgs - here + low_shift),
                      (upper, weight, vgs - here + high_shift))
 
+        # Trilinear in log L, V_DS and V_GS on the flattened table
+        table = self.flat_first if first_only else self.flat
+        count, depth = len(self.vds), len(self.vgs)
         step = self.vgs[1] - self.vgs[0]
-        result = np.zeros((vgs.size, self.data.shape[-1]))
+        corners = [(row * count + column, (1 - row_share) * (1 - column_share)),
+                   (row * count + column + 1, (1 - row_share) * column_share),
+                   ((row + 1) * count + column, row_share * (1 - column_share)),
+                   ((row + 1) * count + column + 1, row_share * column_share)]
+        result = 0.0
         for slab, share, moved in parts:
-            moved = np.clip(np.nan_to_num(moved, nan=self.vgs[0]), self.vgs[0], self.vgs[-1])
-            node = np.clip(((moved - self.vgs[0]) / step).astype(int), 0, len(self.vgs) - 2)
+            moved = np.minimum(np.maximum(moved, self.vgs[0]), self.vgs[-1])
+            moved[np.isnan(moved)] = self.vgs[0]
+            node = np.minimum(((moved - self.vgs[0]) / step).astype(int), depth - 2)
             node_share = (moved - self.vgs[node]) / step
+            offset = slab * (len(self.lengths) * count) if np.ndim(slab) else 0
             part = 0.0
-            for i, wi in ((row, 1 - row_share), (row + 1, row_share)):
-                for j, wj in ((column, 1 - column_share), (column + 1, column_share)):
-                    part = part + (wi * wj)[:, None] * (
-                        (1 - node_share)[:, None] * self.data[slab, i, j, node]
-                        + node_share[:, None] * self.data[slab, i, j, node + 1])
-            result += np.where(share[:, None] > 0, share[:, None] * part, 0.0)
+            for cell, weight in corners:
+                index = (offset + cell) * depth + node
+                low, high = table[index], table[index + 1]
+                if first_only:
+                    part = part + weight * (low + node_share * (high - low))
+                else:
+                    part = part + weight[:, None] * (low + node_share[:, None] * (high - low))
+            if share is None:
+                result = part
+            else:
+                factor = share if first_only else share[:, None]
+                result = result + np.where(factor > 0, factor * part, 0.0)
         inside = row_in & column_in & body_in & gate_in & np.isfinite(here)
-        result[~inside] = np.nan
+        if first_only:
+            result = np.where(inside, result, np.nan)
+            return result.reshape(shape)
+        result = np.where(inside[:, None], result, np.nan)
         return result.reshape(*shape, -1)
 
     def values(self, vgs, vds, vsb, l_um):
@@ -282,7 +303,7 @@ class Surface:
         return result
 
     def log_density(self, vgs, vds, vsb, l_um):
-        return self._raw(vgs, vds, vsb, l_um)[..., 0]
+        return self._raw(vgs, vds, vsb, l_um, first_only=True)
 
     def span(self, what, value):
         """Refuse a V_DS, V_SB or L outside the table."""
@@ -368,8 +389,10 @@ def rising_root(excess, nodes, shape):
 def _locate(axis, value):
     """Index of the step of a rising axis that holds each value, the share
     along it, and whether the value lies on the axis at all."""
-    index = np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2)
-    share = np.clip((value - axis[index]) / (axis[index + 1] - axis[index]), 0.0, 1.0)
+    index = np.minimum(np.maximum(np.searchsorted(axis, value, side="right") - 1, 0),
+                       len(axis) - 2)
+    share = np.minimum(np.maximum((value - axis[index]) / (axis[index + 1] - axis[index]),
+                                  0.0), 1.0)
     inside = (value >= axis[0] - 1e-12) & (value <= axis[-1] + 1e-12)
     return index, share, inside
 
@@ -556,7 +579,12 @@ def _resistor(rules, ohm, segment, sizing):
 
 def _capacitor_side(c_f_f, sizing, rules):
     step = rules["capacitor_step_um"]
-    low, high = 1.0, 1000.0
+    low, high = CAPACITOR_SIDE_UM
+    smallest = passives.cmim_farad(low, low, sizing.cap, sizing.temp_c)
+    largest = passives.cmim_farad(high, high, sizing.cap, sizing.temp_c)
+    if not smallest <= c_f_f <= largest:
+        raise DesignError(f"C_F of {c_f_f:g} F needs a cap_cmim side outside {low:g} "
+                          f"to {high:g} um")
     for _ in range(BISECTIONS):
         middle = 0.5 * (low + high)
         if passives.cmim_farad(middle, middle, sizing.cap, sizing.temp_c) < c_f_f:
@@ -833,12 +861,14 @@ def _junctions(point, data, vdd, vref):
     mos = point.corner.mos
     devices = point.devices
 
-    # A node that left the tables is NaN, and its junction is read at 0 V
+    # A node that left the tables, or a width that a rule refused, is NaN,
+    # and its junction is read at 0 V and 1 um
     def junction(function, role, reverse):
         part = data[role]
+        width = np.asarray(part["w_um"], float)
         reverse = np.asarray(reverse, float)
-        known = np.isfinite(reverse)
-        value = function(part["device"], _number(part, "w_um"),
+        known = np.isfinite(reverse) & np.isfinite(width)
+        value = function(part["device"], np.where(np.isfinite(width), width, 1.0),
                          np.asarray(part["fingers"]).astype(int),
                          np.where(known, np.maximum(reverse, 0.0), 0.0), mos)
         value = np.where(known, value, np.nan)
@@ -1004,10 +1034,13 @@ def _level_point(base, data, surfaces, levels, vdd, vref):
     dm = np.full(levels.shape, base.dm_v)
     x2 = np.full(levels.shape, base.x2_v)
     for _ in range(FIXED_POINT):
+        before = x2
         dm = _solve(nmos, mirror, second, vds=x2)
         vgs_mc2 = _solve(nmos, cascode, second, vds_of=lambda v: dm - (vcas - v),
                          vsb_of=lambda v: vcas - v)
         x2 = vcas - vgs_mc2
+        if np.all(~(np.abs(x2 - before) > SETTLED_V)):
+            break
     vsg2 = _solve(pmos, pair, second, vds_of=lambda v: vref + v - dm,
                   vsb_of=lambda v: vdd - vref - v)
     source = vref + vsg2
@@ -1083,7 +1116,9 @@ class Prediction:
     floor_v:          float   # x1 plus MC1's vdss
     headroom_v:       float   # tail V_SD less its vdss
     cascode_room_v:   float   # least V_DS less vdss of MC1 and MC2
+    mirror_room_v:    float   # least V_DS less vdss of ML1 and ML2
     loop_gain_10hz:   float
+    loop_gain_dc:     float
     crossover_mhz:    float   # NaN where the loop gain never reaches 1
     phase_margin_deg: float
     zt_kohm:          float
@@ -1098,6 +1133,7 @@ class Prediction:
         """Rules of the design that this corner breaks, by name."""
         rules = (("tail headroom", self.headroom_v >= HEADROOM_V),
                  ("cascode in triode", self.cascode_room_v >= 0),
+                 ("mirror in triode", self.mirror_room_v >= 0),
                  ("swing above vref", self.swing_high_v >= VREF_V + SWING_VPP / 2),
                  ("swing below vref", self.swing_low_v <= VREF_V - SWING_VPP / 2),
                  ("no crossover", np.isfinite(self.crossover_mhz)))
@@ -1189,8 +1225,9 @@ def predict(data, corner_name, surfaces, c_dut_f=None, r_dut_ohm=None, vdd=VDD_V
 
     # The input's offset reaches the output through the sensor's divider
     rest = float(np.real(loop_gain(base, TEST_HZ, c_dut, r_dut)[0]))
+    dc = float(np.real(loop_gain(base, DC_HZ, c_dut, r_dut)[0]))
     divider = 1 + (0.0 if math.isinf(r_dut) else base.r_f_ohm / r_dut)
-    offset = base.offset_v * divider * rest / (1 + rest)
+    offset = base.offset_v * divider * dc / (1 + dc)
     return Prediction(
         corner=corner_name,
         supply_ma=base.supply_a * 1e3,
@@ -1203,7 +1240,9 @@ def predict(data, corner_name, surfaces, c_dut_f=None, r_dut_ohm=None, vdd=VDD_V
         floor_v=base.x1_v + mc1.vdss_v,
         headroom_v=tail.room_v,
         cascode_room_v=min(mc1.room_v, base.devices["MC2"].room_v),
+        mirror_room_v=min(base.devices["ML1"].room_v, base.devices["ML2"].room_v),
         loop_gain_10hz=rest,
+        loop_gain_dc=dc,
         crossover_mhz=crossover / 1e6,
         phase_margin_deg=margin,
         zt_kohm=zt / 1e3,
@@ -1230,6 +1269,7 @@ REPORT_COLUMNS = (
     ("swing_low_v",      "low V",        "{:.3f}"),
     ("headroom_v",       "tail room V",  "{:.3f}"),
     ("cascode_room_v",   "casc room V",  "{:.3f}"),
+    ("mirror_room_v",    "mirr room V",  "{:.3f}"),
     ("loop_gain_10hz",   "T(10 Hz)",     "{:.1f}"),
     ("crossover_mhz",    "f_c MHz",      "{:.3f}"),
     ("phase_margin_deg", "PM deg",       "{:.2f}"),

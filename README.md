@@ -105,6 +105,10 @@ The following table lists the Makefile targets that exist now.
 | `make first-cut` | writes design/first_cut.json with `pownoise design` from the first cut's design point |
 | `make check-design` | runs `pownoise check-design`, design.py's predictions for design/first_cut.json against its signed-off figures in tests/fixtures/first_cut_signoff.csv; fails when a figure misses its limit and is not listed in signoff/pending (section 8) |
 | `make first-cut-figures` | after a `signoff run`, runs the swing bench at every corner with `signoff sim` and writes tests/fixtures/first_cut_signoff.csv from the run's figures |
+| `make size-cases` | runs `pownoise size` for the block's case (R_F = 100 kOhm, C_F = 1.5 pF, C_DUT = 10 pF, 50 kHz, 0.3 mA) into build/size/tia.json and for a case where the amplifier dominates (R_F = 10 MOhm, C_F = 0.5 pF, --min-bw 10k) into build/size/tia_10meg.json |
+| `make check-optimizer` | holds the block case's optimum against a dense grid of the noise model under the same constraints (section 9) |
+| `make bench-size` | times one size call of the block's case and prints its wall time and evaluations; not a timed test |
+| `make pareto` | writes doc/figures/size_pareto.png, the optimum noise and its device parts against the supply budget from 0.05 to 1.5 mA |
 | `make test` | builds the tables and the flicker fit, which the cross-checks and the model's tests read, and runs pytest |
 | `make check-guard` | runs rules/guard_ring.py on the pair's layout, and fails with "guard ring missing" unless a closed n-tap ring in the NWell surrounds every PMOS gate, with Metal1 closing around the gates over it and a contact under that metal at least every 2 um |
 | `make check-geometry` | runs rules/pair_geometry.py on the pair's layout (M1 and M2 centroids within 1 nm, a dummy at the end of each row) |
@@ -134,7 +138,7 @@ The following table lists the modules of the package.
 
 | Module | Role |
 |---|---|
-| cli.py, `__main__.py` | command line `pownoise` with the subcommands characterize, plot, flicker, check-model, model-figure, design and check-design |
+| cli.py, `__main__.py` | command line `pownoise` with the subcommands characterize, plot, flicker, check-model, model-figure, design, check-design, size and check-optimizer |
 | kit.py | SG13G2 facts: model library sections, corner temperatures, device W and L ranges |
 | spice.py | ngspice runs, one folder each, with the kit's .spiceinit; printed figures and wrdata files |
 | characterize.py | DC and .noise sweeps of single devices |
@@ -149,6 +153,7 @@ The following table lists the modules of the package.
 | mismatch.py | one-sigma mismatch of the hv MOS devices, from the kit's mismatch library |
 | design.py | the whole OTA from a design point by fixed rules, and its predicted figures at every locked corner |
 | check_design.py | design.py's predictions against the first cut's signed-off figures |
+| optimize.py | `pownoise size`, the noise-optimal search under design.py's figures at every locked corner, and its dense-grid check |
 | layout/ | klayout.db primitives and the cell generators |
 
 ## 6 Flicker fit
@@ -169,11 +174,15 @@ pownoise/design.py derives the whole OTA from a design point, the pair's W, L an
 
 `make check-design` holds these predictions for design/first_cut.json against the first cut's signed-off figures in tests/fixtures/first_cut_signoff.csv, which `make first-cut-figures` collects from a sign-off run and the swing bench. It fails where the supply current or crossover misses by more than 10%, the phase margin by 5 degrees, the loop gain by 3 dB, a swing level by 0.1 V, the powerup error or the offset's mean by 0.5 mV, or the 3 sigma offset by 30%, unless the row pownoise:r2:design of signoff/pending lists it as `[miss crossover ff_low_cold +12.3%]`. On the sources of this commit every figure lies within its limit at every corner, the crossover 6 to 8% high for want of wiring capacitance. doc/design.rst gives the rules, the solve, each figure and the comparison.
 
-## 9 Open items
+## 9 Sizing
+
+pownoise/optimize.py holds `pownoise size`, which sizes the amplifier for the least input-referred current noise at a chosen frequency: `pownoise size --cdut 10p --cfb 1.5p --rf 100k --freq 50k --idd 0.3m`, with `--min-bw` (200 kHz), `--min-pm` (50 degrees), `--min-loop-gain` (40 dB), `--rdut` and `--out` (design/tia.json). It searches the pair's W, L and current and the mirror's L and gm/ID over a fixed box, from 256 Sobol samples and SLSQP from the three quietest feasible ones, for the least amplifier noise of the model at tt. Every constraint holds at all seven locked corners from design.py's figures: the supply current within `--idd`, the transimpedance within 25% of `--rf`, the bandwidth, phase margin and DC loop gain at their least, a systematic offset of 2 mV or less, the tail headroom, the cascodes and the mirror in saturation and 1 Vpp of swing about `vref`, each with a margin for the rounding of the written design. A point outside the tables is infeasible. The command prints the design, each device's part of the noise, each constraint's worst figure and margin, and the least supply current within 0.5 dB of the optimum, and writes the design file with its command line. With `--rdut 1k` no design reaches 40 dB of loop gain, and the command says so and writes nothing. `pownoise size --pareto` sizes the request at budgets from 0.05 to 1.5 mA and plots the optimum against the budget. `make check-optimizer` holds both cases' optima against a dense grid of the model, where no feasible grid point may beat the optimiser by more than 0.1 dB. doc/sizing.rst gives the constraints, the search, both cases and the checks.
+
+## 10 Open items
 
 signoff/pending lists every sign-off item not yet met and every part of the tool not yet built, one row each with its reason. Rows under `tia:` are the items of `signoff`, and rows under `pownoise:` are the parts of the tool and the hand-over views. `signoff run` ends in SIGNOFF OPEN while everything that fails is on that list. CI (.ci/run) prints the list at the end of each run.
 
-## 10 Repository
+## 11 Repository
 
 The following table gives the folders of the repository.
 
@@ -190,7 +199,7 @@ The following table gives the folders of the repository.
 | tests/cases/ | test inputs written here, including scripts that draw test GDS into pytest's tmp_path |
 | tests/fixtures/ | test inputs taken from elsewhere |
 | tests/faults/ | deliberate-bug patches that sign-off must catch |
-| doc/ | design review, tables.md on the device tables, flicker_fit.md, the report of `make flicker`, model.rst on the noise model, design.rst on the OTA from a design point, with their figures in doc/figures/, and tia_layout.png, the picture of the block that `make picture` writes |
-| .ci/run | CI script, which installs, builds from source, runs `make test`, `make check-model`, `make check-design`, the own layout checks and `signoff run`, and prints signoff/pending |
+| doc/ | design review, tables.md on the device tables, flicker_fit.md, the report of `make flicker`, model.rst on the noise model, design.rst on the OTA from a design point, sizing.rst on `pownoise size`, with their figures in doc/figures/, and tia_layout.png, the picture of the block that `make picture` writes |
+| .ci/run | CI script, which installs, builds from source, runs `make test`, `make check-model`, `make check-design`, `make size-cases`, `make check-optimizer`, the own layout checks and `signoff run`, and prints signoff/pending |
 
 GDS, extracted netlists, waveforms and logs are written under build/ and are never committed.
