@@ -78,7 +78,47 @@ The search reads at most 20,000 design-corners, a design at one corner being one
 4 Pareto
 --------
 
-``pownoise size --pareto`` sizes the request at supply budgets of 0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.5, 0.75, 1.0 and 1.5 mA and prints and plots the optimum amplifier noise and the part of each device against the budget. The figure below is made by ``make pareto`` for the block's case.
+``pownoise size --pareto`` sizes the request at supply budgets of 0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.5, 0.75, 1.0 and 1.5 mA and prints and plots the optimum amplifier noise and the part of each device against the budget. Every point is derived by design.py before it is kept. The following table gives the optima of the block's case that ``make pareto`` printed on the sources of this document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 40
+
+   * - Budget (mA)
+     - Amplifier (pA/rtHz)
+     - Point
+   * - 0.05
+     - 0.10773
+     - W = 2507 um, L = 0.9 um, 14.82 uA, mirror 8 um at 10.1 1/V
+   * - 0.075
+     - 0.08529
+     - W = 3249 um, L = 0.771 um, 22.16 uA, mirror 8 um at 6.34 1/V
+   * - 0.1
+     - 0.07391
+     - W = 3884 um, L = 0.717 um, 29.45 uA, mirror 8 um at 4.94 1/V
+   * - 0.15
+     - 0.06128
+     - W = 4266 um, L = 0.642 um, 43.87 uA, mirror 8 um at 3.62 1/V
+   * - 0.2
+     - 0.05437
+     - W = 4870 um, L = 0.608 um, 58.31 uA, mirror 8 um at 3.29 1/V
+   * - 0.3
+     - 0.04678
+     - W = 5669 um, L = 0.601 um, 87.46 uA, mirror 8 um at 3.29 1/V
+   * - 0.5
+     - 0.03962
+     - W = 7118 um, L = 0.601 um, 145.8 uA, mirror 8 um at 3.29 1/V
+   * - 0.75
+     - 0.03540
+     - W = 6873 um, L = 0.607 um, 218.7 uA, mirror 8 um at 3.29 1/V
+   * - 1.0
+     - 0.03522
+     - W = 6925 um, L = 0.607 um, 223.3 uA, mirror 8 um at 3.29 1/V
+   * - 1.5
+     - 0.03522
+     - the same
+
+The amplifier's noise falls by 9.7 dB from 0.05 to 0.75 mA, by 3.5 dB for a doubling of the budget at its low end and by 1.0 dB from 0.5 to 0.75 mA. Above about 0.75 mA the pair's current stops near 223 uA a side and the optimum no longer moves with the budget. The pair is the larger part at every budget, and the mirror moves into strong inversion as the budget allows it.
 
 .. image:: figures/size_pareto.png
 
