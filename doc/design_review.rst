@@ -10,6 +10,8 @@ Rows 32 to 46 come from the review of design.py, the whole OTA from a design poi
 
 Rows 47 to 60 come from the review of ``pownoise size`` and check-optimizer, whose changes against "pownoise architecture", section 3.3.3, are constraints on the cascodes and the mirror staying in saturation, margins on every constraint for the rounding of the written design, and a dense model grid as the second calculation of the optimiser's point. That review read optimize.py and the parts of design.py it calls in full, ran size on the two cases and on requests beyond them, and ran check-optimizer on designs it changed. Its figures are marked "review run", and the figures after each fix come from ``make check-optimizer`` and tests/test_optimize.py on the sources of that change.
 
+Row 61 holds case R2.3 of "Design review of the plan", section 5, with the run that covers it.
+
 Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/run on a clean clone, and figures marked "signoff sim" from ``signoff sim signoff/tia.toml BENCH --corner C`` on the extracted cells of the same build.
 
 .. list-table::
@@ -33,7 +35,7 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - major
      - R_F is noiseless in the pair bench and the amplifier's own noise is compared. The grid starts at W = 2 um and holds three lengths. check-model fails when no grid point has a modelled flicker part at least 6 dB above its thermal part (pownoise architecture, section 3.2).
      - ``make check-model`` on a clean copy and with the flicker_dropped patch, printing the dB difference of each point, and one point compared with a hand calculation.
-     - covered: ``make check-model`` compares the amplifier's own noise, R_F noiseless, at 80 grid points (pair W from 2 um, L of 0.4, 1.0 and 4.0 um, four large pairs up to 3000/4 um and six optima up to 17507/0.4 um with the bulk on the source, and ten of them again with the well at ``vdd``) and meets ngspice within 0.11, 0.16 and 0.25 dB at 50 kHz, 500 kHz and 5 MHz at every point, the model's optima among them, with no listed miss. At the grid's most flicker-bound point (W = 2 um, L = 0.4 um, 3.5 uA, gate area 0.8 um2, flicker 8.4 dB over thermal) dropping the flicker term moves the amplifier noise at 50 kHz from 1.3715 to 0.4875 pA/rtHz, by -8.98 dB, and the total with R_F by -7.05 dB (check-model on the sources of the tables over V_SB and on a copy with tests/faults/flicker_dropped.patch). That copy fails check-model with 55 of 240 comparisons more than 2 dB off, 9 of them with the well at ``vdd``. The fault flicker_dropped is caught (signoff run). The hand calculation meets the model within 0.0001 dB at the grid point W = 5 um, L = 1 um, 1.05 uA (tests/test_model.py).
+     - covered: ``make check-model`` compares the amplifier's own noise, R_F noiseless, at 80 grid points (pair W from 2 um, L of 0.4, 1.0 and 4.0 um, four large pairs up to 3000/4 um and six optima up to 17507/0.4 um with the bulk on the source, and ten of them again with the well at ``vdd``) and meets ngspice within 0.11, 0.16 and 0.25 dB at 50 kHz, 500 kHz and 5 MHz at every point, the model's optima among them. 16 more points vary the mirror (row 61). At the grid's most flicker-bound point (W = 2 um, L = 0.4 um, 3.5 uA, gate area 0.8 um2, flicker 8.4 dB over thermal) dropping the flicker term moves the amplifier noise at 50 kHz from 1.3715 to 0.4875 pA/rtHz, by -8.98 dB, and the total with R_F by -7.05 dB (check-model on the sources of the tables over V_SB and on a copy with tests/faults/flicker_dropped.patch). That copy fails check-model with 55 of 240 comparisons more than 2 dB off, 9 of them with the well at ``vdd``. The fault flicker_dropped is caught (signoff run). The hand calculation meets the model within 0.0001 dB at the grid point W = 5 um, L = 1 um, 1.05 uA (tests/test_model.py).
    * - 3
      - The optimiser's 1 dB proof was made on total noise. A design whose amplifier adds less than 19 nV/rtHz at 50 kHz lies within 1 dB of the best total, so the hand first cut (8 to 14 nV/rtHz) passes without any optimisation.
      - major
@@ -382,3 +384,9 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - None in the tool. The plan's figure holds for the total noise with R_F, and "Sizing the amplifier for the least noise", section 7, gives the figure for the amplifier's own noise.
      - the size report
      - closed
+   * - 61
+     - check-model never varied the mirror, while ``pownoise size`` searches its L and gm/ID, and the mirror carries 40 to 58% of the amplifier noise at the model's optima ("Design review of the plan", R2.3).
+     - minor
+     - check-model's grid gains 16 points with the pair's well at ``vdd``: the mirror 2 or 8 um long at gm/ID 3, 6, 10 and 25 1/V, at a pair of 100/1 um at 10 uA and at the block case's optimum of ``pownoise size``, under the same 2 dB.
+     - make check-model; tests/test_check_model.py (each mirror width holds its gm/ID within 2%)
+     - covered: within 0.41 dB at 50 kHz at every mirror point. A mirror of 2377/8 um at gm/ID 25 1/V reads 2.64 dB low at 5 MHz at the 100 um pair, since the model gives the mirror no pole, and stands as a listed miss in pownoise:r1:model_vs_pair. The optimum's own mirror, 28.94/8 um at gm/ID 3, reads -0.02 dB at 50 kHz (make check-model)

@@ -711,7 +711,7 @@ The bench differs from the model's assumptions in two ways. The ideal buffer hol
 7.2 Grid
 ~~~~~~~~
 
-The grid has five pair widths, 2, 3, 5, 8 and 12 um, at every length, and four currents per length, 60 points, then four large pairs and six optima, 70 points with the pair's bulk on its source, and ten of them again with the pair's well at ``vdd``, 80 points in all. The model is told where each pair's bulk sits through ``pair_well_at_vdd``. The currents scale with the length so that the pair's gm/ID lies from about 8 to 19 1/V at every width, inside the flicker fit's span of 2.5 to 35 1/V. The mirror and the tail have fixed sizes at each length, which keep them inside the span over that length's currents. The following table gives the grid.
+The grid has five pair widths, 2, 3, 5, 8 and 12 um, at every length, and four currents per length, 60 points, then four large pairs and six optima, 70 points with the pair's bulk on its source, ten of them again with the pair's well at ``vdd``, and 16 points of the mirror's own variables with the well at ``vdd``, 96 points in all. The model is told where each pair's bulk sits through ``pair_well_at_vdd``. The currents scale with the length so that the pair's gm/ID lies from about 8 to 19 1/V at every width, inside the flicker fit's span of 2.5 to 35 1/V. The mirror and the tail have fixed sizes at each length, which keep them inside the span over that length's currents. The following table gives the grid.
 
 .. list-table::
    :header-rows: 1
@@ -737,6 +737,8 @@ The grid has five pair widths, 2, 3, 5, 8 and 12 um, at every length, and four c
      - 2 / 2
      - 2.5 / 2
      - 8 to 48
+
+The mirror's points vary the mirror's L and gm/ID, which ``pownoise size`` searches, at two pairs: 100/1 um at 10 uA a side with a 14/2 um tail, and 5668.64/0.6011 um at 87.46 uA with a 122.4/2 um tail, the optimum of ``pownoise size`` for the block's case ("Sizing the amplifier for the least noise", section 5). At each pair the mirror is 2 or 8 um long at gm/ID 3, 6, 10 and 25 1/V, its width the one that carries the pair's current at that gm/ID in the tt table at \|V_DS\| = 1 V, from 0.8 um to 20,793 um.
 
 The four large pairs bring the gate capacitance into the comparison. Their C_GG runs from about a tenth of the 11.5 pF of C_DUT and C_F to over twice C_DUT, and their mirror and tail are sized for a gm/ID near 10 1/V. The following table gives them.
 
@@ -1061,10 +1063,37 @@ tests/test_model.py repeats the hand calculation of section 6 at the grid point 
      - 1.39511
      - -0.039
 
+The following table gives the differences of the model from ngspice at the 16 mirror points, from ``make check-model`` on the sources of this document. At 50 kHz every point lies within 0.41 dB. The mirror of 2377/8 um at gm/ID 25 1/V, at the 100 um pair, reads 2.64 dB low at 5 MHz, since the gate capacitance of ML1 and ML2, about 60 pF each, puts the mirror's pole below 5 MHz and the model gives the mirror no pole (section 1). It stands as a listed miss in the row pownoise:r1:model_vs_pair of signoff/pending. The same mirror at the optimum's pair, 20,793/8 um, reads 1.83 dB low at 5 MHz, inside the limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 18 18
+
+   * - Pair, mirror L and gm/ID
+     - 50 kHz (dB)
+     - 500 kHz (dB)
+     - 5 MHz (dB)
+   * - 100 / 1.0 um, 2 um at 3, 6, 10, 25
+     - -0.41 to -0.00
+     - -0.13 to -0.00
+     - -0.13 to -0.00
+   * - 100 / 1.0 um, 8 um at 3, 6, 10, 25
+     - -0.02 to -0.01
+     - -0.38 to +0.01
+     - -2.64 to -0.01
+   * - 5668.64 / 0.6011 um, 2 um at 3, 6, 10, 25
+     - -0.06 to +0.00
+     - -0.01 to -0.00
+     - -0.13 to +0.00
+   * - 5668.64 / 0.6011 um, 8 um at 3, 6, 10, 25
+     - -0.02 to -0.01
+     - -0.39 to -0.00
+     - -1.83 to -0.02
+
 7.5 Spectra
 ~~~~~~~~~~~
 
-The figure below gives the model's amplifier noise (lines) and the bench's .noise sweep (markers) from 10 Hz to 10 MHz at three grid points: the most flicker-bound (W = 2 um, L = 0.4 um, 3.5 uA, flicker 8.4 dB over thermal at 50 kHz), the one nearest an even split (W = 400 um, L = 1 um, 54 uA, +0.01 dB) and the most thermal-bound (W = 12 um, L = 4 um, 0.18 uA, -5.5 dB). ``pownoise model-figure`` picks the three points from the model, and their figures are those of ``check_model.predict`` on the sources of this commit. The figure was written on the sources of this commit by ``build/venv/bin/python -m pownoise model-figure --tables build/tables --fit build/tables/flicker_fit.json --workers 4 --out doc/figures/model_vs_spice.png``, the command of ``make model-figure``, with a work folder of its own.
+The figure below gives the model's amplifier noise (lines) and the bench's .noise sweep (markers) from 10 Hz to 10 MHz at three grid points: the most flicker-bound (W = 2 um, L = 0.4 um, 3.5 uA, flicker 8.4 dB over thermal at 50 kHz), the one nearest an even split (W = 400 um, L = 1 um, 54 uA, +0.01 dB) and the most thermal-bound (W = 5668.64 um, L = 0.6011 um, 87.46 uA with a mirror of 20,793/8 um at gm/ID 25 1/V and the well at ``vdd``, -13.0 dB), where the bench rises above the model near 10 MHz, as the mirror's pole that the model leaves out comes in. ``pownoise model-figure`` picks the three points from the model, and their figures are those of ``check_model.predict`` on the sources of this commit. The figure was written on the sources of this commit by ``build/venv/bin/python -m pownoise model-figure --tables build/tables --fit build/tables/flicker_fit.json --workers 4 --out doc/figures/model_vs_spice.png``, the command of ``make model-figure``, with a work folder of its own.
 
 .. image:: figures/model_vs_spice.png
 

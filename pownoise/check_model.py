@@ -97,6 +97,25 @@ EARLIER_OPTIMA = (
 )
 
 
+# The mirror's own variables, two lengths and gm/ID of 3, 6, 10 and 25 1/V,
+# at a mid-size pair and at pownoise size's optimum of the block's case, with
+# the pair's well at vdd. Each mirror width carries the pair's current at its
+# gm/ID in the tt table at |V_DS| = 1 V (tests/test_check_model.py).
+MIRROR_GM_ID = (3.0, 6.0, 10.0, 25.0)
+MIRROR_PAIRS = (
+    # W (um)   L (um)   I (uA)  tail W/L       {mirror L: widths at MIRROR_GM_ID}
+    (100.0,    1.0,     10.0,   (14.0,  2.0),  {2.0: (0.8, 3.98, 14.84, 461.24),
+                                                8.0: (3.31, 17.08, 65.17, 2377.41)}),
+    (5668.64,  0.6011,  87.46,  (122.4, 2.0),  {2.0: (7.01, 34.78, 129.75, 4034.04),
+                                                8.0: (28.94, 149.37, 570.0, 20792.83)}),
+)
+MIRRORS = tuple(
+    (width, l_um, current, (mirror_w, mirror_l), tail, (mirror_l, gm_id))
+    for width, l_um, current, tail, widths in MIRROR_PAIRS
+    for mirror_l, row in widths.items()
+    for mirror_w, gm_id in zip(row, MIRROR_GM_ID))
+
+
 # Points run again with the pair's well at vdd, as in the block, so that the
 # model reads the pair at its own V_SB: one small pair per length, at the
 # third of its four currents, then the large pairs and the present optima
@@ -115,22 +134,25 @@ class Point:
     i_ua: float
     design: model.Design
     well_at_vdd: bool = False
+    mirror: tuple = None      # (L, gm/ID) of a point of MIRRORS
 
     @property
     def label(self):
+        mirror = f" mirror={self.mirror[0]:g}um/{self.mirror[1]:g}" if self.mirror else ""
         well = " well=vdd" if self.well_at_vdd else ""
-        return f"W={self.w_um:g}um L={self.l_um:g}um I={self.i_ua:g}uA{well}"
+        return f"W={self.w_um:g}um L={self.l_um:g}um I={self.i_ua:g}uA{mirror}{well}"
 
     @property
     def key(self):
-        return (self.w_um, self.l_um, self.i_ua, self.well_at_vdd)
+        return (self.w_um, self.l_um, self.i_ua, self.mirror, self.well_at_vdd)
 
 
 def grid(lengths=LENGTHS, widths=WIDTHS_UM, large=LARGE_PAIRS,
-         optima=(*OPTIMA, *EARLIER_OPTIMA), well=WELL_AT_VDD):
+         optima=(*OPTIMA, *EARLIER_OPTIMA), well=WELL_AT_VDD, mirrors=MIRRORS):
     """Every point of the grid, length first, then current, then width, and
     the large pairs and the optima after them, each with the pair's bulk on
-    its source. The points with the pair's well at vdd come last."""
+    its source. The points with the pair's well at vdd come last, the
+    mirror's variables at the end."""
     points = []
     for length in lengths:
         for current in length.currents_ua:
@@ -140,15 +162,18 @@ def grid(lengths=LENGTHS, widths=WIDTHS_UM, large=LARGE_PAIRS,
         points.append(point(width, l_um, current, mirror, tail))
     for width, l_um, current, mirror, tail in well:
         points.append(point(width, l_um, current, mirror, tail, well_at_vdd=True))
+    for width, l_um, current, mirror, tail, variables in mirrors:
+        points.append(point(width, l_um, current, mirror, tail, well_at_vdd=True,
+                            variables=variables))
     return points
 
 
-def point(width, l_um, current, mirror, tail, well_at_vdd=False):
+def point(width, l_um, current, mirror, tail, well_at_vdd=False, variables=None):
     design = model.Design(pair_w_um=width, pair_l_um=l_um, pair_i_a=current * 1e-6,
                           mirror_w_um=mirror[0], mirror_l_um=mirror[1],
                           tail_w_um=tail[0], tail_l_um=tail[1],
                           pair_well_at_vdd=well_at_vdd)
-    return Point(width, l_um, current, design, well_at_vdd)
+    return Point(width, l_um, current, design, well_at_vdd, variables)
 
 
 def stacked(points):
@@ -306,10 +331,12 @@ def compare(points, predicted, printed):
 # at vdd, inside the row's reason
 LISTED = re.compile(r"\[\s*miss\b([^\]\[]*)\]?", re.IGNORECASE)
 LISTED_BODY = re.compile(
-    r"^ W=(\d+(?:\.\d+)?)um L=(\d+(?:\.\d+)?)um I=(\d+(?:\.\d+)?)uA( well=vdd)? "
+    r"^ W=(\d+(?:\.\d+)?)um L=(\d+(?:\.\d+)?)um I=(\d+(?:\.\d+)?)uA"
+    r"(?: mirror=(\d+(?:\.\d+)?)um/(\d+(?:\.\d+)?))?( well=vdd)? "
     r"f=(50kHz|500kHz|5MHz) ([+-]\d+\.\d\d)dB$")
-LISTED_FORMS = ("[miss W=2um L=0.4um I=1.6uA f=5MHz +2.31dB] or "
-                "[miss W=400um L=1um I=54uA well=vdd f=5MHz +2.31dB]")
+LISTED_FORMS = ("[miss W=2um L=0.4um I=1.6uA f=5MHz +2.31dB], "
+                "[miss W=400um L=1um I=54uA well=vdd f=5MHz +2.31dB] or "
+                "[miss W=100um L=1um I=10uA mirror=8um/25 well=vdd f=5MHz +2.31dB]")
 
 
 @dataclass(frozen=True)
@@ -320,20 +347,23 @@ class Listed:
     well_at_vdd: bool
     freq:        str
     diff_db:     float
+    mirror:      tuple = None
 
     def key(self):
-        return (self.w_um, self.l_um, self.i_ua, self.well_at_vdd, self.freq)
+        return (self.w_um, self.l_um, self.i_ua, self.mirror, self.well_at_vdd, self.freq)
 
     def text(self):
+        mirror = f" mirror={self.mirror[0]:g}um/{self.mirror[1]:g}" if self.mirror else ""
         well = " well=vdd" if self.well_at_vdd else ""
-        return (f"[miss W={self.w_um:g}um L={self.l_um:g}um I={self.i_ua:g}uA{well} "
+        return (f"[miss W={self.w_um:g}um L={self.l_um:g}um I={self.i_ua:g}uA{mirror}{well} "
                 f"f={self.freq} {self.diff_db:+.2f}dB]")
 
 
 def listed_form(entry):
     """The listed form of a compared entry, for the pending row."""
     return Listed(entry.point.w_um, entry.point.l_um, entry.point.i_ua,
-                  entry.point.well_at_vdd, entry.freq, round(entry.diff_db, 2)).text()
+                  entry.point.well_at_vdd, entry.freq, round(entry.diff_db, 2),
+                  entry.point.mirror).text()
 
 
 def parse_listed(reason):
@@ -346,8 +376,11 @@ def parse_listed(reason):
         if body is None:
             raise CheckError(f"listed miss {whole!r} is garbled; the form is "
                              f"{LISTED_FORMS}")
+        mirror = ((float(body.group(4)), float(body.group(5)))
+                  if body.group(4) is not None else None)
         entry = Listed(float(body.group(1)), float(body.group(2)), float(body.group(3)),
-                       body.group(4) is not None, body.group(5), float(body.group(6)))
+                       body.group(6) is not None, body.group(7), float(body.group(8)),
+                       mirror)
         if entry.key() in found:
             raise CheckError(f"listed miss {whole!r} is listed twice")
         found[entry.key()] = entry
@@ -458,7 +491,8 @@ def write_csv(path, entries, predicted, points, printed):
     count = len(FREQUENCIES)
     with path.open("w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["w_um", "l_um", "i_ua", "well", "freq", "model_pa", "spice_pa",
+        writer.writerow(["w_um", "l_um", "i_ua", "mirror", "well", "freq", "model_pa",
+                         "spice_pa",
                          "diff_db", "model_total_pa", "spice_total_pa", "flicker_db_50k",
                          "gm_id", "bench_gm_id", "vsb_v", "bench_vsb_v", "bench_vsg_m1_v",
                          "bench_id_m1_ua", "bench_id_m2_ua", "bench_vsd_m1_v",
@@ -466,7 +500,9 @@ def write_csv(path, entries, predicted, points, printed):
         for position, entry in enumerate(entries):
             index = position // count
             figures = printed[index]
+            mirror = entry.point.mirror
             writer.writerow([entry.point.w_um, entry.point.l_um, entry.point.i_ua,
+                             f"{mirror[0]:g}um/{mirror[1]:g}" if mirror else "",
                              "vdd" if entry.point.well_at_vdd else "source", entry.freq,
                              f"{entry.model_pa:.6g}", f"{entry.spice_pa:.6g}",
                              f"{entry.diff_db:.4f}", f"{entry.model_total:.6g}",

@@ -168,15 +168,16 @@ def test_listed_form_reads_back():
     assert text == "[miss W=2um L=0.4um I=1.6uA f=50kHz -2.35dB]" or \
         text == "[miss W=2um L=0.4um I=1.6uA f=50kHz -2.34dB]"
     found = check_model.parse_listed(f"before {text} after")
-    assert list(found) == [(2.0, 0.4, 1.6, False, "50kHz")]
+    assert list(found) == [(2.0, 0.4, 1.6, None, False, "50kHz")]
 
 
 def test_listed_form_with_the_well_at_vdd_reads_back():
     text = check_model.listed_form(entry(2.5, WELL, "5MHz"))
     assert text == "[miss W=2um L=0.4um I=1.6uA well=vdd f=5MHz +2.50dB]"
     found = check_model.parse_listed(f"before {text} and {LISTING} after")
-    assert list(found) == [(2.0, 0.4, 1.6, True, "5MHz"), (2.0, 0.4, 1.6, False, "50kHz")]
-    assert found[2.0, 0.4, 1.6, True, "5MHz"].text() == text
+    assert list(found) == [(2.0, 0.4, 1.6, None, True, "5MHz"),
+                           (2.0, 0.4, 1.6, None, False, "50kHz")]
+    assert found[2.0, 0.4, 1.6, None, True, "5MHz"].text() == text
 
 
 @pytest.mark.parametrize("garbled", [
@@ -195,6 +196,8 @@ def test_listed_form_with_the_well_at_vdd_reads_back():
     "[miss W=2um L=0.4um I=1.6uA f=50kHz well=vdd +2.31dB]",
     "[miss well=vdd W=2um L=0.4um I=1.6uA f=50kHz +2.31dB]",
     "[miss W=2um L=0.4um I=1.6uA well=vdd well=vdd f=50kHz +2.31dB]",
+    "[miss W=2um L=0.4um I=1.6uA mirror=8um f=50kHz +2.31dB]",
+    "[miss W=2um L=0.4um I=1.6uA well=vdd mirror=8um/3 f=50kHz +2.31dB]",
 ])
 def test_a_garbled_listing_fails(garbled):
     with pytest.raises(check_model.CheckError, match="is garbled"):
@@ -246,7 +249,7 @@ def test_committed_pending_row_parses():
 # ----------------------------------------------------------------------------
 
 def test_grid_has_five_widths_four_currents_and_three_lengths():
-    points = check_model.grid(large=(), optima=(), well=())
+    points = check_model.grid(large=(), optima=(), well=(), mirrors=())
     widths = sorted({point.w_um for point in points})
     assert len(widths) >= 5 and widths[0] == 2.0
     lengths = sorted({point.l_um for point in points})
@@ -262,20 +265,21 @@ def test_grid_has_five_widths_four_currents_and_three_lengths():
 def test_large_pairs_optima_and_well_points_follow_the_product_grid():
     points = check_model.grid()
     extra = (*check_model.LARGE_PAIRS, *check_model.OPTIMA, *check_model.EARLIER_OPTIMA,
-             *check_model.WELL_AT_VDD)
-    assert len(points) == len(check_model.grid(large=(), optima=(), well=())) + len(extra)
+             *check_model.WELL_AT_VDD, *check_model.MIRRORS)
+    base = check_model.grid(large=(), optima=(), well=(), mirrors=())
+    assert len(points) == len(base) + len(extra)
     assert [point.w_um for point in points[-len(extra):]] == [row[0] for row in extra]
 
 
 def test_the_model_is_told_where_the_pairs_bulk_sits():
     points = check_model.grid()
     wells = [point for point in points if point.well_at_vdd]
-    assert len(wells) == len(check_model.WELL_AT_VDD)
+    assert len(wells) == len(check_model.WELL_AT_VDD) + len(check_model.MIRRORS)
     for point in points:
         assert point.design.pair_well_at_vdd is point.well_at_vdd
         assert point.label.endswith(" well=vdd") is point.well_at_vdd
     sources = {point.key[:3] for point in points if not point.well_at_vdd}
-    assert {point.key[:3] for point in wells} <= sources
+    assert {point.key[:3] for point in wells if point.mirror is None} <= sources
     assert len({point.key for point in points}) == len(points)
 
     # Every large pair, every present optimum and one small pair per length
@@ -288,6 +292,27 @@ def test_the_model_is_told_where_the_pairs_bulk_sits():
     # The stacked design keeps each point's well
     design = check_model.stacked(points)
     assert list(np.ravel(design.pair_well_at_vdd)) == [point.well_at_vdd for point in points]
+
+
+def test_mirror_points_hold_their_mirror_at_its_gm_id():
+    noise_model = model.Model("tt", TABLES, FIT)
+    points = check_model.grid(lengths=(), large=(), optima=(), well=())
+    assert len(points) == 2 * 2 * len(check_model.MIRROR_GM_ID)
+    assert {point.mirror[1] for point in points} == {3.0, 6.0, 10.0, 25.0}
+    assert len({point.mirror[0] for point in points}) == 2
+    noise = noise_model.noise(check_model.stacked(points), 50e3)
+    for index, point in enumerate(points):
+        gm_id = float(np.ravel(noise.op["ML1"].gm_id)[index])
+        assert gm_id == pytest.approx(point.mirror[1], rel=0.02), point.label
+        assert point.design.mirror_l_um == point.mirror[0]
+
+
+def test_listed_form_with_a_mirror_reads_back():
+    text = "[miss W=100um L=1um I=10uA mirror=8um/25 well=vdd f=5MHz +2.31dB]"
+    listed = check_model.parse_listed(f"x {text} y")
+    entry = next(iter(listed.values()))
+    assert entry.mirror == (8.0, 25.0) and entry.well_at_vdd
+    assert entry.text() == text
 
 
 def test_optima_lie_where_the_model_is_least_noisy():
@@ -424,7 +449,7 @@ def well_points(monkeypatch):
     """The most flicker-bound point with the bulk on its source, and the
     400/1.0 um pair with its well at vdd, raised by 2.5 dB at 5 MHz."""
     points = [point for point in check_model.grid()
-              if point.key in ((2.0, 0.4, 3.5, False), (400.0, 1.0, 54.0, True))]
+              if point.key in ((2.0, 0.4, 3.5, None, False), (400.0, 1.0, 54.0, None, True))]
     assert len(points) == 2
     monkeypatch.setattr(check_model, "grid", lambda: points)
     spoil(monkeypatch, 1, 2)

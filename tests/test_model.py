@@ -31,7 +31,7 @@ HAND = model.Design(pair_w_um=20.0, pair_l_um=1.2, pair_i_a=10e-6,
                     pair_well_at_vdd=False)
 # W = 5 um, L = 1 um, 1.05 uA of the grid of check-model, with its loads
 GRID_POINT = next(point.design for point in check_model.grid()
-                  if point.key == (5.0, 1.0, 1.05, False))
+                  if point.key == (5.0, 1.0, 1.05, None, False))
 # The block's first cut, with the pair's well at vdd
 FIRST_CUT = model.Design(pair_w_um=400.0, pair_l_um=1.0, pair_i_a=50e-6,
                          mirror_w_um=40.0, mirror_l_um=4.0, tail_w_um=70.0, tail_l_um=2.0)

@@ -166,7 +166,7 @@ The models' flicker bows against equation 5.16, so ln KF is a quadratic in ln(gm
 
 pownoise/model.py gives the input-referred current noise of the TIA at a design point: the amplifier's part, that of R_F and the part of each of M1, M2, ML1, ML2 and MT, thermal and flicker apart, following equations 5.3 to 5.19 of "Ultra-low-noise readout circuits for magnetoresistive sensors". The thermal part holds each device's substrate network and gate resistance for its own number of fingers, from the kit's model cards, and the pair's induced gate noise. `model.Model(corner)` loads the tables and the flicker fit of one corner, and `Model.noise(design, freq_hz)` takes a `model.Design` whose fields are numpy arrays, so whole grids are evaluated in one call (about 1.2e5 design points per second, `make bench-model`). Operating points come from the tables at |V_DS| = 1.0 V by an inverse look-up of the current density. The mirror and the tail are read at V_SB = 0. The pair is read at its own V_SB, which `Design.pair_well_at_vdd` sets: with the pair's NWell at `vdd`, as in the block and by default, |V_SB| = vdd - vref - |V_SG| is solved between the swept V_SB of the tables, and with the bulk on the source V_SB = 0. The well also sets the small-signal circuit: with the well at `vdd`, M1's gate-bulk capacitance lies from the input to ground and the common source sees gm + gmb of each device. Each result says whether each device lies in the tables and in the flicker fit's span of gm/ID, and a pair whose V_SB would fall outside the tables' 0 to 1.2 V is NaN, or refused with `strict=True`. `build/venv/bin/python -m pownoise.model --design design/tia.json` prints the parts of a design file. doc/model.rst gives the equations, the look-up, what the model leaves out and its checks.
 
-`make check-model` compares the model with ngspice runs of the bare pair bench (pownoise/pair_bench.py): the pair, the NMOS mirror and a PMOS tail as kit transistors, the pair's bulks on their common source or, in the bench's second form, on `vdd`, the tail's gate held by a filtered diode-connected copy, an ideal unity buffer before R_F, and R_F noiseless, so that the amplifier's own noise is compared. The grid holds pair widths of 2, 3, 5, 8 and 12 um, four currents at each of the lengths 0.4, 1.0 and 4.0 um, and the mirror and tail sized per length, all inside the flicker fit's gm/ID span, four large pairs from 400/1 to 3000/4 um whose gate capacitance reaches over twice C_DUT, and six optima, the pairs at which the present model and the model before it held the substrate resistances are least noisy at 100, 300 and 700 uA a side, 70 points with the pair's bulk on its source. Ten points, one small pair per length, the large pairs and the present optima, are run again with the pair's well at `vdd`. Each point is compared at 50 kHz, 500 kHz and 5 MHz, and must lie within 2 dB unless the row pownoise:r1:model_vs_pair of signoff/pending lists it as `[miss W=2um L=0.4um I=1.6uA f=5MHz +2.31dB]`, or `[miss W=400um L=1um I=54uA well=vdd f=5MHz +2.31dB]` with the well at `vdd`. The run also fails when no point has a modelled flicker part 6 dB above its thermal part at 50 kHz. Every point with the bulk on the source lies within 0.25 dB, and every point with the well at `vdd` within 0.20 dB. The fault flicker_dropped, which removes the flicker term from model.py, makes it fail. doc/model.rst, section 7, gives the bench, the grid and the results.
+`make check-model` compares the model with ngspice runs of the bare pair bench (pownoise/pair_bench.py): the pair, the NMOS mirror and a PMOS tail as kit transistors, the pair's bulks on their common source or, in the bench's second form, on `vdd`, the tail's gate held by a filtered diode-connected copy, an ideal unity buffer before R_F, and R_F noiseless, so that the amplifier's own noise is compared. The grid holds pair widths of 2, 3, 5, 8 and 12 um, four currents at each of the lengths 0.4, 1.0 and 4.0 um, and the mirror and tail sized per length, all inside the flicker fit's gm/ID span, four large pairs from 400/1 to 3000/4 um whose gate capacitance reaches over twice C_DUT, and six optima, the pairs at which the present model and the model before it held the substrate resistances are least noisy at 100, 300 and 700 uA a side, 70 points with the pair's bulk on its source. Ten points, one small pair per length, the large pairs and the present optima, are run again with the pair's well at `vdd`, and 16 points vary the mirror's own L (2 and 8 um) and gm/ID (3, 6, 10 and 25 1/V) at two pairs, one of them the optimum of `pownoise size`, with the well at `vdd`. Each point is compared at 50 kHz, 500 kHz and 5 MHz, and must lie within 2 dB unless the row pownoise:r1:model_vs_pair of signoff/pending lists it as `[miss W=2um L=0.4um I=1.6uA f=5MHz +2.31dB]`, `[miss W=400um L=1um I=54uA well=vdd f=5MHz +2.31dB]` with the well at `vdd`, or `[miss W=100um L=1um I=10uA mirror=8um/25 well=vdd f=5MHz -2.64dB]` at a mirror point. The run also fails when no point has a modelled flicker part 6 dB above its thermal part at 50 kHz. Every point with the bulk on the source lies within 0.25 dB, and every other point with the well at `vdd` within 0.20 dB. At 50 kHz the mirror points lie within 0.41 dB, and one mirror of 2377/8 um at gm/ID 25 1/V reads 2.64 dB low at 5 MHz, where its pole, which the model leaves out, lies. It is listed as a miss. The fault flicker_dropped, which removes the flicker term from model.py, makes it fail. doc/model.rst, section 7, gives the bench, the grid and the results.
 
 ## 8 OTA from a design point
 
