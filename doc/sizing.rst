@@ -1,6 +1,6 @@
-======================================
+========================================
 Sizing the amplifier for the least noise
-======================================
+========================================
 
 ``pownoise size`` sizes the TIA's amplifier for the least input-referred current spot noise at a chosen frequency, within every figure that design.py predicts at every locked corner. pownoise/optimize.py holds the search, the noise model of "Noise model of the TIA's amplifier" gives its objective, and "OTA from a design point" gives its constraints. Sections 1 to 4 describe the command and its search, section 5 the two cases it is run on, and sections 6 to 8 the check of the search against a dense grid, the least current and the run time.
 
