@@ -809,11 +809,7 @@ def operating_point(data, corner_name, surfaces, vdd=VDD_V, vref=VREF_V):
         half = i_tail / 2
         before = source
 
-        # Mirror side: ML2 under MC2, the diode through the cascode
-        dm = _solve(nmos, mirror, half, vds=x2, what="ML2")
-        vgs_mc2 = _solve(nmos, cascode, half, vds_of=lambda v: dm - (vcas - v),
-                         vsb_of=lambda v: vcas - v, what="MC2")
-        x2 = vcas - vgs_mc2
+        dm, vgs_mc2, x2 = _mirror_side(nmos, mirror, cascode, half, vcas, x2)
 
         # M2 at vref, its well at vdd
         vsg2 = _solve(pmos, pair, half, vds_of=lambda v: vref + v - dm,
@@ -854,6 +850,15 @@ def operating_point(data, corner_name, surfaces, vdd=VDD_V, vref=VREF_V):
     }
     _junctions(point, data, vdd, vref)
     return point
+
+
+def _mirror_side(nmos, mirror, cascode, current, vcas, x2):
+    """(dm, MC2's V_GS, x2): ML2, the diode through its cascode, at its
+    current with its drain at the last x2, and MC2 above it."""
+    dm = _solve(nmos, mirror, current, vds=x2, what="ML2")
+    vgs_mc2 = _solve(nmos, cascode, current, vds_of=lambda v: dm - (vcas - v),
+                     vsb_of=lambda v: vcas - v, what="MC2")
+    return dm, vgs_mc2, vcas - vgs_mc2
 
 
 def _junctions(point, data, vdd, vref):
@@ -1035,10 +1040,7 @@ def _level_point(base, data, surfaces, levels, vdd, vref):
     x2 = np.full(levels.shape, base.x2_v)
     for _ in range(FIXED_POINT):
         before = x2
-        dm = _solve(nmos, mirror, second, vds=x2)
-        vgs_mc2 = _solve(nmos, cascode, second, vds_of=lambda v: dm - (vcas - v),
-                         vsb_of=lambda v: vcas - v)
-        x2 = vcas - vgs_mc2
+        dm, vgs_mc2, x2 = _mirror_side(nmos, mirror, cascode, second, vcas, x2)
         if np.all(~(np.abs(x2 - before) > SETTLED_V)):
             break
     vsg2 = _solve(pmos, pair, second, vds_of=lambda v: vref + v - dm,
@@ -1146,30 +1148,51 @@ def frequencies():
     return np.logspace(math.log10(FREQ_START_HZ), math.log10(FREQ_STOP_HZ), count)
 
 
-def _crossover(freq, gain):
+def crossover(freq, gain):
+    """Frequency and phase margin where |T| [..., f] first falls through 1,
+    NaN where it never does."""
     magnitude = np.abs(gain)
-    below = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
-    if below.size == 0:
-        return math.nan, math.nan
-    k = below[0]
-    share = (math.log(magnitude[k])) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
-    log_f = math.log(freq[k]) + share * (math.log(freq[k + 1]) - math.log(freq[k]))
-    phase = np.unwrap(np.angle(gain))
-    at = phase[k] + share * (phase[k + 1] - phase[k])
-    return math.exp(log_f), 180.0 + math.degrees(at)
+    falls = (magnitude[..., :-1] >= 1) & (magnitude[..., 1:] < 1)
+    found = falls.any(axis=-1)
+    k = np.argmax(falls, axis=-1)
+
+    def take(values, offset):
+        return np.take_along_axis(values, (k + offset)[..., None], axis=-1)[..., 0]
+
+    with np.errstate(divide="ignore", invalid="ignore"):
+        first, second = np.log(take(magnitude, 0)), np.log(take(magnitude, 1))
+        share = first / (first - second)
+    log_f = np.log(freq[k]) + share * (np.log(freq[k + 1]) - np.log(freq[k]))
+    phase = np.unwrap(np.angle(gain), axis=-1)
+    at = take(phase, 0) + share * (take(phase, 1) - take(phase, 0))
+    return (np.where(found, np.exp(log_f), np.nan),
+            np.where(found, 180 + np.degrees(at), np.nan))
 
 
-def _bandwidth(freq, zt):
-    level = 20 * np.log10(np.abs(zt))
-    reference = float(np.interp(math.log(ZT_HZ), np.log(freq), level))
+def bandwidth(freq, zt):
+    """(|Z_T| at ZT_HZ, the frequency above it where |Z_T| [..., f] first
+    falls by 3 dB), as the ac bench reads them; NaN where it never falls.
+    freq must hold ZT_HZ."""
+    start = int(np.flatnonzero(np.isclose(freq, ZT_HZ, rtol=1e-9))[0])
+    freq = freq[start:]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        level = 20 * np.log10(np.abs(zt[..., start:]))
+    reference = level[..., 0]
     edge = reference - 3.0
-    fall = np.flatnonzero((freq[:-1] >= ZT_HZ) & (level[:-1] >= edge) & (level[1:] < edge))
-    if fall.size == 0:
-        raise DesignError("the transimpedance never falls by 3 dB")
-    k = fall[0]
-    share = (level[k] - edge) / (level[k] - level[k + 1])
-    return 10 ** (reference / 20), math.exp(math.log(freq[k]) + share * (
-        math.log(freq[k + 1]) - math.log(freq[k])))
+    below = level[..., 1:] < edge[..., None]
+    found = below.any(axis=-1)
+    k = np.argmax(below, axis=-1)
+    upper = np.take_along_axis(level, (k + 1)[..., None], axis=-1)[..., 0]
+    lower = np.take_along_axis(level, k[..., None], axis=-1)[..., 0]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        share = (lower - edge) / (lower - upper)
+    log_f = np.log(freq[k]) + share * (np.log(freq[k + 1]) - np.log(freq[k]))
+    return 10 ** (reference / 20), np.where(found, np.exp(log_f), np.nan)
+
+
+def output_offset(offset_v, r_f_ohm, r_dut_ohm, dc_gain):
+    """v(out) - vref of an input offset, through the sensor's divider."""
+    return offset_v * (1 + r_f_ohm / r_dut_ohm) * dc_gain / (1 + dc_gain)
 
 
 def offset_sigma(data, point, surfaces):
@@ -1219,15 +1242,15 @@ def predict(data, corner_name, surfaces, c_dut_f=None, r_dut_ohm=None, vdd=VDD_V
 
     freq = frequencies()
     gain = loop_gain(base, freq, c_dut, r_dut)
-    crossover, margin = _crossover(freq, gain)
-    zt, f3db = _bandwidth(freq, transimpedance(base, freq, c_dut, r_dut))
+    unity, margin = (float(value) for value in crossover(freq, gain))
+    zt, f3db = (float(value) for value in bandwidth(
+        freq, transimpedance(base, freq, c_dut, r_dut)))
+    if not math.isfinite(f3db):
+        raise DesignError("the transimpedance never falls by 3 dB")
     high, low = swing(base, data, surfaces, c_dut, r_dut, vdd, vref)
-
-    # The input's offset reaches the output through the sensor's divider
     rest = float(np.real(loop_gain(base, TEST_HZ, c_dut, r_dut)[0]))
     dc = float(np.real(loop_gain(base, DC_HZ, c_dut, r_dut)[0]))
-    divider = 1 + (0.0 if math.isinf(r_dut) else base.r_f_ohm / r_dut)
-    offset = base.offset_v * divider * dc / (1 + dc)
+    offset = output_offset(base.offset_v, base.r_f_ohm, r_dut, dc)
     return Prediction(
         corner=corner_name,
         supply_ma=base.supply_a * 1e3,
@@ -1243,7 +1266,7 @@ def predict(data, corner_name, surfaces, c_dut_f=None, r_dut_ohm=None, vdd=VDD_V
         mirror_room_v=min(base.devices["ML1"].room_v, base.devices["ML2"].room_v),
         loop_gain_10hz=rest,
         loop_gain_dc=dc,
-        crossover_mhz=crossover / 1e6,
+        crossover_mhz=unity / 1e6,
         phase_margin_deg=margin,
         zt_kohm=zt / 1e3,
         f3db_khz=f3db / 1e3,

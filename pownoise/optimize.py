@@ -239,13 +239,11 @@ class Evaluator:
             point = design.operating_point(sizes, corner_name, self.surfaces)
             gain = design.loop_gain(point, FREQ_LOOP_HZ, request.c_dut_f, request.r_dut_ohm)
             dc, rest = np.real(gain[..., 0]), np.real(gain[..., 1])
-            crossover, margin = _crossing(FREQ_LOOP_HZ[2:], gain[..., 2:])
-            zt = np.abs(design.transimpedance(point, FREQ_ZT_HZ, request.c_dut_f,
-                                              request.r_dut_ohm))
-            reference = zt[..., 0]
-            edge = _falling(FREQ_ZT_HZ, 20 * np.log10(zt), 20 * np.log10(reference) - 3)
-            divider = 1 + request.r_f_ohm / request.r_dut_ohm
-            offset = point.offset_v * divider * dc / (1 + dc)
+            crossover, margin = design.crossover(FREQ_LOOP_HZ[2:], gain[..., 2:])
+            reference, edge = design.bandwidth(FREQ_ZT_HZ, design.transimpedance(
+                point, FREQ_ZT_HZ, request.c_dut_f, request.r_dut_ohm))
+            offset = design.output_offset(point.offset_v, request.r_f_ohm,
+                                          request.r_dut_ohm, dc)
             swing = {}
             for name, level in (("swing_high", design.VREF_V + design.SWING_VPP / 2),
                                 ("swing_low", design.VREF_V - design.SWING_VPP / 2)):
@@ -314,35 +312,6 @@ class Evaluator:
             margins = self.margins(figures[corner_name], tightened)
             columns.append([margins[name] for name in CONSTRAINTS])
         return np.array(columns, float).T
-
-
-def _crossing(freq, gain):
-    """Frequency and phase margin where |T| first falls through 1, per design."""
-    magnitude = np.abs(gain)
-    falls = (magnitude[..., :-1] >= 1) & (magnitude[..., 1:] < 1)
-    found = falls.any(axis=-1)
-    k = np.argmax(falls, axis=-1)
-    take = lambda values, offset: np.take_along_axis(values, (k + offset)[..., None],
-                                                     axis=-1)[..., 0]
-    first, second = np.log(take(magnitude, 0)), np.log(take(magnitude, 1))
-    share = first / (first - second)
-    log_f = np.log(freq[k]) + share * (np.log(freq[k + 1]) - np.log(freq[k]))
-    phase = np.unwrap(np.angle(gain), axis=-1)
-    at = take(phase, 0) + share * (take(phase, 1) - take(phase, 0))
-    return (np.where(found, np.exp(log_f), np.nan),
-            np.where(found, 180 + np.degrees(at), np.nan))
-
-
-def _falling(freq, level, edge):
-    """Frequency where `level` first falls below `edge` above the second point."""
-    below = level[..., 1:] < edge[..., None]
-    found = below.any(axis=-1)
-    k = np.argmax(below, axis=-1)
-    upper = np.take_along_axis(level, (k + 1)[..., None], axis=-1)[..., 0]
-    lower = np.take_along_axis(level, k[..., None], axis=-1)[..., 0]
-    share = (lower - edge) / (lower - upper)
-    log_f = np.log(freq[k]) + share * (np.log(freq[k + 1]) - np.log(freq[k]))
-    return np.where(found & (k > 0), np.exp(log_f), np.nan)
 
 
 # ----------------------------------------------------------------------------
