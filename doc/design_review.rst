@@ -10,7 +10,7 @@ Rows 32 to 46 come from the review of design.py, the whole OTA from a design poi
 
 Rows 47 to 60 come from the review of ``pownoise size`` and check-optimizer, whose changes against "pownoise architecture", section 3.3.3, are constraints on the cascodes and the mirror staying in saturation, margins on every constraint for the rounding of the written design, and a dense model grid as the second calculation of the optimiser's point. That review read optimize.py and the parts of design.py it calls in full, ran size on the two cases and on requests beyond them, and ran check-optimizer on designs it changed. Its figures are marked "review run", and the figures after each fix come from ``make check-optimizer`` and tests/test_optimize.py on the sources of that change.
 
-Row 61 holds case R2.3 of "Design review of the plan", section 5, with the run that covers it.
+Row 61 holds case R2.3 of "Design review of the plan", section 5, with the run that covers it. Row 62 holds a gap in "pownoise", section 1.1, the block's account of its sign-off.
 
 Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/run on a clean clone, and figures marked "signoff sim" from ``signoff sim signoff/tia.toml BENCH --corner C`` on the extracted cells of the same build.
 
@@ -390,3 +390,9 @@ Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/r
      - check-model's grid gains 16 points with the pair's well at ``vdd``: the mirror 2 or 8 um long at gm/ID 3, 6, 10 and 25 1/V, at a pair of 100/1 um at 10 uA and at the block case's optimum of ``pownoise size``, under the same 2 dB.
      - make check-model; tests/test_check_model.py (each mirror width holds its gm/ID within 2%)
      - covered: within 0.41 dB at 50 kHz at every mirror point. A mirror of 2377/8 um at gm/ID 25 1/V reads 2.64 dB low at 5 MHz at the 100 um pair, since the model gives the mirror no pole, and stands as a listed miss in pownoise:r1:model_vs_pair. The optimum's own mirror, 28.94/8 um at gm/ID 3, reads -0.02 dB at 50 kHz (make check-model)
+   * - 62
+     - "pownoise", section 1.1, gave the block's figures without naming the load on ``out`` and the sensor under which they hold.
+     - minor
+     - That section names both, and why another load or sensor differs.
+     - none
+     - closed by the documentation

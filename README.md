@@ -30,6 +30,8 @@ The sizes are the hand-made first cut of "pownoise architecture", section 2.2. T
 
 ### 1.1 Sign-off of the first cut
 
+Every sign-off bench leaves nothing on `out` but its own wiring and puts a purely capacitive sensor from `in` to `vref`, of 10 pF for every row but phase_margin_1p, which takes 1 pF. The block's figures hold under these conditions alone. A capacitance on `out` lowers the phase margin, so an off-chip load is driven through a buffer. A sensor resistance from `in` loads the OTA through R_F and lowers the loop gain and the transimpedance ("Design review", row 11), so a low-resistance sensor such as a TMR element is not served by this block.
+
 The following table gives the worst figure of each row of the specification over the seven locked corners, on the extracted block, from the `signoff run signoff/tia.toml` of .ci/run on a clean clone (SIGNOFF PASS). Stretch rows are marked.
 
 | Row | Limit | Worst | Corner |
