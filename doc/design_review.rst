@@ -10,7 +10,7 @@ Rows 32 to 46 come from the review of design.py, the whole OTA from a design poi
 
 Rows 47 to 60 come from the review of ``pownoise size`` and check-optimizer, whose changes against "pownoise architecture", section 3.3.3, are constraints on the cascodes and the mirror staying in saturation, margins on every constraint for the rounding of the written design, and a dense model grid as the second calculation of the optimiser's point. That review read optimize.py and the parts of design.py it calls in full, ran size on the two cases and on requests beyond them, and ran check-optimizer on designs it changed. Its figures are marked "review run", and the figures after each fix come from ``make check-optimizer`` and tests/test_optimize.py on the sources of that change.
 
-Row 61 holds case R2.3 of "Design review of the plan", section 5, with the run that covers it. Row 62 holds a gap in "pownoise", section 1.1, the block's account of its sign-off.
+Row 61 holds case R2.3 of "Design review of the plan", section 5, with the run that covers it. Row 62 holds a gap in the documents of the block.
 
 Figures marked "signoff run" come from ``signoff run signoff/tia.toml`` in .ci/run on a clean clone, and figures marked "signoff sim" from ``signoff sim signoff/tia.toml BENCH --corner C`` on the extracted cells of the same build.
 
